@@ -1,0 +1,62 @@
+# ==============================================================================
+# Makefile: set-up, build, benches and tests of ilmlock
+# ==============================================================================
+
+PYTHON  ?= python3
+CONFIG  := signoff/ilmlock.toml
+CORNER  ?= tt_27C_1v80
+LOGIC   := build/logic/ilmlock_cosim.so
+RTL     := $(wildcard rtl/*.sv)
+
+.PHONY: all setup logic tables test loop osc restart divq signoff pending clean
+
+all: logic
+
+# ------------------------------------------------------------------------------
+# Set-up and build
+# ------------------------------------------------------------------------------
+build/setup.done: requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	mkdir -p build && touch $@
+
+setup: build/setup.done
+
+$(LOGIC): $(RTL) ilmlock/logic.py build/setup.done
+	$(PYTHON) -c "from ilmlock import logic; logic.build()"
+
+logic: $(LOGIC)
+
+# Regenerates the committed gm/ID and delay tables from kit sweeps.
+tables: build/setup.done
+	$(PYTHON) -m ilmlock.tables
+
+# ------------------------------------------------------------------------------
+# Tests
+# ------------------------------------------------------------------------------
+test: build/setup.done
+	$(PYTHON) -m pytest -q tests
+
+# ------------------------------------------------------------------------------
+# Benches at one corner
+# ------------------------------------------------------------------------------
+loop: $(LOGIC)
+	signoff sim $(CONFIG) loop --corner $(CORNER) --samples 0
+	cp build/signoff/ilmlock.sim.loop/spec/loop/$(CORNER)/lock.png doc/lock_$(CORNER).png
+
+osc: build/setup.done
+	signoff sim $(CONFIG) osc --corner $(CORNER) --samples 0
+
+restart divq: build/setup.done
+	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
+
+# ------------------------------------------------------------------------------
+# Sign-off
+# ------------------------------------------------------------------------------
+signoff: $(LOGIC)
+	signoff run $(CONFIG)
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,132 @@
+decision, delay and offset of bbpd
+* ==============================================================================
+* bbpd.sp: decision threshold and clock-to-output delay of the detector
+* ==============================================================================
+* A first reference edge at 1 ns sets early to its preset, and the second at
+* 3 ns decides on a fb edge placed at 3 ns + shift. A bisection on shift finds
+* where the decision flips, and offset is the fb crossing time less the ref pin
+* crossing time there. The decision and delay are then taken 5, 1 and 0.1 ps
+* to either side, each from the opposite preset so that early switches. The
+* step is 1 ps here, finer than the loop's, because the threshold is resolved
+* to 0.1 ps.
+
+.param shift = 0
+.param preset = 1
+
+* ------------------------------------------------------------------------------
+* Supplies and sources
+* ------------------------------------------------------------------------------
+vdd    vdd     0       {vdd}
+vss    vss     0       0
+vref   ref_src 0       pulse(0 {vdd} 1n 100p 100p 0.9n 2n)
+rref   ref_src ref     50
+vfbn   fbn_src 0       pwl(0 {vdd*(1-preset)} 1.8n {vdd*(1-preset)} 1.84n {vdd} {3n+shift} {vdd} {3.04n+shift} 0)
+vfbp   fbp_src 0       pwl(0 {vdd*preset} 1.8n {vdd*preset} 1.84n 0 {3n+shift} 0 {3.04n+shift} {vdd})
+rfbn   fbn_src fbn_in  100
+rfbp   fbp_src fbp_in  100
+
+* ------------------------------------------------------------------------------
+* Feedback drivers, as strong as those in div16
+* ------------------------------------------------------------------------------
+xfb    fbn_in  vss vss vdd vdd fb  sky130_fd_sc_hd__inv_1
+xfbb   fbp_in  vss vss vdd vdd fbb sky130_fd_sc_hd__inv_1
+cfb    fb      vss     15f
+cfbb   fbb     vss     15f
+
+* ------------------------------------------------------------------------------
+* Detector and its loads
+* ------------------------------------------------------------------------------
+xpd    vdd vss ref fb fbb early refo bbpd
+xle    early   vss vss vdd vdd early_n sky130_fd_sc_hd__inv_1
+xlr    refo    vss vss vdd vdd logic_ck sky130_fd_sc_hd__inv_1
+xld    refo    vss vss vdd vdd div_in sky130_fd_sc_hd__inv_1
+
+.options method=trap
+.tran 1p 5n 0 1p
+
+.control
+set num_threads=1
+rusage
+
+* ------------------------------------------------------------------------------
+* Bisection on the fb edge
+* ------------------------------------------------------------------------------
+let low = -150p
+let high = 250p
+let step = 0
+while step < 18
+  let middle = (low + high) / 2
+  alterparam shift = $&middle
+  alterparam preset = 1
+  reset
+  run
+  let half = v(vdd)[0] / 2
+  meas tran decision find v(early) at=4.8n
+  if decision > half
+    let low = middle
+  else
+    let high = middle
+  end
+  let step = step + 1
+end
+let threshold = (low + high) / 2
+
+alterparam shift = $&threshold
+reset
+run
+meas tran t_ref when v(ref)=half rise=2
+meas tran t_fb  when v(fb)=half rise=1 td=2n
+let bbpd_offset_ps = (t_fb - t_ref) / 1p
+print bbpd_offset_ps
+
+* ------------------------------------------------------------------------------
+* Decisions and delays either side
+* ------------------------------------------------------------------------------
+* early is 1 when fb rises before the threshold, so that run starts from 0.
+foreach side -5p 5p
+  let shifted = threshold + $side
+  let start = $side > 0
+  alterparam shift = $&shifted
+  alterparam preset = $&start
+  reset
+  run
+  meas tran t_ref when v(ref)=half rise=2
+  meas tran decision find v(early) at=4.8n
+  let expected = $side < 0
+  let bbpd_decision_error = abs((decision > half) - expected)
+  if expected > 0
+    meas tran t_out when v(early)=half rise=1 td=t_ref
+  else
+    meas tran t_out when v(early)=half fall=1 td=t_ref
+  end
+  let bbpd_side_ps = $side / 1p
+  let bbpd_delay_ps = (t_out - t_ref) / 1p
+  print bbpd_side_ps bbpd_decision_error bbpd_delay_ps
+end
+
+* Within 1 ps the latch resolves slowly, which these runs time.
+foreach side -1p 1p -0.1p 0.1p
+  let shifted = threshold + $side
+  let start = $side > 0
+  alterparam shift = $&shifted
+  alterparam preset = $&start
+  reset
+  run
+  meas tran t_ref when v(ref)=half rise=2
+  meas tran decision find v(early) at=4.8n
+  let expected = $side < 0
+  let bbpd_near_error = abs((decision > half) - expected)
+  if expected > 0
+    meas tran t_out when v(early)=half rise=1 td=t_ref
+  else
+    meas tran t_out when v(early)=half fall=1 td=t_ref
+  end
+  let bbpd_near_ps = $side / 1p
+  let bbpd_near_delay_ps = (t_out - t_ref) / 1p
+  print bbpd_near_ps bbpd_near_error bbpd_near_delay_ps
+end
+
+rusage
+.endc
+
+.end

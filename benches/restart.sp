@@ -1,0 +1,98 @@
+restart of div16 from the reference pin
+* ==============================================================================
+* restart.sp: first feedback edge after a restart, four clock phases
+* ==============================================================================
+* arm rises while the reference is low, the reference edge at 12 ns restarts
+* div16, and the first fb rising edge is timed from the reference pin. The run
+* is repeated with the reference edge leading the next clk edge at the div16
+* pin by about 100, 250, 400 and 550 ps, which keeps it clear of the sampling
+* edge at every corner. A clk edge is counted when it lies between the refo
+* edge and the fb edge. The designed count is 16.
+
+.param cph = 225p
+
+* ------------------------------------------------------------------------------
+* Supplies and sources
+* ------------------------------------------------------------------------------
+vdd    vdd     0       {vdd}
+vss    vss     0       0
+vref   ref_src 0       pulse(0 {vdd} 2n 100p 100p 4.9n 10n)
+rref   ref_src ref     50
+vclk   clk_src 0       pulse(0 {vdd} {cph} 40p 40p 272.5p 625p)
+rclk   clk_src clk_in  100
+varm   arm_src 0       pwl(0 0 9n 0 9.1n {vdd} 19n {vdd} 19.1n 0)
+rarm   arm_src arm_in  100
+
+* ------------------------------------------------------------------------------
+* Drivers
+* ------------------------------------------------------------------------------
+xclkb  clk_in  vss vss vdd vdd clk sky130_fd_sc_hd__clkbuf_2
+xarmb  arm_in  vss vss vdd vdd arm sky130_fd_sc_hd__buf_2
+
+* ------------------------------------------------------------------------------
+* Blocks
+* ------------------------------------------------------------------------------
+xpd    vdd vss ref fb fbb early refo bbpd
+xdiv   vdd vss clk refo arm fb fbb s7 s6 s5 s4 s3 s2 s1 s0 div16
+
+* ------------------------------------------------------------------------------
+* Logic inputs
+* ------------------------------------------------------------------------------
+xle    early   vss vss vdd vdd early_n sky130_fd_sc_hd__inv_1
+xlr    refo    vss vss vdd vdd logic_ck sky130_fd_sc_hd__inv_1
+xl7    s7      vss vss vdd vdd s7_n sky130_fd_sc_hd__inv_1
+xl6    s6      vss vss vdd vdd s6_n sky130_fd_sc_hd__inv_1
+xl5    s5      vss vss vdd vdd s5_n sky130_fd_sc_hd__inv_1
+xl4    s4      vss vss vdd vdd s4_n sky130_fd_sc_hd__inv_1
+xl3    s3      vss vss vdd vdd s3_n sky130_fd_sc_hd__inv_1
+xl2    s2      vss vss vdd vdd s2_n sky130_fd_sc_hd__inv_1
+xl1    s1      vss vss vdd vdd s1_n sky130_fd_sc_hd__inv_1
+xl0    s0      vss vss vdd vdd s0_n sky130_fd_sc_hd__inv_1
+
+* ------------------------------------------------------------------------------
+* Start state
+* ------------------------------------------------------------------------------
+* The counter starts from the legal state 1111 0000 (j0 first), whose fb edges
+* do not fall on the designed ones, and the synchroniser from 0.
+.ic v(xdiv.j0_s)=0 v(xdiv.j1_s)=0 v(xdiv.j2_s)=0 v(xdiv.j3_s)=0
++   v(xdiv.j4_s)={vdd} v(xdiv.j5_s)={vdd} v(xdiv.j6_s)={vdd} v(xdiv.j7_s)={vdd}
++   v(xdiv.r1_s)={vdd} v(xdiv.r2_s)={vdd}
+
+.options method=trap
+.tran 1p 30n 0 6.25p
+
+.control
+set num_threads=1
+rusage
+
+* ------------------------------------------------------------------------------
+* One run for each clock phase
+* ------------------------------------------------------------------------------
+foreach phase 225p 375p 525p 50p
+  alterparam cph = $phase
+  reset
+  run
+
+  let half = v(vdd)[0] / 2
+  meas tran t_ref   when v(ref)=half rise=2
+  meas tran t_clk0  when v(clk)=half rise=20
+  meas tran t_clk1  when v(clk)=half rise=21
+  let t_from = t_ref + 2n
+  meas tran t_fall  when v(fb)=half fall=1 td=t_from
+  meas tran t_fb    when v(fb)=half rise=1 td=t_fall
+  meas tran t_refo  when v(refo)=half rise=1 td=t_ref
+  meas tran t_next  when v(clk)=half rise=1 td=t_refo
+
+  let period = t_clk1 - t_clk0
+  let restart_lead_ps = (t_next - t_ref) / 1p
+  let restart_delay_ns = (t_fb - t_ref) / 1n
+  let restart_cycles = floor((t_fb - t_next) / period) + 1
+  let restart_error_cycles = restart_cycles - 16
+  let restart_residual_ps = (t_fb - t_ref - 10n) / 1p
+  print restart_lead_ps restart_delay_ns restart_cycles restart_error_cycles restart_residual_ps
+end
+
+rusage
+.endc
+
+.end

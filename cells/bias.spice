@@ -1,0 +1,89 @@
+* ==============================================================================
+* bias.spice: beta-multiplier reference and oscillator bias levels
+* ==============================================================================
+* The reference runs 50 uA. vbp and vbpc bias the oscillator's PMOS cascode
+* tail: the tail in dco is 50 copies of the unit pair here (xpu, xpuc, each
+* pfet_01v8 w=20 l=0.5), so it carries 50 x 50 uA = 2.5 mA at typical.
+* fhi is the fine-bank control level of high capacitance and flo the level of
+* low capacitance.
+* Diffusions are 0.29 um long and shared between fingers.
+
+.subckt bias vdd vss vbp vbpc vbn flo fhi fg3 fg2 fg1 fg0
+
+* ------------------------------------------------------------------------------
+* Beta multiplier
+* ------------------------------------------------------------------------------
+xn1   vbn   vbn   vss   vss   sky130_fd_pr__nfet_01v8 w=5  l=1 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6    ; K = 1
+xn2   pg    vbn   nsrc  vss   sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=3.2 as=4.35 pd=17.2 ps=25.6     ; K = 4
+xrs   nsrc  vss   vss   sky130_fd_pr__res_high_po w=1 l=6.4                                           ; sets 50 uA
+xp1   vbn   pg    vdd   vdd   sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=11.2 ps=22.4    ; mirror 1:1
+xp2   pg    pg    vdd   vdd   sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=11.2 ps=22.4
+
+* start-up leg
+xs1   start vss   vdd   vdd   sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; weak pull-up, 1 uA
+xs2   start vbn   vss   vss   sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58    ; releases once running
+xs3   pg    start vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; kicks pg low
+
+* ------------------------------------------------------------------------------
+* Tail bias, low-voltage cascode mirror
+* ------------------------------------------------------------------------------
+xn3   vbp   vbn   vss   vss   sky130_fd_pr__nfet_01v8 w=5  l=1 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6    ; 50 uA
+xpu   pum   vbp   vdd   vdd   sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=21 ps=42     ; tail unit, W/L 40
+xpuc  vbp   vbpc  pum   vdd   sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=21 ps=42     ; cascode unit
+xn4   vbpc  vbn   vss   vss   sky130_fd_pr__nfet_01v8 w=5  l=1 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6    ; 50 uA
+xpcb  vbpc  vbpc  vdd   vdd   sky130_fd_pr__pfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.6 ps=6.6     ; 1/7 unit, tail vds about 0.2 V
+
+* ------------------------------------------------------------------------------
+* Fine-bank levels
+* ------------------------------------------------------------------------------
+* flo and fhi come from matched sources into matched resistors. The fine step
+* grows with fhi - flo, fhi = (15 uA + fg x 5.5 uA) x R, about 20 to 130 mV.
+xp3   flo   pg    vdd   vdd   sky130_fd_pr__pfet_01v8 w=1.5 l=1 nf=1 ad=0.44 as=0.44 pd=3.58 ps=3.58  ; 7.5 uA
+xrlo  flo   vss   vss   sky130_fd_pr__res_high_po w=1 l=3                                             ; flo about 10 mV
+
+xp4   fhi   pg    vdd   vdd   sky130_fd_pr__pfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58    ; I0, 15 uA
+xrhi  fhi   vss   vss   sky130_fd_pr__res_high_po w=1 l=3                                             ; matches xrlo
+
+* fine-gain trim, binary current steps into the fhi resistor
+xi3n  fgb3  fg3   vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xi3p  fgb3  fg3   vdd   vdd   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xb3   fs3    pg     vdd   vdd   sky130_fd_pr__pfet_01v8 w=8.8 l=1 nf=1 ad=2.55 as=2.55 pd=18.18 ps=18.18  ; 8 x 5.5 uA
+xw3   fhi     fgb3  fs3   vdd   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+xi2n  fgb2  fg2   vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xi2p  fgb2  fg2   vdd   vdd   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xb2   fs2    pg     vdd   vdd   sky130_fd_pr__pfet_01v8 w=4.4 l=1 nf=1 ad=1.28 as=1.28 pd=9.38 ps=9.38  ; 4 x 5.5 uA
+xw2   fhi     fgb2  fs2   vdd   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+xi1n  fgb1  fg1   vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xi1p  fgb1  fg1   vdd   vdd   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xb1   fs1    pg     vdd   vdd   sky130_fd_pr__pfet_01v8 w=2.2 l=1 nf=1 ad=0.64 as=0.64 pd=4.98 ps=4.98  ; 2 x 5.5 uA
+xw1   fhi     fgb1  fs1   vdd   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+xi0n  fgb0  fg0   vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xi0p  fgb0  fg0   vdd   vdd   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xb0   fs0    pg     vdd   vdd   sky130_fd_pr__pfet_01v8 w=1.1 l=1 nf=1 ad=0.32 as=0.32 pd=2.78 ps=2.78  ; 1 x 5.5 uA
+xw0   fhi     fgb0  fs0   vdd   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+cw_vbn    vbn    vss  5f      ; 50 um local
+cw_pg     pg     vss  8f      ; 80 um, mirror row
+cw_nsrc   nsrc   vss  2f
+cw_start  start  vss  2f
+cw_pum    pum    vss  2f
+cw_vbp    vbp    vss  30f     ; 300 um route to the oscillator tail
+cw_vbpc   vbpc   vss  30f     ; 300 um route to the oscillator tail
+cw_flo    flo    vss  30f     ; 300 um route to the fine bank
+cw_fhi    fhi    vss  30f     ; 300 um route to the fine bank
+cw_fgb3   fgb3   vss  1f
+cw_fgb2   fgb2   vss  1f
+cw_fgb1   fgb1   vss  1f
+cw_fgb0   fgb0   vss  1f
+cw_fs3    fs3    vss  1f
+cw_fs2    fs2    vss  1f
+cw_fs1    fs1    vss  1f
+cw_fs0    fs0    vss  1f
+
+.ends bias

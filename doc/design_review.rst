@@ -1,0 +1,109 @@
+.. ==============================================================================
+.. design_review.rst: review findings and the tests that cover them
+.. ==============================================================================
+
+=====================
+ilmlock design review
+=====================
+
+1. Findings of the plan review
+==============================
+
+The plan was reviewed before design work by reviewers who had no part in it.
+Each finding is kept below as its failing case, its severity, the fix now in
+the design and the test or run that covers it. "Not yet covered" means that
+the part or bench that would show it is not built yet, and the finding stands
+in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - An averaged XOR reads the rising plus the falling gap, so a spacing
+       pass that moves only rising edges settles at 156.25 - e ps and
+       mirrors the error into duty.
+     - High
+     - The spacing pass steps a phase's rising and falling skews together,
+       between a duty pass and a last duty pass.
+     - Not yet covered. The trim logic and the divbuf bench are not built.
+   * - R2
+     - Two gears leave a 20 to 60 ps limit cycle and a 1.5 to 3 LSB
+       integral error at the hand-over, so lock is never reached or is
+       lost again.
+     - High
+     - Gears halve Kp and Ki after every three sign changes, the integral
+       is loaded with its 16-cycle mean at each step, and the loop latency
+       is one cycle.
+     - loop_filter Icarus testbench (gear steps, mean load). Loop bench row
+       handover (the last 64 cycles in the tracking gear). The model's
+       relock sweep is not yet covered.
+   * - R3
+     - No fixed fine step meets both the 0.25 MHz LSB and a span over the
+       coarse step at every corner.
+     - High
+     - Coarse step 17.5 MHz, a 4-bit fine-gain trim on fhi set once so the
+       span is 1.3 coarse steps.
+     - osc bench at three corners, with fg chosen by the fine_cal rule.
+   * - R4
+     - A locked fine code near either end of the bank saturates on drift
+       and forces a band search during relock.
+     - High
+     - Band choice nearest mid-range, recentring at standby entry, band
+       steps only at an end of the bank with hysteresis.
+     - Not yet covered. The model relock runs from codes 5 and 122 are not
+       built.
+   * - R5
+     - Restart released from a logic flip-flop varies by about 1.2 ns over
+       the corners.
+     - High
+     - div16 resynchronises the buffered reference edge with two
+       flip-flops clocked by ti.
+     - restart bench at three corners.
+   * - R6
+     - A binary fine bank steps backwards at the 63 to 64 carry on about
+       41% of dies.
+     - High
+     - Seven unary groups of 16 units and four binary groups, units sized
+       for 6% mismatch or less.
+     - osc bench with 8 fixed-seed mismatch samples at typical (rows
+       fine_lsb_mismatch and fine_monotonic_mismatch).
+   * - R7
+     - The trim bench and the loop take far longer than planned.
+     - Medium
+     - Two-pole XOR averages, one device a group of bank units, one fixed
+       maximum step, measured run times.
+     - Recorded CPU times of the osc and loop runs, and the CPU time of
+       every ngspice run printed by CI.
+   * - R8
+     - A tracking Kp of 0.5 to 1 LSB gives a bandwidth near 10 MHz.
+     - Low
+     - Gear steps continue to a tracking gear of about Kp 1/16 LSB.
+     - Not yet covered. The model's bandwidth bench is not built.
+   * - R9
+     - Two free-running dividers can restart with Q leading I.
+     - Medium
+     - divq is two TSPC latches in one master-slave loop.
+     - divq bench from several initial states.
+   * - R10
+     - Swapping bounds the comparator offset but does not cancel it.
+     - Medium
+     - The comparator is sized for 3.6 mV at 3 sigma.
+     - Not yet covered. The divbuf mismatch samples are not built.
+   * - R11
+     - With the off node at the supply, a coarse switch sees 2.3 to 2.5 V.
+     - Medium
+     - The off node is biased near 1.2 V.
+     - osc bench prints the largest voltage across any bank device.
+   * - R12
+     - The decision enters the logic within a nanosecond of the reference
+       edge, so the latency is 0 or 1 cycle.
+     - Low
+     - The logic samples the decision on the falling reference edge.
+     - loop_filter Icarus testbench and the loop bench both run with one
+       cycle of latency.

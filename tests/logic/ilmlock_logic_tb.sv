@@ -1,0 +1,115 @@
+// =============================================================================
+// ilmlock_logic_tb.sv: start sequence and loop latency of the logic
+// =============================================================================
+`timescale 1ns / 1ps
+
+module ilmlock_logic_tb;
+
+    // -------------------------------------------------------------------------
+    // Device
+    // -------------------------------------------------------------------------
+    logic       reference = 1'b1;
+    logic       reset_n   = 1'b0;
+    logic       early_n   = 1'b1;
+    logic [4:0] coarse;
+    logic [6:0] fine_unary;
+    logic [3:0] fine_binary;
+    logic [3:0] fine_gain;
+    logic       arm;
+    logic       sleep;
+    logic [3:0] gear;
+
+    ilmlock_logic dut (
+        .ref_n         (~reference),
+        .reset_n       (reset_n),
+        .early_n       (early_n),
+        .preset_coarse (5'd16),
+        .preset_fine   (7'd64),
+        .preset_gain   (4'd8),
+        .coarse        (coarse),
+        .fine_unary    (fine_unary),
+        .fine_binary   (fine_binary),
+        .fine_gain     (fine_gain),
+        .arm           (arm),
+        .sleep         (sleep),
+        .gear          (gear)
+    );
+
+    // Reference rises at every multiple of 10 ns
+    always #5 reference = ~reference;
+
+    // -------------------------------------------------------------------------
+    // Checks
+    // -------------------------------------------------------------------------
+    int passed = 0;
+    int failed = 0;
+
+    task automatic check(input bit ok, input string what);
+        if (ok)
+            passed++;
+        else begin
+            failed++;
+            $display("FAIL %0t %s", $time, what);
+        end
+    endtask
+
+    function automatic int units();
+        int total;
+        total = int'(fine_binary);
+        for (int k = 0; k < 7; k++)
+            total += 16 * fine_unary[k];
+        return total;
+    endfunction
+
+    // The detector's decision settles 1 ns after each rising reference edge
+    task automatic decide_at(input real time_ns, input bit early);
+        #(time_ns - $realtime);
+        early_n = ~early;
+    endtask
+
+    // -------------------------------------------------------------------------
+    // Sequence
+    // -------------------------------------------------------------------------
+    realtime arm_rise = 0.0;
+    realtime arm_fall = 0.0;
+
+    always @(posedge arm) arm_rise = $realtime;
+    always @(negedge arm) arm_fall = $realtime;
+
+    initial begin
+        #12 reset_n = 1'b1;
+
+        // Presets at the first edge
+        #9;
+        check(coarse == 5'd16, "coarse preset");
+        check(fine_gain == 4'd8, "fine-gain preset");
+        check(units() == 64, "fine preset");
+        check(sleep == 1'b0, "sleep low");
+
+        // Decision at the restart edge is ignored
+        decide_at(31.0, 1'b0);
+        decide_at(41.0, 1'b1);
+        decide_at(51.0, 1'b0);
+        decide_at(61.0, 1'b1);
+
+        #1;
+        check(arm_rise == 25.0, $sformatf("arm rises at the falling edge before the restart edge (%0t)", arm_rise));
+        check(arm_fall == 35.0, $sformatf("arm falls at the falling edge after it (%0t)", arm_fall));
+    end
+
+    // The code for each edge is read 1 ns after it
+    initial begin
+        #41 check(units() == 64, "no update from the decision at the restart edge");
+        #9  check(units() == 64, "code steady before the next edge");
+        #1  check(units() == 81, "decision at edge 40 reaches the code at edge 50");
+        #10 check(units() == 48, "decision at edge 50 reaches the code at edge 60");
+        #10 check(units() == 81, "decision at edge 60 reaches the code at edge 70");
+
+        $display("ilmlock_logic passed = %0d", passed);
+        $display("ilmlock_logic failed = %0d", failed);
+        if (failed != 0)
+            $fatal(1, "ilmlock_logic bench failed");
+        $finish;
+    end
+
+endmodule
