@@ -3,12 +3,13 @@ decision, delay and offset of bbpd
 * bbpd.sp: decision threshold and clock-to-output delay of the detector
 * ==============================================================================
 * A first reference edge at 1 ns sets early to its preset, and the second at
-* 3 ns decides on a fb edge placed at 3 ns + shift. A bisection on shift finds
-* where the decision flips, and offset is the fb crossing time less the ref pin
-* crossing time there. The decision and delay are then taken 5, 1 and 0.1 ps
-* to either side, each from the opposite preset so that early switches. The
-* step is 1 ps here, finer than the loop's, because the threshold is resolved
-* to 0.1 ps.
+* 3 ns decides on a fb edge placed at 3 ns + shift. One bisection on shift
+* from each preset finds where the decision flips, and offset is the fb
+* crossing time less the ref pin crossing time midway between the two. The
+* decision and delay are then taken 5 ps to either side of that point, each
+* from the opposite preset so that early switches, and the decision alone at
+* 1 and 0.1 ps. The step is 1 ps here, finer than the loop's, because the
+* threshold is resolved to well under 1 ps.
 
 .param shift = 0
 .param preset = 1
@@ -26,7 +27,7 @@ rfbn   fbn_src fbn_in  100
 rfbp   fbp_src fbp_in  100
 
 * ------------------------------------------------------------------------------
-* Feedback drivers, as strong as those in div16
+* Feedback drivers, a little weaker than those in div16
 * ------------------------------------------------------------------------------
 xfb    fbn_in  vss vss vdd vdd fb  sky130_fd_sc_hd__inv_1
 xfbb   fbp_in  vss vss vdd vdd fbb sky130_fd_sc_hd__inv_1
@@ -51,29 +52,58 @@ rusage
 * ------------------------------------------------------------------------------
 * Bisection on the fb edge
 * ------------------------------------------------------------------------------
-let low = -150p
-let high = 250p
-let step = 0
-while step < 18
-  let middle = (low + high) / 2
-  alterparam shift = $&middle
+* Values that outlive a run are kept in variables, since each run starts a
+* new plot.
+set low = -150e-12
+set high = 250e-12
+repeat 18
+  let middle = ($low + $high) / 2
+  set shifted = "$&middle"
+  alterparam shift = $shifted
   alterparam preset = 1
   reset
   run
   let half = v(vdd)[0] / 2
   meas tran decision find v(early) at=4.8n
-  if decision > half
-    let low = middle
+  if decision gt half
+    set low = $shifted
   else
-    let high = middle
+    set high = $shifted
   end
-  let step = step + 1
 end
-let threshold = (low + high) / 2
+let middle = ($low + $high) / 2
+set late_edge = "$&middle"
 
-alterparam shift = $&threshold
+* The same search from preset 0 finds where an early decision still lands.
+* Between the two the latch does not resolve before the reference falls.
+set low = -150e-12
+set high = 250e-12
+repeat 18
+  let middle = ($low + $high) / 2
+  set shifted = "$&middle"
+  alterparam shift = $shifted
+  alterparam preset = 0
+  reset
+  run
+  let half = v(vdd)[0] / 2
+  meas tran decision find v(early) at=4.8n
+  if decision gt half
+    set low = $shifted
+  else
+    set high = $shifted
+  end
+end
+let middle = ($low + $high) / 2
+let bbpd_dead_zone_ps = ($late_edge - middle) / 1p
+print bbpd_dead_zone_ps
+let middle = ($late_edge + middle) / 2
+set threshold = "$&middle"
+
+alterparam shift = $threshold
+alterparam preset = 1
 reset
 run
+let half = v(vdd)[0] / 2
 meas tran t_ref when v(ref)=half rise=2
 meas tran t_fb  when v(fb)=half rise=1 td=2n
 let bbpd_offset_ps = (t_fb - t_ref) / 1p
@@ -83,47 +113,49 @@ print bbpd_offset_ps
 * Decisions and delays either side
 * ------------------------------------------------------------------------------
 * early is 1 when fb rises before the threshold, so that run starts from 0.
-foreach side -5p 5p
-  let shifted = threshold + $side
-  let start = $side > 0
-  alterparam shift = $&shifted
-  alterparam preset = $&start
+foreach side -5e-12 5e-12
+  let moved = $threshold + ($side)
+  let later = ($side) gt 0
+  set shifted = "$&moved"
+  set preset = "$&later"
+  alterparam shift = $shifted
+  alterparam preset = $preset
   reset
   run
+  let half = v(vdd)[0] / 2
+  let expected = ($side) lt 0
   meas tran t_ref when v(ref)=half rise=2
   meas tran decision find v(early) at=4.8n
-  let expected = $side < 0
-  let bbpd_decision_error = abs((decision > half) - expected)
-  if expected > 0
+  let bbpd_decision_error = abs((decision gt half) - expected)
+  if expected gt 0
     meas tran t_out when v(early)=half rise=1 td=t_ref
   else
     meas tran t_out when v(early)=half fall=1 td=t_ref
   end
-  let bbpd_side_ps = $side / 1p
+  let bbpd_side_ps = ($side) / 1p
   let bbpd_delay_ps = (t_out - t_ref) / 1p
   print bbpd_side_ps bbpd_decision_error bbpd_delay_ps
 end
 
-* Within 1 ps the latch resolves slowly, which these runs time.
-foreach side -1p 1p -0.1p 0.1p
-  let shifted = threshold + $side
-  let start = $side > 0
-  alterparam shift = $&shifted
-  alterparam preset = $&start
+* Within 1 ps of the threshold the latch may not resolve before the reference
+* falls, and early then keeps its preset. These runs print the decision and
+* the level of early 1.8 ns after the edge, as a share of the supply.
+foreach side -1e-12 1e-12 -0.1e-12 0.1e-12
+  let moved = $threshold + ($side)
+  let later = ($side) gt 0
+  set shifted = "$&moved"
+  set preset = "$&later"
+  alterparam shift = $shifted
+  alterparam preset = $preset
   reset
   run
-  meas tran t_ref when v(ref)=half rise=2
+  let half = v(vdd)[0] / 2
+  let expected = ($side) lt 0
   meas tran decision find v(early) at=4.8n
-  let expected = $side < 0
-  let bbpd_near_error = abs((decision > half) - expected)
-  if expected > 0
-    meas tran t_out when v(early)=half rise=1 td=t_ref
-  else
-    meas tran t_out when v(early)=half fall=1 td=t_ref
-  end
-  let bbpd_near_ps = $side / 1p
-  let bbpd_near_delay_ps = (t_out - t_ref) / 1p
-  print bbpd_near_ps bbpd_near_error bbpd_near_delay_ps
+  let bbpd_near_ps = ($side) / 1p
+  let bbpd_near_error = abs((decision gt half) - expected)
+  let bbpd_near_level = decision / v(vdd)[0]
+  print bbpd_near_ps bbpd_near_error bbpd_near_level
 end
 
 rusage

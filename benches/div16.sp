@@ -58,14 +58,15 @@ rusage
 * State after each clk edge
 * ------------------------------------------------------------------------------
 let half = v(vdd)[0] / 2
-meas tran t_clk1 when v(clk)=half rise=1
-meas tran t_clk9 when v(clk)=half rise=9
-let period = (t_clk9 - t_clk1) / 8
+meas tran t_clk1  when v(clk)=half rise=1
+meas tran t_clk20 when v(clk)=half rise=20
+meas tran t_clk36 when v(clk)=half rise=36
+let period = (t_clk36 - t_clk20) / 16
 
 let edge = 0
 let div16_correct_cycles = -1
 let div16_start_legal = -1
-while edge < 30
+while edge lt 30
   let t_read = t_clk1 + edge * period - 20p
   meas tran q0 find v(s0) at=t_read
   meas tran q1 find v(s1) at=t_read
@@ -75,20 +76,20 @@ while edge < 30
   meas tran q5 find v(s5) at=t_read
   meas tran q6 find v(s6) at=t_read
   meas tran q7 find v(s7) at=t_read
-  let b0 = q0 > half
-  let b1 = q1 > half
-  let b2 = q2 > half
-  let b3 = q3 > half
-  let b4 = q4 > half
-  let b5 = q5 > half
-  let b6 = q6 > half
-  let b7 = q7 > half
+  let b0 = q0 gt half
+  let b1 = q1 gt half
+  let b2 = q2 gt half
+  let b3 = q3 gt half
+  let b4 = q4 gt half
+  let b5 = q5 gt half
+  let b6 = q6 gt half
+  let b7 = q7 gt half
   let changes = abs(b0 - b1) + abs(b1 - b2) + abs(b2 - b3) + abs(b3 - b4) + abs(b4 - b5) + abs(b5 - b6) + abs(b6 - b7)
-  if edge = 0
-    let div16_start_legal = changes <= 1
+  if edge eq 0
+    let div16_start_legal = changes le 1
   end
-  if div16_correct_cycles < 0
-    if changes <= 1
+  if div16_correct_cycles lt 0
+    if changes le 1
       let div16_correct_cycles = edge
     end
   end

@@ -4,17 +4,22 @@ restart of div16 from the reference pin
 * ==============================================================================
 * arm rises while the reference is low, the reference edge at 12 ns restarts
 * div16, and the first fb rising edge is timed from the reference pin. The run
-* is repeated with the reference edge leading the next clk edge at the div16
-* pin by about 100, 250, 400 and 550 ps, which keeps it clear of the sampling
-* edge at every corner. A clk edge is counted when it lies between the refo
-* edge and the fb edge. The designed count is 16.
+* is repeated with the reference pin edge leading the next clk edge at the
+* div16 pin by about 320, 420, 520 and 620 ps. An earlier clk edge falls in
+* the setup time of the synchroniser at ss_125C_1v71 (a lead of 198 ps gave 17
+* cycles there), so these phases keep clear of it at every corner. A clk edge is
+* counted when it lies between the refo edge and the fb edge. The designed
+* count is 16. div16 and bbpd have supplies of their own, so that their power
+* can be read.
 
-.param cph = 225p
+.param cph = 375p
 
 * ------------------------------------------------------------------------------
 * Supplies and sources
 * ------------------------------------------------------------------------------
 vdd    vdd     0       {vdd}
+vdiv   vdd_div 0       {vdd}
+vpd    vdd_pd  0       {vdd}
 vss    vss     0       0
 vref   ref_src 0       pulse(0 {vdd} 2n 100p 100p 4.9n 10n)
 rref   ref_src ref     50
@@ -32,8 +37,8 @@ xarmb  arm_in  vss vss vdd vdd arm sky130_fd_sc_hd__buf_2
 * ------------------------------------------------------------------------------
 * Blocks
 * ------------------------------------------------------------------------------
-xpd    vdd vss ref fb fbb early refo bbpd
-xdiv   vdd vss clk refo arm fb fbb s7 s6 s5 s4 s3 s2 s1 s0 div16
+xpd    vdd_pd  vss ref fb fbb early refo bbpd
+xdiv   vdd_div vss clk refo arm fb fbb s7 s6 s5 s4 s3 s2 s1 s0 div16
 
 * ------------------------------------------------------------------------------
 * Logic inputs
@@ -68,7 +73,7 @@ rusage
 * ------------------------------------------------------------------------------
 * One run for each clock phase
 * ------------------------------------------------------------------------------
-foreach phase 225p 375p 525p 50p
+foreach phase 375p 475p 575p 50p
   alterparam cph = $phase
   reset
   run
@@ -91,6 +96,15 @@ foreach phase 225p 375p 525p 50p
   let restart_residual_ps = (t_fb - t_ref - 10n) / 1p
   print restart_lead_ps restart_delay_ns restart_cycles restart_error_cycles restart_residual_ps
 end
+
+* ------------------------------------------------------------------------------
+* Supply power over the last reference period of the last run
+* ------------------------------------------------------------------------------
+meas tran div16_current avg i(vdiv) from=20n to=30n
+meas tran bbpd_current  avg i(vpd)  from=20n to=30n
+let div16_power_uw = -div16_current * v(vdd)[0] / 1u
+let bbpd_power_uw = -bbpd_current * v(vdd)[0] / 1u
+print div16_power_uw bbpd_power_uw
 
 rusage
 .endc

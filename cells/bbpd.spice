@@ -26,7 +26,10 @@ cw_ro  refo    vss     15f                                                      
 * ------------------------------------------------------------------------------
 * StrongARM latch
 * ------------------------------------------------------------------------------
-* fb pulls on side a, so out_a falls when fb is above fbb.
+* fb pulls on side a, so out_a falls when fb is above fbb. xshort ties the
+* two sides, so the side that started to fall keeps a path to the tail when
+* its own input swings to 0 during the decision. Without it the latch hangs
+* half way for fb edges within about 10 ps of the threshold.
 xtail  tail    ck      vss     vss  sky130_fd_pr__nfet_01v8 w=2     l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   ; tail, 2x one input device
 xina   node_a  fb      tail    vss  sky130_fd_pr__nfet_01v8 w=1     l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   ; input, 2 fF on fb
 xinb   node_b  fbb     tail    vss  sky130_fd_pr__nfet_01v8 w=1     l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   ; as xina
@@ -34,6 +37,7 @@ xlna   out_a   out_b   node_a  vss  sky130_fd_pr__nfet_01v8 w=1     l=0.15 nf=1 
 xlnb   out_b   out_a   node_b  vss  sky130_fd_pr__nfet_01v8 w=1     l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   ; as xlna
 xlpa   out_a   out_b   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1     l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   ; regeneration, equal to the nfet
 xlpb   out_b   out_a   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1     l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   ; as xlpa
+xshort node_a  vdd     node_b  vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 nf=1 ad=0.122  as=0.122  pd=1.42   ps=1.42   ; keeps a path for the falling side, minimum
 xpoa   out_a   ck      vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 nf=1 ad=0.122  as=0.122  pd=1.42   ps=1.42   ; precharge within 5 ns, minimum
 xpob   out_b   ck      vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 nf=1 ad=0.122  as=0.122  pd=1.42   ps=1.42   ; as xpoa
 xpna   node_a  ck      vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 nf=1 ad=0.122  as=0.122  pd=1.42   ps=1.42   ; as xpoa

@@ -1,51 +1,61 @@
 * ==============================================================================
 * phbuf.spice: trimmed four-stage phase buffer into 150 fF
 * ==============================================================================
-* The first two stages fall through trimmed footers. Stage one falling sets the
-* rising output edge (tr), stage two falling sets the falling output edge (tf).
-* A higher code switches in more footer width and moves its edge earlier.
+* The first stage is split. na turns on the pull-up of stage two and sets the
+* rising output edge, nb turns on its pull-down and sets the falling edge. Each
+* carries a binary bank of gated MOS capacitors that load it only while their
+* trim bit is high, so a higher code delays its own edge by about 1 ps a step.
+* na rises before nb and nb falls before na, so the two halves of stage two
+* never conduct together and each trim moves one edge alone.
 
 .subckt phbuf vdd vss in out tr4 tr3 tr2 tr1 tr0 tf4 tf3 tf2 tf1 tf0
 
 * ------------------------------------------------------------------------------
-* Stage one, rising trim
+* Split first stage
 * ------------------------------------------------------------------------------
-xp1    n1    in    vdd   vdd  sky130_fd_pr__pfet_01v8 w=1.2   l=0.15 nf=1 ad=0.348  as=0.348  pd=2.98   ps=2.98   ; 3 fF on the divq output
-xn1    n1    in    fr    vss  sky130_fd_pr__nfet_01v8 w=1     l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   ; footer in series, so wider than ratio 2
-xrb    fr    vdd   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; always-on footer, sets the slowest code
-xr4    fr    tr4   vss   vss  sky130_fd_pr__nfet_01v8 w=0.84  l=0.5  nf=1 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   ; 16 units
-xr3    fr    tr3   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.5  nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; 8 units
-xr2    fr    tr2   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42  l=1    nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; 4 units
-xr1    fr    tr1   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42  l=2    nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; 2 units
-xr0    fr    tr0   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42  l=4    nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; 1 unit
+xpa    na    in    vdd   vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.15 nf=1 ad=1.45   as=1.45   pd=10.58  ps=10.58  ; na up well before nb, so a slow na never fights
+xna    na    in    vss   vss  sky130_fd_pr__nfet_01v8 w=1     l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   ; weak, 1.0 ps for one trim unit
+xpb    nb    in    vdd   vdd  sky130_fd_pr__pfet_01v8 w=4     l=0.15 nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   ; weak, 1.4 ps for one trim unit
+xnb    nb    in    vss   vss  sky130_fd_pr__nfet_01v8 w=2     l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   ; nb down well before na
 
 * ------------------------------------------------------------------------------
-* Stage two, falling trim
+* Rising trim on na
 * ------------------------------------------------------------------------------
-xp2    n2    n1    vdd   vdd  sky130_fd_pr__pfet_01v8 w=3     l=0.15 nf=1 ad=0.87   as=0.87   pd=6.58   ps=6.58   ; taper of 3
-xn2    n2    n1    ff    vss  sky130_fd_pr__nfet_01v8 w=2.5   l=0.15 nf=1 ad=0.725  as=0.725  pd=5.58   ps=5.58   ; footer in series
-xfb    ff    vdd   vss   vss  sky130_fd_pr__nfet_01v8 w=1     l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   ; always-on footer
-xf4    ff    tf4   vss   vss  sky130_fd_pr__nfet_01v8 w=2     l=0.5  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   ; 16 units
-xf3    ff    tf3   vss   vss  sky130_fd_pr__nfet_01v8 w=1     l=0.5  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   ; 8 units
-xf2    ff    tf2   vss   vss  sky130_fd_pr__nfet_01v8 w=0.5   l=0.5  nf=1 ad=0.145  as=0.145  pd=1.58   ps=1.58   ; 4 units
-xf1    ff    tf1   vss   vss  sky130_fd_pr__nfet_01v8 w=0.5   l=1    nf=1 ad=0.145  as=0.145  pd=1.58   ps=1.58   ; 2 units
-xf0    ff    tf0   vss   vss  sky130_fd_pr__nfet_01v8 w=0.5   l=2    nf=1 ad=0.145  as=0.145  pd=1.58   ps=1.58   ; 1 unit
+* Each device is a capacitor from na to its trim line, inverted while the line
+* is high and na is below 1.3 V. At l=0.25 a unit is 1.7 times the shortest
+* device, so the driver grows and the fixed load sets less of the stage delay.
+* That keeps the untrimmed duty alike at the three corners.
+xr4    na    tr4   na    vss  sky130_fd_pr__nfet_01v8 w=6.72  l=0.25 nf=1 ad=1.4616 as=1.4616 pd=11.24  ps=11.24  ; 16 units
+xr3    na    tr3   na    vss  sky130_fd_pr__nfet_01v8 w=3.36  l=0.25 nf=1 ad=0.7308 as=0.7308 pd=6.2    ps=6.2    ; 8 units
+xr2    na    tr2   na    vss  sky130_fd_pr__nfet_01v8 w=1.68  l=0.25 nf=1 ad=0.3654 as=0.3654 pd=3.68   ps=3.68   ; 4 units
+xr1    na    tr1   na    vss  sky130_fd_pr__nfet_01v8 w=0.84  l=0.25 nf=1 ad=0.1827 as=0.1827 pd=2.42   ps=2.42   ; 2 units
+xr0    na    tr0   na    vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.25 nf=1 ad=0.0913 as=0.0913 pd=1.79   ps=1.79   ; 1 unit
 
 * ------------------------------------------------------------------------------
-* Stages three and four
+* Falling trim on nb
 * ------------------------------------------------------------------------------
-xp3    n3    n2    vdd   vdd  sky130_fd_pr__pfet_01v8 w=8     l=0.15 nf=2 ad=1.16   as=2.32   pd=9.16   ps=18.32  ; taper of 3
-xn3    n3    n2    vss   vss  sky130_fd_pr__nfet_01v8 w=4     l=0.15 nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   ; as the pfet, ratio 2
-xp4    out   n3    vdd   vdd  sky130_fd_pr__pfet_01v8 w=24    l=0.15 nf=4 ad=3.48   as=4.35   pd=25.74  ps=32.18  ; 150 fF in 35 ps
-xn4    out   n3    vss   vss  sky130_fd_pr__nfet_01v8 w=12    l=0.15 nf=2 ad=1.74   as=3.48   pd=13.16  ps=26.32  ; as the pfet, ratio 2
+xf4    nb    tf4   nb    vss  sky130_fd_pr__nfet_01v8 w=6.72  l=0.25 nf=1 ad=1.4616 as=1.4616 pd=11.24  ps=11.24  ; 16 units
+xf3    nb    tf3   nb    vss  sky130_fd_pr__nfet_01v8 w=3.36  l=0.25 nf=1 ad=0.7308 as=0.7308 pd=6.2    ps=6.2    ; 8 units
+xf2    nb    tf2   nb    vss  sky130_fd_pr__nfet_01v8 w=1.68  l=0.25 nf=1 ad=0.3654 as=0.3654 pd=3.68   ps=3.68   ; 4 units
+xf1    nb    tf1   nb    vss  sky130_fd_pr__nfet_01v8 w=0.84  l=0.25 nf=1 ad=0.1827 as=0.1827 pd=2.42   ps=2.42   ; 2 units
+xf0    nb    tf0   nb    vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.25 nf=1 ad=0.0913 as=0.0913 pd=1.79   ps=1.79   ; 1 unit
+
+* ------------------------------------------------------------------------------
+* Stages two to four
+* ------------------------------------------------------------------------------
+xp2    m     na    vdd   vdd  sky130_fd_pr__pfet_01v8 w=8     l=0.15 nf=2 ad=2.32   as=2.32   pd=18.32  ps=18.32  ; strong, since na falls slowly
+xn2    m     nb    vss   vss  sky130_fd_pr__nfet_01v8 w=2     l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   ; sets the duty at code 16, chain bench
+xp3    n3    m     vdd   vdd  sky130_fd_pr__pfet_01v8 w=10    l=0.15 nf=2 ad=2.9    as=2.9    pd=21.16  ps=21.16  ; taper of 3 into stage four
+xn3    n3    m     vss   vss  sky130_fd_pr__nfet_01v8 w=9     l=0.15 nf=2 ad=2.61   as=2.61   pd=19.16  ps=19.16  ; as xn2
+xp4    out   n3    vdd   vdd  sky130_fd_pr__pfet_01v8 w=32    l=0.15 nf=4 ad=9.28   as=9.28   pd=66.32  ps=66.32  ; 150 fF in about 50 ps
+xn4    out   n3    vss   vss  sky130_fd_pr__nfet_01v8 w=10.5  l=0.15 nf=2 ad=3.045  as=3.045  pd=22.16  ps=22.16  ; as xn2
 
 * ------------------------------------------------------------------------------
 * Wire loads
 * ------------------------------------------------------------------------------
-cw_n1   n1    vss 0.5f  ; stage link, 4 um
-cw_fr   fr    vss 0.5f  ; footer rail, 5 um
-cw_n2   n2    vss 1f    ; stage link, 8 um
-cw_ff   ff    vss 0.5f  ; footer rail, 5 um
+cw_na   na    vss 0.5f  ; first stage to trim bank and stage two, 5 um
+cw_nb   nb    vss 0.5f  ; as na
+cw_m    m     vss 1f    ; stage link, 8 um
 cw_n3   n3    vss 2f    ; stage link, 15 um
 cw_out  out   vss 3f    ; output strap, 25 um
 

@@ -11,7 +11,7 @@
 * i to ti
 * ------------------------------------------------------------------------------
 xpi1   ni    i     vdd   vdd  sky130_fd_pr__pfet_01v8 w=1     l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   ; small, 2.5 fF on the divq output
-xni1   ni    i     vss   vss  sky130_fd_pr__nfet_01v8 w=0.5   l=0.15 nf=1 ad=0.145  as=0.145  pd=1.58   ps=1.58   ; as the pfet, ratio 2
+xni1   ni    i     vss   vss  sky130_fd_pr__nfet_01v8 w=0.5   l=0.15 nf=1 ad=0.145  as=0.145  pd=1.58   ps=1.58   ; ratio 2, near equal edges in tables/delay_inverter.csv
 xpi2   ti    ni    vdd   vdd  sky130_fd_pr__pfet_01v8 w=4     l=0.15 nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   ; div16 clock and logic inverter, 25 fF
 xni2   ti    ni    vss   vss  sky130_fd_pr__nfet_01v8 w=2     l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   ; as the pfet, ratio 2
 

@@ -162,7 +162,7 @@ def deck(coarse, fine, fg, vdd, cycles):
 
     # Tank kick and run
     lines += [f".ic v(xtop.outp)={{vdd/2 + {KICK / 2}}} v(xtop.outn)={{vdd/2 - {KICK / 2}}}",
-              ".options method=trap",
+              ".options method=trap klu bypass=1",
               ".save v(ref) v(xtop.fb) i(vdd) v(gear3) v(gear2) v(gear1) v(gear0)",
               ".control",
               "set num_threads=1",

@@ -17,7 +17,7 @@ from ilmlock import logic, measure, ngspice
 # ------------------------------------------------------------------------------
 VDD            = 1.8
 REFERENCE      = 100e6
-STOP           = 2e-6
+STOP           = 2.4e-6
 COARSE_STEP    = 17.5e6
 FINE_STEP      = 0.18e6
 PRESET_COARSE  = 16
@@ -29,12 +29,14 @@ PRESET_GAIN    = 8
 LOCK_FINE      = 70.3
 TOP_FREQUENCY  = 3.2e9 + PRESET_COARSE * COARSE_STEP + LOCK_FINE * FINE_STEP
 
-# Initial DCO phase that puts the first feedback edge after the restart
-# 100 ps behind the reference edge.
-INITIAL_PHASE  = 140.0
+# Initial DCO phase that puts the first feedback edge after the restart about
+# 115 ps behind the reference edge. A phase 17 degrees higher moves the edge
+# that takes the restart by one clk period and starts the loop 725 ps off.
+INITIAL_PHASE  = 296.0
 
 BLOCKS = ("bias", "dco", "ckbuf", "divq", "tap", "div16", "bbpd")
 
+# Lock criterion of the loop bench
 LOCK_ERROR_LIMIT = 10.0
 FREQ_ERROR_LIMIT = 20.0
 
@@ -202,7 +204,7 @@ def header():
     return "\n".join([f'.lib "{ngspice.KIT}" tt', f'.include "{KIT_CELLS}"', ".temp 27"])
 
 
-def deck(cells=(), stop=STOP, library=logic.LIBRARY, waves="loop.txt"):
+def deck(cells=(), stop=STOP, library=logic.LIBRARY):
     """The loop deck. Blocks named in cells are the transistor cells, the
     others their stand-ins."""
     unknown = set(cells) - set(BLOCKS)
@@ -250,8 +252,8 @@ def deck(cells=(), stop=STOP, library=logic.LIBRARY, waves="loop.txt"):
 vvdd vdd 0 {VDD}
 vvss vss 0 0
 
-* 100 MHz through 50 ohm with 100 ps edges, rising at 5 ns + k * 10 ns
-vreference reference_source vss pulse(0 {VDD} 4.95n 100p 100p 4.9n 10n)
+* 100 MHz through 50 ohm with 100 ps edges, crossing half supply at 5.3 ns + k * 10 ns
+vreference reference_source vss pulse(0 {VDD} 5.25n 100p 100p 4.9n 10n)
 rreference reference_source ref 50
 
 * Reset released after two reference cycles
@@ -282,8 +284,8 @@ xtie vss vss vdd vdd tie_hi tie_lo sky130_fd_sc_hd__conb_1
 .control
 set num_threads=1
 tran 1p {stop:g} 0 {ngspice.MAX_STEP:g}
-wrdata {waves} {saved}
-rusage
+wrdata loop.txt {saved}
+rusage all
 .endc
 .end
 """
@@ -297,16 +299,19 @@ def run(text, folder, name="loop_stand_in", minutes=60):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.sp").write_text(text)
+
+    start = ngspice.child_seconds()
     try:
         done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True,
                               text=True, timeout=minutes * 60)
+    except FileNotFoundError as error:
+        raise ngspice.SimulationError("ngspice is not installed") from error
     except subprocess.TimeoutExpired as error:
         raise ngspice.SimulationError(f"{name} ran past {minutes} minutes") from error
-    log = done.stdout + done.stderr
+    log = done.stdout + done.stderr + f"\n{ngspice.CPU_LINE} = {ngspice.child_seconds() - start:.3f}\n"
     (folder / f"{name}.log").write_text(log)
 
-    problems = re.findall(r"(?im)^.*(?:\berror\b|timestep too small|simulation\(s\) aborted|"
-                          r"could not find a valid modelname|unable to open).*$", log)
+    problems = [line for line in ngspice.PROBLEMS.findall(log) if "measure" not in line.lower()]
     if done.returncode != 0 or problems:
         raise ngspice.SimulationError(f"{name}: exit {done.returncode}: {problems[:3]}")
     waves = ngspice.read_wrdata(folder / "loop.txt", SAVED)
@@ -314,7 +319,7 @@ def run(text, folder, name="loop_stand_in", minutes=60):
 
 
 def gear_at(waves, times):
-    """Gear index held at each time."""
+    """Gear index on the logic's status lines at each time."""
     index = numpy.clip(numpy.searchsorted(waves["time"], times), 0, len(waves["time"]) - 1)
     gear = numpy.zeros(len(times), dtype=int)
     for weight, line in zip((8, 4, 2, 1), GEAR_LINES):
@@ -329,15 +334,15 @@ def figures(log, waves):
     seconds, points = ngspice.cpu_seconds(log)
 
     found = {
-        "lock_error_ps":   measure.lock_error_ps(ref, fb),
-        "freq_error_ppm":  measure.freq_error_ppm(ref, fb),
-        "final_gear":      int(gear_at(waves, ref[-1:] - 1e-9)[0]),
+        "lock_error_ps":       measure.lock_error_ps(ref, fb),
+        "freq_error_ppm":      measure.freq_error_ppm(ref, fb),
+        "final_gear":          int(gear_at(waves, ref[-1:] - 1e-9)[0]),
         "lowest_gear_last_64": int(gear_at(waves, ref[-64:] - 1e-9).min()),
-        "cpu_seconds":     seconds,
-        "time_points":     points,
+        "cpu_seconds":         seconds,
+        "time_points":         points,
     }
 
-    # Cycles from the restart edge, the one that arm spans
+    # Cycles from the restart edge (the one that arm spans), -1 if not reached
     index = numpy.clip(numpy.searchsorted(waves["time"], ref), 0, len(waves["time"]) - 1)
     armed = numpy.nonzero(waves["arm"][index] > VDD / 2)[0]
     if len(armed) != 1:
@@ -362,9 +367,8 @@ def locked(found):
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", logic.ROOT / "build/logic/stand_in"))
-    if not logic.LIBRARY.exists():
-        logic.build()
-    log, waves = run(deck(), folder)
+    library = logic.build(folder)
+    log, waves = run(deck(library=library), folder)
     found = figures(log, waves)
     for name, value in found.items():
         print(f"{name} = {value:.6g}")

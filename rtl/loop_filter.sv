@@ -35,6 +35,8 @@ module loop_filter #(
     // -------------------------------------------------------------------------
     // State
     // -------------------------------------------------------------------------
+    // The last 16 integrals and their running sum give the mean that is
+    // loaded at each gear step.
     logic [WIDTH-1:0]     integral;
     logic [WIDTH-1:0]     history [16];
     logic [SUM_WIDTH-1:0] history_sum;

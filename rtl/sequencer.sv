@@ -14,9 +14,9 @@ module sequencer (
 );
 
     typedef enum logic [1:0] {
-        PRESET = 2'd0,
+        PRESET  = 2'd0,
         RESTART = 2'd1,
-        SETTLE = 2'd2,
+        SETTLE  = 2'd2,
         ACQUIRE = 2'd3
     } state_t;
 
@@ -26,8 +26,8 @@ module sequencer (
     // Start sequence
     // -------------------------------------------------------------------------
     // The restart edge is the reference edge that ends RESTART. The first
-    // feedback edge in step arrives one cycle later, and the filter takes its
-    // decision at the edge after that.
+    // feedback edge in step comes at the edge that ends SETTLE, and the filter
+    // applies that decision at the next edge.
     always_ff @(posedge clock or negedge reset_n) begin
         if (!reset_n)
             state <= PRESET;
