@@ -8,7 +8,7 @@ CORNER  ?= tt_27C_1v80
 LOGIC   := build/logic/ilmlock_cosim.so
 RTL     := $(wildcard rtl/*.sv)
 
-.PHONY: all setup logic tables test loop osc restart divq signoff pending clean
+.PHONY: all setup logic tables test stand-in reset loop osc restart divq signoff pending clean
 
 all: logic
 
@@ -34,7 +34,17 @@ tables: build/setup.done
 # Tests
 # ------------------------------------------------------------------------------
 test: build/setup.done
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q tests --ignore=tests/long
+
+# Closes the loop on behavioural stand-ins, about 35 CPU minutes.
+stand-in: $(LOGIC)
+	$(PYTHON) -m pytest -q tests/long
+
+# Icarus reset test of the logic, run by signoff as the bench reset.
+reset:
+	mkdir -p build/logic/reset
+	iverilog -g2012 -Wall -o build/logic/reset/reset_tb.vvp tests/logic/reset_tb.sv $(RTL)
+	vvp -n build/logic/reset/reset_tb.vvp
 
 # ------------------------------------------------------------------------------
 # Benches at one corner

@@ -5,12 +5,11 @@ restart of div16 from the reference pin
 * arm rises while the reference is low, the reference edge at 12 ns restarts
 * div16, and the first fb rising edge is timed from the reference pin. The run
 * is repeated with the reference pin edge leading the next clk edge at the
-* div16 pin by about 320, 420, 520 and 620 ps. An earlier clk edge falls in
-* the setup time of the synchroniser at ss_125C_1v71 (a lead of 198 ps gave 17
-* cycles there), so these phases keep clear of it at every corner. A clk edge is
-* counted when it lies between the refo edge and the fb edge. The designed
-* count is 16. div16 and bbpd have supplies of their own, so that their power
-* can be read.
+* div16 pin by about 320, 420, 520 and 620 ps. Leads near the setup time of
+* the synchroniser are not run, since there the count is 16 or 17 by design.
+* A clk edge is counted when it lies between the refo edge and the fb edge.
+* The designed count is 16. div16 and bbpd have supplies of their own, so that
+* their power can be read.
 
 .param cph = 375p
 

@@ -37,7 +37,8 @@ xpcb  vbpc  vbpc  vdd   vdd   sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=
 * Fine-bank levels
 * ------------------------------------------------------------------------------
 * flo and fhi come from matched sources into matched resistors. The fine step
-* grows with fhi - flo, fhi = (240 uA + fg x 88 uA) x R, about 20 to 130 mV.
+* grows with fhi - flo = (120 uA + fg x 176 uA) x R, about 10 to 230 mV. The
+* range covers the fine gain's spread of 3.5 to 1 between the corners.
 * Use a low R, because every switched fine group draws its well charge through
 * it and the whole bank's 14 pF of well nodes follows, with a time constant of
 * R x 14 pF (1.2 ns here).
@@ -50,22 +51,22 @@ xrhi  fhi   vss   vss   sky130_fd_pr__res_high_po w=12 l=2                      
 * fine-gain trim, binary current steps into the fhi resistor
 xi3n  fgb3  fg3   vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xi3p  fgb3  fg3   vdd   vdd   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xb3   fs3    pg     vdd   vdd   sky130_fd_pr__pfet_01v8 w=140.8 l=1 nf=16 ad=20.42 as=22.97 pd=75.0 ps=84.4 ; 8 x 88 uA
-xw3   fhi     fgb3  fs3   vdd   sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.6 ps=32.58
+xb3   fs3    pg     vdd   vdd   sky130_fd_pr__pfet_01v8 w=281.6 l=1 nf=32 ad=40.83 as=43.38 pd=150.1 ps=159.5 ; 8 x 176 uA
+xw3   fhi     fgb3  fs3   vdd   sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=2 ad=4.64 as=9.28 pd=32.6 ps=64.58
 
 xi2n  fgb2  fg2   vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xi2p  fgb2  fg2   vdd   vdd   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xb2   fs2    pg     vdd   vdd   sky130_fd_pr__pfet_01v8 w=70.4 l=1 nf=8 ad=10.21 as=12.76 pd=37.5 ps=46.9 ; 4 x 88 uA
-xw2   fhi     fgb2  fs2   vdd   sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.6 ps=16.58
+xb2   fs2    pg     vdd   vdd   sky130_fd_pr__pfet_01v8 w=140.8 l=1 nf=16 ad=20.42 as=22.97 pd=75.0 ps=84.4 ; 4 x 176 uA
+xw2   fhi     fgb2  fs2   vdd   sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.6 ps=32.58
 
 xi1n  fgb1  fg1   vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xi1p  fgb1  fg1   vdd   vdd   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xb1   fs1    pg     vdd   vdd   sky130_fd_pr__pfet_01v8 w=35.2 l=1 nf=4 ad=5.1 as=7.66 pd=18.8 ps=28.1 ; 2 x 88 uA
-xw1   fhi     fgb1  fs1   vdd   sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xb1   fs1    pg     vdd   vdd   sky130_fd_pr__pfet_01v8 w=70.4 l=1 nf=8 ad=10.21 as=12.76 pd=37.5 ps=46.9 ; 2 x 176 uA
+xw1   fhi     fgb1  fs1   vdd   sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.6 ps=16.58
 
 xi0n  fgb0  fg0   vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xi0p  fgb0  fg0   vdd   vdd   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xb0   fs0    pg     vdd   vdd   sky130_fd_pr__pfet_01v8 w=17.6 l=1 nf=2 ad=2.55 as=5.1 pd=9.4 ps=18.8 ; 1 x 88 uA
+xb0   fs0    pg     vdd   vdd   sky130_fd_pr__pfet_01v8 w=35.2 l=1 nf=4 ad=5.1 as=7.66 pd=18.8 ps=28.1 ; 1 x 176 uA
 xw0   fhi     fgb0  fs0   vdd   sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ------------------------------------------------------------------------------

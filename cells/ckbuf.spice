@@ -3,9 +3,9 @@
 * ==============================================================================
 * Each side is a self-biased inverter behind a MIM coupling capacitor, then two
 * inverters. A weak cross-coupled pair on the middle nets holds the sides 180
-* degrees apart. ck is driven from inn, so it is in phase with inp. The bias
-* time constant is about 3.5 ns, so the self-bias settles within 20 ns of the
-* tank starting.
+* degrees apart. ck is driven from inn, so it is in phase with inp. The self-bias
+* time constant is about 3.5 ns (60 kOhm on 60 fF), which the divider's lag
+* still shows as a 0.3 ps drift 10 ns after the tank starts.
 
 .subckt ckbuf vdd vss inp inn ck ckb
 

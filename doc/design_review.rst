@@ -107,3 +107,53 @@ in signoff/pending.
      - The logic samples the decision on the falling reference edge.
      - loop_filter Icarus testbench and the loop bench both run with one
        cycle of latency.
+
+2. Cases from the second review
+===============================
+
+A second reading of the plan gave five more cases. Each is kept below with
+its state in this design. A case marked "waits" concerns a part that is not
+built yet, so its rule is written into that part's description in the
+datasheet and the case stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 25 35
+
+   * - Case
+     - Failing case
+     - State
+     - Rule or run
+   * - C1
+     - A fine code held near 16 or 111 saturates under the acquisition
+       gear during relock, so relock exceeds 1 us.
+     - Waits for the model and the wake-up logic
+     - Run the relock row from held codes 16 and 111 with both signs of
+       drift and phase, and ignore saturation until pull-in ends.
+   * - C2
+     - freq_count reads the Johnson state one clock-to-output after the
+       I and Q levels, so a count can be off by four half-cycles.
+     - Waits for freq_count
+     - Sample a copy of the Johnson state retimed on the falling ti edge,
+       selected by the sampled quadrant, and sweep the sampling phase in
+       the model.
+   * - C3
+     - fg is set once, while the varactor step moves with temperature in
+       service.
+     - Open
+     - The osc bench shows a fine gain that spreads about 3.5 to 1 over the
+       corners. A calibration carried from one temperature extreme to the
+       other is not yet run.
+   * - C4
+     - The lock flag needs the tracking gear and 64 more cycles, which
+       cannot fall within the 1 us relock.
+     - Held. A cycle model of the loop filter and the stand-in loop both
+       reach the tracking gear 127 to 147 cycles after the restart.
+     - Define a clock-ready status at a gear whose edge error is shown to
+       stay within 10 ps, and time the relock row to it.
+   * - C5
+     - Unary groups of 16 units switch 31 units at a boundary, so unit
+       mismatch can push a step over 0.25 MHz at the slow top band.
+     - Open
+     - The osc bench samples mismatch at typical only. Samples at the slow
+       and fast corners are not run yet.

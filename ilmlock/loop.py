@@ -23,10 +23,11 @@ REF_EDGE     = 100e-12   # reference edges through 50 ohm
 FIRST_EDGE   = 5e-9
 RESET_EDGE   = 2         # reset_n rises half a cycle after this reference edge
 PHASE_STEP   = 100e-12   # reference delayed from the first feedback edge on
-CYCLES       = 150       # reference cycles simulated after the first edge
+CYCLES       = 110       # reference cycles simulated after the first edge
 WINDOW       = 64        # cycles of the lock figures
 PHASE_LOAD   = "150f"
 TARGET_HZ    = 3.2e9
+COARSE_GUESS = 15e6      # coarse step for the band search, Hz
 KICK         = 0.1       # volts across the tank at the operating point
 
 # The sequencer restarts div16 on the reference edge two cycles after reset
@@ -50,36 +51,45 @@ def presets(folder):
 
     The band is the one whose mid fine code is nearest the target, fg follows
     the fine_cal rule from the band's span and coarse step, and the fine code
-    is interpolated between two codes of the band."""
-    coarse = 16
-    tried = {}
-    for _ in range(6):
+    is interpolated between two codes of the band, then moved to the
+    neighbouring band when that puts it nearer mid-range."""
+    def measure_codes(tag, codes):
+        segments = [(f"s{index}", osc.code_levels(*code), osc.FIRST if index == 0 else osc.LONG)
+                    for index, code in enumerate(codes)]
+        results, _ = osc.simulate(segments, folder, tag)
+        return [results[f"s{index}"]["hz"] for index in range(len(codes))]
+
+    coarse, tried = 16, {}
+    for _ in range(4):
         if coarse not in tried:
-            tried[coarse] = osc.dco_frequency(coarse, 64, osc.CAL_FG, folder)
-        step = (tried[coarse] - TARGET_HZ) / 17.5e6
-        if abs(step) < 0.5:
+            tried[coarse] = measure_codes(f"band{coarse}", [(coarse, 64, osc.CAL_FG)])[0]
+        step = (tried[coarse] - TARGET_HZ) / COARSE_GUESS
+        if abs(step) < 0.5 or round(step) == 0:
             break
         coarse = int(numpy.clip(coarse + round(step), 0, 31))
     else:
         raise LoopError(f"no band near {TARGET_HZ:g} Hz after {sorted(tried)}")
 
-    upper = min(coarse + 1, 31)
-    lower = max(coarse - 1, 0)
-    top = osc.dco_frequency(coarse, 0, osc.CAL_FG, folder)
-    bottom = osc.dco_frequency(coarse, 127, osc.CAL_FG, folder)
-    neighbour = osc.dco_frequency(upper, 64, osc.CAL_FG, folder)
-    below = osc.dco_frequency(lower, 64, osc.CAL_FG, folder)
-    step = (below - neighbour) / max(upper - lower, 1)
-    fg = osc.choose_fg(top - bottom, step)
+    neighbour = coarse + 1 if coarse < 31 else coarse - 1
+    top, bottom = measure_codes("span", [(coarse, 0, osc.CAL_FG), (coarse, 127, osc.CAL_FG)])
+    other = measure_codes("neighbour", [(neighbour, 64, osc.CAL_FG)])[0]
+    coarse_step = abs(tried[coarse] - other)
+    fg = osc.choose_fg(top - bottom, coarse_step)
 
     low_code, high_code = 40, 88
-    high = osc.dco_frequency(coarse, low_code, fg, folder)
-    low = osc.dco_frequency(coarse, high_code, fg, folder)
+    high, low = measure_codes("fine", [(coarse, low_code, fg), (coarse, high_code, fg)])
     slope = (high - low) / (high_code - low_code)
     if slope <= 0:
         raise LoopError(f"the fine bank does not lower the frequency at coarse {coarse}")
-    fine = int(numpy.clip(round(low_code + (high - TARGET_HZ) / slope), 0, 127))
-    return coarse, fine, fg, slope
+    fine = low_code + (high - TARGET_HZ) / slope
+
+    # A band step moves the fine code by the coarse step in LSB.
+    shift = coarse_step / slope
+    if fine < 64 - shift / 2 and coarse > 0:
+        coarse, fine = coarse - 1, fine + shift
+    elif fine > 64 + shift / 2 and coarse < 31:
+        coarse, fine = coarse + 1, fine - shift
+    return coarse, int(numpy.clip(round(fine), 0, 127)), fg, slope
 
 
 # ------------------------------------------------------------------------------
@@ -161,8 +171,12 @@ def deck(coarse, fine, fg, vdd, cycles):
         lines.append(f"cload{phase} p{phase} 0 {PHASE_LOAD}")
 
     # Tank kick and run
+    # Start the varactor wells near flo, since a first Newton step far off
+    # overflows the varactor model's cosh.
+    wells = " ".join(f"v(xtop.xdco.m{group}{side})=0.02" for group in osc.FINE_LINES for side in "pn")
     lines += [f".ic v(xtop.outp)={{vdd/2 + {KICK / 2}}} v(xtop.outn)={{vdd/2 - {KICK / 2}}}",
-              ".options method=trap klu bypass=1",
+              f".nodeset {wells}",
+              ".options method=trap klu bypass=1 noopiter trtol=30 chgtol=1e-13",
               ".save v(ref) v(xtop.fb) i(vdd) v(gear3) v(gear2) v(gear1) v(gear0)",
               ".control",
               "set num_threads=1",

@@ -4,7 +4,6 @@
 
 import os
 import sys
-import time
 from pathlib import Path
 
 import numpy
@@ -23,7 +22,7 @@ COARSE_CODES = 32
 FINE_CODES = 128
 
 # fine_cal settings
-CAL_FG = 7
+CAL_FG = 5
 SPAN_TARGET = 1.3
 BAND_TARGET = 3.2e9
 
@@ -87,14 +86,19 @@ def fine_units(code):
 # ------------------------------------------------------------------------------
 # Fine-gain law
 # ------------------------------------------------------------------------------
-# The bias sets fhi - flo = (1 + fg) x 2.1 uA x R, and the fine step grows
-# with that difference, so the designed law is a span in proportion to 1 + fg.
+# The bias sets fhi - flo = (120 uA + fg x 176 uA) x R, and the fine step
+# grows with that difference, so the designed law is a span in proportion to
+# 120 + 176 fg.
+GAIN_OFFSET = 120.0
+GAIN_STEP = 176.0
+
+
 def gain_law(fg):
     """Designed fine span at fg relative to the span at fg = 0."""
     fg = numpy.asarray(fg)
     if numpy.any((fg < 0) | (fg > 15)):
         raise OscError("fine-gain code outside 0..15")
-    return 1.0 + fg
+    return (GAIN_OFFSET + GAIN_STEP * fg) / GAIN_OFFSET
 
 
 def choose_fg(span_hz, coarse_step_hz, fg_measured=CAL_FG, target=SPAN_TARGET):

@@ -57,15 +57,27 @@ module ilmlock_logic (
     // -------------------------------------------------------------------------
     // Held codes
     // -------------------------------------------------------------------------
+    // Until the sequencer has loaded them, the codes follow the preset
+    // registers, so the bias and the banks settle to the preset band while
+    // reset is held rather than after the restart.
+    logic       loaded;
+    logic [4:0] coarse_held;
+    logic [3:0] gain_held;
+
     always_ff @(posedge reference or negedge reset_n) begin
         if (!reset_n) begin
-            coarse    <= '0;
-            fine_gain <= '0;
+            loaded      <= 1'b0;
+            coarse_held <= '0;
+            gain_held   <= '0;
         end else if (load) begin
-            coarse    <= preset_coarse;
-            fine_gain <= preset_gain;
+            loaded      <= 1'b1;
+            coarse_held <= preset_coarse;
+            gain_held   <= preset_gain;
         end
     end
+
+    assign coarse    = loaded ? coarse_held : preset_coarse;
+    assign fine_gain = loaded ? gain_held   : preset_gain;
 
     // -------------------------------------------------------------------------
     // Fine path
@@ -92,7 +104,7 @@ module ilmlock_logic (
     );
 
     fine_map fine_map (
-        .code   (code),
+        .code   (loaded ? code : preset_fine),
         .unary  (fine_unary),
         .binary (fine_binary)
     );

@@ -51,18 +51,20 @@ def test_group_levels_rejects_unknown_group():
 # ------------------------------------------------------------------------------
 # Fine-gain rule
 # ------------------------------------------------------------------------------
-def test_gain_law_is_one_plus_fg():
-    assert numpy.array_equal(osc.gain_law(numpy.array([0, 7, 15])), [1, 8, 16])
+def test_gain_law_follows_the_level_difference():
+    # fhi - flo = (120 uA + fg x 176 uA) x R
+    assert numpy.allclose(osc.gain_law(numpy.array([0, 1, 15])), [1.0, 296 / 120, 2760 / 120])
 
 
 def test_choose_fg_known_answer():
-    # at fg 7 the span is 2 coarse steps; 1.3 steps needs 8 x 1.3 / 2 = 5.2, so 1 + fg = 5
+    # at fg 7 the span is 2 coarse steps: 1.3 steps needs a law of 1.3 / 2 x 1352 / 120 = 7.32,
+    # nearest at fg 4 (6.87), not fg 5 (8.33)
     assert osc.choose_fg(36e6, 18e6, fg_measured=7) == 4
 
 
 def test_choose_fg_catches_factor_of_two():
     assert osc.choose_fg(18e6, 18e6, fg_measured=7) == 9
-    assert osc.choose_fg(9e6, 18e6, fg_measured=7) == 15
+    assert osc.choose_fg(72e6, 18e6, fg_measured=7) == 2
 
 
 def test_choose_fg_swapped_inputs_differ():

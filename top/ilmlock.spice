@@ -50,8 +50,8 @@ xphdet  vdd vss p0 p90 p180 p270 sel2 sel1 sel0 swap dclk dec phdet
 * Wire capacitance between blocks
 * ------------------------------------------------------------------------------
 * Estimates for a floorplan of about 300 um by 200 um at 0.1 fF/um of met2.
-cw_outp  outp  vss 6f   ; 60 um, tank to clock buffer
-cw_outn  outn  vss 6f
+* The tank rail and the route into the clock buffer are carried by dco and
+* ckbuf, so the oscillator bench sees the same tank as the loop.
 cw_vbp   vbp   vss 10f  ; 100 um, bias to tail
 cw_vbpc  vbpc  vss 10f
 cw_vbn   vbn   vss 5f

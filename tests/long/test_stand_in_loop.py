@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_logic_loop.py: logic closing the loop on stand-ins
+# test_stand_in_loop.py: logic closing the loop on stand-ins
 # ==============================================================================
 
 from ilmlock import logic, stand_in

@@ -1,0 +1,194 @@
+.. ==============================================================================
+.. failures.rst: design failures met, with cause and fix
+.. ==============================================================================
+
+========================
+ilmlock design failures
+========================
+
+Each failure met while the blocks were designed and the loop was closed is
+kept here with its cause and its fix. Figures are from schematic runs unless
+a note says otherwise.
+
+1. Oscillator, bias and coil
+============================
+
+1.1 First tank did not oscillate
+  The varactor drawn as one w=5 l=4 device has a Q of about 1.3 at 3.2 GHz,
+  because its gate resistance grows with w/l. The bank now uses w=2 l=0.5
+  units in parallel through the model's vm, biased in depletion.
+
+1.2 Tail in triode at 1.7 mA
+  pfet_01v8 has a threshold near 1 V, so the cascode bias diode was too
+  small. The unit and the bias diode were resized.
+
+1.3 No model for the tail device
+  ngspice stopped with "could not find a valid modelname" for a pfet_01v8 of
+  w=2500, since the kit's bins stop at w=1000. The tail is split into two
+  devices.
+
+1.4 BSIM4 fatal error at the slow corner
+  A pfet_01v8 of w=0.42 l=20 stopped the run with Pclm below zero. It is now
+  l=8.
+
+1.5 Varactor model overflow in the operating point
+  The varactor's cosh overflows when the first Newton step lands far from
+  the solution, which voids the run. Decks now use noopiter and a nodeset of
+  the varactor wells near flo.
+
+1.6 Slow settling after fine switching
+  The well nodes charge through the source resistance of fhi and flo into
+  about 14 pF of bank, a time constant of 10 to 20 ns. The levels now come
+  from an 84 ohm source with pass devices that grow with group size. This
+  raised the bias power to about 3.3 mW.
+
+1.7 Coarse bits switching off settle slowly
+  The off node discharges through its weak tie. The oscillator bench
+  measures coarse weights by switching bits on one at a time.
+
+1.8 Coarse major carry of 1.67 LSB
+  The fixed off capacitance of the switches upset the binary weights. The
+  MIM widths were trimmed.
+
+1.9 Lowest band did not start at the slow corner
+  The pair was widened, the tail raised to 60 units (3.0 mA) and the coarse
+  MIMs shortened.
+
+1.10 Fine gain spread of 3.5 to 1 over the corners
+  The varactor step varies more with corner than the fine-gain trim covers.
+  The trim step was doubled, which is still short at ss_125C_1v71, where
+  band_overlap, fine_monotonic and fine_span stay unmet.
+
+1.11 Frequencies measured on a dead tank
+  The bench once read numerical noise as a frequency. It now fails below
+  0.1 V of swing.
+
+2. Clock buffer, divider and phase buffers
+==========================================
+
+2.1 Complement latch missed its window
+  The first divq fed latch ac through two inverters from bq, so its data
+  settled 11 ps before ck rose and the lag came out at 117 ps. Latch ac now
+  takes bq directly.
+
+2.2 TSPC output duty of 55.6%
+  A latch output rises two stages after its clock edge and falls one stage
+  after it. The outputs are taken from the fast edge of the complement latch.
+
+2.3 Division by 3 at 4.5 GHz
+  Four stages had to fit in half a clock period. Latch a is now precharged
+  from latch b, one stage earlier, and the stacks were upsized.
+
+2.4 q stuck at 4.95 GHz
+  bqb never fell below 0.91 V because xd precharged too late. The precharge
+  devices and stacks were enlarged.
+
+2.5 Binary footer trims were far from linear
+  Trim steps ran from 5 ps down to 0.2 ps, since delay goes as 1/G, and each
+  trim moved the other edge by up to 7 ps. phbuf now splits its first stage
+  and trims each half with gated MOS capacitor banks.
+
+2.6 phbuf duty drift with corner
+  The weak halves drift apart with temperature, and one phase reached 45.2%
+  at ss_125C_1v71. Trim units moved to l=0.25 with stronger drivers.
+
+2.7 BSIM4 fatal error at ff and -40 C
+  nfet_01v8 with 3.5 um fingers (bin nshort 16) stops ngspice with "Pclm is
+  not positive". xn3 uses 4.5 um fingers.
+
+2.8 Rising trim moved the falling edge
+  After xna was strengthened, na rose after nb and stage two fought, moving
+  the falling edge by 5.7 ps. xpa was widened from 3 to 5 um.
+
+3. Divide-by-16, detectors
+==========================
+
+3.1 div16 clock race
+  ckp was made from ckn about 70 ps late, so each master opened before its
+  slave closed and the first restart read 9 cycles. ckp and ckn now come
+  from clk through two and one inverters sized to arrive together.
+
+3.2 div16 setup failure at the slow corner
+  j0 captured a half-resolved level, so self-correction took 10 cycles
+  instead of 13. j0 now has a local inverter and the gates were resized.
+
+3.3 bbpd latch hang
+  When fb and fbb swing during the decision, one side loses its path to the
+  tail and the latch stops halfway, a dead zone over 10 ps. A 0.42 um
+  shorting device between the two sides brings it to 4.3 ps at typical and
+  5.6 ps at ss_125C_1v71, still over the project's 5 ps row there.
+
+3.4 phdet duty mode read the path's own duty
+  Comparing p_k with its own inverse read about 16% of path distortion.
+  Duty mode compares p_k with p_k+2 through equal paths, so a duty error
+  common to all four phases is not seen by phdet.
+
+3.5 phdet mux too slow at the slow corner
+  Minimum pass gates left about 1.1 V of swing. They are now 0.84 um wide.
+
+3.6 phdet lane offset
+  Unequal mux loads give the two lanes an offset ahead of the swap, so the
+  swap does not cancel it. This is open in the first cut.
+
+4. Logic and d_cosim
+====================
+
+4.1 First stand-in run started 726 ps off
+  At one DCO starting phase the restart was taken by the next clk edge, the
+  integral wound up during an 80-cycle pull-in and the phase overshot. The
+  bench now starts from a phase clear of that point.
+
+4.2 vlnggen names its library .so
+  With only .sv sources it writes a library called .so. The build renames it.
+
+4.3 d_osc refuses a zero frequency
+  A control table starting at 0 prints an error that voids the run. The
+  stand-in's control range starts at 1.
+
+4.4 d_cosim limits
+  Vectors must stay at 31 bits or fewer, and inputs between in_low and
+  in_high are dropped, so both thresholds are set equal.
+
+5. Loop closing and run time
+============================
+
+5.1 Whole loop at 8.4 s of CPU per simulated ns
+  The first transistor loop of about 680 transistors used the sparse solver
+  and spent 13% of its steps in rejected time points. KLU, device bypass and
+  a looser charge tolerance (trtol 30, chgtol 1e-13) with the fixed 6.25 ps
+  maximum step bring it to about 4.1 s per ns. div16 and phdet were slimmed.
+
+5.2 Codes reached the banks only after the restart
+  The logic reset its coarse and fine-gain outputs to zero and loaded the
+  presets one cycle after reset, so fhi settled for tens of nanoseconds
+  after the restart and the DCO ran 9 MHz slow. The codes now follow the
+  preset registers until the sequencer has loaded them, so the operating
+  point already holds the preset band.
+
+5.3 Tank wire counted twice
+  The top netlist added 6 fF to each tank node on top of the tank rail in
+  dco and the input route in ckbuf, about 3 MHz that the oscillator bench
+  did not see. The top now leaves the tank to the two blocks.
+
+5.4 Fine preset near the end of the bank
+  The first preset search took the band whose mid code was nearest the
+  target and gave fine code 9, where the acquisition gear saturates at 0.
+  The search now moves to the neighbouring band when that puts the code
+  nearer mid-range.
+
+5.5 Gear steps take about 130 reference cycles
+  With three sign changes a gear, the tracking gear arrives 130 to 145 cycles
+  after the restart in the stand-in loop and in a cycle model of the filter,
+  so a run that ends in 64 tracking cycles needs about 2.1 us. That run does
+  not fit in CI's time on transistors; see the datasheet's loop section.
+
+6. Tools
+========
+
+6.1 ngspice's analysis time is wall clock
+  The build's "Total analysis time" counts elapsed time. The runner reads
+  the child's CPU time from the operating system instead.
+
+6.2 Dropped instance lines passed silently
+  ngspice only warns on a bad instance line or an unknown control command.
+  The runner treats both as errors.
