@@ -8,7 +8,7 @@ CORNER  ?= tt_27C_1v80
 LOGIC   := build/logic/ilmlock_cosim.so
 RTL     := $(wildcard rtl/*.sv)
 
-.PHONY: all setup logic tables test stand-in reset loop osc restart divq signoff pending clean
+.PHONY: all setup logic tables test stand-in reset loop osc restart divq signoff pending doc-plots clean
 
 all: logic
 
@@ -67,6 +67,10 @@ signoff: $(LOGIC)
 
 pending:
 	@cat signoff/pending
+
+# Datasheet plots from the last signoff run.
+doc-plots:
+	$(PYTHON) -m ilmlock.docplots build/signoff/ilmlock doc
 
 clean:
 	rm -rf build

@@ -40,9 +40,12 @@ in signoff/pending.
      - Gears halve Kp and Ki after every three sign changes, the integral
        is loaded with its 16-cycle mean at each step, and the loop latency
        is one cycle.
-     - loop_filter Icarus testbench (gear steps, mean load). Loop bench row
-       handover (the last 64 cycles in the tracking gear). The model's
-       relock sweep is not yet covered.
+     - loop_filter Icarus testbench (gear steps, mean load). The loop
+       bench prints the gear reached and its project row handover asks for
+       64 cycles in the tracking gear at the end. That row stands unmet in
+       signoff/pending, because the CI run of the transistor loop ends
+       before the tracking gear. The model's relock sweep is not yet
+       covered.
    * - R3
      - No fixed fine step meets both the 0.25 MHz LSB and a span over the
        coarse step at every corner.

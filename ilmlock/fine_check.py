@@ -1,0 +1,60 @@
+# ==============================================================================
+# fine_check.py: quick order check of the binary fine groups
+# ==============================================================================
+
+import os
+import sys
+from pathlib import Path
+
+from ilmlock import ngspice, osc
+
+ROOT   = Path(__file__).resolve().parent.parent
+CELLS  = ["bias", "coil", "dco", "ckbuf"]
+BAND   = 16
+RATIO  = (4.0, 16.0)   # the 8-unit group against the 1-unit group
+SAYS   = "fine groups out of order"
+
+
+def weights(folder):
+    """Frequency drop of the 8-unit and the 1-unit group, each alone, at tt."""
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    netlist = folder / "cells.spice"
+    header.write_text(f'.lib "{ngspice.KIT}" tt\n.temp 27\n.param vdd=1.8\n')
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+    netlist.write_text("\n".join((ROOT / "cells" / f"{cell}.spice").read_text() for cell in CELLS))
+    os.environ.update(SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist), SIGNOFF_VDD="1.8",
+                      SPICE_USERINIT_DIR=str(folder))
+
+    segments = [("base", osc.code_levels(BAND, 0, osc.CAL_FG), osc.FIRST),
+                ("eight", osc.group_levels(BAND, "fl3", osc.CAL_FG), osc.SEGMENT),
+                ("one", osc.group_levels(BAND, "fl0", osc.CAL_FG), osc.SEGMENT)]
+    results, _ = osc.simulate(segments, folder, "fine_check")
+    base = results["base"]["hz"]
+    return base - results["eight"]["hz"], base - results["one"]["hz"]
+
+
+def ratio(eight, one):
+    """Weight of the 8-unit line over the 1-unit line; both must lower the frequency."""
+    if not (eight > 0 and one > 0):
+        raise ValueError(f"a fine group raised the frequency or did not move it: {eight:g} Hz, {one:g} Hz")
+    return eight / one
+
+
+def main():
+    eight, one = weights(ROOT / "build/fine_check")
+    print(f"fine_weight_8_mhz = {eight / 1e6:.4f}")
+    print(f"fine_weight_1_mhz = {one / 1e6:.4f}")
+    try:
+        found = ratio(eight, one)
+    except ValueError as error:
+        print(f"{SAYS}: {error}")
+        return 1
+    if not RATIO[0] <= found <= RATIO[1]:
+        print(f"{SAYS}: the 8-unit line moves {found:.2f} times the 1-unit line")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
