@@ -49,9 +49,10 @@ reset:
 # ------------------------------------------------------------------------------
 # Benches at one corner
 # ------------------------------------------------------------------------------
+# The typical transistor loop, about 75 to 110 CPU minutes.
 loop: $(LOGIC)
-	signoff sim $(CONFIG) loop --corner $(CORNER) --samples 0
-	cp build/signoff/ilmlock.sim.loop/spec/loop/$(CORNER)/lock.png doc/lock_$(CORNER).png
+	$(PYTHON) -m ilmlock.loop --typical
+	cp build/loop/tt_27C_1v80/lock.png doc/lock_tt_27C_1v80.png
 
 osc: build/setup.done
 	signoff sim $(CONFIG) osc --corner $(CORNER) --samples 0

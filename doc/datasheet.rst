@@ -198,9 +198,230 @@ falling ti edge.
 5. Results
 ==========
 
-RESULTS_SECTION
+All figures in this section come from schematic simulations with estimated
+wire loads, run through signoff at the corner named. No block is drawn yet,
+so no figure is from an extracted layout, and none is from the model, which
+is not built yet. The transistor loop is noiseless, so its lock error is a
+limit-cycle figure and not random jitter.
+
+5.1 Oscillator
+--------------
+
+The osc bench builds the 32 x 128 code table from the frequency of each
+coarse bit and each fine group switched alone, with fg chosen by the fine_cal
+rule, and checks the sum against direct runs at group edges. The next table
+gives its figures at the three corners, each from the osc bench run through
+signoff sim.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt_27C_1v80
+     - ss_125C_1v71
+     - ff_n40C_1v89
+   * - fmin_ghz
+     - at most 3.12
+     - 2.989
+     - 2.911
+     - 3.007
+   * - fmax_ghz
+     - at least 3.28
+     - 3.458
+     - 3.462
+     - 3.399
+   * - overlap_mhz
+     - at least 0.5
+     - 5.78
+     - -2.80 (unmet)
+     - 1.44
+   * - fine_lsb_mhz
+     - at most 0.25
+     - 0.208
+     - 0.241
+     - 0.138
+   * - fine_step_min_mhz
+     - at least 0
+     - 0.032
+     - -0.256 (unmet)
+     - 0.062
+   * - fine_span_ratio
+     - at least 1.0
+     - 1.33
+     - 0.85 (unmet)
+     - 1.10
+   * - coarse_step_mhz
+     - 15 to 25, printed
+     - 14.9
+     - 17.6
+     - 12.4
+   * - fg_code
+     - 
+     - 3
+     - 11
+     - 1
+   * - bank_vmax_v
+     - 
+     - 1.818
+     - 1.725
+     - 1.906
+
+The fine gain at ss_125C_1v71 is about 2.5 times lower than at typical, and
+the linear gain law overestimates the span at large fhi, so fg 11 gives
+0.85 coarse steps there. The tank at typical (band 16, fg 3) has a
+common mode of 0.614 V and a differential peak of 0.927 V. The sum of group
+weights agrees with direct runs within 200 to 1300 ppm at typical. The
+direct steps across the 15 to 16 and 63 to 64 group edges come out 0.19 and
+0.24 MHz smaller than the table's at typical (0.34 and 0.49 MHz at
+ss_125C_1v71). The direct segments had not fully settled, so the table's
+edge steps are not confirmed by direct runs, and fine_lsb and
+fine_step_min rest on the additivity of the group weights.
+
+Eight fixed-seed mismatch samples run at typical. OSC_MISMATCH
+
+5.2 Divider, buffers and detectors
+----------------------------------
+
+The next table gives the block benches' figures, each from its signoff bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_27C_1v80
+     - ss_125C_1v71
+     - ff_n40C_1v89
+   * - Q lag after I, eight starts (divq)
+     - 157.50 to 157.86 ps
+     - 157.70 to 158.29 ps
+     - 157.44 to 157.62 ps
+   * - Highest input frequency divided (divq)
+     - 5.7 GHz
+     - 4.2 GHz
+     - 7.2 GHz
+   * - Rising-edge spacing before trim (chain)
+     - 155.5 to 157.3 ps
+     - 154.2 to 157.2 ps
+     - 155.6 to 157.4 ps
+   * - Duty before trim (chain)
+     - 49.1 to 51.2%
+     - 48.3 to 51.4%
+     - 49.2 to 50.8%
+   * - ckbuf input capacitance (chain)
+     - 6.83 fF
+     - 6.88 fF
+     - 6.86 fF
+   * - Restart count, four clock phases (restart)
+     - 16
+     - 16
+     - 16
+   * - Restart residual against one reference period (restart)
+     - -80 to 222 ps
+     - 16 to 319 ps
+     - -142 to 161 ps
+   * - Illegal state corrected within (div16)
+     - 13 cycles
+     - 13 cycles
+     - 13 cycles
+   * - bbpd offset, reference pin to fb at the decision flip
+     - 213 ps
+     - 260 ps
+     - 186 ps
+   * - bbpd dead zone
+     - 4.3 ps
+     - 5.6 ps (project row unmet)
+     - 3.5 ps
+   * - bbpd clock to decision
+     - 494 to 517 ps
+     - 657 to 723 ps
+     - 396 to 403 ps
+   * - phdet wrong decisions of 8 (first cut)
+     - 2
+     - 3
+     - 3
+
+5.3 Transistor loop
+-------------------
+
+The loop bench runs the whole transistor loop: every analog block of the
+top netlist, the logic through d_cosim, kit buffers on the logic's outputs
+and kit inverters on its inputs, the reference through 50 ohm with 100 ps
+edges, 150 fF on each phase, trims at mid code and phdet idle. It first
+finds the preset codes near 3.2 GHz from short DCO runs at the corner, with
+the same 6.25 ps maximum step as the osc bench. The logic then restarts
+div16, the reference steps 100 ps late from the first feedback edge, and
+the run goes on for 100 reference cycles. The bench prints lock_error_ps
+and freq_error_ppm over the last 64 cycles, power_mw, the gear reached and
+the cycles spent in the tracking gear.
+
+No run of the typical loop has completed. The transistor loop of about 600
+transistors simulates at about 4.1 CPU seconds per ns on a lightly loaded
+machine and about 6 on a loaded one, so the 1.05 us run needs 75 to 110 CPU
+minutes. That is over the 30 minutes a corner that the specification allows
+before the two-run form, and over what CI can give it, so the bench's time
+limit of 60 minutes ends it in CI and the lock rows stand in
+signoff/pending. make loop runs it at typical without a limit. The two-run
+form is planned and not built.
+
+The runs that did go far show the loop's start. A 12-cycle run at typical
+restarted div16 on the intended reference edge and the loop moved the fine
+code in the right direction. A run at ff_n40C_1v89 reached 505 ns: its
+preset band was stale after the fg choice, the DCO started about 6 MHz
+fast, the edge error ran to -1380 ps in gear 0 and was being pulled back at
+about 20 ps a cycle when the varactor model's cosh overflowed and stopped
+the run. A cycle model of the loop filter and the stand-in loop (model
+figures, behavioural blocks) reach the tracking gear 127 to 147 cycles after
+the restart, so a run that ends with 64 cycles in the tracking gear needs
+about 2.1 us.
+
+The stand-in loop (make stand-in, behavioural blocks with the same logic
+through d_cosim, a model run) locked with a lock error of 0.47 ps and a
+frequency error of 0.19 ppm over its last 64 cycles, all in the tracking
+gear, in 2.4 us. With its decision reversed it did not lock (1002 ps,
+3132 ppm).
 
 6. Run times
 ============
 
-RUNTIMES_SECTION
+The CPU times below are from single-thread ngspice runs on this machine,
+with its other cores busy unless noted. The whole-loop figure is a rate
+from partial runs, since no full run completed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Simulated time
+     - Time points
+     - CPU
+   * - osc bench, one corner (three transients and the figures)
+     - 545 ns
+     - about 96 000
+     - 540 to 600 s alone, 1300 to 1500 s on a loaded machine
+   * - Whole transistor loop, 3 cycles at typical
+     - 35 ns
+     - 6066
+     - 144 s
+   * - Whole transistor loop, 12 cycles at typical (sparse solver, no bypass)
+     - 125 ns
+     - 23 235
+     - 614 s
+   * - Whole transistor loop at ff_n40C_1v89, stopped by the model overflow
+     - 505 ns
+     - 81 647
+     - about 3000 s
+   * - Stand-in loop (model)
+     - 2.4 us
+     - 729 374
+     - 1485 s
+   * - divq bench, one corner
+     - 8 starts and a speed search
+     - 
+     - 140 to 330 s
+   * - restart bench, one corner
+     - four 30 ns runs
+     - 
+     - 51 to 59 s
+
+CI prints the CPU time of every ngspice run of its signoff runs.

@@ -182,6 +182,26 @@ a note says otherwise.
   so a run that ends in 64 tracking cycles needs about 2.1 us. That run does
   not fit in CI's time on transistors; see the datasheet's loop section.
 
+5.6 Preset band stale after the fine-gain choice
+  The loop bench searches the band at the calibration fg and then sets fg
+  by the fine_cal rule. fhi carries the trim, so the new fg moves fine code
+  0 and every band with it. At ff_n40C_1v89 the preset (coarse 15, fine 0,
+  fg 1) left the DCO about 6 MHz fast, and the edge error ran to -1380 ps
+  before the integral turned it. The search must be repeated at the chosen
+  fg. This is not yet done.
+
+5.7 Varactor model overflow in the transient
+  The ff_n40C_1v89 loop run stopped at 505 ns with "out of range for cosh"
+  from the varactor model, a Newton step far from the solution. The nodeset
+  of the wells covers only the operating point. This is open.
+
+5.8 Whole loop longer than CI allows
+  Under CI's load the transistor loop ran at about 6 CPU seconds per ns,
+  so its 1.05 us run needs about 110 CPU minutes, and the three corners ran
+  into the bench's time limit with the oscillator runs sharing the cores.
+  The bench now ends at 60 minutes in CI and make loop runs it in full. The
+  two-run form of the specification is the planned fix.
+
 6. Tools
 ========
 
