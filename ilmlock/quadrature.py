@@ -22,21 +22,21 @@ def settled_edges(time, wave, level, start, edge="rise", least=3):
 # ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
-def quadrature_lags(time, lead, lag, level, start):
-    """Delay from each rising edge of lead to the next rising edge of lag.
+def quadrature_lags(time, leading, lag, level, start):
+    """Delay from each rising edge of leading to the next rising edge of lag.
 
-    Lead edges with no lag edge after them are dropped. A phase that leads
+    Leading edges with no lag edge after them are dropped. A phase that leads
     instead of lagging shows as three quarters of a period, not as a negative
     figure.
     """
-    lead_edges = settled_edges(time, lead, level, start)
+    leading_edges = settled_edges(time, leading, level, start)
     lag_edges = settled_edges(time, lag, level, start)
 
-    index = numpy.searchsorted(lag_edges, lead_edges, side="right")
+    index = numpy.searchsorted(lag_edges, leading_edges, side="right")
     keep = index < len(lag_edges)
     if numpy.count_nonzero(keep) < 2:
-        raise MeasureError("fewer than two lead edges have a lagging edge after them")
-    return lag_edges[index[keep]] - lead_edges[keep]
+        raise MeasureError("fewer than two leading edges have a lagging edge after them")
+    return lag_edges[index[keep]] - leading_edges[keep]
 
 
 def divide_ratio(time, wave, level, start, input_period):
@@ -60,20 +60,20 @@ def duty(time, wave, level, start):
     return numpy.mean(high / period)
 
 
-def divides(time, lead, lag, level, start, input_period, tolerance=0.02):
-    """True when lead runs at half the input rate and lag trails it by a quarter.
+def divides(time, leading, lag, level, start, input_period, tolerance=0.02):
+    """True when leading runs at half the input rate and lag trails it by a quarter.
 
     A divider that has stopped, or counts by another ratio, gives False. Too few
     edges count as a failure to divide, since a stalled divider leaves none,
     but a garbled waveform still raises.
     """
-    for wave in (lead, lag):
+    for wave in (leading, lag):
         wave = numpy.asarray(wave, dtype=float)
         if wave.shape != numpy.shape(time) or not numpy.all(numpy.isfinite(wave)):
             raise MeasureError("the waveforms must be finite and as long as the time axis")
     try:
-        ratio = divide_ratio(time, lead, level, start, input_period)
-        lags = quadrature_lags(time, lead, lag, level, start)
+        ratio = divide_ratio(time, leading, level, start, input_period)
+        lags = quadrature_lags(time, leading, lag, level, start)
     except MeasureError:
         return False
     quarter = input_period / 2
