@@ -278,7 +278,11 @@ ss_125C_1v71). The direct segments had not fully settled, so the table's
 edge steps are not confirmed by direct runs, and fine_lsb and
 fine_step_min rest on the additivity of the group weights.
 
-Eight fixed-seed mismatch samples run at typical. OSC_MISMATCH
+Eight fixed-seed mismatch samples run at typical. Their largest fine step
+lies between 0.211 and 0.239 MHz, within the 0.25 MHz limit, but samples 2,
+5 and 8 have a least step of -0.038, -0.058 and -0.061 MHz, so the bank
+steps backwards on three of eight dies and fine_monotonic_mismatch is
+unmet.
 
 5.2 Divider, buffers and detectors
 ----------------------------------

@@ -157,8 +157,8 @@ datasheet and the case stands in signoff/pending.
    * - C5
      - Unary groups of 16 units switch 31 units at a boundary, so unit
        mismatch can push a step over 0.25 MHz at the slow top band.
-     - Held at typical. Mismatch sample 2 of the osc bench has a least
-       fine step of -0.038 MHz.
+     - Held at typical. Mismatch samples 2, 5 and 8 of eight in the osc
+       bench step backwards, down to -0.061 MHz.
      - Smaller unary groups or better matched units are needed. The osc
        bench samples mismatch at typical only, and samples at the slow and
        fast corners are not run yet.
