@@ -2,7 +2,6 @@
 # fine_check.py: quick order check of the binary fine groups
 # ==============================================================================
 
-import os
 import sys
 from pathlib import Path
 
@@ -17,14 +16,7 @@ SAYS   = "fine groups out of order"
 
 def weights(folder):
     """Frequency drop of the 8-unit and the 1-unit group, each alone, at tt."""
-    folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "header.spice"
-    netlist = folder / "cells.spice"
-    header.write_text(f'.lib "{ngspice.KIT}" tt\n.temp 27\n.param vdd=1.8\n')
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
-    netlist.write_text("\n".join((ROOT / "cells" / f"{cell}.spice").read_text() for cell in CELLS))
-    os.environ.update(SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist), SIGNOFF_VDD="1.8",
-                      SPICE_USERINIT_DIR=str(folder))
+    ngspice.typical(folder, [ROOT / "cells" / f"{cell}.spice" for cell in CELLS])
 
     segments = [("base", osc.code_levels(BAND, 0, osc.CAL_FG), osc.FIRST),
                 ("eight", osc.group_levels(BAND, "fl3", osc.CAL_FG), osc.SEGMENT),

@@ -258,23 +258,12 @@ def main():
     return 0
 
 
-def typical(folder):
-    """Set up a run at tt_27C_1v80 outside signoff, in folder."""
-    folder.mkdir(parents=True, exist_ok=True)
-    header, netlist = folder / "header.spice", folder / "cells.spice"
-    header.write_text(f'.lib "{ngspice.KIT}" tt\n.option seed=1\n.temp 27\n.param vdd=1.8\n')
-    netlist.write_text("\n".join(path.read_text() for path in sorted((ROOT / "cells").glob("*.spice"))))
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
-    os.environ.update(SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist), SIGNOFF_VDD="1.8",
-                      SIGNOFF_DIR=str(folder), SIGNOFF_CORNER="tt_27C_1v80", SPICE_USERINIT_DIR=str(folder))
-
-
 if __name__ == "__main__":
     try:
         # The whole loop takes longer than the bench's time limit in CI, so
         # make loop runs it here at typical without one.
         if sys.argv[1:] == ["--typical"]:
-            typical(ROOT / "build/loop/tt_27C_1v80")
+            ngspice.typical(ROOT / "build/loop/tt_27C_1v80", sorted((ROOT / "cells").glob("*.spice")))
         sys.exit(main())
     except (LoopError, logic.LogicError, measure.MeasureError, ngspice.SimulationError) as failure:
         print(f"loop: {failure}", file=sys.stderr)

@@ -204,3 +204,18 @@ def read_wrdata(path, names):
     for index, name in enumerate(names):
         waves[name] = data[:, 2 * index + 1]
     return waves
+
+
+# ------------------------------------------------------------------------------
+# Runs outside signoff
+# ------------------------------------------------------------------------------
+def typical(folder, cells):
+    """Set the environment of a command bench for tt_27C_1v80 in folder, with the given cell files."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    header, netlist = folder / "header.spice", folder / "cells.spice"
+    header.write_text(f'.lib "{KIT}" tt\n.option seed=1\n.temp 27\n.param vdd=1.8\n')
+    netlist.write_text("\n".join(Path(cell).read_text() for cell in cells))
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+    os.environ.update(SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist), SIGNOFF_VDD="1.8",
+                      SIGNOFF_DIR=str(folder), SIGNOFF_CORNER="tt_27C_1v80", SPICE_USERINIT_DIR=str(folder))
