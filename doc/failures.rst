@@ -314,8 +314,13 @@ a note says otherwise.
   so a single Newton divergence that the retries restart from. The same deck
   without that file ran its whole 1.0 us, and every later run at tt and ff
   completed, but in the clean-clone run the transistor step runs at
-  ss_125C_1v71 and ff_n40C_1v89 stopped on it again. Bounded well nodes in dco are the
-  lasting fix, which is open.
+  ss_125C_1v71 and ff_n40C_1v89 stopped on it again, 4 ns before the end.
+  Rerun alone from the same deck, the ff run stopped at the same point
+  (234.97 ns, xvfl0n) and ran to its end with device bypass off, so the
+  loop deck no longer sets bypass. The same deck at ss without bypass
+  stopped earlier, at 205.29 ns on the same varactor, so bypass is not the
+  whole cause there. Bounded well nodes in dco are the lasting fix, which
+  is open.
 
 5.8 Whole loop longer than CI allows
   Under CI's load the transistor loop ran at about 6 CPU seconds per ns,

@@ -261,7 +261,9 @@ def deck(coarse, fine, fg, vdd, edges, stop, hold_gear, signals):
     lines.append("cw_dec dec 0 5f")
 
     # Start the varactor wells near flo, which is vdd, since a first Newton
-    # step far off overflows the varactor model's cosh.
+    # step far off overflows the varactor model's cosh. Leave device bypass
+    # off, because a bypassed varactor threw a Newton step of over 200 V at
+    # ss and ff a few nanoseconds before the end of the step run.
     wells = " ".join(f"v(xtop.xdco.{node})={vdd:g}" for node in varactor_nodes())
     vectors = " ".join(PROBES.get(name, f"v({name})") for name in signals)
     # The bridges leave the logic outputs undriven in the operating point, where
@@ -271,7 +273,7 @@ def deck(coarse, fine, fg, vdd, edges, stop, hold_gear, signals):
     lines += [f"ikick xtop.outn xtop.outp pwl(0 0 20p {KICK:g} 70p {KICK:g} 90p 0)",
               f".ic {low}",
               f".nodeset {wells}",
-              ".options method=trap klu bypass=1 noopiter trtol=30 chgtol=1e-13",
+              ".options method=trap klu noopiter trtol=30 chgtol=1e-13",
               ".control",
               "set num_threads=1",
               f"save {vectors}",
