@@ -355,7 +355,9 @@ The noise bench runs .noise at 16 held bias points over one cycle of the
 oscillator and 24 charge kicks of both signs in one transient for the
 impulse sensitivity, and its budget sums each source group through the
 sensitivity into phase noise. Every figure here is an estimate, given in
-the next table in dBc/Hz at 1 MHz.
+the next table in dBc/Hz at 1 MHz. ngspice gives the kit's poly resistors
+no thermal noise, so the estimate leaves their noise out (doc/failures.rst
+1.20).
 
 .. list-table::
    :header-rows: 1

@@ -106,7 +106,17 @@ a note says otherwise.
   as common-mode current. It converts into phase through the tank's
   common-mode sensitivity (8.5 s/C at typical), giving about -91 dBc/Hz at
   1 MHz. An RC low-pass of about 55 kHz on vbp gave -112.8 dBc/Hz at typical
-  in a scratch run and falls short at the fast corner. This is open.
+  in a scratch run and falls short at the fast corner. That run did not
+  count the filter resistor's own noise (1.20). This is open.
+
+1.20 Poly resistors without noise in the noise bench
+  ngspice gives the kit's high and extra-high poly resistors no thermal
+  noise, because their bodies are resistors whose value is an expression
+  of their voltage. A .noise run of each alone, against a plain 1 Mohm
+  resistor, reads zero output noise for both kit resistors. The noise
+  bench therefore leaves out the noise of every poly resistor in bias and
+  in the fine bank. This is open, and a vbp filter must be sized for its
+  resistor's noise by hand until the bench counts it.
 
 2. Clock buffer, divider and phase buffers
 ==========================================
