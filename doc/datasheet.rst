@@ -712,8 +712,9 @@ make loop-full runs the whole transistor loop at typical from preset codes
 with a phase error until 64 cycles have passed in the tracking gear. It has
 not completed a run. Its one start used the dco and bias from before their
 last edit and was ended after its preset and restart stages, so no figure of it is given.
-At about 4 CPU seconds per simulated ns the run needs two to three CPU
-hours.
+The clean-clone step runs took about 4.6 CPU seconds per simulated ns with
+device bypass on and about 20% more without it, so its 260 reference
+cycles need about four CPU hours.
 
 5.8 Crossings
 -------------
