@@ -619,6 +619,9 @@ reference cycles. The model takes the same step from the same codes. The
 next table gives the figures, the settling rows from the model and the
 step rows from the schematic.
 
+The figures are from the clean-clone run of .ci/run on the configuration
+with device bypass off in the loop deck.
+
 .. list-table::
    :header-rows: 1
 
@@ -650,60 +653,65 @@ step rows from the schematic.
    * - Restart count, transistor run (clk cycles)
      - 
      - 16
-     - not printed
-     - not printed
+     - 16
+     - 16
    * - Least feedback edges a reference cycle
      - 1
      - 1
-     - not printed
-     - not printed
+     - 1
+     - 1
    * - Most clk cycles a feedback period
      - 16
      - 16
-     - not printed
-     - not printed
+     - 16
+     - 16
    * - Decisions of the step's sign in a row
      - at least 3
+     - 8
+     - 7
      - 9
-     - not printed
-     - not printed
    * - Fine code moved toward the step (LSB)
      - at least 1
+     - 7
+     - 5
      - 41
-     - not printed
-     - not printed
    * - Correction, transistors (ps)
      - 
-     - 96.47
-     - not printed
-     - not printed
+     - 102.3
+     - 110.1
+     - 84.65
    * - Correction, model (ps)
      - 
-     - 72.93
-     - not printed
-     - not printed
+     - 75.70
+     - 43.78
+     - -59.77
    * - Transistors over model
      - at least 0.5
-     - 1.323
-     - not printed
-     - not printed
+     - 1.351
+     - 2.515
+     - none
    * - Model against transistors (% of the step)
      - at most 20
-     - 35.26
-     - not printed
-     - not printed
+     - 42.96
+     - 46.19
+     - 379
    * - Analog power, transistor run (mW)
      - at most 25 at tt
      - 18.22
-     - not printed
+     - 16.74
+     - 19.66
+   * - Loop bench CPU time (s)
+     - 
+     - 2974
+     - 3010
      - not printed
 
-
-The transistor step runs at ss_125C_1v71 and ff_n40C_1v89 stopped on the
-varactor model's cosh overflow (doc/failures.rst 5.7). The bench then exits
-with an error, so signoff measures no loop row at those corners. The
-settling figures above for ss and ff are read from the same runs' logs.
-doc/lock_tt_27C_1v80.png shows the typical settling run and the step.
+At ff_n40C_1v89 the model corrects the step the wrong way (doc/failures.rst
+5.12), so no correction ratio can be taken and the bench stops with an
+error after printing the figures above. signoff therefore measures no loop
+row at that corner, and the ff figures are read from the bench's log.
+doc/lock_tt_27C_1v80.png shows the typical settling run and the step from
+the run before, with device bypass on.
 
 5.7 Whole transistor loop
 -------------------------
@@ -787,7 +795,9 @@ ff_125C_1v71 and the phdet decisions stand in signoff/pending.
 
 The CPU times below are from single-thread ngspice runs in the clean-clone
 run of .ci/run, on a shared machine. The cold-lock run of the model covers
-22 us. CI prints the CPU time of every ngspice run at its end.
+22 us. CI prints the CPU time of every ngspice run at its end. The loop bench
+at ff_n40C_1v89 stops after its transistor run (section 5.6), so it prints no
+time there.
 
 .. list-table::
    :header-rows: 1
@@ -821,16 +831,12 @@ run of .ci/run, on a shared machine. The cold-lock run of the model covers
      - 1467
      - 1571
    * - loop transistor runs (s)
-     - 1606
-     - not printed
-     - not printed
-   * - loop transistor runs, time points
-     - 3.861e+04
-     - not printed
+     - 1903
+     - 2040
      - not printed
    * - loop bench (s)
-     - 2740
-     - not printed
+     - 2974
+     - 3010
      - not printed
 
 

@@ -329,8 +329,9 @@ a note says otherwise.
   (234.97 ns, xvfl0n) and ran to its end with device bypass off, so the
   loop deck no longer sets bypass. The same deck at ss without bypass
   stopped earlier, at 205.29 ns on the same varactor, so bypass is not the
-  whole cause there. Bounded well nodes in dco are the lasting fix, which
-  is open.
+  whole cause there. In the next clean-clone run, with bypass off, the step
+  runs at every corner ran to their ends. Bounded well nodes in dco are the
+  lasting fix, which is open.
 
 5.8 Whole loop longer than CI allows
   Under CI's load the transistor loop ran at about 6 CPU seconds per ns,
@@ -355,6 +356,14 @@ a note says otherwise.
 5.11 Settling run longer with the old detector window
   With the 4 ps window of the first detector the tracking gear came only
   after about 550 cycles. With the new detector the window is under 0.2 ps.
+
+5.12 Model corrects the fast corner's step the wrong way
+  In the clean-clone run without bypass, the ff_n40C_1v89 transistor step
+  run corrected 84.6 ps of the 100 ps step, while the model, started from
+  the same codes and first edge error, moved -59.8 ps. The bench stops
+  there, since no correction ratio can be taken. The transistor run's fine
+  code sat at 126 to 127 around the step, at the top of the bank, which the
+  model may clip differently. The cause is not found yet, so this is open.
 
 6. Tools
 ========

@@ -262,8 +262,8 @@ def deck(coarse, fine, fg, vdd, edges, stop, hold_gear, signals):
 
     # Start the varactor wells near flo, which is vdd, since a first Newton
     # step far off overflows the varactor model's cosh. Leave device bypass
-    # off, because a bypassed varactor threw a Newton step of over 200 V at
-    # ss and ff a few nanoseconds before the end of the step run.
+    # off, because with it the fast corner's step run threw a Newton step of
+    # over 200 V into a fine-bank varactor near its end.
     wells = " ".join(f"v(xtop.xdco.{node})={vdd:g}" for node in varactor_nodes())
     vectors = " ".join(PROBES.get(name, f"v({name})") for name in signals)
     # The bridges leave the logic outputs undriven in the operating point, where

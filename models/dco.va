@@ -144,8 +144,8 @@ module ilmlock_dco(vdd, vss, sleep, c4, c3, c2, c1, c0,
         // --------------------------------------------------------------------
         // Outputs
         // --------------------------------------------------------------------
-        // fb rises count - 1 clk edges after the origin, and s7 to s0 lead it
-        // by 0 to 7 clk edges as in the Johnson counter.
+        // fb rises count - 1 clk edges after the origin, and s7 to s0 rise 0 to
+        // 7 clk edges before it as in the Johnson counter.
         counted = phase_i - 0.5 * hz * delay - V(restart) - (count - 1.0);
         V(fbphase, vss) <+ counted / 16.0;
         V(fb, vss) <+ `SQUARE(counted / 16.0, sharp_div);

@@ -39,8 +39,8 @@ doc/datasheet.rst, gives every figure at every corner.
 | Phase noise at 1 MHz | at most -108 dBc/Hz | -90.8, -107.8, -88.2 dBc/Hz (unmet) | noise bench, schematic estimate |
 | Jitter, 10 kHz to 50 MHz | at most 2.0 ps | 1.96, 0.30, 2.67 ps (unmet at ff) | model bench, model with the noise estimate |
 | Cold lock | at most 20 us | 12.64, 12.76, 12.36 us | model bench, model |
-| Lock error, last 64 cycles | at most 10 ps | 2.67, no figure, no figure at tt, ss, ff (the ss and ff transistor step runs stop on a varactor model overflow; their settling runs met 2.78 and 0.26 ps) | loop bench settling run, model with the transistor bbpd |
-| Model against transistors on a 100 ps step | at most 20% | 35.3% at tt (unmet), no figure at ss and ff | loop bench, model and schematic |
+| Lock error, last 64 cycles | at most 10 ps | 2.67, 2.78 at tt, ss, no figure at ff (the loop bench stops there because the model corrects the transistor step the wrong way; its settling run met 0.26 ps) | loop bench settling run, model with the transistor bbpd |
+| Model against transistors on a 100 ps step | at most 20% | 42.96%, 46.19% at tt, ss (unmet), 379% at ff, where the model corrects the wrong way and the bench stops | loop bench, model and schematic |
 | Analog power | at most 25 mW at tt | 18.2 mW | loop bench transistor run, schematic |
 | bbpd decisions at 0.1 ps from the threshold | no wrong decision | none wrong, dead zone 0.03 to 0.15 ps | bbpd bench, schematic |
 | Restart residual over the whole clk period | -400 to 400 ps | -14 to 572, 137 to 723, -115 to 471 ps (unmet) | restart bench, schematic |
@@ -52,7 +52,7 @@ doc/datasheet.rst, gives every figure at every corner.
 Two commands do all the set-up on a fresh machine with the kit, ngspice,
 OpenVAF, Verilator, Icarus and signoff installed. The first runs the loop
 bench at typical in its two-run form (the settling run on the fitted model,
-then the transistor step run, about 45 CPU minutes) and writes its lock
+then the transistor step run, about 50 CPU minutes) and writes its lock
 transient to doc/lock_tt_27C_1v80.png. The second runs the tests.
 
 ```
@@ -70,7 +70,7 @@ Other targets are listed in the table below.
 | `make osc CORNER=ss_125C_1v71` | Oscillator bench at one corner |
 | `make noise CORNER=ss_125C_1v71` | Phase-noise estimate at one corner |
 | `make restart`, `make divq` | Restart and quadrature divider benches at one corner |
-| `make loop-full` | The whole transistor loop at typical until 64 cycles in the tracking gear, two to three CPU hours |
+| `make loop-full` | The whole transistor loop at typical until 64 cycles in the tracking gear, about four CPU hours |
 | `make crossings` | Each block's shortest bench at the crossings of the ranges, about an hour |
 | `make signoff` | Every check of signoff/ilmlock.toml |
 | `make tables` | Regenerates the gm/ID and delay tables from kit sweeps |
