@@ -342,7 +342,10 @@ figures at the three corners are given in the next table.
      - 1.905
 
 
-Eight fixed-seed mismatch samples run at typical. 7 completed, with
+Eight fixed-seed mismatch samples run at typical. A sample runs the bench
+as far as its code table, with fine_cal and the thermometer ramp, and leaves
+out the direct checks, the bottom of the banks and the small-signal runs,
+which no mismatch row reads. In the run before this change, 7 completed, with
 a largest fine step of 0.2168 to 0.2657 MHz and a least step of
 0.0102 to 0.0424 MHz. Sample 6 stopped in its coarse run on the
 varactor model's cosh overflow. doc/tuning_tt_27C_1v80.png shows the

@@ -508,8 +508,17 @@ def small_signal(levels, folder, tag, asleep=False):
 CHECKS = [(63, 64)]
 
 
-def bench(folder):
-    """Code table, chosen fg and checks at the current corner."""
+def mismatch_sample():
+    """True in a mismatch sample, whose rows judge the code table alone."""
+    return bool(os.environ.get("SIGNOFF_SEED", "").strip())
+
+
+def bench(folder, table_only=False):
+    """Code table, chosen fg and checks at the current corner.
+
+    table_only stops after the thermometer ramp, since a mismatch sample needs
+    only the table, and leaves out the direct checks, the bottom of the banks
+    and the small-signal runs."""
     report = {"cpu": {}}
 
     def run(segments, tag, windows=None):
@@ -553,15 +562,19 @@ def bench(folder):
     segments = [(f"ramp_{codes[0]}", code_levels(band, codes[0], fg), FIRST)]
     segments += [(f"ramp_{code}", code_levels(band, code, fg), SEGMENT) for code in codes[1:-2]]
     segments += [(f"ramp_{code}", code_levels(band, code, fg), LONG) for code in codes[-2:]]
-    direct_codes = [code for pair in CHECKS for code in pair]
+    direct_codes = [] if table_only else [code for pair in CHECKS for code in pair]
     segments += [(f"check_{code}", code_levels(band, code, fg), CHECK_SETTLE + CHECK_WINDOW) for code in direct_codes]
-    segments += [("bottom", code_levels(COARSE_CODES - 1, 127, fg), FILL)]
+    if not table_only:
+        segments += [("bottom", code_levels(COARSE_CODES - 1, 127, fg), FILL)]
     fine = run(segments, "osc_fine", {f"check_{code}": CHECK_WINDOW for code in direct_codes})
 
     ramp_hz = {code: fine[f"ramp_{code}"]["hz"] for code in codes}
     band_fine_hz = ramp_weights(ramp_hz)
     fine_hz = move_weights(band_fine_hz, ramp_hz[0], base_hz)
     table = build_table(base_hz, coarse_hz, fine_hz)
+    report.update(table=table, fg=fg, band=band, span_low_hz=span_low, span_high_hz=span_high, step_hz=step)
+    if table_only:
+        return report
     direct = {code: fine[f"check_{code}"]["hz"] for code in direct_codes}
 
     # Small-signal start-up on the lowest band: the pair's gm and gds from
@@ -592,7 +605,6 @@ def bench(folder):
 
     stages = (coarse, cal, fine)
     report.update(
-        table=table, fg=fg, band=band, span_low_hz=span_low, span_high_hz=span_high, step_hz=step,
         top_hz=base_hz, bottom_hz=fine["bottom"]["hz"],
         table_error_hz=table_error(table[band], direct, CHECKS),
         direct_steps={pair: direct[pair[0]] - direct[pair[1]] for pair in CHECKS},
@@ -609,11 +621,24 @@ def main():
     from ilmlock.banks import band_figures
 
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    sample = mismatch_sample()
     try:
-        report = bench(folder)
+        report = bench(folder, table_only=sample)
     except (ngspice.SimulationError, measure.MeasureError, OscError) as error:
         print(f"osc bench failed: {error}", file=sys.stderr)
         return 1
+
+    # A mismatch sample prints the table's fine figures only.
+    if sample:
+        figures = band_figures(report["table"])
+        for name in ("fine_lsb_mhz", "fine_step_min_mhz", "fine_span_ratio"):
+            print(f"{name} = {figures[name]:.6g}")
+        print(f"fg_code = {report['fg']}")
+        print(f"cpu_s = {sum(report['cpu'].values()):.6g}")
+        print(f"* band {report['band']}, seed {os.environ['SIGNOFF_SEED']}")
+        print("* CPU by run (s): " + ", ".join(f"{tag} {seconds:.0f}" for tag, seconds in report["cpu"].items()))
+        numpy.savetxt(folder / "table.csv", report["table"], delimiter=",", fmt="%.1f")
+        return 0
 
     # The range ends are measured directly, since coarse bits add only to
     # within the table's own error.

@@ -335,3 +335,35 @@ def test_well_nodesets_cover_every_well():
     text = osc.well_nodesets("xdco.", 1.71)
     assert text.startswith(".nodeset ") and text.count("=1.71") == 132
     assert "v(xdco.mfl0n)=1.71" in text and "v(xdco.xvfu30p.p2)=1.71" in text
+
+
+# ------------------------------------------------------------------------------
+# Mismatch samples
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("seed, expected", [("3", True), ("", False), (" ", False), (None, False)])
+def test_mismatch_sample_reads_the_seed(monkeypatch, seed, expected):
+    if seed is None:
+        monkeypatch.delenv("SIGNOFF_SEED", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_SEED", seed)
+    assert osc.mismatch_sample() is expected
+
+
+def test_sample_prints_the_table_figures_only(monkeypatch, tmp_path, capsys):
+    hz, coarse, fine = synthetic()
+    table = osc.build_table(hz(0), coarse, fine)
+    calls = []
+
+    def bench(folder, table_only=False):
+        calls.append(table_only)
+        return {"table": table, "fg": 6, "band": 16, "cpu": {"osc_fine": 10.0}}
+
+    monkeypatch.setattr(osc, "bench", bench)
+    monkeypatch.setenv("SIGNOFF_SEED", "2")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert osc.main() == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert calls == [True]
+    assert set(printed) == {"fine_lsb_mhz", "fine_step_min_mhz", "fine_span_ratio", "fg_code", "cpu_s"}
+    step = table[16, 63] - table[16, 64]
+    assert float(printed["fine_lsb_mhz"]) >= step / 1e6 > 0
