@@ -15,11 +15,27 @@
 * The tail runs 3.0 mA at typical, because 2.0 mA at the slow corner did not
 * start the lowest band. The kit's pfet_01v8 stops at w=1000, so the tail is
 * two devices.
-xtail   tmid  vbp   vdd   vdd   sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=40 ad=145 as=152 pd=1012 ps=1040 ; 50 x unit
-xtail2  tmid  vbp   vdd   vdd   sky130_fd_pr__pfet_01v8 w=200 l=0.5 nf=8 ad=29 as=36 pd=203 ps=230      ; 10 x unit
+xtail   tmid  tgate vdd   vdd   sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=40 ad=145 as=152 pd=1012 ps=1040 ; 50 x unit
+xtail2  tmid  tgate vdd   vdd   sky130_fd_pr__pfet_01v8 w=200 l=0.5 nf=8 ad=29 as=36 pd=203 ps=230      ; 10 x unit
 xcasc   ptop  cgate tmid  vdd   sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=40 ad=145 as=152 pd=1012 ps=1040 ; 50 x cascode unit
 xcasc2  ptop  cgate tmid  vdd   sky130_fd_pr__pfet_01v8 w=200 l=0.5 nf=8 ad=29 as=36 pd=203 ps=230      ; 10 x cascode unit
 xctail  ptop  vdd   sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                         ; 1.8 pF shunts the 2f0 tail noise
+
+* tail gate filter
+* Low-pass the tail gate at 8 to 40 kHz over the corners, since the 60 to 1
+* mirror carries the reference's noise to the tank 36 dB up. The resistor is
+* two long NMOS in triode, because a PMOS with its gate on vss sits below
+* threshold at vbp (about 0.65 V) and the poly resistors carry no noise in
+* .noise. The filter takes no dc current, so the operating point keeps the
+* bias running. After power-up the gate starts at vdd and the long NMOS
+* slews it down, so the tail needs about 70 us at typical and 160 us at the
+* slow corner to come within 1% of its current.
+xtailr1 vbp   vdd   tfilt vss   sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42   ; 190 kOhm at typical
+xtailr2 tfilt vdd   tgate vss   sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtailc1 tgate vdd   sky130_fd_pr__cap_mim_m3_1 w=50 l=50                                          ; 5 pF, to vdd for supply rejection
+xtailc2 tgate vdd   sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xtailc3 tgate vdd   sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xtailc4 tgate vdd   sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * sleep pulls the cascode gate to vdd
 xsli_n  sleepb sleep vss  vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -555,6 +571,8 @@ cw_outp   outp   vss  40f     ; tank rail, 400 um along the banks
 cw_outn   outn   vss  40f
 cw_ptop   ptop   vss  10f
 cw_tmid   tmid   vss  5f
+cw_tfilt  tfilt  vss  1f
+cw_tgate  tgate  vss  10f     ; 100 um across the filter capacitors
 cw_cgate  cgate  vss  3f
 cw_sleepb sleepb vss  1f
 cw_sp4    sp4    vss  6f      ; switch island
