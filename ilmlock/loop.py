@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy
 
-from ilmlock import logic, measure, ngspice, osc
+from ilmlock import logic, measure, model, ngspice, osc
 
 # ------------------------------------------------------------------------------
 # Run settings
@@ -613,6 +613,7 @@ def main(arguments):
 if __name__ == "__main__":
     try:
         sys.exit(main(sys.argv[1:]))
-    except (LoopError, logic.LogicError, measure.MeasureError, ngspice.SimulationError, osc.OscError) as failure:
+    except (LoopError, logic.LogicError, measure.MeasureError, ngspice.SimulationError, osc.OscError,
+            model.ModelError) as failure:
         print(f"loop: {failure}", file=sys.stderr)
         sys.exit(1)

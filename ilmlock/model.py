@@ -65,6 +65,11 @@ TONES_HZ       = [0.5e6, 1e6, 2e6, 4e6, 8e6, 12e6]
 TONE_PEAK      = 1e-12
 TONE_PERIODS   = 3
 TONE_LEAST     = 100   # reference cycles a tone at least
+SAMPLE_DELAY   = 3e-9  # bank lines read after an edge, as in the transistor step run
+
+# Step runs at most to place the model's first edge in step, and how near
+FIRST_RUNS      = 3
+FIRST_TOLERANCE = 1e-12
 
 # Largest time step of the loop decks. The tank's fixed step does not apply,
 # because the phase is integrated exactly, and the truncation error control
@@ -910,14 +915,34 @@ def step_response(fitted, folder, codes, first_error_s, step_s, step_cycle, cycl
     folder = Path(folder)
     coarse, fine, fg = codes
     frequency = fitted.frequency(coarse, fine, fg)
-    delay = fitted.delay + first_error_s - natural_first_error(fitted, frequency)
     total = STEP_EDGE + step_cycle + cycles + 1
     edges = reference_edges(total, step_s, first=STEP_EDGE + step_cycle)
-    body = loop_deck(fitted, edges, codes, detector="transistor", hold_gear=1, delay=delay, library=library)
-    run = run_loop("step", body, folder, edges, vdd, "transistor", minutes=20)
-    paired_ref, paired_fb = measure.pair_edges(run.ref, run.fb)
-    index = numpy.argmin(numpy.abs(paired_ref - edges[STEP_EDGE + step_cycle]))
-    return (paired_fb - paired_ref)[index:index + cycles]
+
+    # The bank lines settle from their operating-point levels after time 0,
+    # so the phase at the restart runs ahead of the steady frequency's (by
+    # 400 ps of fb at ff_n40C_1v89). Correct the delay by the first edge
+    # error that a run finds, and run again.
+    delay = fitted.delay + first_error_s - natural_first_error(fitted, frequency)
+    for _ in range(FIRST_RUNS):
+        body = loop_deck(fitted, edges, codes, detector="transistor", hold_gear=1, delay=delay, library=library)
+        run = run_loop("step", body, folder, edges, vdd, "transistor", minutes=20)
+        paired_ref, paired_fb = measure.pair_edges(run.ref, run.fb)
+        error = paired_fb - paired_ref
+        first = int(numpy.argmin(numpy.abs(paired_ref - edges[STEP_EDGE])))
+        miss = error[first] - first_error_s
+        if abs(miss) <= FIRST_TOLERANCE:
+            break
+        delay -= miss
+    else:
+        raise ModelError(f"the model's first edge in step misses {first_error_s * 1e12:.1f} ps by "
+                         f"{miss * 1e12:.1f} ps after {FIRST_RUNS} runs")
+    index = int(numpy.argmin(numpy.abs(paired_ref - edges[STEP_EDGE + step_cycle])))
+
+    # information, not judged
+    state = lines_at(run.slow, paired_ref[first:index + cycles] + SAMPLE_DELAY, vdd)
+    print(f"* model first edge error in step: {error[first] * 1e12:.1f} ps, asked {first_error_s * 1e12:.1f} ps")
+    print("* model fine code from the first edge in step: " + " ".join(str(value) for value in state["fine"]))
+    return error[index:index + cycles]
 
 
 # ==============================================================================
