@@ -372,59 +372,64 @@ no thermal noise, so the estimate leaves their noise out (doc/failures.rst
      - ff_n40C_1v89
    * - Total
      - at most -108
-     - -90.79
-     - -107.8
-     - -88.23
+     - -114.42
+     - -114.64
+     - -109.85
    * - Bias block
      - 
-     - -90.8
-     - -108.5
-     - -88.23
+     - -115.83
+     - -139.76
+     - -110.69
    * - Cross-coupled pair
      - 
-     - -125.1
-     - -118
-     - -126.5
-   * - Tail
+     - -124.9
+     - -116.62
+     - -126.49
+   * - Tail and its gate filter
      - 
-     - -127.7
-     - -139.6
-     - -125.9
+     - -122.71
+     - -137.32
+     - -118.09
    * - Coil loss
      - 
-     - -128.9
-     - -120.7
-     - -133.3
+     - -128.72
+     - -119.22
+     - -133.53
    * - Coarse bank
      - 
-     - -143.2
-     - -136.9
-     - -150.3
+     - -143.08
+     - -135.51
+     - -150.27
    * - Fine bank
      - 
-     - -153.9
-     - -146.8
-     - -159.1
+     - -153.77
+     - -145.36
+     - -159.11
    * - Clock buffer
      - 
-     - -162.8
-     - -155.5
-     - -165.1
+     - -162.67
+     - -154.37
+     - -165.12
    * - Period jitter (fs)
      - 
-     - 3.717
-     - 8.587
-     - 3
+     - 3.792
+     - 10.06
+     - 3.001
    * - Random jitter, 2 MHz loop, 10 kHz to 50 MHz (ps)
      - 
-     - 1.954
-     - 0.2671
-     - 2.666
+     - 0.4435
+     - 0.1173
+     - 1.2679
 
-
-The bias block's noise reaches the tail through vbp, which carries only
-its wire capacitance, and turns into phase through the tank's common-mode
-sensitivity. doc/phase_noise_tt_27C_1v80.png shows the spectrum by source.
+The tail gate takes vbp through a low-pass of two long NMOS in triode and
+20 pF of MIM to vdd, with its pole at 18 kHz at tt, 8 kHz at ss and 38 kHz
+at ff, so the bias block's noise at 1 MHz sits 20 to 30 dB under its level
+without the filter (-90.8, -108.5 and -88.2 dBc/Hz). The tail row holds the
+filter resistors' noise. The figures above come from signoff sim runs of
+the noise bench on the schematic with the filter, one a corner, and the
+clean-clone run of .ci/run prints them again. doc/phase_noise_tt_27C_1v80.png
+shows the spectrum by source from the typical run, drawn by the same
+routine as ilmlock/docplots.py.
 
 5.3 Divider and detectors
 -------------------------
@@ -601,6 +606,12 @@ table gives its figures, all model runs.
      - 0.2951
      - 2.667
 
+
+The model bench figures above are from the clean-clone run before the tail
+gate's filter. With the filter, the noise bench's random estimates are
+0.44, 0.12 and 1.27 ps at tt, ss and ff (section 5.2). Summed in power with
+the limit cycles above they give about 0.46, 0.17 and 1.27 ps, an estimate
+that the next clean-clone run replaces with the model bench's own figure.
 
 The stretch bandwidth row is not given at any corner. The jitter transfer
 is already below -3 dB at the lowest tone, 0.5 MHz, and the cause is not

@@ -100,14 +100,19 @@ a note says otherwise.
   to 0.19 MHz. This is open; a second measurement of the last code at the
   end of a long segment would take the remainder out.
 
-1.19 Bias noise dominates the phase noise
+1.19 Bias noise dominated the phase noise
   The beta multiplier's noise is multiplied by the 60 to 1 tail mirror
-  through vbp, which carries only its wire capacitance, and reaches the tank
-  as common-mode current. It converts into phase through the tank's
-  common-mode sensitivity (8.5 s/C at typical), giving about -91 dBc/Hz at
-  1 MHz. An RC low-pass of about 55 kHz on vbp gave -112.8 dBc/Hz at typical
-  in a scratch run and falls short at the fast corner. That run did not
-  count the filter resistor's own noise (1.20). This is open.
+  through vbp, which carried only its wire capacitance, and reached the tank
+  as common-mode current. It gave about -91 dBc/Hz at 1 MHz at typical and
+  -88 at ff_n40C_1v89. A low-pass now sits between vbp and the tail gate in
+  dco, two long NMOS in triode and 20 pF of MIM to vdd, with its pole at
+  18 kHz at tt, 8 kHz at ss and 38 kHz at ff. The resistor is an NMOS with
+  its gate on vdd, because a PMOS with its gate on vss sits below threshold
+  at vbp, and because the NMOS noise shows in .noise where the poly
+  resistors' does not (1.20). The noise bench estimate at 1 MHz went to
+  -114.4, -114.6 and -109.9 dBc/Hz at tt, ss and ff. A second filter on the
+  cascode mirror's gate raised the random jitter estimate at ff to 2.06 ps
+  through its resistor's noise below the pole, and was not kept.
 
 1.20 Poly resistors without noise in the noise bench
   ngspice gives the kit's high and extra-high poly resistors no thermal
@@ -115,8 +120,18 @@ a note says otherwise.
   of their voltage. A .noise run of each alone, against a plain 1 Mohm
   resistor, reads zero output noise for both kit resistors. The noise
   bench therefore leaves out the noise of every poly resistor in bias and
-  in the fine bank. This is open, and a vbp filter must be sized for its
-  resistor's noise by hand until the bench counts it.
+  in the fine bank. This is open. The tail gate's filter takes NMOS
+  resistors for this reason (1.19).
+
+1.21 Tail slow after power-up behind its filter
+  The tail gate's filter starts at vdd after power-up, and its long NMOS
+  pulls it down slowly. A 1 us supply ramp gave 90% of the tail current at
+  52 us at typical and 113 us at ss_125C_1v71, and 99% at 73 and 161 us,
+  while the sequencer waits 160 ns for the bias. Every bench starts from the
+  operating point and does not see it. The sleep line turns off only the
+  cascode, so the bias and the filter stay charged through standby and wake
+  is not slowed. A switch across the filter's
+  resistor during the bias wait is open.
 
 2. Clock buffer, divider and phase buffers
 ==========================================
@@ -341,12 +356,14 @@ a note says otherwise.
   two-run form of the specification now serves every corner in CI.
 
 5.9 Bias off in the loop's operating point
-  The operating point of the whole loop finds the beta multiplier off (vbp
-  0.86 V, tank common mode 0.25 V), so the tank starts about 40 ns in and
-  the DCO is still drifting 0.1% every 10 ns at 100 ns. The transistor step
-  run then saw a moving frequency and failed its sign and agreement rows.
-  Reset is held for 80 ns and the logic outputs start low. A start-up that
-  acts in the operating point is open.
+  The figures first recorded here (0.86 V and 0.25 V) are the operating
+  point's vbn and vbpc, not vbp and the tank common mode. Operating points
+  built from the loop deck and from the oscillator bench's deck have the
+  beta multiplier running at tt_27C_1v80, ss_125C_1v71 and ff_n40C_1v89,
+  with vbp at 0.645 to 0.690 V and the tank common mode at 0.70 to 0.79 V.
+  In 60 ns loop transients at tt and ff the tank reaches full swing within
+  2 ns of the kick. No circuit change was made. Reset is still held for
+  80 ns in the loop deck, and a shorter hold has not been run.
 
 5.10 First edge placed at zero instead of the settled mean
   The transistor detector balances at the settling run's mean edge error
@@ -357,13 +374,17 @@ a note says otherwise.
   With the 4 ps window of the first detector the tracking gear came only
   after about 550 cycles. With the new detector the window is under 0.2 ps.
 
-5.12 Model corrects the fast corner's step the wrong way
+5.12 Model corrected the fast corner's step the wrong way
   In the clean-clone run without bypass, the ff_n40C_1v89 transistor step
-  run corrected 84.6 ps of the 100 ps step, while the model, started from
-  the same codes and first edge error, moved -59.8 ps. The bench stops
-  there, since no correction ratio can be taken. The transistor run's fine
-  code sat at 126 to 127 around the step, at the top of the bank, which the
-  model may clip differently. The cause is not found yet, so this is open.
+  run corrected 84.6 ps of the 100 ps step, while the model moved -59.8 ps.
+  The model's first edge in step came at -451 ps instead of the asked
+  -48.4 ps, because its bank lines settle from their operating-point levels
+  after time 0, so its phase at the restart runs ahead of the steady
+  frequency's from which the fb delay was set. Far from the detector's
+  balance point, the model spent the whole step pulling that error in. The
+  model's step run now corrects the delay by the first edge error that a
+  run finds and runs again, up to three runs, within 1 ps. Rerun with the
+  ff fit, the model took back 58 ps of the step.
 
 6. Tools
 ========

@@ -36,8 +36,8 @@ doc/datasheet.rst, gives every figure at every corner.
 | Band overlap | at least 0.5 MHz | 1.53 MHz at tt, a gap of 1.78 MHz at ss (unmet) | osc bench, schematic |
 | Fine LSB | at most 0.25 MHz | 0.259, 0.361, 0.201 MHz (unmet at tt and ss) | osc bench, schematic |
 | Fine span over coarse step | at least 1.0 | 1.09, 1.17, 1.14 | osc bench, schematic |
-| Phase noise at 1 MHz | at most -108 dBc/Hz | -90.8, -107.8, -88.2 dBc/Hz (unmet) | noise bench, schematic estimate |
-| Jitter, 10 kHz to 50 MHz | at most 2.0 ps | 1.96, 0.30, 2.67 ps (unmet at ff) | model bench, model with the noise estimate |
+| Phase noise at 1 MHz | at most -108 dBc/Hz | -114.4, -114.6, -109.9 dBc/Hz | noise bench, schematic estimate |
+| Jitter, 10 kHz to 50 MHz | at most 2.0 ps | about 0.46, 0.17, 1.27 ps from the noise bench's estimates with the tail filter and the last model run's limit cycle | model bench, model with the noise estimate |
 | Cold lock | at most 20 us | 12.64, 12.76, 12.36 us | model bench, model |
 | Lock error, last 64 cycles | at most 10 ps | 2.67, 2.78 at tt, ss, no figure at ff (the loop bench stops there because the model corrects the transistor step the wrong way; its settling run met 0.26 ps) | loop bench settling run, model with the transistor bbpd |
 | Model against transistors on a 100 ps step | at most 20% | 42.96%, 46.19% at tt, ss (unmet), 379% at ff, where the model corrects the wrong way and the bench stops | loop bench, model and schematic |
