@@ -803,6 +803,18 @@ are schematic figures.
 The first div16 stopped at ss_n40C_1v71 and is mended. The fb skew at
 ff_125C_1v71 and the phdet decisions stand in signoff/pending.
 
+After the table's run, the tail gate's filter went in and the model's step
+run began to place its first edge by the error a run finds (doc/failures.rst
+5.12). signoff sim runs of the loop bench on that netlist gave these figures
+at ff_n40C_1v89. The settling run met 0.28 ps and 0.36 ppm with 65 cycles
+in the tracking gear. The transistor run counted 1 fb edge a reference edge
+and 16 clk cycles a feedback period, made 9 decisions of the step's sign,
+moved the fine code 41 LSB and took back 84.4 ps against the model's
+58.3 ps, a ratio of 1.446, with the model 51.73% of the step off at worst.
+At ss_125C_1v71 the settling run met 3.19 ps and 2.29 ppm, and the
+transistor step run stopped at 135.4 ns on the varactor model's cosh
+overflow (doc/failures.rst 5.7).
+
 
 6. Run times
 ============

@@ -345,8 +345,9 @@ a note says otherwise.
   loop deck no longer sets bypass. The same deck at ss without bypass
   stopped earlier, at 205.29 ns on the same varactor, so bypass is not the
   whole cause there. In the next clean-clone run, with bypass off, the step
-  runs at every corner ran to their ends. Bounded well nodes in dco are the
-  lasting fix, which is open.
+  runs at every corner ran to their ends. With the tail gate's filter, a
+  signoff sim run of the ss step deck stopped again, at 135.4 ns in xvfl0n.
+  Bounded well nodes in dco are the lasting fix, which is open.
 
 5.8 Whole loop longer than CI allows
   Under CI's load the transistor loop ran at about 6 CPU seconds per ns,
