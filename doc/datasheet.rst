@@ -345,11 +345,11 @@ figures at the three corners are given in the next table.
 Eight fixed-seed mismatch samples run at typical. A sample runs the bench
 as far as its code table, with fine_cal and the thermometer ramp, and leaves
 out the direct checks, the bottom of the banks and the small-signal runs,
-which no mismatch row reads. In the run before this change, 7 completed, with
-a largest fine step of 0.2168 to 0.2657 MHz and a least step of
-0.0102 to 0.0424 MHz. Sample 6 stopped in its coarse run on the
-varactor model's cosh overflow. doc/tuning_tt_27C_1v80.png shows the
-typical code table.
+which no mismatch row reads. In the last clean-clone run, with the tail gate's filter, 6 completed, with
+a largest fine step of 0.2315 to 0.2808 MHz and a least step of -0.0055
+to 0.0318 MHz. Samples 3 and 4 stopped in their coarse run on the varactor
+model's cosh overflow. doc/tuning_tt_27C_1v80.png shows the typical code
+table of that run.
 
 5.2 Phase noise
 ---------------
@@ -427,7 +427,7 @@ at ff, so the bias block's noise at 1 MHz sits 20 to 30 dB under its level
 without the filter (-90.8, -108.5 and -88.2 dBc/Hz). The tail row holds the
 filter resistors' noise. The figures above come from signoff sim runs of
 the noise bench on the schematic with the filter, one a corner, and the
-clean-clone run of .ci/run prints them again. doc/phase_noise_tt_27C_1v80.png
+last clean-clone run of .ci/run printed the same totals. doc/phase_noise_tt_27C_1v80.png
 shows the spectrum by source from the typical run, drawn by the same
 routine as ilmlock/docplots.py.
 
@@ -587,31 +587,28 @@ table gives its figures, all model runs.
      - 5.812
    * - Cold lock (us)
      - at most 20
-     - 12.64
-     - 12.76
-     - 12.36
+     - 12.22
+     - 12.46
+     - 12.52
    * - Limit cycle, 10 kHz to 50 MHz (ps)
      - 
-     - 0.1232
-     - 0.1255
-     - 0.08507
+     - 0.09536
+     - 0.1231
+     - 0.08174
    * - Random estimate (ps)
      - 
-     - 1.954
-     - 0.2671
-     - 2.666
+     - 0.4435
+     - 0.1173
+     - 1.268
    * - Jitter (ps)
      - at most 2.0
-     - 1.958
-     - 0.2951
-     - 2.667
+     - 0.4536
+     - 0.17
+     - 1.271
 
 
-The model bench figures above are from the clean-clone run before the tail
-gate's filter. With the filter, the noise bench's random estimates are
-0.44, 0.12 and 1.27 ps at tt, ss and ff (section 5.2). Summed in power with
-the limit cycles above they give about 0.46, 0.17 and 1.27 ps, an estimate
-that the next clean-clone run replaces with the model bench's own figure.
+The cold-lock and jitter rows come from the last clean-clone run, with the
+tail gate's filter, and the rows above them from the run before it.
 
 The stretch bandwidth row is not given at any corner. The jitter transfer
 is already below -3 dB at the lowest tone, 0.5 MHz, and the cause is not
@@ -725,7 +722,7 @@ At ff_n40C_1v89 the model corrects the step the wrong way (doc/failures.rst
 error after printing the figures above. signoff therefore measures no loop
 row at that corner, and the ff figures are read from the bench's log.
 doc/lock_tt_27C_1v80.png shows the typical settling run and the step from
-the run before, with device bypass on.
+the last clean-clone run, drawn by ilmlock/docplots.py.
 
 5.7 Whole transistor loop
 -------------------------
@@ -805,25 +802,28 @@ ff_125C_1v71 and the phdet decisions stand in signoff/pending.
 
 After the table's run, the tail gate's filter went in and the model's step
 run began to place its first edge by the error a run finds (doc/failures.rst
-5.12). signoff sim runs of the loop bench on that netlist gave these figures
-at ff_n40C_1v89. The settling run met 0.28 ps and 0.36 ppm with 65 cycles
-in the tracking gear. The transistor run counted 1 fb edge a reference edge
-and 16 clk cycles a feedback period, made 9 decisions of the step's sign,
-moved the fine code 41 LSB and took back 84.4 ps against the model's
-58.3 ps, a ratio of 1.446, with the model 51.73% of the step off at worst.
-At ss_125C_1v71 the settling run met 3.19 ps and 2.29 ppm, and the
-transistor step run stopped at 135.4 ns on the varactor model's cosh
-overflow (doc/failures.rst 5.7).
-
+5.12). The last clean-clone run then gave these figures. At tt_27C_1v80 the
+settling run met 2.54 ps and 3.99 ppm, and the transistor run took back
+103.4 ps against the model's 70.2 ps, a ratio of 1.473, with the model
+67.87% of the step off at worst. At ff_n40C_1v89 the settling run met
+0.28 ps and 0.36 ppm with 65 cycles in the tracking gear. The transistor
+run counted 1 fb edge a reference edge and 16 clk cycles a feedback period,
+made 9 decisions of the step's sign, moved the fine code 41 LSB and took
+back 84.4 ps against the model's 58.3 ps, a ratio of 1.446, with the model
+51.73% off. At ss_125C_1v71 the transistor step run stopped at 135.4 ns on
+the varactor model's cosh overflow (doc/failures.rst 5.7), and a signoff
+sim run's settling run met 3.19 ps and 2.29 ppm there.
 
 6. Run times
 ============
 
 The CPU times below are from single-thread ngspice runs in the clean-clone
 run of .ci/run, on a shared machine. The cold-lock run of the model covers
-22 us. CI prints the CPU time of every ngspice run at its end. The loop bench
-at ff_n40C_1v89 stops after its transistor run (section 5.6), so it prints no
-time there.
+22 us. CI prints the CPU time of every ngspice run at its end. The osc, model
+and loop rows are from the last clean-clone run, which took 5985 s of wall
+time, and the other rows from the run before it. The loop bench at
+ss_125C_1v71 stops in its transistor step run (section 5.6), so it prints
+no time there. A mismatch sample of the osc bench took 1288 to 1787 s.
 
 .. list-table::
    :header-rows: 1
@@ -833,37 +833,37 @@ time there.
      - ss_125C_1v71
      - ff_n40C_1v89
    * - osc, one corner (s)
-     - 1845
-     - 1721
-     - 1992
+     - 1821
+     - 1781
+     - 2053
    * - noise, one corner (s)
      - 500
      - 477
      - 562
    * - model fit (s)
-     - 572.2
-     - 541.8
-     - 615.8
+     - 690.5
+     - 646.2
+     - 741.7
    * - model cold lock, 22 us (s)
-     - 109.4
-     - 108.3
-     - 130.3
+     - 139.4
+     - 137.6
+     - 135.1
    * - model cold lock, time points
-     - 1.142e+06
-     - 1.145e+06
-     - 1.147e+06
+     - 1143363
+     - 1144375
+     - 1146510
    * - model bench (s)
-     - 1555
-     - 1467
-     - 1571
+     - 1672
+     - 1585
+     - 1756
    * - loop transistor runs (s)
-     - 1903
-     - 2040
+     - 1738
      - not printed
+     - 2134
    * - loop bench (s)
-     - 2974
-     - 3010
+     - 2837
      - not printed
+     - 3454
 
 
 7. Design notes

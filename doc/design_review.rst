@@ -324,11 +324,12 @@ with the fix now in the design and the test or run that covers it.
      - High
      - The cause is mended in the circuit or the deck, not by a looser
        tolerance.
-     - Partly met. The loop deck now leaves device bypass off. In the
+     - Not met. The loop deck now leaves device bypass off. In the
        clean-clone run that followed, the step runs at all three corners
        ran to their ends, but a rerun of the earlier ss_125C_1v71 deck
-       without bypass still stopped on the overflow, so the cause is not
-       gone. Bounded well nodes are open (doc/failures.rst 5.7).
+       without bypass still stopped on the overflow, and so did a signoff
+       sim run of the ss step deck with the tail gate's filter, at
+       135.4 ns. Bounded well nodes are open (doc/failures.rst 5.7).
    * - L18
      - signoff/pending stated that no loop run had completed while CI had
        measured one.

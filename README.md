@@ -37,10 +37,10 @@ doc/datasheet.rst, gives every figure at every corner.
 | Fine LSB | at most 0.25 MHz | 0.259, 0.361, 0.201 MHz (unmet at tt and ss) | osc bench, schematic |
 | Fine span over coarse step | at least 1.0 | 1.09, 1.17, 1.14 | osc bench, schematic |
 | Phase noise at 1 MHz | at most -108 dBc/Hz | -114.4, -114.6, -109.9 dBc/Hz | noise bench, schematic estimate |
-| Jitter, 10 kHz to 50 MHz | at most 2.0 ps | about 0.46, 0.17, 1.27 ps from the noise bench's estimates with the tail filter and the last model run's limit cycle | model bench, model with the noise estimate |
+| Jitter, 10 kHz to 50 MHz | at most 2.0 ps | 0.45, 0.17, 1.27 ps | model bench, model with the noise estimate |
 | Cold lock | at most 20 us | 12.64, 12.76, 12.36 us | model bench, model |
-| Lock error, last 64 cycles | at most 10 ps | 2.67 at tt (clean-clone run); 3.19 and 0.28 ps at ss and ff in signoff sim runs, where the ss bench then stops on the varactor model's overflow in its step run | loop bench settling run, model with the transistor bbpd |
-| Model against transistors on a 100 ps step | at most 20% | 42.96% at tt (clean-clone run), 51.73% at ff (signoff sim run), no figure at ss (unmet) | loop bench, model and schematic |
+| Lock error, last 64 cycles | at most 10 ps | 2.54, no figure, 0.28 ps (the ss bench stops on the varactor model's overflow in its step run; its settling run met 3.19 ps in a signoff sim run) | loop bench settling run, model with the transistor bbpd |
+| Model against transistors on a 100 ps step | at most 20% | 67.87%, no figure, 51.73% (unmet) | loop bench, model and schematic |
 | Analog power | at most 25 mW at tt | 18.2 mW | loop bench transistor run, schematic |
 | bbpd decisions at 0.1 ps from the threshold | no wrong decision | none wrong, dead zone 0.03 to 0.15 ps | bbpd bench, schematic |
 | Restart residual over the whole clk period | -400 to 400 ps | -14 to 572, 137 to 723, -115 to 471 ps (unmet) | restart bench, schematic |
