@@ -41,7 +41,7 @@ STEP_SIZE    = 100e-12
 STEP_CYCLES  = 10
 POWER_EDGES  = 4         # power over the last reference cycles of the run
 RESTART_SPAN = 1e-9      # first feedback edge after the restart, either side of its reference edge
-SAMPLE       = 0.3       # decisions and bank lines read 3 ns after an edge
+SAMPLE       = model.SAMPLE_DELAY / REF_PERIOD   # decisions and bank lines read 3 ns after an edge
 
 # Settling run and whole loop
 PHASE_ERROR = 300e-12
@@ -84,8 +84,6 @@ class Preset:
 
 def fine_gain(frequency, band):
     """fine_cal: the fg whose span is nearest one coarse step plus 5 MHz on band."""
-    from ilmlock import model
-
     last = band == osc.COARSE_CODES - 1
     other = band - 1 if last else band + 1
     try:
@@ -187,7 +185,6 @@ def reference_edges(cycles, shift=0.0, step=0.0):
 
 def reference_source(edges, vdd):
     """Reference pin through 50 ohm, as the model's decks drive it."""
-    from ilmlock import model
     return "\n".join(model.reference_lines(edges, vdd)[:2])
 
 
@@ -451,6 +448,7 @@ def child_seconds():
 
 
 def fit_and_preset(folder):
+    # Import here, where the bench's test puts a stub model in its place.
     from ilmlock import model
 
     fit = model.fit(folder / "fit")

@@ -65,7 +65,7 @@ TONES_HZ       = [0.5e6, 1e6, 2e6, 4e6, 8e6, 12e6]
 TONE_PEAK      = 1e-12
 TONE_PERIODS   = 3
 TONE_LEAST     = 100   # reference cycles a tone at least
-SAMPLE_DELAY   = 3e-9  # bank lines read after an edge, as in the transistor step run
+SAMPLE_DELAY   = 3e-9  # decisions and bank lines read after an edge, in both step runs
 
 # Step runs at most to place the model's first edge in step, and how near
 FIRST_RUNS      = 3

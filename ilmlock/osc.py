@@ -636,8 +636,7 @@ def main():
         print(f"fg_code = {report['fg']}")
         print(f"cpu_s = {sum(report['cpu'].values()):.6g}")
         print(f"* band {report['band']}, seed {os.environ['SIGNOFF_SEED']}")
-        print("* CPU by run (s): " + ", ".join(f"{tag} {seconds:.0f}" for tag, seconds in report["cpu"].items()))
-        numpy.savetxt(folder / "table.csv", report["table"], delimiter=",", fmt="%.1f")
+        write_tail(report, folder)
         return 0
 
     # The range ends are measured directly, since coarse bits add only to
@@ -668,9 +667,14 @@ def main():
           f"resonance {report['tank_hz'] / 1e9:.4f} GHz at fine 0")
     print("* preset for 3.2 GHz: coarse {}, fine {}, fg {}".format(*report["preset"]) +
           f", {report['preset_hz'] / 1e9:.5f} GHz from the band's own weights")
+    write_tail(report, folder)
+    return 0
+
+
+def write_tail(report, folder):
+    """CPU of each run, and the code table for the datasheet's plot."""
     print("* CPU by run (s): " + ", ".join(f"{tag} {seconds:.0f}" for tag, seconds in report["cpu"].items()))
     numpy.savetxt(folder / "table.csv", report["table"], delimiter=",", fmt="%.1f")
-    return 0
 
 
 if __name__ == "__main__":

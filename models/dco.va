@@ -182,18 +182,18 @@ module ilmlock_bbpd(vdd, vss, refphase, fbphase, early, refo);
     parameter real sharpness = 0.01e-12 from (0:inf);
     parameter real invert    = 0.0;
 
-    real lead, low, ahead, behind, kept, next, out;
+    real early_by, low, ahead, behind, kept, next, out;
 
     analog begin
 
-        // Lead of fb over the reference, in seconds
-        lead = `WRAP(V(fbphase) - V(refphase)) * period - threshold;
+        // fb ahead of the reference, in seconds
+        early_by = `WRAP(V(fbphase) - V(refphase)) * period - threshold;
         low  = 0.5 * (1.0 - tanh(1000.0 * sin(`M_TWO_PI * V(refphase))));
 
         // Decision with the window, against the last decision kept
         kept  = V(decided);
-        ahead = 0.5 * (1.0 + tanh((lead - 0.5 * window) / sharpness));
-        behind = 0.5 * (1.0 + tanh((-lead - 0.5 * window) / sharpness));
+        ahead = 0.5 * (1.0 + tanh((early_by - 0.5 * window) / sharpness));
+        behind = 0.5 * (1.0 + tanh((-early_by - 0.5 * window) / sharpness));
         next  = ahead + kept * (1.0 - ahead - behind);
 
         // Master while the reference is low, slave while it is high
