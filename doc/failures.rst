@@ -90,8 +90,10 @@ a note says otherwise.
   The varactor model's cosh overflowed in the operating point of decks
   that start on some codes. Every oscillator run now starts at coarse 0,
   fine 0 and fg 12, with nodesets on the wells and the varactor inner nodes
-  at vdd. Mismatch sample 6 at typical still overflows in its coarse run,
-  which is open.
+  at vdd. Mismatch sample 6 at typical still overflowed in its coarse run.
+  With the tail gate's filter, whose devices draw their own mismatch, the
+  draws moved, and samples 3 and 4 now overflow in their coarse run in the
+  last clean-clone run. This is open.
 
 1.18 Ramp segments measured before settling
   The thermometer ramp is measured before each group has fully settled, so
