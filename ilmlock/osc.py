@@ -33,23 +33,13 @@ BAND_TARGET = 3.2e9
 # fine gain of runs that take no calibration, near the typical choice
 CAL_FG = 6
 
-# Transients run through segments of codes, each measured over its last
-# WINDOW. The first code starts the tank within FIRST, a coarse bit turning
-# on settles within COARSE, and a fine-gain change within LONG. A jump of
-# the whole fine bank to fhi takes FILL, because fhi's follower sinks the
-# wells' charge at its standing current. Every ramp segment switches one unary
-# group and is measured over the same window, so what is left of each switch
-# is alike in all of them and drops out of the steps. The direct checks wait
-# CHECK_SETTLE and then count 64 cycles.
+# Segment runs, which the fine-order check and the model fit use, measure
+# each segment over its last WINDOW. The first code starts the tank within
+# FIRST and a fine-gain change settles within LONG.
 START = 0.5e-9
 FIRST = 25e-9
-SEGMENT = 10e-9
-COARSE = 10e-9
 LONG = 20e-9
-FILL = 50e-9
 WINDOW = 3.5e-9
-CHECK_SETTLE = 20e-9
-CHECK_WINDOW = 20e-9
 EDGE = 100e-12
 KICK = 2e-3
 MIN_SWING = 0.1
@@ -105,14 +95,38 @@ def fine_units(code):
     return sum(FINE_GROUPS[line] for line, value in lines.items() if value)
 
 
-def well_nodesets(prefix, vdd):
-    """Nodeset of every varactor well and its inner node at vdd, the level of fine code 0.
+def well_start(prefix, vdd, levels=None, high_v=None, card=".ic"):
+    """Start of every varactor well and its inner node at its operating point.
 
-    A first Newton step far from the wells overflows the varactor model's cosh.
+    A well sits at vdd (flo) with its line at 0 and at high_v (fhi) with its
+    line at 1. Without levels every well is at vdd, the level of fine code 0.
+    A transient takes .ic on the wells and .nodeset on the inner nodes.
+    Under ngbehavior=hsa the first Newton step overflows the varactor
+    model's cosh from nodesets on the wells in some mismatch samples, and
+    from .ic on both at some codes, although every node holds its operating
+    point. An operating point alone takes .nodeset on both.
     """
-    nodes = [f"{prefix}m{group}{side}" for group in FINE_LINES for side in "pn"]
-    nodes += [f"{prefix}xv{group}{side}.p2" for group in FINE_LINES for side in "pn"]
-    return ".nodeset " + " ".join(f"v({node})={vdd:g}" for node in nodes)
+    if card not in (".ic", ".nodeset"):
+        raise OscError(f"a well start is .ic or .nodeset, not {card}")
+    wells, inner = {}, {}
+    for group in FINE_LINES:
+        on = bool(levels and levels[group])
+        if on and (high_v is None or not numpy.isfinite(high_v)):
+            raise OscError(f"group {group} is on but no fhi level is given")
+        for side in "pn":
+            wells[f"{prefix}m{group}{side}"] = inner[f"{prefix}xv{group}{side}.p2"] = high_v if on else vdd
+
+    def line(name, values):
+        return name + " " + " ".join(f"v({node})={value:.6g}" for node, value in values.items())
+
+    if card == ".nodeset":
+        return line(".nodeset", {**wells, **inner})
+    return line(".ic", wells) + "\n" + line(".nodeset", inner)
+
+
+def well_nodesets(prefix, vdd):
+    """Nodeset of every well and its inner node at vdd, for operating-point decks."""
+    return well_start(prefix, vdd, card=".nodeset")
 
 
 # ------------------------------------------------------------------------------
@@ -150,71 +164,8 @@ def fine_cal(top_low, bottom_low, top_high, bottom_high, next_high, last=False):
 
 
 # ------------------------------------------------------------------------------
-# Code table from measured weights
+# Band choice, preset and table check
 # ------------------------------------------------------------------------------
-# Capacitance adds, so weights are taken and summed in 1/f^2, not in f.
-def build_table(base_hz, coarse_hz, fine_hz):
-    """32 x 128 frequencies from the base code and each bit or group alone.
-
-    base_hz is the frequency at coarse 0 and fine 0 of the band the fine
-    weights were taken on, coarse_hz the frequency with each coarse bit alone
-    (c4..c0, from coarse code 0), fine_hz a dict of the frequency with each
-    fine group alone on that same base.
-    """
-    coarse_hz = numpy.asarray(coarse_hz, dtype=float)
-    values = [base_hz, *coarse_hz, *[fine_hz.get(line, numpy.nan) for line in FINE_LINES]]
-    if coarse_hz.shape != (5,) or set(fine_hz) != set(FINE_LINES):
-        raise OscError("need five coarse frequencies and one for every fine group")
-    if not numpy.all(numpy.isfinite(values)) or min(values) <= 0:
-        raise OscError("every frequency must be positive and finite")
-
-    base = base_hz ** -2.0
-    coarse_weight = coarse_hz ** -2.0 - base
-    fine_weight = {line: fine_hz[line] ** -2.0 - base for line in FINE_LINES}
-
-    coarse_sum = numpy.array([sum(coarse_weight[4 - bit] for bit in range(5) if (code >> bit) & 1)
-                              for code in range(COARSE_CODES)])
-    fine_sum = numpy.array([sum(fine_weight[line] for line, value in fine_lines(code).items() if value)
-                            for code in range(FINE_CODES)])
-    return (base + coarse_sum[:, None] + fine_sum[None, :]) ** -0.5
-
-
-def ramp_codes():
-    """Fine codes of the thermometer ramp: each unary group in turn, then fl1 and fl0."""
-    return [4 * group for group in range(UNARY_GROUPS + 1)] + [FINE_CODES - 2, FINE_CODES - 1]
-
-
-def ramp_weights(ramp_hz):
-    """Frequency of each fine group alone on the ramp's base, from the ramp's frequencies.
-
-    ramp_hz maps each code of ramp_codes() to its frequency. Unary group k is
-    the step from code 4k to 4k + 4, fl1 the step from 124 to 126 and fl0 from
-    126 to 127, each moved onto code 0 in 1/f^2.
-    """
-    codes = ramp_codes()
-    if set(ramp_hz) != set(codes):
-        raise OscError(f"the ramp needs codes {codes}")
-    values = numpy.array([ramp_hz[code] for code in codes], dtype=float)
-    if not numpy.all(numpy.isfinite(values)) or values.min() <= 0:
-        raise OscError("every ramp frequency must be positive and finite")
-    inverse = {code: ramp_hz[code] ** -2.0 for code in codes}
-    base = inverse[0]
-    steps = {f"fu{group}": inverse[4 * group + 4] - inverse[4 * group] for group in range(UNARY_GROUPS)}
-    steps["fl1"] = inverse[126] - inverse[124]
-    steps["fl0"] = inverse[127] - inverse[126]
-    if min(steps.values()) <= -base:
-        raise OscError("a fine group raises the frequency past the ramp's base")
-    return {line: (base + steps[line]) ** -0.5 for line in FINE_LINES}
-
-
-def move_weights(fine_hz, band_base_hz, table_base_hz):
-    """Fine group frequencies taken on another band's base, moved onto the table's base."""
-    if set(fine_hz) != set(FINE_LINES):
-        raise OscError("need one frequency for every fine group")
-    return {line: (table_base_hz ** -2.0 + fine_hz[line] ** -2.0 - band_base_hz ** -2.0) ** -0.5
-            for line in FINE_LINES}
-
-
 def band_nearest(table, target=BAND_TARGET):
     """Coarse code whose mid fine code is nearest the target frequency."""
     table = numpy.asarray(table)
@@ -372,7 +323,7 @@ def deck(segments, vdd):
                   f"cw_{line} {line} 0 {LINE_WIRE}"]
 
     # start the tank with a short differential current pulse
-    lines += ["", f"ikick outn outp pwl(0 0 20p {KICK} 70p {KICK} 90p 0)", well_nodesets("xdco.", vdd), ""]
+    lines += ["", f"ikick outn outp pwl(0 0 20p {KICK} 70p {KICK} 90p 0)", well_start("xdco.", vdd), ""]
 
     saved = " ".join(f"v({node})" for node in SAVED_NODES)
     vdsat = " ".join(f"@m.{device}.{PFET}[vdsat]" for device, _, _ in TAIL.values())
@@ -441,11 +392,271 @@ def bank_stress(waves, window, vdd):
     return worst
 
 
-def dco_frequency(coarse, fine, fg, folder=None):
-    """DCO frequency in Hz at one code and the current corner (one short run)."""
-    folder = Path(folder or os.environ.get("SIGNOFF_DIR", "."))
-    results, _ = simulate([("single", code_levels(coarse, fine, fg), FIRST)], folder, "osc_single")
-    return results["single"]["hz"]
+# ------------------------------------------------------------------------------
+# Group capacitance from driven runs
+# ------------------------------------------------------------------------------
+# A group's capacitance per side is the first harmonic of the current in its
+# tank-side MIM over the first harmonic of that tank node, both over whole
+# cycles. Capacitance adds, so a group's weight in 1/f^2 is the tank's
+# constant times its on-minus-off capacitance, averaged over both sides.
+GROUP_MIMS = {**{f"c{bit}": [(f"xdco.xm{side}{bit}", f"out{side}") for side in "pn"] for bit in range(5)},
+              **{group: [(f"xdco.xs{group}{side}", f"out{side}") for side in "pn"] for group in FINE_LINES}}
+GROUPS = list(GROUP_MIMS)
+HARMONICS = 3
+GRID = 64
+
+
+def harmonic(time_s, wave, hz, start, cycles, order=1):
+    """Complex Fourier component of one order over whole cycles from start.
+
+    The samples are interpolated onto GRID points a cycle of the order,
+    because the transient's own steps are uneven.
+    """
+    time_s = numpy.asarray(time_s, dtype=float)
+    wave = numpy.asarray(wave, dtype=float)
+    if time_s.ndim != 1 or time_s.shape != wave.shape or len(time_s) < 2:
+        raise OscError("time and wave must be equal one-dimensional arrays")
+    if not numpy.all(numpy.isfinite(wave)) or not hz > 0 or cycles < 1 or order < 0:
+        raise OscError("a harmonic needs a finite wave, a positive frequency and a whole cycle")
+    stop = start + cycles / hz
+    if start < time_s[0] or stop > time_s[-1] * (1 + 1e-9):
+        raise OscError(f"the window {start:g} to {stop:g} s lies outside the run")
+    points = int(GRID * cycles * max(order, 1))
+    grid = start + numpy.arange(points) * (stop - start) / points
+    values = numpy.interp(grid, time_s, wave)
+    phasor = numpy.exp(-2j * numpy.pi * order * hz * (grid - start))
+    return complex((1 if order == 0 else 2) * numpy.mean(values * phasor))
+
+
+def whole_cycles(hz, start, stop):
+    """Whole cycles of hz from start to stop."""
+    cycles = int(numpy.floor((stop - start) * hz + 1e-6))
+    if cycles < 4:
+        raise OscError(f"only {cycles} cycles between {start:g} and {stop:g} s")
+    return cycles
+
+
+def capacitance(time_s, current, voltage, hz, start, cycles):
+    """Capacitance of a branch from its current and its node's voltage, first harmonics."""
+    node = harmonic(time_s, voltage, hz, start, cycles)
+    if abs(node) < MIN_SWING / 4:
+        raise OscError(f"the driven node's first harmonic is only {abs(node):.3g} V")
+    return float((harmonic(time_s, current, hz, start, cycles) / node).imag / (2 * numpy.pi * hz))
+
+
+def group_capacitance(waves, hz, start, cycles):
+    """Capacitance per side of every coarse bit and fine group in a driven run, mean of both sides."""
+    return {group: float(numpy.mean([capacitance(waves["time"], waves[f"i:{device}"], waves[node], hz, start, cycles)
+                                     for device, node in pairs]))
+            for group, pairs in GROUP_MIMS.items()}
+
+
+def group_steps(on_f, off_f, groups=None):
+    """On-minus-off capacitance of each group, every one of which must add capacitance."""
+    groups = list(groups or on_f)
+    steps = {}
+    for group in groups:
+        if group not in on_f or group not in off_f:
+            raise OscError(f"no capacitance of group {group} in both runs")
+        step = on_f[group] - off_f[group]
+        if not numpy.isfinite(step) or step <= 0:
+            raise OscError(f"group {group} adds {step:g} F on; on and off are swapped or garbled")
+        steps[group] = float(step)
+    return steps
+
+
+def code_capacitance(coarse_f, fine_f, coarse, fine):
+    """Added capacitance of a coarse and fine code from the group steps."""
+    return sum(coarse_f[line] for line, value in coarse_lines(coarse).items() if value) + \
+        sum(fine_f[line] for line, value in fine_lines(fine).items() if value)
+
+
+def anchored_table(coarse_f, fine_f, anchors):
+    """32 x 128 frequencies from group steps and two direct runs.
+
+    coarse_f and fine_f hold each group's on-minus-off capacitance, anchors
+    two (coarse, fine, hz) direct runs of unequal capacitance. 1/f^2 is
+    linear in the added capacitance, so the two runs give its offset and the
+    tank constant. Returns the table, the offset and the constant.
+    """
+    if set(coarse_f) != set(COARSE_LINES) or set(fine_f) != set(FINE_LINES):
+        raise OscError("need a capacitance step for every coarse bit and fine group")
+    if not all(numpy.isfinite(value) and value > 0 for value in [*coarse_f.values(), *fine_f.values()]):
+        raise OscError("every capacitance step must be positive and finite")
+    if len(anchors) != 2 or not all(numpy.isfinite(hz) and hz > 0 for _, _, hz in anchors):
+        raise OscError("need two anchors with positive frequencies")
+    (coarse_a, fine_a, hz_a), (coarse_b, fine_b, hz_b) = anchors
+    added_a = code_capacitance(coarse_f, fine_f, coarse_a, fine_a)
+    added_b = code_capacitance(coarse_f, fine_f, coarse_b, fine_b)
+    if added_a == added_b:
+        raise OscError("the two anchors carry the same capacitance")
+    constant = (hz_b ** -2.0 - hz_a ** -2.0) / (added_b - added_a)
+    if constant <= 0:
+        raise OscError("the anchor with more capacitance runs faster")
+    offset = hz_a ** -2.0 - constant * added_a
+    coarse_sum = numpy.array([code_capacitance(coarse_f, fine_f, code, 0) for code in range(COARSE_CODES)])
+    fine_sum = numpy.array([code_capacitance(coarse_f, fine_f, 0, code) for code in range(FINE_CODES)])
+    table = (offset + constant * (coarse_sum[:, None] + fine_sum[None, :])) ** -0.5
+    return table, float(offset), float(constant)
+
+
+def swing_shift(fine_f, stretched_f, offset, constant, coarse_added, fine_code, coarse_f, fine_steps):
+    """Frequency shift of a code when the fine bank's capacitance moves from fine_f to stretched_f."""
+    base = offset + constant * (coarse_added + sum(fine_steps[line] for line, value in fine_lines(fine_code).items() if value))
+    moved = base + constant * sum(stretched_f[line] - fine_f[line] for line in FINE_LINES)
+    return float(moved ** -0.5 - base ** -0.5)
+
+
+# ------------------------------------------------------------------------------
+# Settled and driven runs
+# ------------------------------------------------------------------------------
+# A direct run starts from its code's own operating point and is read over
+# its last SETTLED_WINDOW. The change from the window before is its drift.
+# The anchors fix the table's offset and tank constant from a gap of over
+# 100 MHz, so ANCHOR_DRIFT moves the constant by under 0.2% and no step by
+# a thousandth of an LSB. The group-edge check reads a step between two
+# runs, whose slow drift is alike, so the step itself must hold within
+# STEP_DRIFT from one window to the next. The bottom of the banks and a
+# mismatch sample's anchor take SHORT_RUN, since the first gives a range
+# end and the tail margin, and the second an offset that no step or ratio
+# depends on. A driven run holds the tank nodes on the anchor's first
+# three harmonics and reads each group over its last DRIVEN_WINDOW. Its
+# step is four times the direct runs', which scales every capacitance alike
+# (the ratios of the group steps move by under 0.1% against a step of
+# 12.5 ps), and the anchors take that out with the tank constant.
+SETTLED_RUN = 16e-9
+SHORT_RUN = 12e-9
+SETTLED_WINDOW = 4e-9
+ANCHOR_DRIFT = 0.2e6
+STEP_DRIFT = 0.01e6
+DRIVEN_RUN = 8e-9
+DRIVEN_WINDOW = 3e-9
+DRIVEN_STEP = 25e-12
+STRETCH = 1.1
+
+
+def fixed_lines(levels, vdd):
+    """Code lines held at fixed levels through kit inverters."""
+    lines = ["* code lines through kit inverters"]
+    for line in COARSE_LINES + FINE_LINES + GAIN_LINES:
+        lines += [f"v{line} in_{line} 0 {(1 - levels[line]) * vdd:g}",
+                  f"x{line} in_{line} 0 0 vlogic vlogic {line} sky130_fd_sc_hd__inv_1",
+                  f"cw_{line} {line} 0 {LINE_WIRE}"]
+    return lines
+
+
+def high_deck():
+    """Operating point of one bias block at every fg code, for the fhi level."""
+    lines = [".options klu", "vlogic vlogic 0 {vdd}"]
+    for fg in range(16):
+        ties = " ".join("vlogic" if gain_lines(fg)[line] else "0" for line in GAIN_LINES)
+        lines += [f"xbias{fg} vlogic 0 vbp{fg} vbpc{fg} vbn{fg} flo{fg} fhi{fg} {ties} bias",
+                  f"cw_fhi{fg} fhi{fg} 0 30f"]
+    lines += [".control", "set num_threads=1", "op"]
+    for fg in range(16):
+        lines += [f"let fhi_{fg} = v(fhi{fg})", f"print fhi_{fg}"]
+    lines += ["rusage all", ".endc"]
+    return "\n".join(lines)
+
+
+def high_levels(folder, tag="osc_fhi"):
+    """fhi in V at every fg code from one operating point, and its CPU seconds."""
+    text = ngspice.run(tag, high_deck(), folder=Path(folder) / tag, minutes=10)
+    seconds, _ = ngspice.cpu_seconds(text)
+    found = ngspice.measures(text)
+    levels = [found.get(f"fhi_{fg}") for fg in range(16)]
+    if any(level is None for level in levels):
+        raise OscError(f"{tag}: the operating point printed no fhi for some fg codes")
+    return levels, seconds
+
+
+def direct_deck(levels, vdd, high_v, stop, extras=False):
+    """Self-oscillating run at fixed code levels, started from its operating point."""
+    lines = [".options method=trap noopiter klu", *blocks(vdd), *fixed_lines(levels, vdd), "",
+             f"ikick outn outp pwl(0 0 20p {KICK} 70p {KICK} 90p 0)", well_start("xdco.", vdd, levels, high_v), ""]
+    saved = " ".join(f"v({node})" for node in (SAVED_NODES if extras else ["outp", "outn"]))
+    if extras:
+        saved += " i(vsupply) " + " ".join(f"@m.{device}.{PFET}[vdsat]" for device, _, _ in TAIL.values())
+    lines += [".control", "set num_threads=1", f"save {saved}",
+              f"tran 1p {stop * 1e9:.4f}n 0 {ngspice.MAX_STEP * 1e12:g}p",
+              f"wrdata waves.txt {saved}", "rusage all", ".endc"]
+    return "\n".join(lines)
+
+
+def settled(folder, tag, levels, high_v, extras=False, run=SETTLED_RUN):
+    """Frequency of a code over the last window of a run from its own operating point.
+
+    Returns the frequency, its drift from the window before, the harmonics
+    of both tank nodes and, with extras, the window's swing, supply, tail
+    and stress figures.
+    """
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    names = SAVED if extras else ["outp", "outn"]
+    text = ngspice.run(tag, direct_deck(levels, vdd, high_v, run, extras), folder=Path(folder) / tag, minutes=60)
+    seconds = ngspice.cpu_seconds(text)[0]
+    waves = ngspice.read_wrdata(Path(folder) / tag / "waves.txt", names)
+    start = run - SETTLED_WINDOW
+    last = tank_frequency(waves["time"], waves["outp"], waves["outn"], start, run)
+    before = tank_frequency(waves["time"], waves["outp"], waves["outn"], start - SETTLED_WINDOW, start)
+    cycles = whole_cycles(last, start, run)
+    result = {"hz": last, "before_hz": before, "drift_hz": last - before,
+              "shape": {node: [harmonic(waves["time"], waves[node], last, start, cycles, order)
+                               for order in range(HARMONICS + 1)] for node in ("outp", "outn")}}
+    if extras:
+        window = (waves["time"] >= start) & (waves["time"] <= run)
+        result.update(measure_window(waves, window, start, run, vdd))
+        result["hz"] = last
+    return result, seconds
+
+
+def held(runs, limit, name):
+    """The largest drift of some direct runs, which must stay under limit."""
+    drift = max(abs(run["drift_hz"]) for run in runs)
+    if not drift <= limit:
+        raise OscError(f"{name} still drifts {drift / 1e6:.4f} MHz a window, over {limit / 1e6:.3f} MHz")
+    return drift
+
+
+def step_drift(low, high):
+    """Change of the step between two direct runs from the window before to the last."""
+    return (low["hz"] - high["hz"]) - (low["before_hz"] - high["before_hz"])
+
+
+def drive_lines(shape, hz, scale):
+    """Tank nodes held on their anchor's harmonics, the alternating part scaled."""
+    lines = ["* tank drive"]
+    for node, parts in shape.items():
+        chain = [node] + [f"{node}_h{order}" for order in range(1, HARMONICS)] + ["0"]
+        for order in range(1, HARMONICS + 1):
+            amplitude = scale * abs(parts[order])
+            phase = numpy.degrees(numpy.angle(parts[order])) + 90
+            offset = parts[0].real if order == 1 else 0
+            lines.append(f"vdrive{node}_{order} {chain[order - 1]} {chain[order]} "
+                         f"sin({offset:.6g} {amplitude:.6g} {order * hz:.9g} 0 0 {phase:.6g})")
+    return lines
+
+
+def driven_deck(levels, vdd, high_v, shape, hz, scale):
+    """Tank driven at the anchor's swing and frequency, with every group's MIM current saved."""
+    lines = [".options method=trap noopiter klu", *blocks(vdd), *fixed_lines(levels, vdd), "",
+             *drive_lines(shape, hz, scale), well_start("xdco.", vdd, levels, high_v), ""]
+    saved = "v(outp) v(outn) " + " ".join(f"@c.{device}.c1[i]" for pairs in GROUP_MIMS.values()
+                                             for device, _ in pairs)
+    lines += [".control", "set num_threads=1", f"save {saved}",
+              f"tran 1p {DRIVEN_RUN * 1e9:.4f}n 0 {DRIVEN_STEP * 1e12:g}p",
+              f"wrdata waves.txt {saved}", "rusage all", ".endc"]
+    return "\n".join(lines)
+
+
+def driven(folder, tag, levels, high_v, shape, hz, scale=1.0):
+    """Capacitance of every group in one driven run, and its CPU seconds."""
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    text = ngspice.run(tag, driven_deck(levels, vdd, high_v, shape, hz, scale), folder=Path(folder) / tag, minutes=30)
+    seconds = ngspice.cpu_seconds(text)[0]
+    names = ["outp", "outn", *[f"i:{device}" for pairs in GROUP_MIMS.values() for device, _ in pairs]]
+    waves = ngspice.read_wrdata(Path(folder) / tag / "waves.txt", names)
+    start = DRIVEN_RUN - DRIVEN_WINDOW
+    return group_capacitance(waves, hz, start, whole_cycles(hz, start, DRIVEN_RUN)), seconds
 
 
 # ------------------------------------------------------------------------------
@@ -513,78 +724,179 @@ def mismatch_sample():
     return bool(os.environ.get("SIGNOFF_SEED", "").strip())
 
 
+def guess_band(top_hz, bottom_hz):
+    """Band whose mid fine code is nearest the target, from small-signal resonances at coarse 0 and 31.
+
+    The fine span is taken as SPAN_GUESS coarse steps.
+    """
+    if not (numpy.isfinite(top_hz) and numpy.isfinite(bottom_hz) and top_hz > bottom_hz > 0):
+        raise OscError(f"coarse 31 ({bottom_hz:g} Hz) must resonate below coarse 0 ({top_hz:g} Hz)")
+    step = (bottom_hz ** -2.0 - top_hz ** -2.0) / (COARSE_CODES - 1)
+    inverse = top_hz ** -2.0 + step * (numpy.arange(COARSE_CODES)[:, None] +
+                                       SPAN_GUESS * numpy.arange(FINE_CODES)[None, :] / (FINE_CODES - 1))
+    return band_nearest(inverse ** -0.5)
+
+
+def cal_inputs(low_table, high_table, band):
+    """The five fine_cal frequencies of a band from the tables at FG_LOW and FG_HIGH."""
+    last = band == COARSE_CODES - 1
+    neighbour = band - 1 if last else band + 1
+    return (low_table[band, 0], low_table[band, -1], high_table[band, 0], high_table[band, -1],
+            high_table[neighbour, 0]), last
+
+
+def bank_runs(folder, cpu, ends=True):
+    """Band, group steps at FG_LOW and FG_HIGH and the tank's anchors at the current corner.
+
+    With ends the table is anchored by settled direct runs at coarse 0 and
+    at the searched band, both at fine 0. Without, as in a mismatch sample,
+    the tank constant comes from the small-signal resonances at coarse 0 and
+    31 over the driven coarse steps, and a shorter run on the band guessed
+    from those resonances fixes the offset.
+    """
+    def keep(result, tag):
+        cpu[tag] = result[1]
+        return result[0]
+
+    high_v = keep(high_levels(folder), "osc_fhi")
+    resonances = {}
+    for asleep in (False, True):
+        for coarse in (0, COARSE_CODES - 1):
+            tag = f"osc_resonance_{coarse}" + ("_asleep" if asleep else "")
+            sweep = keep(small_signal(code_levels(coarse, 0, FG_HIGH), folder, tag, asleep), tag)
+            resonances[coarse, asleep] = resonance(sweep["hz"], sweep["admittance"])[0]
+    inverse_ac = resonances[COARSE_CODES - 1, False] ** -2.0 - resonances[0, False] ** -2.0
+    inverse_asleep = resonances[COARSE_CODES - 1, True] ** -2.0 - resonances[0, True] ** -2.0
+
+    # The resonances with the tail on give the coarse step in 1/f^2 but run
+    # 0.5% to 1% above the oscillating tank, so the settled top run sets the
+    # offset where there is one. Those with the tail off give the tank
+    # constant within about 2% where there is no direct anchor.
+    top = None
+    if ends:
+        top = keep(settled(folder, "osc_top", code_levels(0, 0, FG_HIGH), None, extras=True), "osc_top")
+        band = guess_band(top["hz"], (top["hz"] ** -2.0 + inverse_ac) ** -0.5)
+    else:
+        band = guess_band(resonances[0, False], resonances[COARSE_CODES - 1, False])
+
+    run = SETTLED_RUN if ends else SHORT_RUN
+    anchor = keep(settled(folder, "osc_anchor", code_levels(band, 0, FG_HIGH), None, True, run), "osc_anchor")
+    shape, hz = anchor["shape"], anchor["hz"]
+    off = keep(driven(folder, "osc_off", code_levels(0, 0, FG_HIGH), None, shape, hz), "osc_off")
+    on = {fg: keep(driven(folder, f"osc_on_{fg}", code_levels(COARSE_CODES - 1, FINE_CODES - 1, fg), high_v[fg],
+                          shape, hz), f"osc_on_{fg}")
+          for fg in (FG_LOW, FG_HIGH)}
+    coarse_f = group_steps(on[FG_HIGH], off, COARSE_LINES)
+    fine_f = {fg: group_steps(on[fg], off, FINE_LINES) for fg in on}
+
+    constant_ac = inverse_asleep / code_capacitance(coarse_f, fine_f[FG_HIGH], COARSE_CODES - 1, 0)
+    if ends:
+        held([top, anchor], ANCHOR_DRIFT, "an anchor")
+        anchors = [(0, 0, top["hz"]), (band, 0, hz)]
+    else:
+        other = 0 if band >= COARSE_CODES // 2 else COARSE_CODES - 1
+        moved = code_capacitance(coarse_f, fine_f[FG_HIGH], other, 0) - code_capacitance(coarse_f, fine_f[FG_HIGH],
+                                                                                          band, 0)
+        anchors = [(band, 0, hz), (other, 0, (hz ** -2.0 + constant_ac * moved) ** -0.5)]
+    return {"band": band, "anchor": anchor, "top": top, "anchors": anchors, "high_v": high_v, "off": off,
+            "on": on, "coarse_f": coarse_f, "fine_f": fine_f, "constant_ac": constant_ac}
+
+
+def bank_table(folder, cpu, ends=True):
+    """Bank runs, the tables at FG_LOW, FG_HIGH and the chosen fg, the band and fine_cal's results."""
+    runs = bank_runs(folder, cpu, ends)
+    coarse_f, fine_f, anchors, anchor = runs["coarse_f"], runs["fine_f"], runs["anchors"], runs["anchor"]
+    tables = {fg: anchored_table(coarse_f, fine_f[fg], anchors) for fg in fine_f}
+    band = band_nearest(0.5 * (tables[FG_LOW][0] + tables[FG_HIGH][0]))
+    inputs, last = cal_inputs(tables[FG_LOW][0], tables[FG_HIGH][0], band)
+    fg, step, span_low, span_high = fine_cal(*inputs, last)
+    if fg not in fine_f:
+        tag = f"osc_on_{fg}"
+        on, cpu[tag] = driven(folder, tag, code_levels(COARSE_CODES - 1, FINE_CODES - 1, fg), runs["high_v"][fg],
+                              anchor["shape"], anchor["hz"])
+        runs["on"][fg] = on
+        fine_f[fg] = group_steps(on, runs["off"], FINE_LINES)
+        tables[fg] = anchored_table(coarse_f, fine_f[fg], anchors)
+    return {**runs, "tables": tables, "band": band, "anchor_band": runs["band"], "fg": fg, "step_hz": step,
+            "span_low_hz": span_low, "span_high_hz": span_high}
+
+
+def dco_fit(folder=None):
+    """Band, fg, bank weights in 1/f^2 and anchors for a fit of the behavioural DCO at the current corner.
+
+    The frequency of coarse code c and fine code n at a fine-gain code is
+    (offset + the weights of c's set bits + the weights of n's set lines)
+    to the power -0.5, in Hz.
+    """
+    folder = Path(folder or os.environ.get("SIGNOFF_DIR", "."))
+    cpu = {}
+    found = bank_table(folder, cpu)
+    _, offset, constant = found["tables"][found["fg"]]
+    fine = {fg: {line: constant * value for line, value in steps.items()} for fg, steps in found["fine_f"].items()}
+    return {"band":    found["band"],
+            "fg":      found["fg"],
+            "offset":  offset,
+            "coarse":  {line: constant * found["coarse_f"][line] for line in COARSE_LINES},
+            "fine":    fine,
+            "unit":    {fg: sum(weights.values()) / fine_units(FINE_CODES - 1) for fg, weights in fine.items()},
+            "anchors": found["anchors"],
+            "step_hz": found["step_hz"],
+            "cpu":     cpu}
+
+
 def bench(folder, table_only=False):
     """Code table, chosen fg and checks at the current corner.
 
-    table_only stops after the thermometer ramp, since a mismatch sample needs
-    only the table, and leaves out the direct checks, the bottom of the banks
-    and the small-signal runs."""
+    table_only, for a mismatch sample, stops at the code table and leaves
+    out the direct end and check runs, the swing runs and the small-signal
+    margins.
+    """
     report = {"cpu": {}}
+    cpu = report["cpu"]
 
-    def run(segments, tag, windows=None):
-        results, seconds = simulate(segments, folder, tag, windows)
-        report["cpu"][tag] = seconds
-        return results
+    def keep(result, tag):
+        cpu[tag] = result[1]
+        return result[0]
 
-    # Coarse bits turn on one at a time from code 0 (codes 1, 3, 7, 15, 31),
-    # since a bit that turns off settles slowly through its weak tie. Fine
-    # code 0 holds every well at flo, so these do not depend on fg.
-    segments = [("base", code_levels(0, 0, FG_HIGH), FIRST)]
-    segments += [(f"ramp_{bit}", code_levels((2 << bit) - 1, 0, FG_HIGH), COARSE) for bit in range(5)]
-    coarse = run(segments, "osc_coarse")
-    base_hz = coarse["base"]["hz"]
-    ramp = [base_hz] + [coarse[f"ramp_{bit}"]["hz"] for bit in range(5)]
-    weights = [ramp[bit + 1] ** -2.0 - ramp[bit] ** -2.0 for bit in range(5)]
-    coarse_hz = [(base_hz ** -2.0 + weights[4 - index]) ** -0.5 for index in range(5)]
-
-    # band whose mid fine code is nearest 3.2 GHz, taking a span of SPAN_GUESS
-    # coarse steps
-    span_weight = SPAN_GUESS * (coarse_hz[4] ** -2.0 - base_hz ** -2.0)
-    even = {line: (base_hz ** -2.0 + span_weight * FINE_GROUPS[line] / 127) ** -0.5 for line in FINE_LINES}
-    band = band_nearest(build_table(base_hz, coarse_hz, even))
-    last = band == COARSE_CODES - 1
-    neighbour = band - 1 if last else band + 1
-
-    # fine_cal, the neighbour first so that no bit turns off inside the band's
-    # own segments
-    segments = [("next_high", code_levels(neighbour, 0, FG_HIGH), FIRST),
-                ("top_high", code_levels(band, 0, FG_HIGH), LONG),
-                ("bottom_high", code_levels(band, 127, FG_HIGH), FILL),
-                ("bottom_low", code_levels(band, 127, FG_LOW), LONG),
-                ("top_low", code_levels(band, 0, FG_LOW), LONG)]
-    cal = run(segments, "osc_cal")
-    fg, step, span_low, span_high = fine_cal(cal["top_low"]["hz"], cal["bottom_low"]["hz"], cal["top_high"]["hz"],
-                                             cal["bottom_high"]["hz"], cal["next_high"]["hz"], last)
-
-    # thermometer ramp at the chosen gain, the direct group-edge checks, then
-    # the bottom of the banks
-    codes = ramp_codes()
-    segments = [(f"ramp_{codes[0]}", code_levels(band, codes[0], fg), FIRST)]
-    segments += [(f"ramp_{code}", code_levels(band, code, fg), SEGMENT) for code in codes[1:-2]]
-    segments += [(f"ramp_{code}", code_levels(band, code, fg), LONG) for code in codes[-2:]]
-    direct_codes = [] if table_only else [code for pair in CHECKS for code in pair]
-    segments += [(f"check_{code}", code_levels(band, code, fg), CHECK_SETTLE + CHECK_WINDOW) for code in direct_codes]
-    if not table_only:
-        segments += [("bottom", code_levels(COARSE_CODES - 1, 127, fg), FILL)]
-    fine = run(segments, "osc_fine", {f"check_{code}": CHECK_WINDOW for code in direct_codes})
-
-    ramp_hz = {code: fine[f"ramp_{code}"]["hz"] for code in codes}
-    band_fine_hz = ramp_weights(ramp_hz)
-    fine_hz = move_weights(band_fine_hz, ramp_hz[0], base_hz)
-    table = build_table(base_hz, coarse_hz, fine_hz)
-    report.update(table=table, fg=fg, band=band, span_low_hz=span_low, span_high_hz=span_high, step_hz=step)
+    found = bank_table(folder, cpu, ends=not table_only)
+    coarse_f, anchor, band, fg = found["coarse_f"], found["anchor"], found["band"], found["fg"]
+    fine_f = found["fine_f"]
+    table, offset, constant = found["tables"][fg]
+    runs = found
+    report.update(table=table, fg=fg, band=band, anchor_band=found["anchor_band"], span_low_hz=found["span_low_hz"],
+                  span_high_hz=found["span_high_hz"], step_hz=found["step_hz"], constant=constant,
+                  constant_ac=found["constant_ac"], fine_f=fine_f[fg], coarse_f=coarse_f)
     if table_only:
         return report
-    direct = {code: fine[f"check_{code}"]["hz"] for code in direct_codes}
+
+    # settled direct runs: the bottom of the banks and the group-edge checks
+    high_v = runs["high_v"][fg]
+    bottom = keep(settled(folder, "osc_bottom", code_levels(COARSE_CODES - 1, FINE_CODES - 1, fg), high_v,
+                          True, SHORT_RUN), "osc_bottom")
+    direct = {}
+    for code in sorted({code for pair in CHECKS for code in pair}):
+        tag = f"osc_check_{code}"
+        direct[code] = keep(settled(folder, tag, code_levels(band, code, fg), high_v, extras=code == 64), tag)
+    drifts = {pair: step_drift(direct[pair[0]], direct[pair[1]]) for pair in CHECKS}
+    held([{"drift_hz": value} for value in drifts.values()], STEP_DRIFT, "a group-edge step")
+
+    # the fine bank at 1.1 times the swing, at fine 0 and 127
+    stretched = {}
+    for name, levels in (("off", code_levels(0, 0, fg)), ("on", code_levels(COARSE_CODES - 1, FINE_CODES - 1, fg))):
+        tag = f"osc_swing_{name}"
+        stretched[name] = keep(driven(folder, tag, levels, high_v, anchor["shape"], anchor["hz"], STRETCH), tag)
+    coarse_added = code_capacitance(coarse_f, fine_f[fg], band, 0)
+    shifts = {0: swing_shift({line: runs["off"][line] for line in FINE_LINES}, stretched["off"], offset, constant,
+                             coarse_added, 0, coarse_f, fine_f[fg]),
+              FINE_CODES - 1: swing_shift({line: runs["on"][fg][line] for line in FINE_LINES}, stretched["on"],
+                                          offset, constant, coarse_added, FINE_CODES - 1, coarse_f, fine_f[fg])}
 
     # Small-signal start-up on the lowest band: the pair's gm and gds from
     # its operating point, the tank's loss from a sweep with the tail off.
     # The tank's Q and the fine bank's fixed capacitance on the searched band
     # at fine 0, tail off.
     def small(levels, tag, asleep):
-        result, seconds = small_signal(levels, folder, tag, asleep)
-        report["cpu"][tag] = seconds
-        return result
+        return keep(small_signal(levels, folder, tag, asleep), tag)
 
     lowest = small(code_levels(COARSE_CODES - 1, 127, fg), "osc_startup", False)
     _, loss_low, _ = resonance(*[small(code_levels(COARSE_CODES - 1, 127, fg), "osc_tank_low", True)[key]
@@ -598,22 +910,24 @@ def bench(folder, table_only=False):
     # a side carries twice the differential capacitance
     side_f = 2 * differential_f
 
-    # preset on the measured band, from its own base and weights
-    row = build_table(ramp_hz[0], [ramp_hz[0]] * 5, band_fine_hz)[0]
-    report["preset"] = (band, int(numpy.argmin(numpy.abs(row - BAND_TARGET))), fg)
-    report["preset_hz"] = float(row[report["preset"][1]])
+    report["preset"] = (band, int(numpy.argmin(numpy.abs(table[band] - BAND_TARGET))), fg)
+    report["preset_hz"] = float(table[band][report["preset"][1]])
 
-    stages = (coarse, cal, fine)
+    top = runs["top"]
     report.update(
-        top_hz=base_hz, bottom_hz=fine["bottom"]["hz"],
-        table_error_hz=table_error(table[band], direct, CHECKS),
-        direct_steps={pair: direct[pair[0]] - direct[pair[1]] for pair in CHECKS},
-        tail_v=min(coarse["base"]["tail_v"], fine["bottom"]["tail_v"]),
+        top_hz=top["hz"], bottom_hz=bottom["hz"], anchor_hz=anchor["hz"],
+        bottom_table_hz=float(table[-1, -1]),
+        table_error_hz=table_error(table[band], {code: run["hz"] for code, run in direct.items()}, CHECKS),
+        direct_steps={pair: direct[pair[0]]["hz"] - direct[pair[1]]["hz"] for pair in CHECKS},
+        drift_hz={"anchor": max(abs(anchor["drift_hz"]), abs(top["drift_hz"])), "bottom": abs(bottom["drift_hz"]),
+                  "step": max(abs(value) for value in drifts.values())},
+        swing_shift_hz=shifts,
+        tail_v=min(top["tail_v"], bottom["tail_v"]),
         startup=startup, tank_q=float(2 * numpy.pi * f_tank * differential_f / loss), tank_hz=f_tank,
         fixed_f=fixed_f, fixed_share=fixed_f / side_f,
-        power_w=fine["ramp_64"]["supply_a"] * float(os.environ.get("SIGNOFF_VDD", "1.8")),
-        stress=max(result["stress"] for stage in stages for result in stage.values()),
-        common_v=fine["ramp_64"]["common_v"], swing_v=fine["ramp_64"]["swing_v"])
+        power_w=direct[64]["supply_a"] * float(os.environ.get("SIGNOFF_VDD", "1.8")),
+        stress=max(run["stress"] for run in (anchor, top, bottom, direct[64])),
+        common_v=direct[64]["common_v"], swing_v=direct[64]["swing_v"])
     return report
 
 
@@ -635,12 +949,11 @@ def main():
             print(f"{name} = {figures[name]:.6g}")
         print(f"fg_code = {report['fg']}")
         print(f"cpu_s = {sum(report['cpu'].values()):.6g}")
-        print(f"* band {report['band']}, seed {os.environ['SIGNOFF_SEED']}")
+        print(f"* band {report['band']} (anchor on band {report['anchor_band']}), seed {os.environ['SIGNOFF_SEED']}")
         write_tail(report, folder)
         return 0
 
-    # The range ends are measured directly, since coarse bits add only to
-    # within the table's own error.
+    # The range ends are measured directly by settled runs.
     figures = band_figures(report["table"])
     figures["fmin_ghz"] = report["bottom_hz"] / 1e9
     figures["fmax_ghz"] = report["top_hz"] / 1e9
@@ -653,6 +966,8 @@ def main():
     figures["fine_fixed_pct"] = report["fixed_share"] * 100
     figures["power_mw"] = report["power_w"] * 1e3
     figures["bank_vmax_v"] = report["stress"]
+    figures["swing_shift_0_mhz"] = report["swing_shift_hz"][0] / 1e6
+    figures["swing_shift_127_mhz"] = report["swing_shift_hz"][FINE_CODES - 1] / 1e6
     figures["cpu_s"] = sum(report["cpu"].values())
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
@@ -661,6 +976,18 @@ def main():
     print(f"* band {report['band']}, coarse step {report['step_hz'] / 1e6:.3f} MHz, span "
           f"{report['span_low_hz'] / 1e6:.3f} MHz at fg {FG_LOW} and {report['span_high_hz'] / 1e6:.3f} MHz "
           f"at fg {FG_HIGH}")
+    print(f"* anchors: coarse 0 at {report['top_hz'] / 1e9:.5f} GHz and band {report['anchor_band']} at "
+          f"{report['anchor_hz'] / 1e9:.5f} GHz, fine 0; bottom {report['bottom_hz'] / 1e9:.5f} GHz direct and "
+          f"{report['bottom_table_hz'] / 1e9:.5f} GHz from the table")
+    print(f"* drift over the last {SETTLED_WINDOW * 1e9:.0f} ns window (kHz): anchors "
+          f"{report['drift_hz']['anchor'] / 1e3:.1f}, bottom {report['drift_hz']['bottom'] / 1e3:.1f}, "
+          f"group-edge steps {report['drift_hz']['step'] / 1e3:.2f}")
+    print(f"* tank constant {report['constant']:.5g} 1/(Hz^2 F) from the anchors, "
+          f"{report['constant_ac'] / report['constant']:.4f} of it from the small-signal resonances with the tail off")
+    print("* group steps per side (fF): coarse " +
+          " ".join(f"{report['coarse_f'][line] * 1e15:.2f}" for line in COARSE_LINES) + ", fine fu30 "
+          f"{report['fine_f']['fu30'] * 1e15:.4f} fu15 {report['fine_f']['fu15'] * 1e15:.4f} fl1 "
+          f"{report['fine_f']['fl1'] * 1e15:.4f} fl0 {report['fine_f']['fl0'] * 1e15:.4f}")
     print("* direct group-edge steps (MHz): " +
           ", ".join(f"{low} to {high} {value / 1e6:.4f}" for (low, high), value in report["direct_steps"].items()))
     print(f"* tank common mode {report['common_v']:.3f} V, differential peak {report['swing_v']:.3f} V, "

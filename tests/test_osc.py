@@ -97,73 +97,98 @@ def test_fine_cal_last_band_takes_the_band_above():
 
 
 # ------------------------------------------------------------------------------
-# Code table
+# Code table from group capacitance
 # ------------------------------------------------------------------------------
-def synthetic(base=3.5e9, coarse_unit=40e-15, fine_unit=0.4e-15, node=3.0e-12):
-    """Frequencies of an ideal tank whose capacitance adds per bit and unit."""
-    inductance = 1 / ((2 * numpy.pi * base) ** 2 * node)
-
-    def hz(capacitance):
-        return 1 / (2 * numpy.pi * numpy.sqrt(inductance * (node + capacitance)))
-
-    coarse = [hz(coarse_unit * 2 ** (4 - index)) for index in range(5)]
-    fine = {line: hz(fine_unit * units) for line, units in osc.FINE_GROUPS.items()}
-    return hz, coarse, fine
+NODE_F = 3.0e-12
+TOP_HZ = 3.5e9
+CONSTANT = 1 / (TOP_HZ ** 2 * NODE_F)
 
 
-def test_build_table_matches_ideal_tank():
-    hz, coarse, fine = synthetic()
-    table = osc.build_table(hz(0), coarse, fine)
+def ideal_hz(added_f):
+    """Frequency of an ideal tank with added_f more capacitance per side than at the top."""
+    return (CONSTANT * (NODE_F + added_f)) ** -0.5
+
+
+def steps(residual=0.0):
+    """Group steps with unequal residuals: each coarse bit and fine group off its ideal size by its own share."""
+    coarse = {f"c{bit}": 40e-15 * 2 ** bit * (1 + residual * (bit - 2) / 5) for bit in range(5)}
+    fine = {line: 0.33e-15 * units * (1 + residual * ((index % 7) - 3) / 10)
+            for index, (line, units) in enumerate(osc.FINE_GROUPS.items())}
+    return coarse, fine
+
+
+def expected(coarse_f, fine_f, coarse, fine):
+    return ideal_hz(osc.code_capacitance(coarse_f, fine_f, coarse, fine))
+
+
+@pytest.mark.parametrize("residual", [0.0, 0.2])
+def test_anchored_table_matches_ideal_tank(residual):
+    coarse_f, fine_f = steps(residual)
+    anchors = [(0, 0, expected(coarse_f, fine_f, 0, 0)), (6, 0, expected(coarse_f, fine_f, 6, 0))]
+    table, offset, constant = osc.anchored_table(coarse_f, fine_f, anchors)
     assert table.shape == (32, 128)
-    for coarse_code, fine_code in [(0, 0), (0, 127), (17, 64), (31, 127), (5, 15), (5, 16)]:
-        expected = hz(40e-15 * coarse_code + 0.4e-15 * fine_code)
-        assert table[coarse_code, fine_code] == pytest.approx(expected, rel=1e-9)
+    assert constant == pytest.approx(CONSTANT, rel=1e-9)
+    for coarse, fine in [(0, 0), (0, 127), (17, 64), (31, 127), (6, 63), (6, 64), (5, 2), (5, 1)]:
+        assert table[coarse, fine] == pytest.approx(expected(coarse_f, fine_f, coarse, fine), rel=1e-9)
 
 
-def test_build_table_falls_with_both_codes():
-    hz, coarse, fine = synthetic()
-    table = osc.build_table(hz(0), coarse, fine)
-    assert numpy.all(numpy.diff(table, axis=1) < 0)
-    assert numpy.all(numpy.diff(table, axis=0) < 0)
+def test_anchored_table_known_lsb():
+    # 0.33 fF on 3 pF at 3.5 GHz moves the tank by f/2 x C/C, 0.1925 MHz
+    coarse_f, fine_f = steps()
+    anchors = [(0, 0, ideal_hz(0)), (31, 127, expected(coarse_f, fine_f, 31, 127))]
+    table, _, _ = osc.anchored_table(coarse_f, fine_f, anchors)
+    assert table[0, 0] - table[0, 1] == pytest.approx(3.5e9 / 2 * 0.33e-15 / 3e-12, rel=2e-4)
 
 
-def test_build_table_catches_reversed_group_order():
-    hz, coarse, fine = synthetic()
-    swapped = dict(fine, fl1=fine["fl0"], fl0=fine["fl1"])
-    table = osc.build_table(hz(0), coarse, swapped)
-    steps = table[:, :-1] - table[:, 1:]
-    assert steps.min() < 0
+def test_anchored_table_anchors_in_either_order():
+    coarse_f, fine_f = steps(0.2)
+    anchors = [(0, 0, expected(coarse_f, fine_f, 0, 0)), (9, 0, expected(coarse_f, fine_f, 9, 0))]
+    first, _, _ = osc.anchored_table(coarse_f, fine_f, anchors)
+    second, _, _ = osc.anchored_table(coarse_f, fine_f, anchors[::-1])
+    assert numpy.allclose(first, second, rtol=1e-12)
 
 
-def test_build_table_uses_c4_as_largest_bit():
-    hz, coarse, fine = synthetic()
-    table = osc.build_table(hz(0), coarse, fine)
-    assert table[16, 0] == pytest.approx(coarse[0], rel=1e-12)
-    assert table[1, 0] == pytest.approx(coarse[4], rel=1e-12)
+def test_anchored_table_catches_a_halved_group():
+    coarse_f, fine_f = steps()
+    anchors = [(0, 0, ideal_hz(0)), (6, 0, expected(coarse_f, fine_f, 6, 0))]
+    right, _, _ = osc.anchored_table(coarse_f, fine_f, anchors)
+    halved, _, _ = osc.anchored_table(coarse_f, dict(fine_f, fu15=fine_f["fu15"] / 2), anchors)
+    # the 63 to 64 step is fu15 less fl1 and fl0, 4 - 2 - 1 units, and -1 with fu15 halved
+    assert (halved[6, 63] - halved[6, 64]) / (right[6, 63] - right[6, 64]) == pytest.approx(-1.0, abs=0.01)
 
 
-def test_move_weights_keeps_capacitance_steps():
-    hz, coarse, fine = synthetic()
-    band = {line: hz(40e-15 * 9 + 0.4e-15 * units) for line, units in osc.FINE_GROUPS.items()}
-    moved = osc.move_weights(band, hz(40e-15 * 9), hz(0))
-    for line in osc.FINE_LINES:
-        assert moved[line] == pytest.approx(fine[line], rel=1e-9)
+def test_anchored_table_catches_reversed_group_order():
+    coarse_f, fine_f = steps()
+    swapped = dict(fine_f, fl1=fine_f["fl0"], fl0=fine_f["fl1"])
+    table, _, _ = osc.anchored_table(coarse_f, swapped, [(0, 0, ideal_hz(0)), (6, 0, expected(coarse_f, fine_f, 6, 0))])
+    assert (table[:, :-1] - table[:, 1:]).min() < 0
 
 
-@pytest.mark.parametrize("damage", ["missing", "nan", "negative", "short"])
-def test_build_table_rejects_garbled_input(damage):
-    hz, coarse, fine = synthetic()
-    fine = dict(fine)
+def test_anchored_table_uses_c4_as_largest_bit():
+    coarse_f, fine_f = steps()
+    table, _, _ = osc.anchored_table(coarse_f, fine_f, [(0, 0, ideal_hz(0)), (6, 0, expected(coarse_f, fine_f, 6, 0))])
+    assert table[16, 0] == pytest.approx(ideal_hz(coarse_f["c4"]), rel=1e-9)
+    assert table[1, 0] == pytest.approx(ideal_hz(coarse_f["c0"]), rel=1e-9)
+
+
+@pytest.mark.parametrize("damage", ["missing", "nan", "negative", "same_anchor", "faster_anchor", "one_anchor"])
+def test_anchored_table_rejects_garbled_input(damage):
+    coarse_f, fine_f = steps()
+    anchors = [(0, 0, ideal_hz(0)), (6, 0, expected(coarse_f, fine_f, 6, 0))]
     if damage == "missing":
-        del fine["fl1"]
+        del fine_f["fl1"]
     elif damage == "nan":
-        fine["fu3"] = numpy.nan
+        fine_f["fu3"] = numpy.nan
     elif damage == "negative":
-        coarse = [-value for value in coarse]
+        coarse_f["c2"] = -coarse_f["c2"]
+    elif damage == "same_anchor":
+        anchors[1] = (0, 0, anchors[1][2])
+    elif damage == "faster_anchor":
+        anchors[1] = (6, 0, 1.01 * ideal_hz(0))
     else:
-        coarse = coarse[:4]
+        anchors = anchors[:1]
     with pytest.raises(osc.OscError):
-        osc.build_table(hz(0), coarse, fine)
+        osc.anchored_table(coarse_f, fine_f, anchors)
 
 
 def test_band_nearest_picks_closest_mid_code():
@@ -171,6 +196,163 @@ def test_band_nearest_picks_closest_mid_code():
     chosen = osc.band_nearest(table, 3.2e9)
     distances = numpy.abs(table[:, 64] - 3.2e9)
     assert distances[chosen] == distances.min()
+
+
+def test_guess_band_known_answer():
+    # coarse 0 at 3.5 GHz and 31 at 2.9 GHz, span of 1.3 steps: band 11 has its mid code nearest 3.2 GHz
+    band = osc.guess_band(3.5e9, 2.9e9)
+    step = (2.9e9 ** -2 - 3.5e9 ** -2) / 31
+    mids = (3.5e9 ** -2 + step * (numpy.arange(32) + 1.3 * 64 / 127)) ** -0.5
+    assert band == int(numpy.argmin(numpy.abs(mids - 3.2e9)))
+    assert 9 <= band <= 13
+
+
+@pytest.mark.parametrize("top, bottom", [(2.9e9, 3.5e9), (3.5e9, numpy.nan), (3.5e9, 0.0)])
+def test_guess_band_rejects_garbled_input(top, bottom):
+    with pytest.raises(osc.OscError):
+        osc.guess_band(top, bottom)
+
+
+def test_cal_inputs_take_the_band_and_its_neighbour():
+    low = numpy.arange(32 * 128, dtype=float).reshape(32, 128)
+    high = -low
+    inputs, last = osc.cal_inputs(low, high, 6)
+    assert inputs == (low[6, 0], low[6, 127], high[6, 0], high[6, 127], high[7, 0]) and not last
+    inputs, last = osc.cal_inputs(low, high, 31)
+    assert inputs[-1] == high[30, 0] and last
+
+
+def test_swing_shift_known_answer():
+    coarse_f, fine_f = steps()
+    offset = CONSTANT * NODE_F
+    bank = {line: 40e-15 for line in osc.FINE_LINES}
+    stretched = {line: 40e-15 + 0.1e-15 for line in osc.FINE_LINES}
+    shift = osc.swing_shift(bank, stretched, offset, CONSTANT, 0.0, 0, coarse_f, fine_f)
+    assert shift == pytest.approx(ideal_hz(33 * 0.1e-15) - ideal_hz(0), rel=1e-9)
+    assert shift < 0
+
+
+# ------------------------------------------------------------------------------
+# Group capacitance from driven runs
+# ------------------------------------------------------------------------------
+def driven_waves(hz=3.2e9, stop=8e-9, groups=None, swap=False):
+    """Tank nodes on a sine with a second harmonic, and each group's MIM current for a given capacitance."""
+    time = numpy.sort(numpy.concatenate([numpy.arange(0, stop, 6.25e-12), numpy.arange(3.1e-12, stop, 9.7e-12)]))
+    waves = {"time": time}
+    for side, sign in (("p", 1), ("n", -1)):
+        waves[f"out{side}"] = 0.7 + sign * 0.3 * numpy.sin(2 * numpy.pi * hz * time) + \
+            0.01 * numpy.cos(4 * numpy.pi * hz * time)
+        slope = sign * 0.3 * 2 * numpy.pi * hz * numpy.cos(2 * numpy.pi * hz * time) - \
+            0.01 * 4 * numpy.pi * hz * numpy.sin(4 * numpy.pi * hz * time)
+        for group, pairs in osc.GROUP_MIMS.items():
+            size = (groups or {}).get(group, 10e-15) * (1.02 if side == "n" else 0.98)
+            for device, node in pairs:
+                if node == f"out{side}":
+                    waves[f"i:{device}"] = (-1 if swap else 1) * size * slope
+    return waves
+
+
+def test_harmonic_known_sine():
+    time = numpy.arange(0, 5e-9, 5e-12)
+    wave = 0.2 + 0.3 * numpy.sin(2 * numpy.pi * 3.2e9 * time + 0.4)
+    first = osc.harmonic(time, wave, 3.2e9, 1e-9, 10)
+    assert abs(first) == pytest.approx(0.3, rel=1e-3)
+    assert numpy.angle(first) == pytest.approx(0.4 - numpy.pi / 2 + 2 * numpy.pi * 3.2e9 * 1e-9 - 2 * numpy.pi * 3, abs=2e-3)
+    assert osc.harmonic(time, wave, 3.2e9, 1e-9, 10, order=0).real == pytest.approx(0.2, rel=1e-6)
+    assert abs(osc.harmonic(time, wave, 3.2e9, 1e-9, 10, order=2)) < 1e-4
+
+
+@pytest.mark.parametrize("start, cycles", [(4.5e-9, 10), (-1e-9, 4)])
+def test_harmonic_rejects_a_window_outside_the_run(start, cycles):
+    time = numpy.arange(0, 5e-9, 5e-12)
+    with pytest.raises(osc.OscError):
+        osc.harmonic(time, numpy.sin(2 * numpy.pi * 3.2e9 * time), 3.2e9, start, cycles)
+
+
+def test_harmonic_rejects_garbled_wave():
+    time = numpy.arange(0, 5e-9, 5e-12)
+    wave = numpy.sin(2 * numpy.pi * 3.2e9 * time)
+    wave[300] = numpy.nan
+    with pytest.raises(osc.OscError):
+        osc.harmonic(time, wave, 3.2e9, 1e-9, 4)
+
+
+def test_whole_cycles_counts_full_periods():
+    assert osc.whole_cycles(3.2e9, 5e-9, 8e-9) == 9
+    with pytest.raises(osc.OscError):
+        osc.whole_cycles(3.2e9, 7e-9, 8e-9)
+
+
+def test_group_capacitance_known_unequal_groups():
+    sizes = {group: (1 + index / 10) * 1e-15 for index, group in enumerate(osc.GROUPS)}
+    found = osc.group_capacitance(driven_waves(groups=sizes), 3.2e9, 5e-9, 9)
+    for group in osc.GROUPS:
+        assert found[group] == pytest.approx(sizes[group], rel=2e-3)
+
+
+def test_group_capacitance_of_a_reversed_current_is_negative():
+    found = osc.group_capacitance(driven_waves(swap=True), 3.2e9, 5e-9, 9)
+    assert all(value < 0 for value in found.values())
+
+
+def test_group_capacitance_rejects_a_missing_current():
+    waves = driven_waves()
+    del waves["i:xdco.xsfl0n"]
+    with pytest.raises(KeyError):
+        osc.group_capacitance(waves, 3.2e9, 5e-9, 9)
+
+
+def test_group_capacitance_rejects_a_dead_drive():
+    waves = driven_waves()
+    waves["outp"] = numpy.full_like(waves["time"], 0.7)
+    with pytest.raises(osc.OscError):
+        osc.group_capacitance(waves, 3.2e9, 5e-9, 9)
+
+
+def test_group_steps_keep_unequal_residuals_in_both_orders():
+    off = {group: 40e-15 + index * 1e-17 for index, group in enumerate(osc.FINE_LINES)}
+    on = {group: off[group] + (0.33e-15 * units) * (1 + 0.05 * (-1) ** index)
+          for index, (group, units) in enumerate(osc.FINE_GROUPS.items())}
+    found = osc.group_steps(on, off)
+    for index, (group, units) in enumerate(osc.FINE_GROUPS.items()):
+        assert found[group] == pytest.approx(0.33e-15 * units * (1 + 0.05 * (-1) ** index), rel=1e-9)
+    assert list(osc.group_steps(on, off, ["fl0", "fu30"])) == ["fl0", "fu30"]
+
+
+def test_group_steps_catch_swapped_runs():
+    off = {group: 40e-15 for group in osc.FINE_LINES}
+    on = {group: 41e-15 for group in osc.FINE_LINES}
+    with pytest.raises(osc.OscError):
+        osc.group_steps(off, on)
+
+
+@pytest.mark.parametrize("damage", ["missing", "nan", "equal"])
+def test_group_steps_reject_garbled_input(damage):
+    off = {group: 40e-15 for group in osc.FINE_LINES}
+    on = {group: 41e-15 for group in osc.FINE_LINES}
+    if damage == "missing":
+        del off["fu7"]
+    elif damage == "nan":
+        on["fu7"] = numpy.nan
+    else:
+        on["fu7"] = off["fu7"]
+    with pytest.raises(osc.OscError):
+        osc.group_steps(on, off)
+
+
+def test_drive_lines_rebuild_the_anchor_wave():
+    hz = 3.2e9
+    time = numpy.arange(0, 5e-9, 2e-12)
+    wave = 0.7 + 0.3 * numpy.sin(2 * numpy.pi * hz * time + 0.3) + 0.02 * numpy.sin(4 * numpy.pi * hz * time + 1.1)
+    shape = {"outp": [osc.harmonic(time, wave, hz, 1e-9, 10, order) for order in range(osc.HARMONICS + 1)]}
+    rebuilt = numpy.full_like(time, 0.0)
+    for line in osc.drive_lines(shape, hz, 1.1)[1:]:
+        offset, amplitude, frequency, _, _, phase = (float(value) for value in line.split("sin(")[1].rstrip(")").split())
+        rebuilt += offset + amplitude * numpy.sin(2 * numpy.pi * frequency * time + numpy.radians(phase))
+    shifted = 0.7 + 1.1 * (wave - 0.7)
+    # the drive starts at the window's start
+    lag = int(round(1e-9 / 2e-12))
+    assert numpy.max(numpy.abs(rebuilt[:-lag] - shifted[lag:])) < 2e-3
 
 
 # ------------------------------------------------------------------------------
@@ -196,11 +378,15 @@ def test_tank_frequency_rejects_a_dead_tank():
 
 
 # ------------------------------------------------------------------------------
-# Preset code
+# Preset code and table error
 # ------------------------------------------------------------------------------
+def ideal_table():
+    coarse_f, fine_f = steps()
+    return osc.anchored_table(coarse_f, fine_f, [(0, 0, ideal_hz(0)), (6, 0, expected(coarse_f, fine_f, 6, 0))])[0]
+
+
 def test_preset_code_prefers_mid_range_band():
-    hz, coarse, fine = synthetic()
-    table = osc.build_table(hz(0), coarse, fine)
+    table = ideal_table()
     band, code = osc.preset_code(table, 3.2e9)
     assert abs(table[band, code] - 3.2e9) <= 0.5 * (table[band, 0] - table[band, 1]) + 1
     others = [abs(int(numpy.argmin(numpy.abs(table[c] - 3.2e9))) - 63.5) for c in range(32)
@@ -209,9 +395,8 @@ def test_preset_code_prefers_mid_range_band():
 
 
 def test_preset_code_rejects_unreachable_target():
-    hz, coarse, fine = synthetic()
     with pytest.raises(osc.OscError):
-        osc.preset_code(osc.build_table(hz(0), coarse, fine), 5e9)
+        osc.preset_code(ideal_table(), 5e9)
 
 
 def test_tank_frequency_rejects_a_dying_tank():
@@ -219,50 +404,6 @@ def test_tank_frequency_rejects_a_dying_tank():
     wave = 0.4 * numpy.exp(-time / 1e-9) * numpy.sin(2 * numpy.pi * 3.2e9 * time)
     with pytest.raises(osc.OscError):
         osc.tank_frequency(time, wave, -wave, 10e-9, 20e-9)
-
-
-# ------------------------------------------------------------------------------
-# Thermometer ramp and table error
-# ------------------------------------------------------------------------------
-def ramp_of(hz, units):
-    return {code: hz(0.4e-15 * fine) for code, fine in zip(osc.ramp_codes(), units)}
-
-
-def test_ramp_codes_cover_every_group():
-    codes = osc.ramp_codes()
-    assert codes[:3] == [0, 4, 8] and codes[-3:] == [124, 126, 127] and len(codes) == 34
-
-
-def test_ramp_weights_match_groups_alone():
-    hz, coarse, fine = synthetic()
-    ramp = {code: hz(0.4e-15 * code) for code in osc.ramp_codes()}
-    weights = osc.ramp_weights(ramp)
-    for line in osc.FINE_LINES:
-        assert weights[line] == pytest.approx(fine[line], rel=1e-12)
-    table = osc.build_table(hz(0), coarse, weights)
-    assert table[0, 67] == pytest.approx(hz(0.4e-15 * 67), rel=1e-12)
-
-
-def test_ramp_weights_keep_a_weak_group():
-    hz, _, _ = synthetic()
-    ramp = {code: hz(0.4e-15 * (code - 2 if code >= 44 else code)) for code in osc.ramp_codes()}
-    weights = osc.ramp_weights(ramp)
-    assert hz(0) - weights["fu10"] == pytest.approx((hz(0) - hz(0.8e-15)), rel=1e-6)
-    assert hz(0) - weights["fu11"] == pytest.approx((hz(0) - hz(1.6e-15)), rel=1e-6)
-
-
-@pytest.mark.parametrize("damage", ["missing", "nan", "negative"])
-def test_ramp_weights_reject_garbled_input(damage):
-    hz, _, _ = synthetic()
-    ramp = {code: hz(0.4e-15 * code) for code in osc.ramp_codes()}
-    if damage == "missing":
-        del ramp[64]
-    elif damage == "nan":
-        ramp[64] = numpy.nan
-    else:
-        ramp[64] = -ramp[64]
-    with pytest.raises(osc.OscError):
-        osc.ramp_weights(ramp)
 
 
 def test_table_error_known_answer_both_orders():
@@ -337,6 +478,26 @@ def test_well_nodesets_cover_every_well():
     assert "v(xdco.mfl0n)=1.71" in text and "v(xdco.xvfu30p.p2)=1.71" in text
 
 
+def test_well_start_sets_each_group_at_its_level():
+    levels = osc.code_levels(6, 5, 9)
+    text = osc.well_start("xdco.", 1.71, levels, 1.583)
+    initial, nodeset = text.splitlines()
+    assert initial.startswith(".ic ") and initial.count("=1.583") == 4 and initial.count("=1.71") == 62
+    assert "v(xdco.mfu0p)=1.583" in initial and "v(xdco.mfl0n)=1.583" in initial and "v(xdco.mfl1p)=1.71" in initial
+    assert ".p2" not in initial and nodeset.startswith(".nodeset ") and nodeset.count("=1.583") == 4
+    assert "v(xdco.xvfl0n.p2)=1.583" in nodeset
+
+
+def test_well_start_needs_the_high_level_for_an_on_group():
+    with pytest.raises(osc.OscError):
+        osc.well_start("xdco.", 1.71, osc.code_levels(0, 1, 9))
+    with pytest.raises(osc.OscError):
+        osc.well_start("xdco.", 1.71, osc.code_levels(0, 1, 9), numpy.nan)
+    with pytest.raises(osc.OscError):
+        osc.well_start("xdco.", 1.71, card=".option")
+    assert osc.well_start("xdco.", 1.71, osc.code_levels(0, 0, 9)).count("=1.71") == 132
+
+
 # ------------------------------------------------------------------------------
 # Mismatch samples
 # ------------------------------------------------------------------------------
@@ -350,13 +511,12 @@ def test_mismatch_sample_reads_the_seed(monkeypatch, seed, expected):
 
 
 def test_sample_prints_the_table_figures_only(monkeypatch, tmp_path, capsys):
-    hz, coarse, fine = synthetic()
-    table = osc.build_table(hz(0), coarse, fine)
+    table = ideal_table()
     calls = []
 
     def bench(folder, table_only=False):
         calls.append(table_only)
-        return {"table": table, "fg": 6, "band": 16, "cpu": {"osc_fine": 10.0}}
+        return {"table": table, "fg": 6, "band": 16, "anchor_band": 15, "cpu": {"osc_off": 10.0}}
 
     monkeypatch.setattr(osc, "bench", bench)
     monkeypatch.setenv("SIGNOFF_SEED", "2")
