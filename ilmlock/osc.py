@@ -95,38 +95,34 @@ def fine_units(code):
     return sum(FINE_GROUPS[line] for line, value in lines.items() if value)
 
 
-def well_start(prefix, vdd, levels=None, high_v=None, card=".ic"):
-    """Start of every varactor well and its inner node at its operating point.
+def well_start(prefix, vdd, levels=None, high_v=None, card=".ic", inner=".nodeset"):
+    """Start of every varactor well (card) and its inner node (inner) at its operating point.
 
     A well sits at vdd (flo) with its line at 0 and at high_v (fhi) with its
     line at 1. Without levels every well is at vdd, the level of fine code 0.
-    A transient takes .ic on the wells and .nodeset on the inner nodes.
-    Under ngbehavior=hsa the first Newton step overflows the varactor
-    model's cosh from nodesets on the wells in some mismatch samples, and
-    from .ic on both at some codes, although every node holds its operating
-    point. An operating point alone takes .nodeset on both.
     """
-    if card not in (".ic", ".nodeset"):
-        raise OscError(f"a well start is .ic or .nodeset, not {card}")
-    wells, inner = {}, {}
+    for name in (card, inner):
+        if name not in (".ic", ".nodeset"):
+            raise OscError(f"a well start is .ic or .nodeset, not {name}")
+    wells, inner_values = {}, {}
     for group in FINE_LINES:
         on = bool(levels and levels[group])
         if on and (high_v is None or not numpy.isfinite(high_v)):
             raise OscError(f"group {group} is on but no fhi level is given")
         for side in "pn":
-            wells[f"{prefix}m{group}{side}"] = inner[f"{prefix}xv{group}{side}.p2"] = high_v if on else vdd
+            wells[f"{prefix}m{group}{side}"] = inner_values[f"{prefix}xv{group}{side}.p2"] = high_v if on else vdd
 
     def line(name, values):
         return name + " " + " ".join(f"v({node})={value:.6g}" for node, value in values.items())
 
-    if card == ".nodeset":
-        return line(".nodeset", {**wells, **inner})
-    return line(".ic", wells) + "\n" + line(".nodeset", inner)
+    if card == inner:
+        return line(card, {**wells, **inner_values})
+    return line(card, wells) + "\n" + line(inner, inner_values)
 
 
 def well_nodesets(prefix, vdd):
     """Nodeset of every well and its inner node at vdd, for operating-point decks."""
-    return well_start(prefix, vdd, card=".nodeset")
+    return well_start(prefix, vdd, card=".nodeset", inner=".nodeset")
 
 
 # ------------------------------------------------------------------------------
@@ -302,7 +298,7 @@ def blocks(vdd, asleep=False):
             f"xsleep 0 0 vlogic vlogic {tie} sky130_fd_sc_hd__conb_1", ""]
 
 
-def deck(segments, vdd):
+def deck(segments, vdd, card=".ic", inner=".nodeset"):
     """Deck body for one transient through (name, levels, duration) segments."""
     # Skip the plain Newton operating point, whose first steps overflow the
     # varactor model's cosh, and start from gmin stepping.
@@ -323,7 +319,8 @@ def deck(segments, vdd):
                   f"cw_{line} {line} 0 {LINE_WIRE}"]
 
     # start the tank with a short differential current pulse
-    lines += ["", f"ikick outn outp pwl(0 0 20p {KICK} 70p {KICK} 90p 0)", well_start("xdco.", vdd), ""]
+    lines += ["", f"ikick outn outp pwl(0 0 20p {KICK} 70p {KICK} 90p 0)",
+              well_start("xdco.", vdd, card=card, inner=inner), ""]
 
     saved = " ".join(f"v({node})" for node in SAVED_NODES)
     vdsat = " ".join(f"@m.{device}.{PFET}[vdsat]" for device, _, _ in TAIL.values())
@@ -347,7 +344,7 @@ def simulate(segments, folder, tag, windows=None):
     # point the varactor model reaches; from some other codes its cosh
     # overflows.
     start_levels = code_levels(0, 0, FG_HIGH)
-    text = ngspice.run(tag, deck([("start", start_levels, START), *segments], vdd), folder=folder, minutes=60)
+    text = run_started(tag, lambda card, inner: deck([("start", start_levels, START), *segments], vdd, card, inner), folder)
     seconds, _ = ngspice.cpu_seconds(text)
     waves = ngspice.read_wrdata(folder / "waves.txt", SAVED)
 
@@ -516,16 +513,17 @@ def swing_shift(fine_f, stretched_f, offset, constant, coarse_added, fine_code, 
 # 100 MHz, so ANCHOR_DRIFT moves the constant by under 0.2% and no step by
 # a thousandth of an LSB. The group-edge check reads a step between two
 # runs, whose slow drift is alike, so the step itself must hold within
-# STEP_DRIFT from one window to the next. The bottom of the banks and a
-# mismatch sample's anchor take SHORT_RUN, since the first gives a range
-# end and the tail margin, and the second an offset that no step or ratio
-# depends on. A driven run holds the tank nodes on the anchor's first
+# STEP_DRIFT from one window to the next. The bottom of the banks takes
+# BOTTOM_RUN and a mismatch sample's anchor SHORT_RUN, since the first gives
+# a range end and the tail margin, and the second an offset that no step or
+# ratio depends on. A driven run holds the tank nodes on the anchor's first
 # three harmonics and reads each group over its last DRIVEN_WINDOW. Its
 # step is four times the direct runs', which scales every capacitance alike
 # (the ratios of the group steps move by under 0.1% against a step of
 # 12.5 ps), and the anchors take that out with the tank constant.
 SETTLED_RUN = 16e-9
 SHORT_RUN = 12e-9
+BOTTOM_RUN = 10e-9
 SETTLED_WINDOW = 4e-9
 ANCHOR_DRIFT = 0.2e6
 STEP_DRIFT = 0.01e6
@@ -570,10 +568,33 @@ def high_levels(folder, tag="osc_fhi"):
     return levels, seconds
 
 
-def direct_deck(levels, vdd, high_v, stop, extras=False):
+# Well starts of a transient, tried in turn. Under ngbehavior=hsa the first
+# Newton step can overflow the varactor model's cosh although every well
+# holds its operating point, and no one start passes at every code and
+# mismatch sample: .ic on the wells with nodesets inside passes the bank's
+# ends at ss, .ic on both fails there, and only nodesets on both pass the
+# third mismatch sample's anchor at tt.
+STARTS = ((".ic", ".nodeset"), (".ic", ".ic"), (".nodeset", ".nodeset"))
+
+
+def run_started(tag, build, folder):
+    """Run a deck built for each well start in STARTS until one passes its first steps.
+
+    Only a stop on the varactor model's cosh moves on to the next start.
+    """
+    for index, start in enumerate(STARTS):
+        try:
+            return ngspice.run(tag, build(*start), folder=folder, minutes=30)
+        except ngspice.SimulationError as error:
+            if "cosh" not in str(error) or index == len(STARTS) - 1:
+                raise
+
+
+def direct_deck(levels, vdd, high_v, stop, extras=False, card=".ic", inner=".nodeset"):
     """Self-oscillating run at fixed code levels, started from its operating point."""
     lines = [".options method=trap noopiter klu", *blocks(vdd), *fixed_lines(levels, vdd), "",
-             f"ikick outn outp pwl(0 0 20p {KICK} 70p {KICK} 90p 0)", well_start("xdco.", vdd, levels, high_v), ""]
+             f"ikick outn outp pwl(0 0 20p {KICK} 70p {KICK} 90p 0)", well_start("xdco.", vdd, levels, high_v,
+                                                                                 card, inner), ""]
     saved = " ".join(f"v({node})" for node in (SAVED_NODES if extras else ["outp", "outn"]))
     if extras:
         saved += " i(vsupply) " + " ".join(f"@m.{device}.{PFET}[vdsat]" for device, _, _ in TAIL.values())
@@ -592,7 +613,7 @@ def settled(folder, tag, levels, high_v, extras=False, run=SETTLED_RUN):
     """
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     names = SAVED if extras else ["outp", "outn"]
-    text = ngspice.run(tag, direct_deck(levels, vdd, high_v, run, extras), folder=Path(folder) / tag, minutes=60)
+    text = run_started(tag, lambda card, inner: direct_deck(levels, vdd, high_v, run, extras, card, inner), Path(folder) / tag)
     seconds = ngspice.cpu_seconds(text)[0]
     waves = ngspice.read_wrdata(Path(folder) / tag / "waves.txt", names)
     start = run - SETTLED_WINDOW
@@ -636,10 +657,10 @@ def drive_lines(shape, hz, scale):
     return lines
 
 
-def driven_deck(levels, vdd, high_v, shape, hz, scale):
+def driven_deck(levels, vdd, high_v, shape, hz, scale, card=".ic", inner=".nodeset"):
     """Tank driven at the anchor's swing and frequency, with every group's MIM current saved."""
     lines = [".options method=trap noopiter klu", *blocks(vdd), *fixed_lines(levels, vdd), "",
-             *drive_lines(shape, hz, scale), well_start("xdco.", vdd, levels, high_v), ""]
+             *drive_lines(shape, hz, scale), well_start("xdco.", vdd, levels, high_v, card, inner), ""]
     saved = "v(outp) v(outn) " + " ".join(f"@c.{device}.c1[i]" for pairs in GROUP_MIMS.values()
                                              for device, _ in pairs)
     lines += [".control", "set num_threads=1", f"save {saved}",
@@ -651,7 +672,7 @@ def driven_deck(levels, vdd, high_v, shape, hz, scale):
 def driven(folder, tag, levels, high_v, shape, hz, scale=1.0):
     """Capacitance of every group in one driven run, and its CPU seconds."""
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-    text = ngspice.run(tag, driven_deck(levels, vdd, high_v, shape, hz, scale), folder=Path(folder) / tag, minutes=30)
+    text = run_started(tag, lambda card, inner: driven_deck(levels, vdd, high_v, shape, hz, scale, card, inner), Path(folder) / tag)
     seconds = ngspice.cpu_seconds(text)[0]
     names = ["outp", "outn", *[f"i:{device}" for pairs in GROUP_MIMS.values() for device, _ in pairs]]
     waves = ngspice.read_wrdata(Path(folder) / tag / "waves.txt", names)
@@ -760,13 +781,12 @@ def bank_runs(folder, cpu, ends=True):
 
     high_v = keep(high_levels(folder), "osc_fhi")
     resonances = {}
-    for asleep in (False, True):
+    for asleep in (False,) if ends else (False, True):
         for coarse in (0, COARSE_CODES - 1):
             tag = f"osc_resonance_{coarse}" + ("_asleep" if asleep else "")
             sweep = keep(small_signal(code_levels(coarse, 0, FG_HIGH), folder, tag, asleep), tag)
             resonances[coarse, asleep] = resonance(sweep["hz"], sweep["admittance"])[0]
     inverse_ac = resonances[COARSE_CODES - 1, False] ** -2.0 - resonances[0, False] ** -2.0
-    inverse_asleep = resonances[COARSE_CODES - 1, True] ** -2.0 - resonances[0, True] ** -2.0
 
     # The resonances with the tail on give the coarse step in 1/f^2 but run
     # 0.5% to 1% above the oscillating tank, so the settled top run sets the
@@ -789,11 +809,13 @@ def bank_runs(folder, cpu, ends=True):
     coarse_f = group_steps(on[FG_HIGH], off, COARSE_LINES)
     fine_f = {fg: group_steps(on[fg], off, FINE_LINES) for fg in on}
 
-    constant_ac = inverse_asleep / code_capacitance(coarse_f, fine_f[FG_HIGH], COARSE_CODES - 1, 0)
+    constant_ac = None
     if ends:
         held([top, anchor], ANCHOR_DRIFT, "an anchor")
         anchors = [(0, 0, top["hz"]), (band, 0, hz)]
     else:
+        inverse_asleep = resonances[COARSE_CODES - 1, True] ** -2.0 - resonances[0, True] ** -2.0
+        constant_ac = inverse_asleep / code_capacitance(coarse_f, fine_f[FG_HIGH], COARSE_CODES - 1, 0)
         other = 0 if band >= COARSE_CODES // 2 else COARSE_CODES - 1
         moved = code_capacitance(coarse_f, fine_f[FG_HIGH], other, 0) - code_capacitance(coarse_f, fine_f[FG_HIGH],
                                                                                           band, 0)
@@ -872,7 +894,7 @@ def bench(folder, table_only=False):
     # settled direct runs: the bottom of the banks and the group-edge checks
     high_v = runs["high_v"][fg]
     bottom = keep(settled(folder, "osc_bottom", code_levels(COARSE_CODES - 1, FINE_CODES - 1, fg), high_v,
-                          True, SHORT_RUN), "osc_bottom")
+                          True, BOTTOM_RUN), "osc_bottom")
     direct = {}
     for code in sorted({code for pair in CHECKS for code in pair}):
         tag = f"osc_check_{code}"
@@ -982,8 +1004,7 @@ def main():
     print(f"* drift over the last {SETTLED_WINDOW * 1e9:.0f} ns window (kHz): anchors "
           f"{report['drift_hz']['anchor'] / 1e3:.1f}, bottom {report['drift_hz']['bottom'] / 1e3:.1f}, "
           f"group-edge steps {report['drift_hz']['step'] / 1e3:.2f}")
-    print(f"* tank constant {report['constant']:.5g} 1/(Hz^2 F) from the anchors, "
-          f"{report['constant_ac'] / report['constant']:.4f} of it from the small-signal resonances with the tail off")
+    print(f"* tank constant {report['constant']:.5g} 1/(Hz^2 F) from the anchors")
     print("* group steps per side (fF): coarse " +
           " ".join(f"{report['coarse_f'][line] * 1e15:.2f}" for line in COARSE_LINES) + ", fine fu30 "
           f"{report['fine_f']['fu30'] * 1e15:.4f} fu15 {report['fine_f']['fu15'] * 1e15:.4f} fl1 "

@@ -472,6 +472,27 @@ def test_resonance_outside_the_sweep_fails(frequency):
         osc.resonance(frequency, rlc(frequency))
 
 
+def test_run_started_moves_on_only_after_a_cosh_stop(monkeypatch):
+    tried = []
+
+    def run(tag, body, folder=None, minutes=60):
+        tried.append(body)
+        if len(tried) < 3:
+            raise osc.ngspice.SimulationError("deck: exit 1: ['Error: 2927.14 out of range for cosh']")
+        return "log"
+
+    monkeypatch.setattr(osc.ngspice, "run", run)
+    assert osc.run_started("t", lambda card, inner: f"{card} {inner}", ".") == "log"
+    assert tried == [".ic .nodeset", ".ic .ic", ".nodeset .nodeset"]
+
+    def broken(tag, body, folder=None, minutes=60):
+        raise osc.ngspice.SimulationError("deck: exit 1: ['timestep too small']")
+
+    monkeypatch.setattr(osc.ngspice, "run", broken)
+    with pytest.raises(osc.ngspice.SimulationError):
+        osc.run_started("t", lambda card, inner: "", ".")
+
+
 def test_well_nodesets_cover_every_well():
     text = osc.well_nodesets("xdco.", 1.71)
     assert text.startswith(".nodeset ") and text.count("=1.71") == 132
@@ -495,6 +516,8 @@ def test_well_start_needs_the_high_level_for_an_on_group():
         osc.well_start("xdco.", 1.71, osc.code_levels(0, 1, 9), numpy.nan)
     with pytest.raises(osc.OscError):
         osc.well_start("xdco.", 1.71, card=".option")
+    with pytest.raises(osc.OscError):
+        osc.well_start("xdco.", 1.71, inner=".option")
     assert osc.well_start("xdco.", 1.71, osc.code_levels(0, 0, 9)).count("=1.71") == 132
 
 
