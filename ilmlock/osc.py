@@ -396,6 +396,9 @@ def bank_stress(waves, window, vdd):
 # tank-side MIM over the first harmonic of that tank node, both over whole
 # cycles. Capacitance adds, so a group's weight in 1/f^2 is the tank's
 # constant times its on-minus-off capacitance, averaged over both sides.
+# A coarse bit's weak tie runs beside its MIM and its current is left out.
+# The anchors span coarse bits alone, so the tank constant takes up a share
+# that it adds alike to every bit.
 GROUP_MIMS = {**{f"c{bit}": [(f"xdco.xm{side}{bit}", f"out{side}") for side in "pn"] for bit in range(5)},
               **{group: [(f"xdco.xs{group}{side}", f"out{side}") for side in "pn"] for group in FINE_LINES}}
 GROUPS = list(GROUP_MIMS)

@@ -550,3 +550,25 @@ def test_sample_prints_the_table_figures_only(monkeypatch, tmp_path, capsys):
     assert set(printed) == {"fine_lsb_mhz", "fine_step_min_mhz", "fine_span_ratio", "fg_code", "cpu_s"}
     step = table[16, 63] - table[16, 64]
     assert float(printed["fine_lsb_mhz"]) >= step / 1e6 > 0
+
+
+# ------------------------------------------------------------------------------
+# Fit inputs
+# ------------------------------------------------------------------------------
+def test_dco_fit_weights_rebuild_the_table(monkeypatch, tmp_path):
+    coarse_f, fine_f = steps(0.2)
+    anchors = [(0, 0, ideal_hz(0)), (6, 0, expected(coarse_f, fine_f, 6, 0))]
+    tables = {fg: osc.anchored_table(coarse_f, fine_f, anchors) for fg in (4, 6, 12)}
+
+    def bank_table(folder, cpu, ends=True):
+        return {"tables": tables, "fg": 6, "band": 6, "fine_f": {fg: fine_f for fg in tables},
+                "coarse_f": coarse_f, "anchors": anchors, "step_hz": 18e6}
+
+    monkeypatch.setattr(osc, "bank_table", bank_table)
+    fit = osc.dco_fit(tmp_path)
+    assert (fit["band"], fit["fg"]) == (6, 6)
+    for coarse, fine in [(0, 0), (6, 63), (6, 64), (31, 127)]:
+        inverse = fit["offset"] + sum(fit["coarse"][line] for line, on in osc.coarse_lines(coarse).items() if on) + \
+            sum(fit["fine"][6][line] for line, on in osc.fine_lines(fine).items() if on)
+        assert inverse ** -0.5 == pytest.approx(tables[6][0][coarse, fine], rel=1e-9)
+    assert fit["unit"][4] == pytest.approx(sum(fit["fine"][4].values()) / 127)
