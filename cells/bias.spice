@@ -2,8 +2,8 @@
 * bias.spice: beta-multiplier reference and oscillator bias levels
 * ==============================================================================
 * The reference runs 50 uA. vbp and vbpc bias the oscillator's PMOS cascode
-* tail: the tail in dco is 60 copies of the unit pair here (xpu, xpuc, each
-* pfet_01v8 w=20 l=0.5), so it carries 60 x 50 uA = 3.0 mA at typical.
+* tail: the tail in dco is 180 fingers of the unit pair's 20 um (xpu, xpuc,
+* each pfet_01v8 w=60 l=0.5), so it carries 60 x 50 uA = 3.0 mA.
 * fhi is the fine-bank control level of high capacitance and flo the level of
 * low capacitance.
 * Diffusions are 0.29 um long and shared between fingers.
@@ -28,10 +28,21 @@ xs3   pg    start vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as
 * Tail bias, low-voltage cascode mirror
 * ------------------------------------------------------------------------------
 xn3   vbp   vbn   vss   vss   sky130_fd_pr__nfet_01v8 w=5  l=1 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6    ; 50 uA
-xpu   pum   vbp   vdd   vdd   sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=21 ps=42     ; tail unit, W/L 40
-xpuc  vbp   vbpc  pum   vdd   sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=21 ps=42     ; cascode unit
-xn4   vbpc  vbn   vss   vss   sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=3.2 as=4.35 pd=17.2 ps=25.6     ; 200 uA, holds vbpc against the tail's kick
-xpcb  vbpc  vbpc  vdd   vdd   sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=9.2 ps=18.4    ; 2/5 unit at 4x current, tail vds about 0.25 V
+xpu   pum   vbp   vdd   vdd   sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=3 ad=11.6 as=11.6 pd=81.2 ps=81.2 ; tail unit, W/L 120
+xpuc  vbp   vbpc  pum   vdd   sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=3 ad=11.6 as=11.6 pd=81.2 ps=81.2 ; cascode unit
+xn4   vbpc  vbnf  vss   vss   sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=3.2 as=4.35 pd=17.2 ps=25.6     ; 200 uA, holds vbpc against the tail's kick
+xpcb  vbpc  vbpc  vdd   vdd   sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=5 ad=3.48 as=3.48 pd=27.5 ps=27.5   ; 4x current, tail vds 0.24 V at ss
+
+* cascode bias filter
+* Low-pass xn4's gate at about 40 kHz, since the cascode gate is the main
+* path of the reference's flicker noise to the tail (13 dB above the tail
+* gate's path at 1 MHz at ff). The resistor is two long NMOS in triode, as in
+* the tail gate's filter, because the poly resistors carry no noise in .noise.
+* The sleep path charges the cascode gate through vbpc, which the filter
+* does not slow.
+xnfr1 vbn   vdd   vbnm  vss   sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42   ; 190 kOhm at typical
+xnfr2 vbnm  vdd   vbnf  vss   sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnfc  vbnf  vss   sky130_fd_pr__cap_mim_m3_1 w=70 l=70                                          ; 10 pF
 
 * ------------------------------------------------------------------------------
 * Fine-bank levels
@@ -70,6 +81,8 @@ xt0   ks0   fg0   vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12
 * Wire loads
 * ------------------------------------------------------------------------------
 cw_vbn    vbn    vss  5f      ; 50 um local
+cw_vbnm   vbnm   vss  1f
+cw_vbnf   vbnf   vss  5f      ; 50 um across the filter capacitor
 cw_pg     pg     vss  8f      ; 80 um, mirror row
 cw_nsrc   nsrc   vss  2f
 cw_start  start  vss  2f

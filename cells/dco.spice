@@ -12,13 +12,19 @@
 * ------------------------------------------------------------------------------
 * Tail, 60 units of the bias mirror
 * ------------------------------------------------------------------------------
-* The tail runs 3.0 mA at typical, because 2.0 mA at the slow corner did not
-* start the lowest band. The kit's pfet_01v8 stops at w=1000, so the tail is
-* two devices.
-xtail   tmid  tgate vdd   vdd   sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=40 ad=145 as=152 pd=1012 ps=1040 ; 50 x unit
-xtail2  tmid  tgate vdd   vdd   sky130_fd_pr__pfet_01v8 w=200 l=0.5 nf=8 ad=29 as=36 pd=203 ps=230      ; 10 x unit
-xcasc   ptop  cgate tmid  vdd   sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=40 ad=145 as=152 pd=1012 ps=1040 ; 50 x cascode unit
-xcasc2  ptop  cgate tmid  vdd   sky130_fd_pr__pfet_01v8 w=200 l=0.5 nf=8 ad=29 as=36 pd=203 ps=230      ; 10 x cascode unit
+* The tail runs 2.6 mA at typical, because 2.0 mA at the slow corner did not
+* start the lowest band. Tail and cascode are 3600 um wide each, so both sit
+* near weak inversion (vdsat 0.11 V at tt and 0.14 V at ss) and stay saturated
+* in the 0.4 V that the pair leaves at ss. The kit's pfet_01v8 stops at
+* w=1000, so each is four devices of 20 um fingers, the unit's finger.
+xtail   tmid  tgate vdd   vdd   sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=50 ad=145 as=151 pd=1015 ps=1055 ; 50 x unit
+xtail2  tmid  tgate vdd   vdd   sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=50 ad=145 as=151 pd=1015 ps=1055 ; 50 x unit
+xtail3  tmid  tgate vdd   vdd   sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=50 ad=145 as=151 pd=1015 ps=1055 ; 50 x unit
+xtail4  tmid  tgate vdd   vdd   sky130_fd_pr__pfet_01v8 w=600 l=0.5 nf=30 ad=87 as=93 pd=609 ps=649      ; 30 x unit
+xcasc   ptop  cgate tmid  vdd   sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=50 ad=145 as=151 pd=1015 ps=1055 ; 50 x cascode unit
+xcasc2  ptop  cgate tmid  vdd   sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=50 ad=145 as=151 pd=1015 ps=1055 ; 50 x cascode unit
+xcasc3  ptop  cgate tmid  vdd   sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=50 ad=145 as=151 pd=1015 ps=1055 ; 50 x cascode unit
+xcasc4  ptop  cgate tmid  vdd   sky130_fd_pr__pfet_01v8 w=600 l=0.5 nf=30 ad=87 as=93 pd=609 ps=649      ; 30 x cascode unit
 xctail  ptop  vdd   sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                         ; 1.8 pF shunts the 2f0 tail noise
 
 * tail gate filter
@@ -47,10 +53,10 @@ xslu    cgate sleepb vdd  vdd   sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 
 * ------------------------------------------------------------------------------
 * Cross-coupled pair
 * ------------------------------------------------------------------------------
-xpp     outp  outn  ptop  ptop  sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=40 ad=23.2 as=24.4 pd=182 ps=192 ; sized to start the lowest band at ss
-xpn     outn  outp  ptop  ptop  sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=40 ad=23.2 as=24.4 pd=182 ps=192
-xnp     outp  outn  vss   vss   sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=10 ad=5.8 as=6.96 pd=48 ps=57   ; sized to start the lowest band at ss
-xnn     outn  outp  vss   vss   sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=10 ad=5.8 as=6.96 pd=48 ps=57
+xpp     outp  outn  ptop  ptop  sky130_fd_pr__pfet_01v8_lvt w=240 l=0.35 nf=60 ad=34.8 as=36 pd=257 ps=266   ; leaves 0.4 V for the tail at ss
+xpn     outn  outp  ptop  ptop  sky130_fd_pr__pfet_01v8_lvt w=240 l=0.35 nf=60 ad=34.8 as=36 pd=257 ps=266
+xnp     outp  outn  vss   vss   sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=30 ad=17.4 as=18.6 pd=129 ps=137 ; starts the lowest band at ss with margin 2.5
+xnn     outn  outp  vss   vss   sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=30 ad=17.4 as=18.6 pd=129 ps=137
 
 * ------------------------------------------------------------------------------
 * Coarse bank
@@ -561,8 +567,8 @@ xrfl0n  mfl0n  kfl0  vss   sky130_fd_pr__res_xhigh_po w=0.35 l=2.0
 * Tank padding
 * ------------------------------------------------------------------------------
 * Fixed MIM on each side puts the band centre near 3.2 GHz at typical.
-xpadp    outp   vss   sky130_fd_pr__cap_mim_m3_1 w=17.2 l=17.2
-xpadn    outn   vss   sky130_fd_pr__cap_mim_m3_1 w=17.2 l=17.2
+xpadp    outp   vss   sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
+xpadn    outn   vss   sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
 
 * ------------------------------------------------------------------------------
 * Wire loads
