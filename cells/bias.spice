@@ -36,12 +36,12 @@ xpcb  vbpc  vbpc  vdd   vdd   sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=5 ad=3.48 as
 * cascode bias filter
 * Low-pass xn4's gate at about 40 kHz, since the cascode gate is the main
 * path of the reference's flicker noise to the tail (13 dB above the tail
-* gate's path at 1 MHz at ff). The resistor is two long NMOS in triode, as in
-* the tail gate's filter, because the poly resistors carry no noise in .noise.
-* The sleep path charges the cascode gate through vbpc, which the filter
-* does not slow.
-xnfr1 vbn   vdd   vbnm  vss   sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42   ; 190 kOhm at typical
-xnfr2 vbnm  vdd   vbnf  vss   sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* gate's path at 1 MHz at ff). The resistor is a kit poly resistor, because
+* long NMOS in triode here made the operating point overflow the varactor
+* model during source stepping. ngspice gives it no noise, and its thermal
+* noise at xn4's gate is about 3 nV/rtHz at 1 MHz. The sleep path charges
+* the cascode gate through vbpc, which the filter does not slow.
+xnfr  vbn   vbnf  vss   sky130_fd_pr__res_xhigh_po w=0.35 l=70                                   ; 400 kOhm
 xnfc  vbnf  vss   sky130_fd_pr__cap_mim_m3_1 w=70 l=70                                          ; 10 pF
 
 * ------------------------------------------------------------------------------
@@ -81,7 +81,6 @@ xt0   ks0   fg0   vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12
 * Wire loads
 * ------------------------------------------------------------------------------
 cw_vbn    vbn    vss  5f      ; 50 um local
-cw_vbnm   vbnm   vss  1f
 cw_vbnf   vbnf   vss  5f      ; 50 um across the filter capacitor
 cw_pg     pg     vss  8f      ; 80 um, mirror row
 cw_nsrc   nsrc   vss  2f

@@ -12,11 +12,11 @@
 * ------------------------------------------------------------------------------
 * Tail, 60 units of the bias mirror
 * ------------------------------------------------------------------------------
-* The tail runs 2.6 mA at typical, because 2.0 mA at the slow corner did not
-* start the lowest band. Tail and cascode are 3600 um wide each, so both sit
-* near weak inversion (vdsat 0.11 V at tt and 0.14 V at ss) and stay saturated
-* in the 0.4 V that the pair leaves at ss. The kit's pfet_01v8 stops at
-* w=1000, so each is four devices of 20 um fingers, the unit's finger.
+* The tail runs 2.75 mA, because 2.0 mA at the slow corner did not start the
+* lowest band. Tail and cascode are 3600 um wide each, so both sit near weak
+* inversion (vdsat 0.11 V at tt and 0.14 V at ss) and stay saturated in the
+* 0.47 V that the pair leaves at ss. The kit's pfet_01v8 stops at w=1000, so
+* each is four devices of 20 um fingers, the bias unit's finger.
 xtail   tmid  tgate vdd   vdd   sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=50 ad=145 as=151 pd=1015 ps=1055 ; 50 x unit
 xtail2  tmid  tgate vdd   vdd   sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=50 ad=145 as=151 pd=1015 ps=1055 ; 50 x unit
 xtail3  tmid  tgate vdd   vdd   sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=50 ad=145 as=151 pd=1015 ps=1055 ; 50 x unit
@@ -28,14 +28,15 @@ xcasc4  ptop  cgate tmid  vdd   sky130_fd_pr__pfet_01v8 w=600 l=0.5 nf=30 ad=87 
 xctail  ptop  vdd   sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                         ; 1.8 pF shunts the 2f0 tail noise
 
 * tail gate filter
-* Low-pass the tail gate at 8 to 40 kHz over the corners, since the 60 to 1
+* Low-pass the tail gate at about 11 kHz at typical, since the 60 to 1
 * mirror carries the reference's noise to the tank 36 dB up. The resistor is
 * two long NMOS in triode, because a PMOS with its gate on vss sits below
 * threshold at vbp (about 0.65 V) and the poly resistors carry no noise in
 * .noise. The filter takes no dc current, so the operating point keeps the
 * bias running. After power-up the gate starts at vdd and the long NMOS
-* slews it down, so the tail needs about 70 us at typical and 160 us at the
-* slow corner to come within 1% of its current.
+* slews it down. The tail's own gate adds to the filter's 20 pF, so the
+* power-up takes longer than the 70 us (tt) and 160 us (ss) measured with
+* the 1200 um tail.
 xtailr1 vbp   vdd   tfilt vss   sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42   ; 190 kOhm at typical
 xtailr2 tfilt vdd   tgate vss   sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xtailc1 tgate vdd   sky130_fd_pr__cap_mim_m3_1 w=50 l=50                                          ; 5 pF, to vdd for supply rejection
@@ -53,7 +54,7 @@ xslu    cgate sleepb vdd  vdd   sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 
 * ------------------------------------------------------------------------------
 * Cross-coupled pair
 * ------------------------------------------------------------------------------
-xpp     outp  outn  ptop  ptop  sky130_fd_pr__pfet_01v8_lvt w=240 l=0.35 nf=60 ad=34.8 as=36 pd=257 ps=266   ; leaves 0.4 V for the tail at ss
+xpp     outp  outn  ptop  ptop  sky130_fd_pr__pfet_01v8_lvt w=240 l=0.35 nf=60 ad=34.8 as=36 pd=257 ps=266   ; leaves 0.47 V for the tail at ss
 xpn     outn  outp  ptop  ptop  sky130_fd_pr__pfet_01v8_lvt w=240 l=0.35 nf=60 ad=34.8 as=36 pd=257 ps=266
 xnp     outp  outn  vss   vss   sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=30 ad=17.4 as=18.6 pd=129 ps=137 ; starts the lowest band at ss with margin 2.5
 xnn     outn  outp  vss   vss   sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=30 ad=17.4 as=18.6 pd=129 ps=137
@@ -62,9 +63,12 @@ xnn     outn  outp  vss   vss   sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=30 a
 * Coarse bank
 * ------------------------------------------------------------------------------
 * Each bit is a MIM pair around a series NMOS switch with shunts to vss.
-* A weak NMOS ties each off node to its tank node's common mode (about 0.7 V),
+* An NMOS ties each off node to its tank node's common mode (about 0.5 V),
 * so the swing on the off switch stays within the 1.8 V rating, and opens when
-* the bit is on.
+* the bit is on. The ties of the three largest bits settle their islands
+* within about a nanosecond, because a slow island moved the frequency by
+* 0.07 MHz for tens of nanoseconds after every fine switch at ss. In
+* parallel with the coupling MIM, a tie of a few kOhm costs no tank Q.
 xcb4    c4b   c4    vss   vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcb4p   c4b   c4    vdd   vdd   sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmp4    outp  sp4   sky130_fd_pr__cap_mim_m3_1 w=67.3 l=4.2                                        ; widths trimmed so the carries match
@@ -72,8 +76,8 @@ xmn4    outn  sn4   sky130_fd_pr__cap_mim_m3_1 w=67.3 l=4.2
 xsw4    sp4   c4    sn4   vss   sky130_fd_pr__nfet_01v8 w=192 l=0.15 nf=32 ad=28 as=30 pd=204 ps=216  ; 16 x LSB
 xdp4    sp4   c4    vss   vss   sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.3 as=4.6 pd=18.6 ps=37
 xdn4    sn4   c4    vss   vss   sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.3 as=4.6 pd=18.6 ps=37
-xup4    outp  c4b   sp4   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xun4    outn  c4b   sn4   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xup4    outp  c4b   sp4   vss   sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58       ; settles the island in 1 ns
+xun4    outn  c4b   sn4   vss   sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 xcb3    c3b   c3    vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xcb3p   c3b   c3    vdd   vdd   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -82,8 +86,8 @@ xmn3    outn  sn3   sky130_fd_pr__cap_mim_m3_1 w=34 l=4.2
 xsw3    sp3   c3    sn3   vss   sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=16 ad=14 as=15.7 pd=102 ps=114
 xdp3    sp3   c3    vss   vss   sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 xdn3    sn3   c3    vss   vss   sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xup3    outp  c3b   sp3   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xun3    outn  c3b   sn3   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xup3    outp  c3b   sp3   vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xun3    outn  c3b   sn3   vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 xcb2    c2b   c2    vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xcb2p   c2b   c2    vdd   vdd   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -92,8 +96,8 @@ xmn2    outn  sn2   sky130_fd_pr__cap_mim_m3_1 w=17.3 l=4.2
 xsw2    sp2   c2    sn2   vss   sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=8 ad=7 as=8.7 pd=51 ps=62
 xdp2    sp2   c2    vss   vss   sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdn2    sn2   c2    vss   vss   sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xup2    outp  c2b   sp2   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xun2    outn  c2b   sn2   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xup2    outp  c2b   sp2   vss   sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xun2    outn  c2b   sn2   vss   sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 xcb1    c1b   c1    vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xcb1p   c1b   c1    vdd   vdd   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -566,7 +570,8 @@ xrfl0n  mfl0n  kfl0  vss   sky130_fd_pr__res_xhigh_po w=0.35 l=2.0
 * ------------------------------------------------------------------------------
 * Tank padding
 * ------------------------------------------------------------------------------
-* Fixed MIM on each side puts the band centre near 3.2 GHz at typical.
+* Fixed MIM on each side puts the band centre near 3.2 GHz at typical. It
+* gave 0.4 pF a side to the wider pair.
 xpadp    outp   vss   sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
 xpadn    outn   vss   sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
 
@@ -575,11 +580,11 @@ xpadn    outn   vss   sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
 * ------------------------------------------------------------------------------
 cw_outp   outp   vss  40f     ; tank rail, 400 um along the banks
 cw_outn   outn   vss  40f
-cw_ptop   ptop   vss  10f
-cw_tmid   tmid   vss  5f
+cw_ptop   ptop   vss  15f     ; 150 um across the wider pair
+cw_tmid   tmid   vss  15f     ; 150 um along the four tail devices
 cw_tfilt  tfilt  vss  1f
 cw_tgate  tgate  vss  10f     ; 100 um across the filter capacitors
-cw_cgate  cgate  vss  3f
+cw_cgate  cgate  vss  15f     ; 150 um along the four cascode devices
 cw_sleepb sleepb vss  1f
 cw_sp4    sp4    vss  6f      ; switch island
 cw_sn4    sn4    vss  6f
