@@ -20,10 +20,10 @@ FG       = 9
 BEFORE   = 60
 AFTER    = 64
 
-SWITCH   = 20e-9            # tank started and its bias settled
+SWITCH   = 16e-9            # tank started and its bias settled
 SETTLE   = 10e-9            # one reference cycle after the switch
 WINDOW   = 3.5e-9           # crossings fitted for one frequency
-STOP     = SWITCH + 20e-9
+STOP     = SWITCH + 17.5e-9
 MIN_EDGES = 8
 MIN_STEP = 10e3             # Hz, a tenth of the smallest LSB
 
