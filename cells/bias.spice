@@ -3,7 +3,7 @@
 * ==============================================================================
 * The reference runs 50 uA. vbp and vbpc bias the oscillator's PMOS cascode
 * tail: the tail in dco is 180 fingers of the unit pair's 20 um (xpu, xpuc,
-* each pfet_01v8 w=60 l=0.5), so it carries 60 x 50 uA = 3.0 mA.
+* each pfet_01v8 w=60 l=0.5), so it carries 60 times the unit, about 2.75 mA.
 * fhi is the fine-bank control level of high capacitance and flo the level of
 * low capacitance.
 * Diffusions are 0.29 um long and shared between fingers.
@@ -41,7 +41,7 @@ xpcb  vbpc  vbpc  vdd   vdd   sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=5 ad=3.48 as
 * model during source stepping. ngspice gives it no noise, and its thermal
 * noise at xn4's gate is about 3 nV/rtHz at 1 MHz. The sleep path charges
 * the cascode gate through vbpc, which the filter does not slow.
-xnfr  vbn   vbnf  vss   sky130_fd_pr__res_xhigh_po w=0.35 l=70                                   ; 400 kOhm
+xnfr  vbn   vbnf  vss   sky130_fd_pr__res_xhigh_po w=0.35 l=70                                   ; 200 squares, about 400 kOhm
 xnfc  vbnf  vss   sky130_fd_pr__cap_mim_m3_1 w=70 l=70                                          ; 10 pF
 
 * ------------------------------------------------------------------------------
