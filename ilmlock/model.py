@@ -7,7 +7,7 @@ import resource
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy
@@ -26,6 +26,7 @@ REF_PERIOD = 10e-9
 REF_EDGE   = 100e-12   # reference edges through 50 ohm
 FIRST_EDGE = 5e-9
 TARGET_HZ  = 3.2e9
+DIVIDE     = 32        # DCO cycles a feedback period
 WORKERS    = 1         # runs beside the DCO runs, two ngspice runs at once in all
 
 # Start timing of the logic with use_preset = 1, as in the loop bench: reset
@@ -39,16 +40,28 @@ STEP_EDGE    = RESTART_EDGE + 1
 FG_LOW  = osc.FG_LOW
 FG_HIGH = osc.FG_HIGH
 
-# DCO segments of the fit (seconds): the tank starts within FIRST, a coarse
-# or fine change settles within STEP, and each frequency is taken over WINDOW.
-FIRST  = 35e-9
-STEP   = 25e-9
-WINDOW = 5e-9
+# DCO segments of the fit (seconds). The tank starts within START_SEGMENT, a
+# coarse change settles within COARSE_SEGMENT and a swing of the whole fine
+# bank within FINE_SEGMENT, which fhi's follower sets as it sinks the wells'
+# charge. The local runs start on a partly filled bank within LOCAL_START and
+# swing 16 codes within LOCAL_SEGMENT.
+START_SEGMENT  = 14e-9
+ZERO_SEGMENT   = 12e-9
+COARSE_SEGMENT = 14e-9
+FINE_SEGMENT   = 36e-9
+LOCAL_START    = 24e-9
+LOCAL_SEGMENT  = 30e-9
+LOCAL_CODES    = 8
 
-# The coarse run only chooses the band and sets the other bands' weights, so
-# it runs shorter.
-COARSE_FIRST = 30e-9
-COARSE_STEP  = 15e-9
+# Each frequency is the last of two windows, read only when it differs from
+# the one before by at most its drift limit. A whole-bank reading sets the
+# span, 20 to 40 MHz, so 0.05 MHz is under 0.3% of it. Band and coarse-step
+# readings only choose the band and fg, so 1% of a coarse step is close
+# enough for them. The local runs set the LSB from 16 codes.
+WINDOW       = 3.5e-9
+FINE_DRIFT   = 0.05e6
+COARSE_DRIFT = 0.2e6
+LOCAL_DRIFT  = 0.01e6
 
 # Lock criterion and figures
 LOCK_BAND   = 10.0     # ps either side of the final mean
@@ -57,15 +70,17 @@ JITTER_LOW  = 10e3
 JITTER_HIGH = 50e6
 
 # Model bench runs
-SETTLE_CYCLES  = 800   # longest settling run
-COLD_STOP      = 22e-6
-TRACK_SETTLE   = 800   # reference cycles before the tracking record
-TRACK_CYCLES   = 2048  # cycles of the limit-cycle record, 49 kHz a bin
-TONES_HZ       = [0.5e6, 1e6, 2e6, 4e6, 8e6, 12e6]
-TONE_PEAK      = 1e-12
-TONE_PERIODS   = 3
-TONE_LEAST     = 100   # reference cycles a tone at least
-SAMPLE_DELAY   = 3e-9  # decisions and bank lines read after an edge, in both step runs
+SETTLE_CYCLES   = 800       # longest settling run
+COLD_STOP       = 20.7e-6   # the limit and 64 cycles
+COLD_AFTER_LOCK = 128       # cycles run after the lock flag
+TRACK_SETTLE    = 400       # reference cycles before the tracking record
+TRACK_CYCLES    = 2048      # cycles of the limit-cycle record, 49 kHz a bin
+TONES_HZ        = [0.5e6, 1e6, 2e6, 4e6, 8e6, 12e6]
+TONE_PEAK       = 1e-12
+TONE_PERIODS    = 3
+TONE_LEAST      = 100       # reference cycles a tone at least
+SAMPLE_DELAY    = 3e-9      # decisions and bank lines read after an edge, in both step runs
+NOISE_POINTS    = 8         # bias points of the random-jitter estimate
 
 # Step runs at most to place the model's first edge in step, and how near
 FIRST_RUNS      = 3
@@ -126,7 +141,7 @@ class Fit:
     threshold:    float                         # s, fb before the reference at which the decision flips
     window:       float                         # s, dead zone of the detector
     latency:      float                         # s, reference pin to early
-    divider_hz:   float                         # highest frequency the divider divides
+    divider_hz:   float                         # highest frequency the divider divides, or None
     coarse_floor: int
     output_delay: float = 0.0                   # s, div16 output stage less the reference pin's own delay
     checks:       dict = field(default_factory=dict)
@@ -211,13 +226,65 @@ def settling_time(time_s, outp, outn, switch, start, stop):
     return float(-1 / slope), initial, final
 
 
+def settled_frequency(time_s, outp, outn, stop, drift, window=WINDOW):
+    """Tank frequency over the window that ends at stop, and its change from the window before.
+
+    A change over drift (Hz) means the frequency is still moving, and the
+    reading is refused."""
+    try:
+        before = osc.tank_frequency(time_s, outp, outn, stop - 2 * window, stop - window)
+        last = osc.tank_frequency(time_s, outp, outn, stop - window, stop)
+    except (osc.OscError, measure.MeasureError) as error:
+        raise ModelError(str(error)) from error
+    if not (numpy.isfinite(before) and numpy.isfinite(last)):
+        raise ModelError(f"the tank frequency before {stop * 1e9:.2f} ns is not finite")
+    if abs(last - before) > drift:
+        raise ModelError(f"the frequency still moves by {(last - before) / 1e6:+.4f} MHz a window "
+                         f"before {stop * 1e9:.2f} ns, over the {drift / 1e6:g} MHz allowed")
+    return float(last), float(last - before)
+
+
+def segment_run(folder, tag, segments):
+    """One DCO run through (name, codes, duration, drift) segments.
+
+    Returns each segment's settled frequency and drift, the waves and the
+    start time of each segment."""
+    levels = [(name, osc.code_levels(*codes), duration) for name, codes, duration, _ in segments]
+    osc.simulate(levels, folder, tag)
+    waves = ngspice.read_wrdata(Path(folder) / tag / "waves.txt", osc.SAVED)
+    found, starts = {}, {}
+    stop = osc.START
+    for name, _, duration, drift in segments:
+        starts[name] = stop
+        stop += duration
+        found[name] = settled_frequency(waves["time"], waves["outp"], waves["outn"], stop, drift)
+    return found, waves, starts
+
+
+def local_lsb(low_hz, high_hz, low_units, high_units):
+    """Fine unit in 1/GHz^2 from the settled frequencies at two fine codes.
+
+    A fine unit adds capacitance, so the frequency must fall as units are
+    switched in."""
+    values = numpy.array([low_hz, high_hz], dtype=float)
+    if not numpy.all(numpy.isfinite(values)) or numpy.any(values <= 0):
+        raise ModelError("both frequencies of the local fit must be positive and finite")
+    if high_units <= low_units:
+        raise ModelError(f"the local fit needs more units at its upper code ({low_units}, {high_units})")
+    if high_hz >= low_hz:
+        raise ModelError(f"the frequency rises from {low_hz / 1e9:.6f} to {high_hz / 1e9:.6f} GHz "
+                         f"as fine units are switched in")
+    return float((1e18 / high_hz ** 2 - 1e18 / low_hz ** 2) / (high_units - low_units))
+
+
 def dco_runs(folder):
-    """Band, fg and bank weights from three short DCO runs."""
+    """Band, fg and bank weights from three settled DCO runs."""
 
     # Coarse code 0 and 31 at fine 0 and FG_HIGH, binary coarse weights
-    ends, _ = osc.simulate([("zero", osc.code_levels(0, 0, FG_HIGH), COARSE_FIRST),
-                            ("full", osc.code_levels(31, 0, FG_HIGH), COARSE_STEP)], folder, "fit_coarse")
-    zero, full = ends["zero"]["hz"], ends["full"]["hz"]
+    ends, _, _ = segment_run(folder, "fit_coarse",
+                             [("zero", (0, 0, FG_HIGH), ZERO_SEGMENT, COARSE_DRIFT),
+                              ("full", (31, 0, FG_HIGH), COARSE_SEGMENT, COARSE_DRIFT)])
+    zero, full = ends["zero"][0], ends["full"][0]
     coarse_unit = (full ** -2.0 - zero ** -2.0) / 31 * 1e18
     band_hz = [(zero ** -2.0 * 1e18 + coarse_unit * code) ** -0.5 * 1e9 for code in range(32)]
 
@@ -227,27 +294,27 @@ def dco_runs(folder):
     band = min(band, 30)
 
     # The band at each fg code in a run of its own, since the fine-gain level
-    # settles over tens of nanoseconds after an fg change. The neighbour goes
-    # first so that the tank starts there.
-    high, _ = osc.simulate([("next", osc.code_levels(band + 1, 0, FG_HIGH), FIRST),
-                            ("top", osc.code_levels(band, 0, FG_HIGH), STEP),
-                            ("bottom", osc.code_levels(band, 127, FG_HIGH), STEP)], folder, "fit_high")
-    low, _ = osc.simulate([("top", osc.code_levels(band, 0, FG_LOW), FIRST),
-                           ("bottom", osc.code_levels(band, 127, FG_LOW), STEP)], folder, "fit_low")
-    # Fine settling from the switch of every fine line at FG_HIGH. The
-    # oscillator bench saves outp and outn as its first two vectors.
-    waves = numpy.loadtxt(Path(folder) / "fit_high" / "waves.txt", ndmin=2)
-    switch = FIRST + STEP
-    tau, _, _ = settling_time(waves[:, 0], waves[:, 1], waves[:, 3], switch + 0.2e-9,
-                              switch - WINDOW, switch + STEP)
+    # settles over tens of nanoseconds after an fg change.
+    high, _, _ = segment_run(folder, "fit_high",
+                             [("top", (band, 0, FG_HIGH), START_SEGMENT, FINE_DRIFT),
+                              ("next", (band + 1, 0, FG_HIGH), COARSE_SEGMENT, COARSE_DRIFT),
+                              ("bottom", (band, 127, FG_HIGH), FINE_SEGMENT, FINE_DRIFT)])
+    low, waves, starts = segment_run(folder, "fit_low",
+                                     [("top", (band, 0, FG_LOW), START_SEGMENT, FINE_DRIFT),
+                                      ("bottom", (band, 127, FG_LOW), FINE_SEGMENT, FINE_DRIFT)])
 
-    fg, step = fine_gain(low["top"]["hz"], low["bottom"]["hz"], high["top"]["hz"],
-                         high["bottom"]["hz"], high["next"]["hz"])
+    # Fine settling from the switch of every fine line at FG_LOW
+    switch = starts["bottom"]
+    tau, _, _ = settling_time(waves["time"], waves["outp"], waves["outn"], switch + 0.2e-9,
+                              switch - WINDOW, switch + FINE_SEGMENT)
+
+    hz = {name: values[0] for name, values in
+          (("top_low", low["top"]), ("bottom_low", low["bottom"]), ("top_high", high["top"]),
+           ("bottom_high", high["bottom"]), ("next", high["next"]))}
+    fg, step = fine_gain(hz["top_low"], hz["bottom_low"], hz["top_high"], hz["bottom_high"], hz["next"])
 
     # Weights in 1/GHz^2, pinned to the searched band at both fg codes
-    inverse = {name: 1e18 / values["hz"] ** 2 for name, values in
-               (("top_low", low["top"]), ("bottom_low", low["bottom"]),
-                ("top_high", high["top"]), ("bottom_high", high["bottom"]), ("next", high["next"]))}
+    inverse = {name: 1e18 / value ** 2 for name, value in hz.items()}
     units = osc.fine_units(127)
     unit_low = (inverse["bottom_low"] - inverse["top_low"]) / units
     unit_high = (inverse["bottom_high"] - inverse["top_high"]) / units
@@ -258,14 +325,64 @@ def dco_runs(folder):
     base_low = inverse["top_low"] - band_weight
     base_slope = (base_high - base_low) / (FG_HIGH - FG_LOW)
 
-
     predicted_next = 1e9 / numpy.sqrt(inverse["top_high"] + coarse_unit)
-    checks = {"next_band_error_ppm": (predicted_next / high["next"]["hz"] - 1) * 1e6,
-              "coarse_zero_hz": zero, "coarse_full_hz": full, "span_low_hz": low["top"]["hz"] - low["bottom"]["hz"],
-              "span_high_hz": high["top"]["hz"] - high["bottom"]["hz"]}
+    drifts = [values[1] for run in (ends, high, low) for values in run.values()]
+    checks = {"next_band_error_ppm": (predicted_next / hz["next"] - 1) * 1e6,
+              "coarse_zero_hz": zero, "coarse_full_hz": full,
+              "span_low_hz": hz["top_low"] - hz["bottom_low"],
+              "span_high_hz": hz["top_high"] - hz["bottom_high"],
+              "largest_drift_hz": float(max(numpy.abs(drifts)))}
     return dict(base=base_low - base_slope * FG_LOW, base_slope=base_slope, weights=weights,
                 unit=unit_low - unit_slope * FG_LOW, unit_slope=unit_slope, fine_tau=tau,
                 band=band, fg=fg, coarse_step=step, checks=checks)
+
+
+def local_fit(fitted, folder, codes):
+    """Copy of fitted with the fine LSB and settling time measured at the settled codes.
+
+    Two settled frequencies at fine - 8 and fine + 8 (kept inside the bank)
+    on the same coarse code and fg give the local LSB, the switch between
+    them the settling time. The base moves so that the model passes through
+    both readings."""
+    coarse, fine, fg = (int(value) for value in codes)
+    low_code = int(numpy.clip(fine - LOCAL_CODES, 0, osc.FINE_CODES - 1))
+    high_code = int(numpy.clip(fine + LOCAL_CODES, 0, osc.FINE_CODES - 1))
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    found, waves, starts = segment_run(folder, "fit_local",
+                                       [("low", (coarse, low_code, fg), LOCAL_START, LOCAL_DRIFT),
+                                        ("high", (coarse, high_code, fg), LOCAL_SEGMENT, LOCAL_DRIFT)])
+    switch = starts["high"]
+    tau, _, _ = settling_time(waves["time"], waves["outp"], waves["outn"], switch + 0.2e-9,
+                              switch - WINDOW, switch + LOCAL_SEGMENT)
+    low_units, high_units = osc.fine_units(low_code), osc.fine_units(high_code)
+    lsb = local_lsb(found["low"][0], found["high"][0], low_units, high_units)
+    return local_adjust(fitted, codes, found["low"][0], found["high"][0], lsb, tau,
+                        (low_code, high_code))
+
+
+def local_adjust(fitted, codes, low_hz, high_hz, lsb, tau, local_codes):
+    """fitted with its fine unit at fg set to lsb, its base through both readings, and tau."""
+    coarse, _, fg = codes
+    low_code, high_code = local_codes
+    local = replace(fitted, unit=lsb - fitted.unit_slope * fg, fine_tau=tau, checks=dict(fitted.checks))
+    measured = [1e18 / low_hz ** 2, 1e18 / high_hz ** 2]
+    modelled = [local.inverse(coarse, low_code, fg), local.inverse(coarse, high_code, fg)]
+    local.base += float(numpy.mean(numpy.subtract(measured, modelled)))
+    local.checks.update(local_lsb_hz=(low_hz - high_hz) / (osc.fine_units(high_code) - osc.fine_units(low_code)),
+                        local_codes=local_codes, local_fine_tau=tau)
+    return local
+
+
+def trim_base(fitted, codes, frequency):
+    """Copy of fitted whose DCO runs at frequency (Hz) at codes, by its base alone."""
+    if not numpy.isfinite(frequency) or frequency <= 0:
+        raise ModelError(f"cannot trim the model to {frequency} Hz")
+    trimmed = replace(fitted, checks=dict(fitted.checks))
+    trimmed.base += 1e18 / frequency ** 2 - fitted.inverse(*codes)
+    if trimmed.base <= 0:
+        raise ModelError(f"a base trimmed to {frequency / 1e9:.4f} GHz is not positive")
+    return trimmed
 
 
 # ------------------------------------------------------------------------------
@@ -522,20 +639,24 @@ def _printed(text):
 # ------------------------------------------------------------------------------
 # fit()
 # ------------------------------------------------------------------------------
-def fit(folder):
-    """Fit at the corner of the environment from short block runs."""
+def fit(folder, divider=True):
+    """Fit at the corner of the environment from short block runs.
+
+    divider=False leaves out the divider-speed search, for decks that do not
+    limit band search, and leaves divider_hz at None and coarse_floor at 0."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     began = _child_cpu()
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         detector = pool.submit(bbpd_run, folder)
-        dco = dco_runs(folder)
-        divider = pool.submit(divider_speed, folder)
         restart = pool.submit(restart_run, folder)
-        detector, divider, restart = detector.result(), divider.result(), restart.result()
+        speed = pool.submit(divider_speed, folder) if divider else None
+        dco = dco_runs(folder)
+        detector, restart = detector.result(), restart.result()
+        speed = speed.result() if divider else None
 
     result = Fit(**dco, capture=restart["capture"], count=restart["count"], delay=restart["delay"],
-                 **detector, divider_hz=divider, coarse_floor=0)
+                 **detector, divider_hz=speed, coarse_floor=0)
     result.coarse_floor = coarse_floor(result)
     result.checks.update(restart_first_error_ps=restart["first_error"] * 1e12,
                          fit_cpu_s=_child_cpu() - began)
@@ -543,7 +664,9 @@ def fit(folder):
 
 
 def coarse_floor(fitted):
-    """Lowest coarse code whose top frequency at any fg the divider still divides."""
+    """Lowest coarse code whose top frequency at any fg the divider still divides, 0 with no divider speed."""
+    if fitted.divider_hz is None:
+        return 0
     for coarse in range(osc.COARSE_CODES):
         if max(fitted.frequency(coarse, 0, fg) for fg in range(16)) <= fitted.divider_hz:
             return coarse
@@ -608,7 +731,7 @@ def reference_lines(edges, vdd):
 
 def loop_deck(fitted, edges, codes, detector="transistor", use_preset=1, hold_gear=0,
               start_phase=0.0, delay=None, polarity=None, library=logic.LIBRARY, step=None,
-              after_tracking=None):
+              after_tracking=None, after_locked=None):
     """Deck body of the behavioural loop with the logic through d_cosim.
 
     detector "transistor" drives the transistor bbpd through the div16 output
@@ -619,13 +742,18 @@ def loop_deck(fitted, edges, codes, detector="transistor", use_preset=1, hold_ge
     most of the run's time and add only delays well inside a cycle.
 
     With after_tracking set, the run stops that many reference cycles after
-    the filter reaches the tracking gear, or at the last edge."""
+    the filter reaches the tracking gear, or at the last edge, and with
+    after_locked set, that many cycles after the lock flag rises."""
     vdd = _vdd()
     coarse, fine, fg = codes
     stop = edges[-1] + REF_PERIOD / 4
     boundary = detector == "transistor"
     if detector not in ("transistor", "model"):
         raise ModelError(f"no detector {detector!r}")
+    if after_tracking is not None and after_locked is not None:
+        raise ModelError("a run stops after the tracking gear or after lock, not both")
+    after = (("gear3", after_tracking) if after_tracking is not None else
+             ("locked", after_locked) if after_locked is not None else None)
     step = step or (SETTLE_STEP if boundary else MODEL_STEP)
     reset = edges[RESET_EDGE] + REF_PERIOD / 2
     reset_wave = f"pwl(0 0 {reset:.6e} 0 {reset + REF_EDGE:.6e} {vdd})"
@@ -694,12 +822,12 @@ def loop_deck(fitted, edges, codes, detector="transistor", use_preset=1, hold_ge
               f".save {saved}",
               ".control",
               "set num_threads=1",
-              *([] if after_tracking is None else [f"stop when v(gear3) > {vdd / 2}"]),
+              *([] if after is None else [f"stop when v({after[0]}) > {vdd / 2}"]),
               f"tran 1n {stop:.6e} 0 {step:.4e}",
-              *([] if after_tracking is None else [
+              *([] if after is None else [
                   "let reached = time[length(time) - 1]",
                   f"if reached < {stop - REF_PERIOD:.6e}",
-                  f"  let ending = reached + {after_tracking * REF_PERIOD + REF_PERIOD / 2:.6e}",
+                  f"  let ending = reached + {after[1] * REF_PERIOD + REF_PERIOD / 2:.6e}",
                   '  set ending = "$&ending"',
                   "  delete all",
                   "  stop when time > $ending",
@@ -903,17 +1031,24 @@ def natural_first_error(fitted, frequency, start_phase=0.0, edge=RESTART_EDGE):
     return float(rise - taken - REF_PERIOD)
 
 
-def step_response(fitted, folder, codes, first_error_s, step_s, step_cycle, cycles=10,
+def step_response(fitted, folder, codes, first_error_s, step_s, step_cycle, cycles=10, fb_period_s=None,
                   library=logic.LIBRARY):
-    """Model edge error (s) on each reference cycle after a step of step_s at step_cycle.
+    """Model edge errors t_fb - t_ref (s) from the first edge in step, step_cycle + cycles of them.
 
-    hold_gear = 1 keeps the acquisition gear, as in the transistor run, and
-    the fb delay is set so that the first in-step edge error is first_error_s.
-    step_cycle counts reference edges from the first in-step edge, and the
-    series starts at the step."""
+    The reference moves by step_s at step_cycle, counted in reference edges
+    from the first in-step edge, so the first step_cycle values come before
+    the step. hold_gear = 1 keeps the acquisition gear, as in the transistor
+    run, and the fb delay is set so that the first in-step edge error is
+    first_error_s. With fb_period_s, the transistor run's mean feedback
+    period before the step, the base is trimmed so that the DCO runs at
+    32 / fb_period_s at codes."""
     vdd = _vdd()
     folder = Path(folder)
     coarse, fine, fg = codes
+    if fb_period_s is not None:
+        if not numpy.isfinite(fb_period_s) or fb_period_s <= 0:
+            raise ModelError(f"the feedback period {fb_period_s} s is not a period")
+        fitted = trim_base(fitted, codes, DIVIDE / fb_period_s)
     frequency = fitted.frequency(coarse, fine, fg)
     total = STEP_EDGE + step_cycle + cycles + 1
     edges = reference_edges(total, step_s, first=STEP_EDGE + step_cycle)
@@ -936,28 +1071,34 @@ def step_response(fitted, folder, codes, first_error_s, step_s, step_cycle, cycl
     else:
         raise ModelError(f"the model's first edge in step misses {first_error_s * 1e12:.1f} ps by "
                          f"{miss * 1e12:.1f} ps after {FIRST_RUNS} runs")
-    index = int(numpy.argmin(numpy.abs(paired_ref - edges[STEP_EDGE + step_cycle])))
+    series = error[first:first + step_cycle + cycles]
+    if len(series) != step_cycle + cycles:
+        raise ModelError(f"the model's step run holds {len(series)} edges from the first in step, "
+                         f"not {step_cycle + cycles}")
 
     # information, not judged
-    state = lines_at(run.slow, paired_ref[first:index + cycles] + SAMPLE_DELAY, vdd)
+    state = lines_at(run.slow, paired_ref[first:first + step_cycle + cycles] + SAMPLE_DELAY, vdd)
     print(f"* model first edge error in step: {error[first] * 1e12:.1f} ps, asked {first_error_s * 1e12:.1f} ps")
+    print(f"* model DCO at the settled codes: {frequency / 1e9:.6f} GHz")
     print("* model fine code from the first edge in step: " + " ".join(str(value) for value in state["fine"]))
-    return error[index:index + cycles]
+    return series
 
 
 # ==============================================================================
 # Model bench
 # ==============================================================================
 def cold_lock(fitted, folder, stop=COLD_STOP, polarity=None, library=logic.LIBRARY):
-    """Band search, calibration and lock from power-up with the fitted detector."""
+    """Band search, calibration and lock from power-up with the fitted detector.
+
+    The run ends COLD_AFTER_LOCK cycles after the lock flag rises, or at stop."""
     vdd = _vdd()
     edges = reference_edges(int(round(stop / REF_PERIOD)))
     body = loop_deck(fitted, edges, (*fitted.preset(), fitted.fg), detector="model", use_preset=0,
-                     polarity=polarity, library=library)
+                     polarity=polarity, library=library, after_locked=COLD_AFTER_LOCK)
     run = run_loop("cold", body, folder, edges, vdd, "model", minutes=30)
-    state = lines_at(run.slow, edges - 1e-9, vdd)
-    return {"lock_s": lock_time(edges, run.error_ps), "error_ps": run.error_ps, "state": state,
-            "cpu_s": run.cpu_s, "time_points": run.points}
+    state = lines_at(run.slow, run.edges - 1e-9, vdd)
+    return {"lock_s": lock_time(run.edges, run.error_ps), "error_ps": run.error_ps, "state": state,
+            "stop_s": float(run.edges[-1]), "cpu_s": run.cpu_s, "time_points": run.points}
 
 
 def tones():
@@ -992,13 +1133,23 @@ def tracking(fitted, folder, library=logic.LIBRARY):
             "error_ps": run.error_ps, "cpu_s": run.cpu_s, "time_points": run.points}
 
 
-def random_jitter(folder, bandwidth):
-    """Random jitter estimate of the noise budget, or None where the budget is not built."""
-    try:
-        from ilmlock import noise
-    except ImportError:
-        return None
-    return noise.budget(folder).random_jitter_ps(bandwidth)
+def random_jitter(fitted, folder, bandwidth):
+    """Random jitter of the noise budget on the fitted band and fg (estimate), and its CPU by run.
+
+    The noise module's kick and noise runs are taken at the fitted band and
+    fg, which also spares its band run, with NOISE_POINTS bias points."""
+    from ilmlock import noise
+
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    estimate = fitted.frequency(fitted.band, noise.FINE_CODE, fitted.fg)
+    waves, isf, period, first_kick, kick_cpu = noise.kick_run(folder, fitted.band, fitted.fg, estimate)
+    points = noise.bias_points(waves, period, first_kick, count=NOISE_POINTS)
+    parts, transfers, _, noise_cpu = noise.noise_run(folder, fitted.band, fitted.fg, points, 1 / period)
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    budget = noise.assemble(1 / period, isf, numpy.arange(NOISE_POINTS) / NOISE_POINTS, parts, transfers,
+                            netlist, cpu=kick_cpu + noise_cpu)
+    return budget.random_jitter_ps(bandwidth), {"kicks": kick_cpu, "noise": noise_cpu}
 
 
 def main(argv):
@@ -1016,6 +1167,7 @@ def main(argv):
                "fit_span_high_mhz": fitted.checks["span_high_hz"] / 1e6,
                "fit_output_delay_ps": fitted.output_delay * 1e12,
                "fit_next_band_error_ppm": fitted.checks["next_band_error_ppm"],
+               "fit_drift_mhz": fitted.checks["largest_drift_hz"] / 1e6,
                "fit_cpu_s": fitted.checks["fit_cpu_s"]}
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
@@ -1026,9 +1178,10 @@ def main(argv):
     cold = cold_lock(fitted, folder / "cold")
     print(f"cold_cpu_s = {cold['cpu_s']:.1f}")
     print(f"cold_time_points = {cold['time_points']}")
+    print(f"cold_stop_us = {cold['stop_s'] * 1e6:.4g}")
     if cold["lock_s"] is None:
         print(f"* cold lock: the edge error never stays within {LOCK_BAND:g} ps of its final mean "
-              f"within {COLD_STOP * 1e6:g} us, so cold_lock_us is not given")
+              f"within {cold['stop_s'] * 1e6:.4g} us, so cold_lock_us is not given")
     else:
         print(f"cold_lock_us = {cold['lock_s'] * 1e6:.4g}")
     last = {name: int(values[-1]) for name, values in cold["state"].items()}
@@ -1058,13 +1211,13 @@ def main(argv):
     print(f"tracking_time_points = {found['time_points']}")
 
     # The random estimate takes the design bandwidth where none was measured.
-    random = random_jitter(folder / "noise", bandwidth or 2e6)
-    if random is None:
-        print("* the noise budget is not built, so jitter_ps holds the model's limit cycle alone")
-        jitter = found["limit_cycle_ps"]
-    else:
-        print(f"random_jitter_ps = {random:.4g}")
-        jitter = float(numpy.hypot(found["limit_cycle_ps"], random))
+    random, random_cpu = random_jitter(fitted, folder / "noise", bandwidth or 2e6)
+    print(f"random_jitter_ps = {random:.4g}")
+    print(f"random_kicks_cpu_s = {random_cpu['kicks']:.1f}")
+    print(f"random_noise_cpu_s = {random_cpu['noise']:.1f}")
+    print(f"* random jitter is an estimate from the noise budget at band {fitted.band}, fg {fitted.fg}, "
+          f"{NOISE_POINTS} bias points, DCO noise alone")
+    jitter = float(numpy.hypot(found["limit_cycle_ps"], random))
     print(f"jitter_ps = {jitter:.4g}")
 
     children = resource.getrusage(resource.RUSAGE_CHILDREN)

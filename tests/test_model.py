@@ -198,6 +198,91 @@ def test_settling_time_refuses_a_frequency_that_does_not_move_the_right_way():
         model.settling_time(time, outp, outn, 20e-9, 19.5e-9, 60e-9)
 
 
+def drifting_tank(step_hz, tau, switch=10e-9, stop=40e-9, base=3.2e9):
+    """Differential tank at base that moves by step_hz after switch with time constant tau."""
+    time = numpy.arange(0, stop, 2e-12)
+    hz = base + step_hz * (time > switch) * (1 - numpy.exp(-(time - switch) / tau))
+    phase = 2 * numpy.pi * numpy.cumsum(hz) * 2e-12
+    return time, 0.3 * numpy.sin(phase), -0.3 * numpy.sin(phase)
+
+
+def test_settled_frequency_reads_a_steady_tank():
+    time, outp, outn = drifting_tank(0.0, 1e-9)
+    hz, drift = model.settled_frequency(time, outp, outn, 40e-9, 0.01e6)
+    assert hz == pytest.approx(3.2e9, rel=2e-6)
+    assert abs(drift) < 0.01e6
+
+
+@pytest.mark.parametrize("step_hz", [-2e6, 2e6])
+def test_settled_frequency_refuses_a_drift_of_either_sign(step_hz):
+    time, outp, outn = drifting_tank(step_hz, 5e-9)
+    with pytest.raises(model.ModelError):
+        model.settled_frequency(time, outp, outn, 25e-9, 0.02e6)
+    hz, _ = model.settled_frequency(time, outp, outn, 40e-9, 0.3e6)
+    assert hz == pytest.approx(3.2e9 + step_hz, abs=0.1e6)
+
+
+def test_settled_frequency_refuses_a_dead_or_garbled_tank():
+    time, outp, outn = drifting_tank(0.0, 1e-9)
+    with pytest.raises(model.ModelError):
+        model.settled_frequency(time, 0 * outp, 0 * outn, 40e-9, 0.01e6)
+    garbled = outp.copy()
+    garbled[-3000:] = numpy.nan
+    with pytest.raises((model.ModelError, measure.MeasureError)):
+        model.settled_frequency(time, garbled, outn, 40e-9, 0.01e6)
+
+
+# ------------------------------------------------------------------------------
+# Local fit and base trim
+# ------------------------------------------------------------------------------
+def test_local_lsb_known_answer_and_swapped_codes():
+    low, high = 3.2e9, 3.2e9 - 16 * 0.15e6
+    lsb = model.local_lsb(low, high, 56, 72)
+    assert lsb == pytest.approx((1e18 / high ** 2 - 1e18 / low ** 2) / 16, rel=1e-12)
+    assert lsb * 16 * 3.2 ** 3 / 2 * 1e3 == pytest.approx(2.4, rel=0.01)   # MHz over 16 codes
+    with pytest.raises(model.ModelError):
+        model.local_lsb(high, low, 56, 72)
+    with pytest.raises(model.ModelError):
+        model.local_lsb(low, high, 72, 56)
+
+
+def test_local_lsb_refuses_garbled_frequencies():
+    with pytest.raises(model.ModelError):
+        model.local_lsb(numpy.nan, 3.19e9, 56, 72)
+    with pytest.raises(model.ModelError):
+        model.local_lsb(3.2e9, -1.0, 56, 72)
+
+
+def test_local_adjust_passes_through_both_readings():
+    fit = fitted()
+    low, high = 3.2e9, 3.2e9 - 16 * 0.12e6
+    lsb = model.local_lsb(low, high, 56, 72)
+    local = model.local_adjust(fit, (12, 64, 8), low, high, lsb, 3e-9, (56, 72))
+    assert local.frequency(12, 56, 8) == pytest.approx(low, rel=1e-9)
+    assert local.frequency(12, 72, 8) == pytest.approx(high, rel=1e-9)
+    assert local.fine_tau == 3e-9
+    assert local.checks["local_lsb_hz"] == pytest.approx(0.12e6)
+    assert fit.fine_tau == 2e-9 and "local_lsb_hz" not in fit.checks
+
+
+def test_trim_base_sets_the_frequency_at_the_codes():
+    fit = fitted()
+    for target in (3.2e9 * (1 + 412e-6), 3.2e9 * (1 - 412e-6)):
+        trimmed = model.trim_base(fit, (12, 64, 8), target)
+        assert trimmed.frequency(12, 64, 8) == pytest.approx(target, rel=1e-12)
+        assert trimmed.unit == fit.unit and trimmed.weights == fit.weights
+    moved = model.trim_base(fit, (12, 64, 8), 3.21e9).frequency(12, 64, 8) / fit.frequency(12, 64, 8)
+    assert moved != pytest.approx(1.0, abs=1e-6)
+    with pytest.raises(model.ModelError):
+        model.trim_base(fit, (12, 64, 8), numpy.nan)
+    with pytest.raises(model.ModelError):
+        model.trim_base(fit, (12, 64, 8), 0.0)
+
+
+def test_coarse_floor_is_zero_without_a_divider_speed():
+    assert model.coarse_floor(fitted(divider_hz=None)) == 0
+
+
 # ------------------------------------------------------------------------------
 # Series helpers
 # ------------------------------------------------------------------------------
