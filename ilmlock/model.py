@@ -45,8 +45,8 @@ FG_HIGH = osc.FG_HIGH
 # bank within FINE_SEGMENT, which fhi's follower sets as it sinks the wells'
 # charge. The local runs start on a partly filled bank within LOCAL_START and
 # swing 16 codes within LOCAL_SEGMENT.
-START_SEGMENT  = 14e-9
-ZERO_SEGMENT   = 12e-9
+START_SEGMENT  = 16e-9
+ZERO_SEGMENT   = 15e-9
 COARSE_SEGMENT = 14e-9
 FINE_SEGMENT   = 36e-9
 LOCAL_START    = 24e-9
@@ -72,9 +72,9 @@ JITTER_HIGH = 50e6
 # Model bench runs
 SETTLE_CYCLES   = 800       # longest settling run
 COLD_STOP       = 20.7e-6   # the limit and 64 cycles
-COLD_AFTER_LOCK = 128       # cycles run after the lock flag
+COLD_AFTER_LOCK = 80        # cycles run after the lock flag
 TRACK_SETTLE    = 400       # reference cycles before the tracking record
-TRACK_CYCLES    = 2048      # cycles of the limit-cycle record, 49 kHz a bin
+TRACK_CYCLES    = 1024      # cycles of the limit-cycle record, 98 kHz a bin
 TONES_HZ        = [0.5e6, 1e6, 2e6, 4e6, 8e6, 12e6]
 TONE_PEAK       = 1e-12
 TONE_PERIODS    = 3
@@ -88,8 +88,10 @@ FIRST_TOLERANCE = 1e-12
 
 # Largest time step of the loop decks. The tank's fixed step does not apply,
 # because the phase is integrated exactly, and the truncation error control
-# resolves the transistor and boundary edges.
-MODEL_STEP     = 20e-12
+# resolves the transistor and boundary edges. The model-only runs take 40 ps,
+# which moved cold lock by 0.07 us and the limit cycle by 1% against 20 ps
+# at tt_27C_1v80, for two thirds of the CPU time.
+MODEL_STEP     = 40e-12
 SETTLE_STEP    = 20e-12
 
 

@@ -450,6 +450,16 @@ def test_settling_deck_has_kit_cells_and_stops_after_the_tracking_gear(deck_sett
     assert "delay=1.9600e-10" in body
 
 
+def test_cold_deck_stops_after_the_lock_flag(deck_setting):
+    body = model.loop_deck(fitted(), model.reference_edges(20), (12, 64, 8), detector="model",
+                           library=deck_setting, after_locked=80)
+    assert "stop when v(locked) > 0.9" in body
+    assert "stop when v(gear3)" not in body
+    with pytest.raises(model.ModelError):
+        model.loop_deck(fitted(), model.reference_edges(20), (12, 64, 8), detector="model",
+                        library=deck_setting, after_locked=80, after_tracking=65)
+
+
 def test_loop_deck_refuses_an_unknown_detector(deck_setting):
     with pytest.raises(model.ModelError):
         model.loop_deck(fitted(), model.reference_edges(20), (12, 64, 8), detector="ideal", library=deck_setting)
