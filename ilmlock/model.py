@@ -41,13 +41,16 @@ FG_LOW  = osc.FG_LOW
 FG_HIGH = osc.FG_HIGH
 
 # DCO segments of the fit (seconds). The tank starts within START_SEGMENT, a
-# coarse change settles within COARSE_SEGMENT and a swing of the whole fine
-# bank within FINE_SEGMENT, which fhi's follower sets as it sinks the wells'
-# charge. The local runs start on a partly filled bank within LOCAL_START and
-# swing 16 codes within LOCAL_SEGMENT.
+# change of one band settles within COARSE_SEGMENT, and the change from band
+# 0 to band 31 within FULL_SEGMENT, since the tank swing creeps back over
+# about 5 ns at ss_125C_1v71. A swing of the whole fine bank settles within
+# FINE_SEGMENT, which fhi's follower sets as it sinks the wells' charge. The
+# local runs start on a partly filled bank within LOCAL_START and swing 16
+# codes within LOCAL_SEGMENT.
 START_SEGMENT  = 16e-9
 ZERO_SEGMENT   = 15e-9
 COARSE_SEGMENT = 14e-9
+FULL_SEGMENT   = 20e-9
 FINE_SEGMENT   = 36e-9
 LOCAL_START    = 24e-9
 LOCAL_SEGMENT  = 30e-9
@@ -55,7 +58,8 @@ LOCAL_CODES    = 8
 
 # Each frequency is the last of two windows, read only when it differs from
 # the one before by at most its drift limit. A whole-bank reading sets the
-# span, 20 to 40 MHz, so 0.05 MHz is under 0.3% of it. Band and coarse-step
+# span, 9 to 41 MHz over the corners and fg codes, so 0.05 MHz is at most
+# 0.6% of it. Band and coarse-step
 # readings only choose the band and fg, so 1% of a coarse step is close
 # enough for them. The local runs set the LSB from 16 codes.
 WINDOW       = 3.5e-9
@@ -285,7 +289,7 @@ def dco_runs(folder):
     # Coarse code 0 and 31 at fine 0 and FG_HIGH, binary coarse weights
     ends, _, _ = segment_run(folder, "fit_coarse",
                              [("zero", (0, 0, FG_HIGH), ZERO_SEGMENT, COARSE_DRIFT),
-                              ("full", (31, 0, FG_HIGH), COARSE_SEGMENT, COARSE_DRIFT)])
+                              ("full", (31, 0, FG_HIGH), FULL_SEGMENT, COARSE_DRIFT)])
     zero, full = ends["zero"][0], ends["full"][0]
     coarse_unit = (full ** -2.0 - zero ** -2.0) / 31 * 1e18
     band_hz = [(zero ** -2.0 * 1e18 + coarse_unit * code) ** -0.5 * 1e9 for code in range(32)]
