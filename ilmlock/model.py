@@ -59,9 +59,9 @@ LOCAL_CODES    = 8
 # Each frequency is the last of two windows, read only when it differs from
 # the one before by at most its drift limit. A whole-bank reading sets the
 # span, 9 to 41 MHz over the corners and fg codes, so 0.05 MHz is at most
-# 0.6% of it. Band and coarse-step
-# readings only choose the band and fg, so 1% of a coarse step is close
-# enough for them. The local runs set the LSB from 16 codes.
+# 0.6% of it. Band and coarse-step readings only choose the band and fg, so
+# 1% of a coarse step is close enough for them. The local runs set the LSB
+# from 16 codes.
 WINDOW       = 3.5e-9
 FINE_DRIFT   = 0.05e6
 COARSE_DRIFT = 0.2e6
