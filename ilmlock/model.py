@@ -47,11 +47,11 @@ FG_HIGH = osc.FG_HIGH
 # FINE_SEGMENT, which fhi's follower sets as it sinks the wells' charge. The
 # local runs start on a partly filled bank within LOCAL_START and swing 16
 # codes within LOCAL_SEGMENT.
-START_SEGMENT  = 16e-9
+START_SEGMENT  = 20e-9
 ZERO_SEGMENT   = 15e-9
 COARSE_SEGMENT = 14e-9
 FULL_SEGMENT   = 20e-9
-FINE_SEGMENT   = 36e-9
+FINE_SEGMENT   = 42e-9
 LOCAL_START    = 24e-9
 LOCAL_SEGMENT  = 30e-9
 LOCAL_CODES    = 8
