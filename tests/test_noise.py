@@ -311,7 +311,7 @@ def test_pair_signs_from_terminals():
 # ------------------------------------------------------------------------------
 def flat_budget(white=1e-21, flicker=0.0):
     """White drift rate on the pair, flicker falling as 1/f on the bias group."""
-    zero = {group: numpy.zeros(3) for group in noise.GROUPS}
+    zero = {group: numpy.zeros(len(noise.LOW_HZ)) for group in noise.GROUPS}
     return noise.Budget(F0, {group: (white if group == "pair" else 0.0) for group in noise.GROUPS},
                         {**zero, "bias": flicker * 1e6 / numpy.array(noise.LOW_HZ)}, zero)
 
@@ -346,7 +346,7 @@ def test_budget_period_jitter_from_white_part():
 
 def test_budget_rejects_missing_or_garbled_groups():
     scalars = {group: 0.0 for group in noise.GROUPS}
-    arrays = {group: numpy.zeros(3) for group in noise.GROUPS}
+    arrays = {group: numpy.zeros(len(noise.LOW_HZ)) for group in noise.GROUPS}
     with pytest.raises(NoiseError):
         noise.Budget(F0, {"pair": 1e-21}, arrays, arrays)
     with pytest.raises(NoiseError):
@@ -361,8 +361,8 @@ def test_assemble_single_device_known_answer():
     points = noise.POINTS
     phases = numpy.arange(points) / points
     device = "onoise.m.xdco.xnn.msky130_fd_pr__nfet_01v8_lvt"
-    zero = numpy.zeros(3)
-    flicker = numpy.array([4e-23, 4e-24, 4e-25])
+    zero = numpy.zeros(len(noise.LOW_HZ))
+    flicker = 4e-18 / numpy.array(noise.LOW_HZ)
     parts = [{"d": {device: {"carrier": 2e-24, "white": zero, "flicker": flicker}},
               "c": {device: {"carrier": 2e-24, "white": zero, "flicker": flicker}}} for _ in range(points)]
     isf = {"differential": {"coefficients": numpy.array([0.0, 30.0, 0.0])},
