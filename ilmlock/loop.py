@@ -521,9 +521,9 @@ def bench():
     # Model on the same step from the same codes and first edge error
     predicted = numpy.asarray(model.step_response(fit, folder / "model_step", codes, found["error_ps"][0] * 1e-12,
                                                   step, STEP_INDEX, STEP_CYCLES), dtype=float)
-    if predicted.shape != (STEP_CYCLES,):
-        raise LoopError(f"the model's step response holds {predicted.shape} values, not {STEP_CYCLES}")
-    predicted_ps = predicted * 1e12
+    if predicted.shape != (STEP_INDEX + STEP_CYCLES,):
+        raise LoopError(f"the model's step response holds {predicted.shape} values, not {STEP_INDEX + STEP_CYCLES}")
+    predicted_ps = predicted[STEP_INDEX:] * 1e12
     print("* transistor edge error from the first edge in step (ps): " +
           " ".join(f"{value:.1f}" for value in found["error_ps"]))
     print("* model edge error from the step (ps): " + " ".join(f"{value:.1f}" for value in predicted_ps))

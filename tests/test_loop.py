@@ -328,7 +328,7 @@ class StubModel:
 
     def step_response(self, fit, folder, codes, first_error_s, step_s, step_cycle, cycles):
         self.calls.append(("step", codes, first_error_s, step_s, step_cycle, cycles))
-        return response(step_s * 1e12, self.taken)[step_cycle:step_cycle + cycles] * 1e-12
+        return response(step_s * 1e12, self.taken)[:step_cycle + cycles] * 1e-12
 
 
 def test_bench_against_a_stub_model(monkeypatch, tmp_path, capsys):
