@@ -406,3 +406,206 @@ findings are kept below in the same form.
      - The unit stays biased where its step follows fg at every corner.
      - The unit's step follows fg at every corner (fine_span met at every
        corner); band_overlap and fine_lsb still unmet at ss.
+
+5. Findings of the corners review
+=================================
+
+The landing that brought the logic, the fitted model, the noise budget and
+the two-run loop was reviewed block by block, from its netlists, benches,
+logic and clean-clone CI logs and from single-corner runs. Its findings are
+kept below in the same form. Rows C11 to C22 belong to the loop's
+power-up, restart, divider and wake work, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - At ss_125C_1v71 a switched code still moves 0.04 to 0.08 MHz
+       between 10 and 31 ns after its switch, so the ramp's segments
+       misread the steps and the bank rows fail on the bench's own error.
+     - High
+     - Every table point is measured settled, or from group capacitances
+       of driven-tank runs.
+     - The osc bench takes each group's capacitance from driven-tank runs and
+       checks the table against settled direct runs at the 63 to 64 edge
+       (row osc_table_error at every corner).
+   * - C2
+     - The oscillator bench takes 30 to 34 CPU minutes a corner and 21 to
+       30 a mismatch sample, almost half of CI.
+     - High
+     - Two driven-tank runs (all groups on, all off) give each group's
+       capacitance from the first harmonic of its current, and settled
+       direct runs anchor the table.
+     - The osc bench's CPU time that CI prints. Eight mismatch samples run at
+       every corner (rows fine_lsb_mismatch, fine_monotonic_mismatch and
+       their slow and fast corner rows).
+   * - C3
+     - Mismatch samples 3 and 4 stop at the first time step on the
+       varactor model's cosh overflow, from nodesets on the wells.
+     - High
+     - The wells start from .ic of their operating-point values, and the
+       slow loop's stop is found and mended at its cause.
+     - Each oscillator run tries three well starts in turn after a cosh stop
+       at the first step (doc/failures.rst 1.26), and every mismatch sample
+       completes. The slow loop's step run still stops (doc/failures.rst
+       5.16), and its rows stand in signoff/pending.
+   * - C4
+     - A fine switch leaves a 0.04 to 0.08 MHz drift after its wells have
+       settled, which the model lacks.
+     - Medium
+     - Find the source, then mend it in the circuit or carry it in the
+       model.
+     - The source was the off coarse bits' weakly tied islands, now tied
+       more strongly (doc/failures.rst 1.25). The settling bench and its row
+       osc_fine_drift hold the drift after 10 ns within 0.1 LSB.
+   * - C5
+     - At ss the cascode, not the tail, is in triode (0.089 V across it
+       against 0.281 V of saturation voltage on the bottom band).
+     - High
+     - Tail and cascode wider, toward weak inversion, with the cascode
+       gate re-aimed at ss.
+     - Tail and cascode at 3600 um, a wider pair and a re-aimed cascode gate
+       (doc/failures.rst 1.22). Rows osc_tail_margin and osc_startup.
+   * - C6
+     - The fine bank is 45% of the tank for a 2.9% range, and a 10% rise
+       in swing moves the bank by 0.8 to 2.9 LSB.
+     - Medium
+     - A later redesign biases the on level across the transition with
+       smaller units. Until then the osc bench prints the bank's shift
+       for a 10% change in swing.
+     - The osc bench prints swing_shift_0_mhz and swing_shift_127_mhz, which
+       are not yet converged in the driven run's time step (doc/failures.rst
+       1.29), and the fixed share as osc_fine_fixed. The redesign of the unit
+       is not done.
+   * - C7
+     - The tracking gear's bandwidth is a fifth of 2 MHz, and it slips at
+       ff under the budget's own noise.
+     - High
+     - The tracking gear's Kp is set for about 2 MHz at the loop's own
+       detector-input jitter, and Ki steps on its own to Kp/64 or less.
+     - Not yet covered. The tracking gear keeps Kp 1/16 and Ki 1/256 LSB,
+       and the model's tracking record has a noiseless detector.
+   * - C8
+     - The jitter row's random part comes from a first-order 2 MHz
+       high-pass extended below the lowest computed offset.
+     - High
+     - The budget computes noise down to 10 kHz and passes it through
+       \|1-H\|² of the loop's own type-II transfer.
+     - Not yet covered. The budget still uses the first-order shape.
+   * - C9
+     - The step comparison cannot meet 20% even with a perfect model,
+       because the two runs start 412 ppm apart at ff and the model uses
+       a mean LSB.
+     - High
+     - The model's base frequency is trimmed to the transistor run's
+       feedback period, its local LSB and settling come from settled runs
+       at the settled code ±8 LSB, and each response has its own pre-step
+       drift removed.
+     - Partly. The model trims its base to a given feedback period, takes its
+       local LSB and settling from settled runs at the settled code ±8 LSB,
+       and returns its pre-step cycles. The loop bench's single-run form that
+       would use them was not kept (doc/failures.rst 5.15), so
+       model_agreement stands in signoff/pending and the 20 ppm starting
+       frequency row is not yet built.
+   * - C10
+     - The loop bench repeats and pads its work (a restart probe, an 80 ns
+       reset hold, a fit that reruns the model bench's divider search).
+     - Medium
+     - One transistor run with reset released near 20 ns and the step
+       applied inside the run, one fit without the divider search.
+     - Partly. The fit reads every frequency settled and costs about half of
+       its former CPU. The single transistor run was built and not kept
+       (doc/failures.rst 5.15), so the loop bench keeps its probe and step
+       runs, and bench.cpu stands in signoff/pending.
+   * - C11
+     - The restart residual is a full clock period of sawtooth, so no
+       count meets ±400 ps.
+     - High
+     - div16 captures on all four tap phases (see C20), with its count
+       centred.
+     - Not yet covered. restart_count and restart_residual stand in
+       signoff/pending.
+   * - C12
+     - freq_count decodes a retimed state that div16 does not have.
+     - High
+     - The state is retimed on the rising tqb edge from the spare qb tap,
+       decoded with tq and tib, and counts run 256 cycles.
+     - Not yet covered. case.freq_count_retime stands in signoff/pending.
+   * - C13
+     - div16 has no speed margin at ss (divides by 17 at a 530 ps clk
+       period).
+     - High
+     - Faster stages, dividing by 16 at a 457 ps clk period at every
+       corner on the schematic.
+     - Not yet covered.
+   * - C14
+     - The divider's speed row assumes a kind extraction factor and
+       checks divq alone.
+     - High
+     - The schematic chain divides at 4.4 GHz at every corner, and the
+       drawn block's locked row judges the extracted speed.
+     - Not yet covered. divq_speed still asks 4.1 GHz of ckbuf and divq.
+   * - C15
+     - Band search and calibration run before the DCO starts, and a
+       failure is final.
+     - High
+     - A switch across the tail filter's resistor while the bias
+       settles, a clock-present check before search, and a bounded retry.
+     - Not yet covered. case.tail_filter_powerup stands in
+       signoff/pending.
+   * - C16
+     - A loop whose lock point lies past the bank's ends stays in
+       acquisition without a flag.
+     - Medium
+     - An integral held at an end takes a band step of the measured
+       coarse step, and a timeout raises the failure flag.
+     - Not yet covered.
+   * - C17
+     - Relock has no margin, and the lock flag cannot be the clock-ready
+       status.
+     - High
+     - Wake starts in gear 0 with the held integral, near-end codes are
+       recentred before standby, and clock-ready is raised at the gear
+       and cycle count that the model shows to hold ±10 ps.
+     - Not yet covered. case.lock_flag_relock stands in signoff/pending.
+   * - C18
+     - Ten planted functional faults pass the logic bench.
+     - Medium
+     - Bench checks of sign changes per gear, the integral at each step,
+       a refused lock, a frequency-only loss and the chosen band, and unit
+       benches for four modules.
+     - Not yet covered.
+   * - C19
+     - Waking in gear 0 clips at the bank's end for a held code near an
+       end.
+     - High
+     - The wake gear, or a cap on Kp, follows the held code's room to the
+       nearer end.
+     - Not yet covered. Waits for the standby logic.
+   * - C20
+     - A half-period restart grid cannot be centred within ±300 ps.
+     - High
+     - Capture on all four tap phases (a 156 ps grid), with the release
+       and output select from one resolved capture.
+     - Not yet covered.
+   * - C21
+     - The CI budget did not close (43 CPU minutes a corner of mismatch
+       samples, a 12-minute transistor run, no share for the drawn block).
+     - Medium
+     - A budget that counts every CI job with every core busy, about 200
+       CPU minutes, and the 64-phase restart sweep as a make target.
+     - CI prints the CPU time of every ngspice run. The noise, model and loop
+       benches are still over their shares, listed as bench.cpu in
+       signoff/pending.
+   * - C22
+     - Wake cannot see the DCO start, because div16 is held in reset.
+     - Medium
+     - div16 is released as the tail turns on, two clock-present samples
+       follow, then the restart is armed.
+     - Not yet covered. Waits for the standby logic.

@@ -99,8 +99,11 @@ a note says otherwise.
   The thermometer ramp is measured before each group has fully settled, so
   the binary groups, taken after a longer settle, absorb the remainder. The
   table's steps repeat in fours and disagree with a steady direct run by 0.1
-  to 0.19 MHz. This is open; a second measurement of the last code at the
-  end of a long segment would take the remainder out.
+  to 0.19 MHz. The bench now takes every group's capacitance from the first
+  harmonic of its current in driven-tank runs at the anchor's swing, with
+  settled direct runs at the band ends and group edges. The table then
+  agrees with a settled direct 63 to 64 step within 0.004, 0.007 and 0.010
+  MHz at tt, ss and ff.
 
 1.19 Bias noise dominated the phase noise
   The beta multiplier's noise is multiplied by the 60 to 1 tail mirror
@@ -134,6 +137,70 @@ a note says otherwise.
   cascode, so the bias and the filter stay charged through standby and wake
   is not slowed. A switch across the filter's
   resistor during the bias wait is open.
+
+1.22 Cascode in triode at the slow corner
+  At ss_125C_1v71 the pair left 0.31 V between vdd and the tail's top for
+  two devices near strong inversion, so the cascode ran in triode (0.089 V
+  across it against 0.281 V of saturation voltage on the bottom band). The
+  tail and cascode are now 3600 um each at 0.5 um, in four devices, with
+  vdsat 0.10 to 0.14 V. The pair grew to 240 um (PMOS) and 120 um (NMOS),
+  the padding MIM shrank to take back its capacitance, and the cascode gate
+  was re-aimed by a wider xpcb in the bias block. A probe transient gave a
+  least tail margin of 0.081 V (ff) and a start-up margin of 3.02 at ss.
+
+1.23 Cascode gate carried the reference's noise
+  After the resize the cascode gate carried the beta multiplier's noise 13
+  dB above the tail gate's filtered path at 1 MHz, and the noise bench
+  estimate at ff went to -102.0 dBc/Hz. A low-pass of a 400 kohm
+  extra-high poly resistor and 10 pF now sits on the cascode mirror's gate,
+  and the estimate at ff is -109.3 dBc/Hz. ngspice gives that resistor no
+  noise (1.20), so its own noise below the pole is not in the estimate. An
+  earlier filter of this kind with an NMOS resistor raised the random
+  jitter estimate at ff through that resistor's noise (1.19). This stays
+  open with the poly resistor noise case.
+
+1.24 NMOS filter resistor stopped the noise operating point
+  A cascode filter resistor of long NMOS in triode made the noise bench's
+  held operating point overflow the varactor model's cosh during source
+  stepping at ff. The kit poly resistor does not.
+
+1.25 Drift after a fine switch from the coarse islands
+  The off coarse bits' switch islands were tied by weak NMOS, so they
+  settled over tens of nanoseconds after every small change in swing and
+  moved the off switches' junction capacitance. At ss, band 6, fg 9, a
+  unary switch left 0.40 LSB (0.076 MHz) of drift 10 ns after it. Holding
+  fhi ideal took out only a fast part. The ties of bits 4, 3 and 2 are now
+  stronger (2, 1 and 0.5 um at 0.15 um), which costs no tank Q in parallel
+  with the coupling MIM. The settling bench reads 0.029, -0.001 and -0.024
+  LSB at ss, tt and ff.
+
+1.26 No single well start runs every transient
+  Under signoff's ngbehavior=hsa the first Newton step overflows the
+  varactor model's cosh in some runs, although every node holds its
+  operating point. .ic on the wells and their inner nodes fails at the
+  bank's ends at ss, .ic on the wells with nodesets inside fails in two
+  mismatch samples at tt, and nodesets on both pass one of them. Each
+  oscillator run now tries the three starts in turn and moves on only after
+  a cosh stop at the first step. The cause is open.
+
+1.27 Direct runs drift from their own operating point
+  Every direct run drifts by about 3 kHz a nanosecond after 16 ns, alike
+  at every code, and the bottom of the banks by 1.6 to 3 MHz per 4 ns at
+  10 ns. The anchors are read where the drift moves the tank constant by
+  under 0.2%, and the group-edge check is taken only when its step holds
+  within 10 kHz between windows. The bottom run still reads fmin unsettled,
+  far from its limit. The cause is open.
+
+1.28 Band guessed from small-signal resonances
+  With the tail off the resonance sits about 4% above the oscillating
+  tank, so the band guessed from it missed by nine bands. The coarse step
+  now comes from tail-on sweeps and the offset from a settled run at coarse
+  code 0.
+
+1.29 Swing shift not converged
+  The bank's shift for a 10% larger swing depends on the driven run's time
+  step (-0.70 MHz at 12.5 ps against -1.12 MHz at 25 ps at tt, code 0), and
+  it comes out positive at ff. The figures are printed only. This is open.
 
 2. Clock buffer, divider and phase buffers
 ==========================================
@@ -389,6 +456,42 @@ a note says otherwise.
   run finds and runs again, up to three runs, within 1 ps. Rerun with the
   ff fit, the model took back 58 ps of the step.
 
+5.13 Fit readings still drifting at the segment ends
+  A whole-bank fine swing settles with a time constant of 4 to 7 ns after
+  fhi's follower slews (0.074 MHz per 3.5 ns window at 36 ns at
+  ss_125C_1v71, fg 12), the change from band 0 to band 31 creeps for about
+  20 ns at ss, and the tank start at ff still moves 0.13 MHz per window at
+  16 ns. Every fit reading is now refused unless two windows agree, with
+  segments of 20, 42 and 20 ns.
+
+5.14 Lock flag with an inverted detector
+  With fb and fbb swapped, the model loop raised the lock flag near 16.7 us
+  although its edge error never held within 10 ps, because lock_detect
+  reads only runs of equal decisions. This is open in the logic.
+
+5.15 Single transistor run with the reference moved inside it
+  A transistor run of 199 ns that stops after the restart, moves the
+  reference's delay by alter and resumes was built and run at the three
+  corners outside signoff. It completed at every corner and met every count
+  and sign row there, but its first feedback edge in step follows one more
+  decision than the model's (-16 LSB proportional), because the reference
+  can only be moved from the edge after the one that it measures. At tt the
+  runs then started 508.6 ppm apart, model agreement read 56.73% and the
+  correction ratio 0.400. It was not kept, and the loop bench keeps its
+  probe run and step run. The model must start from the transistor run's
+  code at the first edge in step for this form to serve.
+
+5.16 Varactor overflow in the slow corner's step run
+  At ss_125C_1v71 the transistor step run stops at 135.44 ns, and with the
+  wells started by .ic at 145.34 ns, each time on the first step after a
+  corner of the reference source with fb in mid-edge. Newton diverges in
+  the charge source of the smallest varactor group (fl0), and every retry
+  at a smaller step meets the same value. The same deck with the sparse
+  solver in place of KLU passed 145.34 ns and reached 150 ns, about 20%
+  slower, so the trigger is probably KLU on an ill-conditioned step after a
+  breakpoint. The sparse solver has not been run over a whole step run, so
+  this stays open.
+
 6. Tools
 ========
 
@@ -414,3 +517,12 @@ a note says otherwise.
 6.5 Multi-point .noise wrote its integrated plot
   The reader now takes each point's spectra from its noise1 plot and checks
   the plot's name and frequencies.
+
+6.6 Noise spectra extended below 100 kHz
+  The noise runs computed their low-frequency spectra at 100 kHz, 1 MHz and
+  10 MHz and extended the 100 kHz to 1 MHz slope down to 10 kHz, through
+  the tail filters' poles. After the cascode filter went in, that gave a
+  random jitter estimate of 2.61 ps at ff. The runs now compute 10 kHz too,
+  and hold the capacitive state nodes through 1000 H, which stays open at
+  10 kHz. The estimate at ff is 1.59 ps, with the phase noise at 1 MHz
+  unchanged.
