@@ -516,7 +516,9 @@ def swing_shift(fine_f, stretched_f, offset, constant, coarse_added, fine_code, 
 # 100 MHz, so ANCHOR_DRIFT moves the constant by under 0.2% and no step by
 # a thousandth of an LSB. The group-edge check reads a step between two
 # runs, whose slow drift is alike, so the step itself must hold within
-# STEP_DRIFT from one window to the next. The bottom of the banks takes
+# STEP_DRIFT from one window to the next. The checks run CHECK_RUN and read
+# CHECK_WINDOW, since at ff a 4 ns window reads the step with a scatter of
+# 15 kHz from window to window. The bottom of the banks takes
 # BOTTOM_RUN and a mismatch sample's anchor SHORT_RUN, since the first gives
 # a range end and the tail margin, and the second an offset that no step or
 # ratio depends on. A driven run holds the tank nodes on the anchor's first
@@ -525,6 +527,8 @@ def swing_shift(fine_f, stretched_f, offset, constant, coarse_added, fine_code, 
 # (the ratios of the group steps move by under 0.1% against a step of
 # 12.5 ps), and the anchors take that out with the tank constant.
 SETTLED_RUN = 16e-9
+CHECK_RUN = 24e-9
+CHECK_WINDOW = 8e-9
 SHORT_RUN = 12e-9
 BOTTOM_RUN = 10e-9
 SETTLED_WINDOW = 4e-9
@@ -583,13 +587,18 @@ STARTS = ((".ic", ".nodeset"), (".ic", ".ic"), (".nodeset", ".nodeset"))
 def run_started(tag, build, folder):
     """Run a deck built for each well start in STARTS until one passes its first steps.
 
-    Only a stop on the varactor model's cosh moves on to the next start.
+    Only a stop on the varactor model's cosh moves on to the next start. The
+    last try takes the last start with the sparse solver in place of KLU,
+    which passed anchors of samples at tt and ss that every start failed
+    under KLU.
     """
-    for index, start in enumerate(STARTS):
+    decks = [build(*start) for start in STARTS]
+    decks.append(decks[-1].replace(" noopiter klu", " noopiter", 1))
+    for index, body in enumerate(decks):
         try:
-            return ngspice.run(tag, build(*start), folder=folder, minutes=30)
+            return ngspice.run(tag, body, folder=folder, minutes=30)
         except ngspice.SimulationError as error:
-            if "cosh" not in str(error) or index == len(STARTS) - 1:
+            if "cosh" not in str(error) or index == len(decks) - 1:
                 raise
 
 
@@ -607,7 +616,7 @@ def direct_deck(levels, vdd, high_v, stop, extras=False, card=".ic", inner=".nod
     return "\n".join(lines)
 
 
-def settled(folder, tag, levels, high_v, extras=False, run=SETTLED_RUN):
+def settled(folder, tag, levels, high_v, extras=False, run=SETTLED_RUN, window=SETTLED_WINDOW):
     """Frequency of a code over the last window of a run from its own operating point.
 
     Returns the frequency, its drift from the window before, the harmonics
@@ -619,9 +628,9 @@ def settled(folder, tag, levels, high_v, extras=False, run=SETTLED_RUN):
     text = run_started(tag, lambda card, inner: direct_deck(levels, vdd, high_v, run, extras, card, inner), Path(folder) / tag)
     seconds = ngspice.cpu_seconds(text)[0]
     waves = ngspice.read_wrdata(Path(folder) / tag / "waves.txt", names)
-    start = run - SETTLED_WINDOW
+    start = run - window
     last = tank_frequency(waves["time"], waves["outp"], waves["outn"], start, run)
-    before = tank_frequency(waves["time"], waves["outp"], waves["outn"], start - SETTLED_WINDOW, start)
+    before = tank_frequency(waves["time"], waves["outp"], waves["outn"], start - window, start)
     cycles = whole_cycles(last, start, run)
     result = {"hz": last, "before_hz": before, "drift_hz": last - before,
               "shape": {node: [harmonic(waves["time"], waves[node], last, start, cycles, order)
@@ -901,7 +910,8 @@ def bench(folder, table_only=False):
     direct = {}
     for code in sorted({code for pair in CHECKS for code in pair}):
         tag = f"osc_check_{code}"
-        direct[code] = keep(settled(folder, tag, code_levels(band, code, fg), high_v, extras=code == 64), tag)
+        direct[code] = keep(settled(folder, tag, code_levels(band, code, fg), high_v, extras=code == 64,
+                                    run=CHECK_RUN, window=CHECK_WINDOW), tag)
     drifts = {pair: step_drift(direct[pair[0]], direct[pair[1]]) for pair in CHECKS}
     held([{"drift_hz": value} for value in drifts.values()], STEP_DRIFT, "a group-edge step")
 
@@ -1004,9 +1014,9 @@ def main():
     print(f"* anchors: coarse 0 at {report['top_hz'] / 1e9:.5f} GHz and band {report['anchor_band']} at "
           f"{report['anchor_hz'] / 1e9:.5f} GHz, fine 0; bottom {report['bottom_hz'] / 1e9:.5f} GHz direct and "
           f"{report['bottom_table_hz'] / 1e9:.5f} GHz from the table")
-    print(f"* drift over the last {SETTLED_WINDOW * 1e9:.0f} ns window (kHz): anchors "
-          f"{report['drift_hz']['anchor'] / 1e3:.1f}, bottom {report['drift_hz']['bottom'] / 1e3:.1f}, "
-          f"group-edge steps {report['drift_hz']['step'] / 1e3:.2f}")
+    print(f"* drift between the last two windows (kHz): anchors {report['drift_hz']['anchor'] / 1e3:.1f} and "
+          f"bottom {report['drift_hz']['bottom'] / 1e3:.1f} over {SETTLED_WINDOW * 1e9:.0f} ns, group-edge steps "
+          f"{report['drift_hz']['step'] / 1e3:.2f} over {CHECK_WINDOW * 1e9:.0f} ns")
     print(f"* tank constant {report['constant']:.5g} 1/(Hz^2 F) from the anchors")
     print("* group steps per side (fF): coarse " +
           " ".join(f"{report['coarse_f'][line] * 1e15:.2f}" for line in COARSE_LINES) + ", fine fu30 "
