@@ -202,6 +202,17 @@ a note says otherwise.
   step (-0.70 MHz at 12.5 ps against -1.12 MHz at 25 ps at tt, code 0), and
   it comes out positive at ff. The figures are printed only. This is open.
 
+1.30 Fine span short of a c0 step at the slow corner
+  After the tail resize the searched band at ss_125C_1v71 moved from 6 to 7.
+  fine_cal then takes the coarse step from bands 7 and 8, across the major
+  carry of the binary coarse bank, where it is 13.2 MHz while the c0 steps
+  near it are 16.0 to 18.7 MHz. Its linear span law also puts 19.6 MHz at
+  fg 8 where the table gives 17.4 MHz. The fine span then falls 0.2% short
+  of the largest c0 step near 3.28 GHz, and adjacent bands overlap by only
+  0.1 MHz. Taking the lowest fg whose span reaches the target does not help,
+  because the law overstates the span at fg 8. Open. The rule needs a coarse
+  step measured away from a carry, or the span read at the chosen fg.
+
 2. Clock buffer, divider and phase buffers
 ==========================================
 

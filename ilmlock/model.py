@@ -40,14 +40,15 @@ STEP_EDGE    = RESTART_EDGE + 1
 FG_LOW  = osc.FG_LOW
 FG_HIGH = osc.FG_HIGH
 
-# DCO segments of the fit (seconds). The tank starts within START_SEGMENT, a
+# DCO segments of the fit (seconds). The tank starts and its cascode gate
+# creeps to its level (a time constant near 12 ns) within START_SEGMENT, a
 # change of one band settles within COARSE_SEGMENT, and the change from band
 # 0 to band 31 within FULL_SEGMENT, since the tank swing creeps back over
 # about 5 ns at ss_125C_1v71. A swing of the whole fine bank settles within
 # FINE_SEGMENT, which fhi's follower sets as it sinks the wells' charge. The
 # local runs start on a partly filled bank within LOCAL_START and swing 16
 # codes within LOCAL_SEGMENT.
-START_SEGMENT  = 20e-9
+START_SEGMENT  = 36e-9
 ZERO_SEGMENT   = 15e-9
 COARSE_SEGMENT = 14e-9
 FULL_SEGMENT   = 20e-9
@@ -58,12 +59,15 @@ LOCAL_CODES    = 8
 
 # Each frequency is the last of two windows, read only when it differs from
 # the one before by at most its drift limit. A whole-bank reading sets the
-# span, 9 to 41 MHz over the corners and fg codes, so 0.05 MHz is at most
-# 0.6% of it. Band and coarse-step readings only choose the band and fg, so
+# span, 9 to 41 MHz over the corners and fg codes, so 0.1 MHz is at most
+# 1.1% of it. Band and coarse-step readings only choose the band and fg, so
 # 1% of a coarse step is close enough for them. The local runs set the LSB
-# from 16 codes.
+# from 16 codes. Windows of 3.5 ns read a settled tank with a scatter of
+# 0.05 to 0.1 MHz from window to window at tt and ss, so the span and local
+# readings take FINE_WINDOW.
 WINDOW       = 3.5e-9
-FINE_DRIFT   = 0.05e6
+FINE_WINDOW  = 5e-9
+FINE_DRIFT   = 0.1e6
 COARSE_DRIFT = 0.2e6
 LOCAL_DRIFT  = 0.01e6
 
@@ -263,7 +267,8 @@ def segment_run(folder, tag, segments):
     for name, _, duration, drift in segments:
         starts[name] = stop
         stop += duration
-        found[name] = settled_frequency(waves["time"], waves["outp"], waves["outn"], stop, drift)
+        window = FINE_WINDOW if drift <= FINE_DRIFT else WINDOW
+        found[name] = settled_frequency(waves["time"], waves["outp"], waves["outn"], stop, drift, window)
     return found, waves, starts
 
 
