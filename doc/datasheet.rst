@@ -250,12 +250,18 @@ random jitter are estimates from simulated sensitivities and device noise.
 5.1 Oscillator
 --------------
 
-The osc bench measures the coarse bits from a ramp of codes, chooses the
-band nearest 3.2 GHz, sets fg by the fine_cal rule from five runs, and
-builds the fine table from a thermometer ramp at that fg. It then checks
-the 63 to 64 step in a steady direct run, the tail devices' margin, the
-start-up margin and tank Q from small-signal runs, and the power. Its
-figures at the three corners are given in the next table.
+The osc bench takes the bank from group capacitances. A settled run on the
+searched band gives the tank's swing and frequency. Driven-tank runs hold
+the tank nodes on that waveform with every group off, then with every group
+on at fg 4, fg 12 and the chosen fg, and each group's capacitance is the
+first harmonic of its own current. The table is built in 1/f² from these
+capacitances and anchored by settled direct runs at coarse code 0 and on
+the searched band. fine_cal's five frequencies come from the tables at fg
+4 and 12, and fg follows the logic's rule. The bench then checks the 63 to
+64 step in settled direct runs, and gives the tail devices' margin, the
+start-up margin and tank Q from small-signal runs, the power, and the
+bank's shift for a swing 10% larger. Its figures at the three corners are
+given in the next table.
 
 .. list-table::
    :header-rows: 1
@@ -267,89 +273,123 @@ figures at the three corners are given in the next table.
      - ff_n40C_1v89
    * - Lowest frequency (GHz)
      - at most 3.12
-     - 2.975
-     - 2.825
-     - 3.084
+     - 2.971
+     - 2.85
+     - 3.041
    * - Highest frequency (GHz)
      - at least 3.28
-     - 3.432
-     - 3.326
-     - 3.511
+     - 3.411
+     - 3.338
+     - 3.436
    * - Least band overlap (MHz)
      - at least 0.5
-     - 1.53
-     - -1.781
-     - 1.777
+     - 2.845
+     - 0.08213
+     - 2.829
    * - Largest fine step (MHz)
      - at most 0.25
-     - 0.2585
-     - 0.3609
-     - 0.2005
+     - 0.1644
+     - 0.1476
+     - 0.1526
    * - Least fine step (MHz)
      - at least 0
-     - 0.04034
-     - -0.03654
-     - 0.0319
+     - 0.1208
+     - 0.126
+     - 0.1016
    * - Fine span over coarse step
      - at least 1.0
-     - 1.087
-     - 1.173
-     - 1.142
+     - 1.239
+     - 0.9982
+     - 1.252
    * - Coarse step near 3.2 GHz (MHz)
      - 15 to 25, printed
-     - 14.73
-     - 17.76
-     - 12.09
+     - 13.91
+     - 16.05
+     - 11.78
    * - fg chosen by the rule
      - 
      - 6
-     - 9
+     - 8
      - 6
    * - Table against direct run (MHz)
      - at most 0.03
-     - 0.1006
-     - 0.1923
-     - 0.07518
+     - 0.00343
+     - 0.00521
+     - 0.0176
    * - Tail vds minus vdsat, least (V)
      - at least 0.05
-     - 0.0642
-     - -0.2095
-     - 0.1181
+     - 0.0974
+     - 0.118
+     - 0.0812
    * - Start-up margin, lowest band
      - at least 2.5
-     - 3.716
-     - 2.161
-     - 5.246
+     - 4.93
+     - 3.022
+     - 6.434
    * - Tank Q, tail off
      - printed
-     - 9.205
-     - 6.015
-     - 14.16
+     - 8.915
+     - 5.886
+     - 13.42
    * - Fine bank fixed share of the tank (%)
      - printed
-     - 45.33
-     - 46.92
-     - 43.39
+     - 47.7
+     - 47.51
+     - 46.83
    * - bias, dco and ckbuf power (mW)
      - printed
-     - 7.16
-     - 6.741
-     - 7.587
+     - 7.351
+     - 6.984
+     - 7.814
    * - Largest voltage on a bank device (V)
      - 
-     - 1.817
-     - 1.726
-     - 1.905
+     - 1.816
+     - 1.727
+     - 1.93
+   * - Bank shift for a 10% larger swing, fine 0 (MHz)
+     - printed, not converged
+     - -0.867
+     - -0.324
+     - 0.217
+   * - Bank shift for a 10% larger swing, fine 127 (MHz)
+     - printed, not converged
+     - -0.257
+     - -0.689
+     - -0.2
 
 
-Eight fixed-seed mismatch samples run at typical. A sample runs the bench
-as far as its code table, with fine_cal and the thermometer ramp, and leaves
-out the direct checks, the bottom of the banks and the small-signal runs,
-which no mismatch row reads. In the last clean-clone run, with the tail gate's filter, 6 completed, with
-a largest fine step of 0.2315 to 0.2808 MHz and a least step of -0.0055
-to 0.0318 MHz. Samples 3 and 4 stopped in their coarse run on the varactor
-model's cosh overflow. doc/tuning_tt_27C_1v80.png shows the typical code
-table of that run.
+Eight fixed-seed mismatch samples run at every corner, the typical ones for
+the specification's mismatch rows and the slow and fast ones for the
+project's rows on the same figures. A sample runs the bench as far as its
+code table and leaves out the direct checks, the bottom of the banks and
+the swing runs, which no mismatch row reads. The next table gives the range
+over the eight samples at each corner in the clean-clone run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt_27C_1v80
+     - ss_125C_1v71
+     - ff_n40C_1v89
+   * - Largest fine step (MHz)
+     - at most 0.25
+     - 0.1654 to 0.2034
+     - 0.1394 to 0.2485
+     - 0.1686 to 0.2135
+   * - Least fine step (MHz)
+     - at least 0
+     - 0.09162 to 0.1256
+     - 0.07816 to 0.1363
+     - 0.09343 to 0.1199
+
+At ss_125C_1v71 the resized tail moved the searched band from 6 to 7, where
+fine_cal measures the coarse step across the major carry, and the fine span
+falls just short of the largest c0 step (doc/failures.rst 1.30). The
+band_overlap and fine_span rows stand in signoff/pending for that corner.
+doc/tuning_tt_27C_1v80.png shows the typical code table of the clean-clone
+run.
 
 5.2 Phase noise
 ---------------
@@ -372,64 +412,67 @@ no thermal noise, so the estimate leaves their noise out (doc/failures.rst
      - ff_n40C_1v89
    * - Total
      - at most -108
-     - -114.42
-     - -114.64
-     - -109.85
+     - -114.75
+     - -116.8
+     - -109.3
    * - Bias block
      - 
-     - -115.83
-     - -139.76
-     - -110.69
+     - -120.57
+     - -129.9
+     - -112.91
    * - Cross-coupled pair
      - 
-     - -124.9
-     - -116.62
-     - -126.49
+     - -122.22
+     - -119.52
+     - -122.24
    * - Tail and its gate filter
      - 
-     - -122.71
-     - -137.32
-     - -118.09
+     - -117.7
+     - -124.87
+     - -112.26
    * - Coil loss
      - 
-     - -128.72
-     - -119.22
-     - -133.53
+     - -127.84
+     - -122.8
+     - -130.64
    * - Coarse bank
      - 
-     - -143.08
-     - -135.51
-     - -150.27
+     - -141.27
+     - -137.84
+     - -145.82
    * - Fine bank
      - 
-     - -153.77
-     - -145.36
-     - -159.11
+     - -152.68
+     - -148.85
+     - -155.94
    * - Clock buffer
      - 
-     - -162.67
-     - -154.37
-     - -165.12
+     - -162.12
+     - -157.49
+     - -163.18
    * - Period jitter (fs)
      - 
-     - 3.792
-     - 10.06
-     - 3.001
+     - 4.947
+     - 7.177
+     - 4.849
    * - Random jitter, 2 MHz loop, 10 kHz to 50 MHz (ps)
      - 
-     - 0.4435
-     - 0.1173
-     - 1.2679
+     - 0.7667
+     - 0.2256
+     - 1.586
 
 The tail gate takes vbp through a low-pass of two long NMOS in triode and
-20 pF of MIM to vdd, with its pole at 18 kHz at tt, 8 kHz at ss and 38 kHz
-at ff, so the bias block's noise at 1 MHz sits 20 to 30 dB under its level
-without the filter (-90.8, -108.5 and -88.2 dBc/Hz). The tail row holds the
-filter resistors' noise. The figures above come from signoff sim runs of
-the noise bench on the schematic with the filter, one a corner, and the
-last clean-clone run of .ci/run printed the same totals. doc/phase_noise_tt_27C_1v80.png
-shows the spectrum by source from the typical run, drawn by the same
-routine as ilmlock/docplots.py.
+20 pF of MIM to vdd, and the cascode gate takes its bias through a low-pass
+of a 400 kohm extra-high poly resistor and 10 pF. The bias block's noise at
+1 MHz therefore sits well under its level without the filters. ngspice gives
+the poly resistor no noise, so that resistor's own noise is not in the
+estimate (doc/failures.rst 1.23). The noise runs compute the low-frequency
+spectra at 10 kHz, 100 kHz, 1 MHz and 10 MHz, so no offset of the jitter
+band is extrapolated (doc/failures.rst 6.6). The random jitter row still
+high-passes the DCO noise with a first-order 2 MHz shape, not the loop's own
+transfer. The figures above come from the clean-clone run of .ci/run.
+doc/phase_noise_tt_27C_1v80.png shows the spectrum by source from the
+typical run, drawn by ilmlock/docplots.py.
 
 5.3 Divider and detectors
 -------------------------
@@ -529,13 +572,17 @@ are model runs of the logic.
 5.5 Model
 ---------
 
-The model bench fits the Verilog-A DCO and dividers from three short DCO
-runs and the detector from a transistor bbpd run at the corner, then
-runs cold lock from power-up (band search, fine-gain calibration, restart
-and the gears) and a tracking record with the logic through d_cosim. The
-jitter row sums the model's limit cycle in the tracking gear and the noise
-budget's random estimate, which the bench runs itself, in power. The next
-table gives its figures, all model runs.
+The model bench fits the Verilog-A DCO and dividers from three DCO runs and
+the detector from a transistor bbpd run at the corner. Each DCO reading is
+taken at the end of its segment and refused unless it agrees with the
+window before it. The bench then runs cold lock from power-up (band
+search, fine-gain calibration, restart and the gears), stopped 80 cycles
+after the lock flag, and a tracking record of 1024 cycles with the logic
+through d_cosim. The jitter row sums the model's limit cycle in the
+tracking gear and the noise budget's random estimate in power. The bench
+runs the budget's decks itself at the fitted band and fg with 8 bias
+points, where the noise bench takes 16 (0.8% apart at tt). The next table
+gives its figures, all model runs.
 
 .. list-table::
    :header-rows: 1
@@ -547,24 +594,24 @@ table gives its figures, all model runs.
      - ff_n40C_1v89
    * - Band of the fit
      - 
-     - 14
-     - 6
-     - 22
+     - 13
+     - 7
+     - 17
    * - fg by the rule
      - 
      - 6
-     - 9
-     - 6
+     - 8
+     - 7
    * - Coarse step (MHz)
      - 
-     - 14.32
-     - 18.16
-     - 11.9
+     - 13.93
+     - 14.35
+     - 12.03
    * - Fine settling time constant (ns)
      - 
-     - 5.313
-     - 6.711
-     - 4.676
+     - 4.627
+     - 5.579
+     - 4.295
    * - Detector window (ps)
      - 
      - 0
@@ -587,28 +634,27 @@ table gives its figures, all model runs.
      - 5.812
    * - Cold lock (us)
      - at most 20
-     - 12.22
-     - 12.46
-     - 12.52
-   * - Limit cycle, 10 kHz to 50 MHz (ps)
+     - 12.38
+     - 12.37
+     - 12.18
+   * - Limit cycle, 98 kHz to 50 MHz (ps)
      - 
-     - 0.09536
-     - 0.1231
-     - 0.08174
+     - 0.1022
+     - 0.1172
+     - 0.09233
    * - Random estimate (ps)
      - 
-     - 0.4435
-     - 0.1173
-     - 1.268
+     - 0.7733
+     - 0.2323
+     - 1.61
    * - Jitter (ps)
      - at most 2.0
-     - 0.4536
-     - 0.17
-     - 1.271
+     - 0.78
+     - 0.2602
+     - 1.613
 
 
-The cold-lock and jitter rows come from the last clean-clone run, with the
-tail gate's filter, and the rows above them from the run before it.
+Every figure in the table comes from the clean-clone run.
 
 The stretch bandwidth row is not given at any corner. The jitter transfer
 is already below -3 dB at the lowest tone, 0.5 MHz, and the cause is not

@@ -486,6 +486,15 @@ def transistor_step(folder, codes, vdd, step, locked=0.0):
     return found
 
 
+def model_response(model, fit, folder, codes, found, step):
+    """Model edge errors in ps over the cycles after the step, from the transistor run's first error."""
+    predicted = numpy.asarray(model.step_response(fit, folder / "model_step", codes, found["error_ps"][0] * 1e-12,
+                                                  step, STEP_INDEX, STEP_CYCLES), dtype=float)
+    if predicted.shape != (STEP_INDEX + STEP_CYCLES,):
+        raise LoopError(f"the model's step response holds {predicted.shape} values, not {STEP_INDEX + STEP_CYCLES}")
+    return predicted[STEP_INDEX:] * 1e12
+
+
 def bench():
     """Loop bench: model fit and settling run, then the transistor step run against the model."""
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -518,30 +527,35 @@ def bench():
     print(f"first_error_ps = {found['error_ps'][0]:.4g}")
     print(f"restart_error_ps = {found['restart_error_ps']:.4g}")
 
-    # Model on the same step from the same codes and first edge error
-    predicted = numpy.asarray(model.step_response(fit, folder / "model_step", codes, found["error_ps"][0] * 1e-12,
-                                                  step, STEP_INDEX, STEP_CYCLES), dtype=float)
-    if predicted.shape != (STEP_INDEX + STEP_CYCLES,):
-        raise LoopError(f"the model's step response holds {predicted.shape} values, not {STEP_INDEX + STEP_CYCLES}")
-    predicted_ps = predicted[STEP_INDEX:] * 1e12
     print("* transistor edge error from the first edge in step (ps): " +
           " ".join(f"{value:.1f}" for value in found["error_ps"]))
-    print("* model edge error from the step (ps): " + " ".join(f"{value:.1f}" for value in predicted_ps))
     print("* transistor fine code: " + " ".join(str(value) for value in found["fine"]))
     print("* transistor decisions: " + "".join(str(value) for value in found["decisions"]))
-    expected = measure.step_correction(predicted_ps, step * 1e12)
-    print(f"model_correction_ps = {expected:.4g}")
-    print(f"model_error_pct = {measure.model_error_pct(found['after_ps'], predicted_ps, step * 1e12):.4g}")
-    print(f"correction_ratio = {measure.correction_ratio(found['figures']['correction_ps'], expected):.4g}")
+    numpy.savetxt(folder / "settling_error_ps.txt", numpy.asarray(settled["error_ps"], dtype=float), fmt="%.4f")
+
+    # Model on the same step from the same codes and first edge error. A
+    # model run that cannot place its first edge leaves the comparison rows
+    # without a figure, so they fail, while the transistor figures above
+    # stay judged.
+    try:
+        predicted_ps = model_response(model, fit, folder, codes, found, step)
+    except model.ModelError as failure:
+        print(f"* no model comparison: {failure}")
+        print(f"loop: no model comparison: {failure}", file=sys.stderr)
+        predicted_ps = None
+    if predicted_ps is not None:
+        print("* model edge error from the step (ps): " + " ".join(f"{value:.1f}" for value in predicted_ps))
+        expected = measure.step_correction(predicted_ps, step * 1e12)
+        print(f"model_correction_ps = {expected:.4g}")
+        print(f"model_error_pct = {measure.model_error_pct(found['after_ps'], predicted_ps, step * 1e12):.4g}")
+        print(f"correction_ratio = {measure.correction_ratio(found['figures']['correction_ps'], expected):.4g}")
+        numpy.savetxt(folder / "step_response_ps.txt", numpy.column_stack([found["after_ps"], predicted_ps]),
+                      fmt="%.4f", header="transistors model")
+        lock_plot(settled["error_ps"], found["after_ps"], predicted_ps, folder / "lock.png", corner)
 
     print(f"loop_cpu_s = {found['cpu_s']:.1f}")
     print(f"loop_timepoints = {found['points']}")
     print(f"bench_cpu_s = {time.process_time() + child_seconds() - began:.1f}")
-
-    numpy.savetxt(folder / "settling_error_ps.txt", numpy.asarray(settled["error_ps"], dtype=float), fmt="%.4f")
-    numpy.savetxt(folder / "step_response_ps.txt", numpy.column_stack([found["after_ps"], predicted_ps]),
-                  fmt="%.4f", header="transistors model")
-    lock_plot(settled["error_ps"], found["after_ps"], predicted_ps, folder / "lock.png", corner)
     return 0
 
 

@@ -398,3 +398,36 @@ def test_step_run_places_the_first_edge_at_the_locked_error(monkeypatch, tmp_pat
     assert moved[loop.STEP_EDGE] == pytest.approx(37 + 64, abs=0.05)
     assert moved[loop.STEP_EDGE + loop.STEP_INDEX] == pytest.approx(37 + 64 - 100, abs=0.05)
     assert found["restart_count"] == 16 and found["cpu_s"] == 20.0
+
+
+def test_bench_keeps_transistor_figures_when_the_model_step_fails(monkeypatch, tmp_path, capsys):
+    import ilmlock
+    stub = StubModel(taken=0.8)
+
+    def step_response(*arguments):
+        raise RuntimeError("the model's first edge in step misses -64.2 ps by 1.7 ps after 3 runs")
+    stub.step_response = step_response
+    monkeypatch.setattr(ilmlock, "model", stub, raising=False)
+    monkeypatch.setitem(__import__("sys").modules, "ilmlock.model", stub)
+    library = tmp_path / "logic.so"
+    library.write_text("")
+    monkeypatch.setattr(logic, "LIBRARY", library)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt_27C_1v80")
+
+    def transistor_step(folder, codes, vdd, step, locked):
+        error = response(-100.0, 0.6)
+        decisions = [0, 1, 0, 1][:BEFORE] + [0] * 7 + [1, 0, 1]
+        fine = [90, 91, 90, 91][:BEFORE] + [91 - 5 * index for index in range(10)]
+        found = loop.step_figures(synthetic(error, step, decisions, fine), vdd, step)
+        found.update(restart_count=16, restart_error_ps=-96.0, cpu_s=600.0, points=12345)
+        return found
+    monkeypatch.setattr(loop, "transistor_step", transistor_step)
+
+    assert loop.main([]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    for name in ("model_error_pct", "correction_ratio", "model_correction_ps"):
+        assert name not in printed
+    assert float(printed["lock_error_ps"]) == 4.5 and int(printed["fb_per_ref_min"]) == 1
+    assert "power_mw" in printed and not (tmp_path / "step_response_ps.txt").exists()

@@ -31,14 +31,14 @@ doc/datasheet.rst, gives every figure at every corner.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
-| Band low, fmin | at most 3.12 GHz | 2.975, 2.825, 3.084 GHz at tt, ss, ff | osc bench, schematic |
-| Band high, fmax | at least 3.28 GHz | 3.432, 3.326, 3.511 GHz | osc bench, schematic |
-| Band overlap | at least 0.5 MHz | 1.53 MHz at tt, a gap of 1.78 MHz at ss (unmet) | osc bench, schematic |
-| Fine LSB | at most 0.25 MHz | 0.259, 0.361, 0.201 MHz (unmet at tt and ss) | osc bench, schematic |
-| Fine span over coarse step | at least 1.0 | 1.09, 1.17, 1.14 | osc bench, schematic |
-| Phase noise at 1 MHz | at most -108 dBc/Hz | -114.4, -114.6, -109.9 dBc/Hz | noise bench, schematic estimate |
-| Jitter, 10 kHz to 50 MHz | at most 2.0 ps | 0.45, 0.17, 1.27 ps | model bench, model with the noise estimate |
-| Cold lock | at most 20 us | 12.64, 12.76, 12.36 us | model bench, model |
+| Band low, fmin | at most 3.12 GHz | 2.971, 2.85, 3.041 GHz at tt, ss, ff | osc bench, schematic |
+| Band high, fmax | at least 3.28 GHz | 3.411, 3.338, 3.436 GHz | osc bench, schematic |
+| Band overlap | at least 0.5 MHz | 2.845, 0.08213, 2.829 MHz (unmet at ss) | osc bench, schematic |
+| Fine LSB | at most 0.25 MHz | 0.1644, 0.1476, 0.1526 MHz | osc bench, schematic |
+| Fine span over coarse step | at least 1.0 | 1.239, 0.9982, 1.252 (unmet at ss) | osc bench, schematic |
+| Phase noise at 1 MHz | at most -108 dBc/Hz | -114.75, -116.8, -109.3 dBc/Hz | noise bench, schematic estimate |
+| Jitter, 10 kHz to 50 MHz | at most 2.0 ps | 0.78, 0.2602, 1.613 ps | model bench, model with the noise estimate |
+| Cold lock | at most 20 us | 12.38, 12.37, 12.18 us | model bench, model |
 | Lock error, last 64 cycles | at most 10 ps | 2.54, no figure, 0.28 ps (the ss bench stops on the varactor model's overflow in its step run; its settling run met 3.19 ps in a signoff sim run) | loop bench settling run, model with the transistor bbpd |
 | Model against transistors on a 100 ps step | at most 20% | 67.87%, no figure, 51.73% (unmet) | loop bench, model and schematic |
 | Analog power | at most 25 mW at tt | 18.2 mW | loop bench transistor run, schematic |
