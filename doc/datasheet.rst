@@ -846,71 +846,84 @@ are schematic figures.
 The first div16 stopped at ss_n40C_1v71 and is mended. The fb skew at
 ff_125C_1v71 and the phdet decisions stand in signoff/pending.
 
-After the table's run, the tail gate's filter went in and the model's step
-run began to place its first edge by the error a run finds (doc/failures.rst
-5.12). The last clean-clone run then gave these figures. At tt_27C_1v80 the
-settling run met 2.54 ps and 3.99 ppm, and the transistor run took back
-103.4 ps against the model's 70.2 ps, a ratio of 1.473, with the model
-67.87% of the step off at worst. At ff_n40C_1v89 the settling run met
-0.28 ps and 0.36 ppm with 65 cycles in the tracking gear. The transistor
-run counted 1 fb edge a reference edge and 16 clk cycles a feedback period,
-made 9 decisions of the step's sign, moved the fine code 41 LSB and took
-back 84.4 ps against the model's 58.3 ps, a ratio of 1.446, with the model
-51.73% off. At ss_125C_1v71 the transistor step run stopped at 135.4 ns on
-the varactor model's cosh overflow (doc/failures.rst 5.7), and a signoff
-sim run's settling run met 3.19 ps and 2.29 ppm there.
+After the table's run the tail and pair were resized and the cascode gate
+filtered (doc/failures.rst 1.22 and 1.23). In the clean-clone run with the
+resized tail, the settling run met 2.53 ps and 1.27 ppm at tt_27C_1v80 and
+0.22 ps and 0.15 ppm at ff_n40C_1v89, with 65 cycles in the tracking gear.
+At tt the transistor run counted 1 fb edge a reference edge and 16 clk
+cycles a feedback period, made 8 decisions of the step's sign, moved the
+fine code 7 LSB, took back 106.8 ps and drew 18.42 mW, but the model's step
+run could not place its first edge in step within 1 ps (1.7 ps off after
+three runs) and the bench stopped, so signoff judged none of these
+figures. The bench now keeps its transistor figures in that case and
+leaves the comparison rows without a figure. At ff the transistor run
+made 10 decisions of the step's sign, moved the fine code 41 LSB, took
+back 79.8 ps against the model's 65.4 ps (a ratio of 1.22) and drew 19.91
+mW, and the model agreed within 19.06% of the step. At ss_125C_1v71 the
+transistor restart probe stopped on the varactor model's cosh overflow
+(doc/failures.rst 5.16).
 
 6. Run times
 ============
 
 The CPU times below are from single-thread ngspice runs in the clean-clone
-run of .ci/run, on a shared machine. The cold-lock run of the model covers
-22 us. CI prints the CPU time of every ngspice run at its end. The osc, model
-and loop rows are from the last clean-clone run, which took 5985 s of wall
-time, and the other rows from the run before it. The loop bench at
-ss_125C_1v71 stops in its transistor step run (section 5.6), so it prints
-no time there. A mismatch sample of the osc bench took 1288 to 1787 s.
+run of .ci/run with the resized tail, on a machine with every core busy.
+That run took 4163 s for its spec check, against the 30 minutes that the
+plan aims at, and the noise, model, loop and osc benches are over their
+shares (bench.cpu in signoff/pending). A mismatch sample of the osc bench
+took 52 to 112 s.
 
 .. list-table::
    :header-rows: 1
 
    * - Run
+     - Share
      - tt_27C_1v80
      - ss_125C_1v71
      - ff_n40C_1v89
    * - osc, one corner (s)
-     - 1821
-     - 1781
-     - 2053
+     - 240
+     - 322
+     - 297
+     - 399
    * - noise, one corner (s)
-     - 500
-     - 477
-     - 562
+     - 360
+     - 524
+     - 465
+     - 581
    * - model fit (s)
-     - 690.5
-     - 646.2
-     - 741.7
-   * - model cold lock, 22 us (s)
-     - 139.4
-     - 137.6
-     - 135.1
-   * - model cold lock, time points
-     - 1143363
-     - 1144375
-     - 1146510
+     - 
+     - 582
+     - 577
+     - 820
+   * - model cold lock (s)
+     - 
+     - 69
+     - 88
+     - 71
+   * - model tracking record and tones (s)
+     - 
+     - 134
+     - 133
+     - 120
    * - model bench (s)
-     - 1672
-     - 1585
-     - 1756
+     - 480
+     - 1225
+     - 1239
+     - 1544
    * - loop transistor runs (s)
-     - 1738
+     - 
      - not printed
-     - 2134
+     - not printed
+     - 2348
    * - loop bench (s)
-     - 2837
+     - 900
      - not printed
-     - 3454
+     - not printed
+     - 3582
 
+The loop bench at tt stopped on the model's step run after its transistor
+runs, and at ss in its transistor runs, so neither printed its CPU time.
 
 7. Design notes
 ===============

@@ -23,8 +23,8 @@ inverters.
 
 ## 2. Results
 
-The table gives the main results, from the clean-clone run of .ci/run on
-this configuration. No block is drawn yet, so no figure is from an extracted
+The table gives the main results, from the clean-clone run of .ci/run with
+the resized tail. No block is drawn yet, so no figure is from an extracted
 layout. Phase noise and random jitter are estimates. The rows not met and
 the parts not built yet are listed in signoff/pending, and the datasheet,
 doc/datasheet.rst, gives every figure at every corner.
@@ -39,9 +39,9 @@ doc/datasheet.rst, gives every figure at every corner.
 | Phase noise at 1 MHz | at most -108 dBc/Hz | -114.75, -116.8, -109.3 dBc/Hz | noise bench, schematic estimate |
 | Jitter, 10 kHz to 50 MHz | at most 2.0 ps | 0.78, 0.2602, 1.613 ps | model bench, model with the noise estimate |
 | Cold lock | at most 20 us | 12.38, 12.37, 12.18 us | model bench, model |
-| Lock error, last 64 cycles | at most 10 ps | 2.54, no figure, 0.28 ps (the ss bench stops on the varactor model's overflow in its step run; its settling run met 3.19 ps in a signoff sim run) | loop bench settling run, model with the transistor bbpd |
-| Model against transistors on a 100 ps step | at most 20% | 67.87%, no figure, 51.73% (unmet) | loop bench, model and schematic |
-| Analog power | at most 25 mW at tt | 18.2 mW | loop bench transistor run, schematic |
+| Lock error, last 64 cycles | at most 10 ps | 2.53, 3.27, 0.22 ps, judged at ff only (the tt bench stopped on the model step run, the ss bench stops in its transistor runs on the varactor overflow) | loop bench settling run, model with the transistor bbpd |
+| Model against transistors on a 100 ps step | at most 20% | no figure at tt and ss, 19.06% at ff | loop bench, model and schematic |
+| Analog power | at most 25 mW at tt | 18.42 mW (printed, not judged in that run) | loop bench transistor run, schematic |
 | bbpd decisions at 0.1 ps from the threshold | no wrong decision | none wrong, dead zone 0.03 to 0.15 ps | bbpd bench, schematic |
 | Restart residual over the whole clk period | -400 to 400 ps | -14 to 572, 137 to 723, -115 to 471 ps (unmet) | restart bench, schematic |
 | Logic bench | no failed check | 0 failed checks over 146 cases | logic bench, model |
