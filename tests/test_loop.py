@@ -331,9 +331,19 @@ class StubModel:
         return response(step_s * 1e12, self.taken)[:step_cycle + cycles] * 1e-12
 
 
-def test_bench_against_a_stub_model(monkeypatch, tmp_path, capsys):
+def synthetic_step(vdd, step):
+    """Figures of a synthetic transistor run that takes back 60% of a -100 ps step."""
+    error = response(-100.0, 0.6)
+    decisions = [0, 1, 0, 1][:BEFORE] + [0] * 7 + [1, 0, 1]
+    fine = [90, 91, 90, 91][:BEFORE] + [91 - 5 * index for index in range(10)]
+    found = loop.step_figures(synthetic(error, step, decisions, fine), vdd, step)
+    found.update(restart_count=16, restart_error_ps=-96.0, cpu_s=600.0, points=12345)
+    return found
+
+
+def use_stub(monkeypatch, tmp_path, stub):
+    """The loop bench's environment with a stub model in place of the real one."""
     import ilmlock
-    stub = StubModel(taken=0.8)
     monkeypatch.setattr(ilmlock, "model", stub, raising=False)
     monkeypatch.setitem(__import__("sys").modules, "ilmlock.model", stub)
     library = tmp_path / "logic.so"
@@ -343,15 +353,15 @@ def test_bench_against_a_stub_model(monkeypatch, tmp_path, capsys):
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     monkeypatch.setenv("SIGNOFF_CORNER", "tt_27C_1v80")
 
+
+def test_bench_against_a_stub_model(monkeypatch, tmp_path, capsys):
+    stub = StubModel(taken=0.8)
+    use_stub(monkeypatch, tmp_path, stub)
+
     def transistor_step(folder, codes, vdd, step, locked):
         assert codes[1] == 90 and step == -100e-12
         assert locked == pytest.approx(numpy.mean(numpy.linspace(300, 0, 240)[-64:]) * 1e-12)
-        error = response(-100.0, 0.6)
-        decisions = [0, 1, 0, 1][:BEFORE] + [0] * 7 + [1, 0, 1]
-        fine = [90, 91, 90, 91][:BEFORE] + [91 - 5 * index for index in range(10)]
-        found = loop.step_figures(synthetic(error, step, decisions, fine), vdd, step)
-        found.update(restart_count=16, restart_error_ps=-96.0, cpu_s=600.0, points=12345)
-        return found
+        return synthetic_step(vdd, step)
     monkeypatch.setattr(loop, "transistor_step", transistor_step)
 
     assert loop.main([]) == 0
@@ -401,29 +411,14 @@ def test_step_run_places_the_first_edge_at_the_locked_error(monkeypatch, tmp_pat
 
 
 def test_bench_keeps_transistor_figures_when_the_model_step_fails(monkeypatch, tmp_path, capsys):
-    import ilmlock
     stub = StubModel(taken=0.8)
 
     def step_response(*arguments):
         raise RuntimeError("the model's first edge in step misses -64.2 ps by 1.7 ps after 3 runs")
     stub.step_response = step_response
-    monkeypatch.setattr(ilmlock, "model", stub, raising=False)
-    monkeypatch.setitem(__import__("sys").modules, "ilmlock.model", stub)
-    library = tmp_path / "logic.so"
-    library.write_text("")
-    monkeypatch.setattr(logic, "LIBRARY", library)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    monkeypatch.setenv("SIGNOFF_CORNER", "tt_27C_1v80")
+    use_stub(monkeypatch, tmp_path, stub)
 
-    def transistor_step(folder, codes, vdd, step, locked):
-        error = response(-100.0, 0.6)
-        decisions = [0, 1, 0, 1][:BEFORE] + [0] * 7 + [1, 0, 1]
-        fine = [90, 91, 90, 91][:BEFORE] + [91 - 5 * index for index in range(10)]
-        found = loop.step_figures(synthetic(error, step, decisions, fine), vdd, step)
-        found.update(restart_count=16, restart_error_ps=-96.0, cpu_s=600.0, points=12345)
-        return found
-    monkeypatch.setattr(loop, "transistor_step", transistor_step)
+    monkeypatch.setattr(loop, "transistor_step", lambda folder, codes, vdd, step, locked: synthetic_step(vdd, step))
 
     assert loop.main([]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
