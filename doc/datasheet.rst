@@ -768,7 +768,10 @@ At ff_n40C_1v89 the model corrects the step the wrong way (doc/failures.rst
 error after printing the figures above. signoff therefore measures no loop
 row at that corner, and the ff figures are read from the bench's log.
 doc/lock_tt_27C_1v80.png shows the typical settling run and the step from
-the last clean-clone run, drawn by ilmlock/docplots.py.
+the clean-clone run before the tail resize, drawn by ilmlock/docplots.py,
+because the run with the resized tail made no model step response at tt.
+The tuning curves and the phase noise by source are from the run with the
+resized tail.
 
 5.7 Whole transistor loop
 -------------------------
@@ -868,8 +871,8 @@ transistor restart probe stopped on the varactor model's cosh overflow
 
 The CPU times below are from single-thread ngspice runs in the clean-clone
 run of .ci/run with the resized tail, on a machine with every core busy.
-That run took 4163 s for its spec check, against the 30 minutes that the
-plan aims at, and the noise, model, loop and osc benches are over their
+That run took 4651 s of wall time on 8 cores, 4163 s of it in the spec
+check, against the 30 minutes that the plan aims at, and the noise, model, loop and osc benches are over their
 shares (bench.cpu in signoff/pending). A mismatch sample of the osc bench
 took 52 to 112 s.
 
