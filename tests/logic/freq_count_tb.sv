@@ -68,7 +68,7 @@ module freq_count_tb;
     // -------------------------------------------------------------------------
     // ti runs at rate ti cycles per reference cycle from phase start. The
     // levels are set just before each edge, the counter is cleared after a
-    // lead-in and read after the cycles of the window. The lead-in runs one
+    // run-in and read after the cycles of the window. The run-in runs one
     // half DCO cycle fast, so the phase passes every quadrant before the
     // window, as it does in the band search before each count. A start from
     // a phase jump straight into a slow drift may take the old index for the
