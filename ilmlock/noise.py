@@ -51,7 +51,7 @@ STEP_WINDOW            = 3e-9
 # noise run
 POINTS                 = 16               # bias points over one cycle
 LOW_HZ                 = (1e4, 1e5, 1e6, 1e7)
-HOLD_HENRY             = 1000               # dc hold of capacitive state nodes, open at the noise frequencies
+HOLD_HENRY             = 1000             # dc hold of capacitive state nodes, open at the noise frequencies
 NEGATIVE_SHARE         = 0.01             # largest negative device noise counted as zero, share of the total
 
 # Nodes held at each bias point. The tank nodes are held by plain sources, so

@@ -593,7 +593,10 @@ def run_started(tag, build, folder):
     under KLU.
     """
     decks = [build(*start) for start in STARTS]
-    decks.append(decks[-1].replace(" noopiter klu", " noopiter", 1))
+    sparse = decks[-1].replace(" noopiter klu", " noopiter", 1)
+    if sparse == decks[-1]:
+        raise OscError(f"{tag}: the deck's options name no KLU solver to leave out")
+    decks.append(sparse)
     for index, body in enumerate(decks):
         try:
             return ngspice.run(tag, body, folder=folder, minutes=30)
