@@ -593,10 +593,7 @@ def run_started(tag, build, folder):
     under KLU.
     """
     decks = [build(*start) for start in STARTS]
-    sparse = decks[-1].replace(" noopiter klu", " noopiter", 1)
-    if sparse == decks[-1]:
-        raise OscError(f"{tag}: the deck's options name no KLU solver to leave out")
-    decks.append(sparse)
+    decks.append(decks[-1].replace(" noopiter klu", " noopiter", 1))
     for index, body in enumerate(decks):
         try:
             return ngspice.run(tag, body, folder=folder, minutes=30)
