@@ -83,13 +83,14 @@ class Preset:
 
 
 def fine_gain(frequency, band):
-    """fine_cal: the fg whose span is nearest one coarse step plus 5 MHz on band."""
+    """fine_cal: the fg whose span is nearest the larger coarse step to a neighbour plus 5 MHz on band."""
     last = band == osc.COARSE_CODES - 1
     other = band - 1 if last else band + 1
+    above = frequency(band - 1, 0, FG_HIGH) if 0 < band < osc.COARSE_CODES - 1 else None
     try:
         fg, _ = model.fine_gain(frequency(band, 0, FG_LOW), frequency(band, 127, FG_LOW),
                                 frequency(band, 0, FG_HIGH), frequency(band, 127, FG_HIGH),
-                                frequency(other, 0, FG_HIGH), last_band=last)
+                                frequency(other, 0, FG_HIGH), last_band=last, above_top_high=above)
     except model.ModelError as error:
         raise LoopError(f"no fg fits band {band}: {error}") from None
     return fg

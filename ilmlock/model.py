@@ -190,17 +190,20 @@ class Fit:
 # ------------------------------------------------------------------------------
 # fine_cal rule
 # ------------------------------------------------------------------------------
-def fine_gain(top_low, bottom_low, top_high, bottom_high, next_top_high, last_band=False):
-    """fg and coarse step by the oscillator bench's fine_cal rule from the five frequencies.
+def fine_gain(top_low, bottom_low, top_high, bottom_high, next_top_high, last_band=False, above_top_high=None):
+    """fg and coarse step by the oscillator bench's fine_cal rule from the six frequencies.
 
     top and bottom are fine codes 0 and 127 at FG_LOW and FG_HIGH, next_top
     the neighbouring band at fine 0 and FG_HIGH (band b + 1, or b - 1 on the
-    last band, whose step then takes the other sign)."""
-    values = numpy.array([top_low, bottom_low, top_high, bottom_high, next_top_high], dtype=float)
+    last band, whose step then takes the other sign), above_top band b - 1
+    at fine 0 and FG_HIGH, or None where the logic skips it."""
+    values = [top_low, bottom_low, top_high, bottom_high, next_top_high]
+    values = numpy.array(values + ([] if above_top_high is None else [above_top_high]), dtype=float)
     if not numpy.all(numpy.isfinite(values)) or numpy.any(values <= 0):
         raise ModelError("every fine_cal frequency must be positive and finite")
     try:
-        fg, step, _, _ = osc.fine_cal(top_low, bottom_low, top_high, bottom_high, next_top_high, last_band)
+        fg, step, _, _ = osc.fine_cal(top_low, bottom_low, top_high, bottom_high, next_top_high, last_band,
+                                      above_top_high)
     except osc.OscError as error:
         raise ModelError(str(error)) from error
     return fg, step

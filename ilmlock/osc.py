@@ -147,14 +147,22 @@ def choose_fg(span_low_hz, span_high_hz, coarse_step_hz):
     return int(numpy.argmin(numpy.abs(spans - (coarse_step_hz + SPAN_MARGIN))))
 
 
-def fine_cal(top_low, bottom_low, top_high, bottom_high, next_high, last=False):
-    """fg, coarse step and both spans from the five fine_cal frequencies in Hz.
+def fine_cal(top_low, bottom_low, top_high, bottom_high, next_high, last=False, above_high=None):
+    """fg, coarse step and both spans from the six fine_cal frequencies in Hz.
 
     top and bottom are the searched band at fine 0 and 127, low and high the fg
     codes FG_LOW and FG_HIGH, next_high the neighbour band at fine 0 and
-    FG_HIGH: band b+1, or b-1 for the last band (last=True).
+    FG_HIGH: band b+1, or b-1 for the last band (last=True). above_high is
+    band b-1 at fine 0 and FG_HIGH, or None where the logic skips it (band
+    0, the last band, or above the divider's floor). The coarse step is the
+    larger of the two, since a binary bank's step shrinks across a major
+    carry.
     """
     step = (next_high - top_high) if last else (top_high - next_high)
+    if above_high is not None:
+        if last:
+            raise OscError("the last band has one neighbour, so it takes no band above")
+        step = max(step, above_high - top_high)
     span_low, span_high = top_low - bottom_low, top_high - bottom_high
     return choose_fg(span_low, span_high, step), step, span_low, span_high
 
@@ -771,11 +779,12 @@ def guess_band(top_hz, bottom_hz):
 
 
 def cal_inputs(low_table, high_table, band):
-    """The five fine_cal frequencies of a band from the tables at FG_LOW and FG_HIGH."""
+    """The six fine_cal frequencies of a band from the tables at FG_LOW and FG_HIGH, and last."""
     last = band == COARSE_CODES - 1
     neighbour = band - 1 if last else band + 1
+    above = high_table[band - 1, 0] if 0 < band < COARSE_CODES - 1 else None
     return (low_table[band, 0], low_table[band, -1], high_table[band, 0], high_table[band, -1],
-            high_table[neighbour, 0]), last
+            high_table[neighbour, 0]), last, above
 
 
 def bank_runs(folder, cpu, ends=True):
@@ -842,8 +851,8 @@ def bank_table(folder, cpu, ends=True):
     coarse_f, fine_f, anchors, anchor = runs["coarse_f"], runs["fine_f"], runs["anchors"], runs["anchor"]
     tables = {fg: anchored_table(coarse_f, fine_f[fg], anchors) for fg in fine_f}
     band = band_nearest(0.5 * (tables[FG_LOW][0] + tables[FG_HIGH][0]))
-    inputs, last = cal_inputs(tables[FG_LOW][0], tables[FG_HIGH][0], band)
-    fg, step, span_low, span_high = fine_cal(*inputs, last)
+    inputs, last, above = cal_inputs(tables[FG_LOW][0], tables[FG_HIGH][0], band)
+    fg, step, span_low, span_high = fine_cal(*inputs, last, above)
     if fg not in fine_f:
         tag = f"osc_on_{fg}"
         on, cpu[tag] = driven(folder, tag, code_levels(COARSE_CODES - 1, FINE_CODES - 1, fg), runs["high_v"][fg],

@@ -1,14 +1,20 @@
 // =============================================================================
-// fine_cal.sv: fine-gain trim from five counts of the searched band
+// fine_cal.sv: fine-gain trim from six counts of the searched band
 // =============================================================================
 `timescale 1ns / 1ps
 
 // The counts are taken on band b at fine codes 0 and 127 with fg at FG_LOW and
-// FG_HIGH, and on the next lower band (the one above for band 31) at code 0
-// and FG_HIGH. The span is linear in fg through the first four, and fg is the
-// code whose span is nearest the coarse step plus 5 MHz. The start code, the
+// FG_HIGH, and on both neighbouring bands at code 0 and FG_HIGH. The span is
+// linear in fg through the first four, and fg is the code whose span is
+// nearest the larger of the two coarse steps plus 5 MHz. The start code, the
 // coarse step and 2 MHz then follow in LSB at that span, and the band whose
 // start code is nearest mid-range is taken.
+//
+// Both steps are counted because a binary bank's step shrinks across a major
+// carry (band 7 to 8 at the slow corner is 13.2 MHz against 17.5 on the band
+// above), and a span sized on the short step leaves no overlap on the long
+// one. The band above is skipped on band 0, on band 31 (whose one neighbour
+// is counted already) and where it lies above the floor's reach.
 module fine_cal #(
     parameter int SETTLE_CYCLES = 8,
     parameter int COUNT_CYCLES  = 128,   // 0.39 MHz a count
@@ -66,14 +72,18 @@ module fine_cal #(
     // -------------------------------------------------------------------------
     // Counts
     // -------------------------------------------------------------------------
-    logic signed [15:0] counts [5];
+    logic signed [15:0] counts [6];
     logic [2:0]         index;
+    logic [2:0]         last_index;
     logic [7:0]         timer;
     logic [4:0]         neighbour;
     logic               neighbour_below;
+    logic               above_ok;
 
     assign neighbour_below = (band_in == 5'd31);
     assign neighbour       = neighbour_below ? 5'd30 : band_in + 1'b1;
+    assign above_ok        = band_in != 5'd0 && band_in != 5'd31 && band_in > floor;
+    assign last_index      = above_ok ? 3'd5 : 3'd4;
     assign clear           = (state == SETTLE) && (timer == 0);
 
     // -------------------------------------------------------------------------
@@ -82,6 +92,8 @@ module fine_cal #(
     logic signed [19:0] span_low;
     logic signed [19:0] span_high;
     logic signed [19:0] slope;
+    logic signed [19:0] step_below;
+    logic signed [19:0] step_above;
     logic signed [19:0] coarse_step;
     logic signed [19:0] top_slope;
     logic signed [19:0] span8;
@@ -98,8 +110,10 @@ module fine_cal #(
     assign span_high   = 20'(counts[2]) - 20'(counts[3]);
     assign slope       = span_high - span_low;
     assign top_slope   = 20'(counts[2]) - 20'(counts[0]);
-    assign coarse_step = neighbour_below ? 20'(counts[4]) - 20'(counts[2])
+    assign step_below  = neighbour_below ? 20'(counts[4]) - 20'(counts[2])
                                          : 20'(counts[2]) - 20'(counts[4]);
+    assign step_above  = 20'(counts[5]) - 20'(counts[2]);
+    assign coarse_step = (above_ok && step_above > step_below) ? step_above : step_below;
 
     assign miss      = 20'(5 * span8 - (5 * FG_STEPS * coarse_step + SPAN_MARGIN));
     assign miss_size = miss < 0 ? 20'(-miss) : 20'(miss);
@@ -169,7 +183,7 @@ module fine_cal #(
             coarse       <= 5'd16;
             fine         <= 7'd64;
             gain         <= 4'd8;
-            for (int i = 0; i < 5; i++)
+            for (int i = 0; i < 6; i++)
                 counts[i] <= '0;
             span8        <= '0;
             top8         <= '0;
@@ -209,7 +223,7 @@ module fine_cal #(
 
                 // Band, code and fg of each count
                 SET: begin
-                    coarse <= (index == 3'd4) ? neighbour : band_in;
+                    coarse <= (index == 3'd4) ? neighbour : (index == 3'd5) ? band_in - 1'b1 : band_in;
                     fine   <= (index == 3'd1 || index == 3'd3) ? 7'd127 : 7'd0;
                     gain   <= (index < 3'd2) ? 4'(FG_LOW) : 4'(FG_HIGH);
                     timer  <= 8'(SETTLE_CYCLES - 1);
@@ -232,7 +246,7 @@ module fine_cal #(
                     if (timer == 0) begin
                         counts[index] <= count;
                         index         <= index + 1'b1;
-                        if (index == 3'd4)
+                        if (index == last_index)
                             state <= PREPARE;
                         else
                             state <= SET;

@@ -147,6 +147,17 @@ def test_fine_gain_on_the_last_band_takes_the_lower_neighbour():
         model.fine_gain(top, top - 10e6, top, top - 30e6, top + 17.5e6)
 
 
+def test_fine_gain_takes_the_larger_neighbouring_step():
+    # 12 MHz below and 17.5 MHz above give fg 9, 12 MHz alone fg 7
+    top = 3.25e9
+    fg, step = model.fine_gain(top, top - 10e6, top, top - 30e6, top - 12e6, above_top_high=top + 17.5e6)
+    assert (fg, step) == (9, pytest.approx(17.5e6))
+    fg, step = model.fine_gain(top, top - 10e6, top, top - 30e6, top - 12e6)
+    assert (fg, step) == (7, pytest.approx(12e6))
+    with pytest.raises(model.ModelError):
+        model.fine_gain(top, top - 10e6, top, top - 30e6, top - 12e6, above_top_high=numpy.nan)
+
+
 def test_fine_gain_refuses_garbled_frequencies():
     with pytest.raises(model.ModelError):
         model.fine_gain(3.2e9, numpy.nan, 3.2e9, 3.1e9, 3.18e9)

@@ -89,6 +89,18 @@ def test_fine_cal_known_answer():
     assert (fg, step, low, high) == (9, pytest.approx(18e6), pytest.approx(10e6), pytest.approx(30e6))
 
 
+def test_fine_cal_takes_the_larger_step_to_a_neighbour():
+    # 12 MHz to the band below, 18 MHz to the band above, in both orders
+    fg, step, _, _ = osc.fine_cal(3.210e9, 3.200e9, 3.210e9, 3.180e9, 3.198e9, above_high=3.228e9)
+    assert step == pytest.approx(18e6) and fg == 9
+    fg, step, _, _ = osc.fine_cal(3.210e9, 3.200e9, 3.210e9, 3.180e9, 3.192e9, above_high=3.222e9)
+    assert step == pytest.approx(18e6) and fg == 9
+    fg, step, _, _ = osc.fine_cal(3.210e9, 3.200e9, 3.210e9, 3.180e9, 3.198e9)
+    assert step == pytest.approx(12e6) and fg == 7
+    with pytest.raises(osc.OscError):
+        osc.fine_cal(3.010e9, 3.000e9, 3.010e9, 2.980e9, 3.028e9, last=True, above_high=3.040e9)
+
+
 def test_fine_cal_last_band_takes_the_band_above():
     fg, step, _, _ = osc.fine_cal(3.010e9, 3.000e9, 3.010e9, 2.980e9, 3.028e9, last=True)
     assert step == pytest.approx(18e6) and fg == 9
@@ -216,10 +228,12 @@ def test_guess_band_rejects_garbled_input(top, bottom):
 def test_cal_inputs_take_the_band_and_its_neighbour():
     low = numpy.arange(32 * 128, dtype=float).reshape(32, 128)
     high = -low
-    inputs, last = osc.cal_inputs(low, high, 6)
+    inputs, last, above = osc.cal_inputs(low, high, 6)
     assert inputs == (low[6, 0], low[6, 127], high[6, 0], high[6, 127], high[7, 0]) and not last
-    inputs, last = osc.cal_inputs(low, high, 31)
-    assert inputs[-1] == high[30, 0] and last
+    assert above == high[5, 0]
+    inputs, last, above = osc.cal_inputs(low, high, 31)
+    assert inputs[-1] == high[30, 0] and last and above is None
+    assert osc.cal_inputs(low, high, 0)[2] is None
 
 
 def test_swing_shift_known_answer():

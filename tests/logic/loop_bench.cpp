@@ -39,7 +39,8 @@ constexpr int    LOSS_WITHIN    = 200;      // cycles from a frequency step to l
 // -----------------------------------------------------------------------------
 // Band c at fine code 0 lies c coarse steps below band 0, each step growing as
 // the cube of the frequency. The fine span is linear in fg and scales the
-// same way, and every fine unit moves the frequency alike.
+// same way, and every fine unit moves the frequency alike. One band's step to the
+// next may be scaled, as a binary bank's step shrinks across a major carry.
 struct Dco {
     double top        = 3.48e9;   // band 0 at fine code 0
     double step       = 17.5e6;   // coarse step at 3.2 GHz
@@ -48,6 +49,8 @@ struct Dco {
     double jump       = 0.0;      // Hz added from jump_time on
     double jump_time  = 1.0;      // seconds
     double divider_hz = 1e12;     // above this ti divides by 3 and the count reads low
+    int    carry_band = -1;       // band whose step to the next is scaled, as at a major carry
+    double carry_scale = 1.0;
     std::vector<double> band_top;
 
     void build()
@@ -56,7 +59,7 @@ struct Dco {
         double f = top;
         for (int c = 0; c < BANDS; c++) {
             band_top[c] = f;
-            f -= step * std::pow(f / TARGET, 3);
+            f -= step * std::pow(f / TARGET, 3) * (c == carry_band ? carry_scale : 1.0);
         }
     }
 
@@ -105,13 +108,15 @@ static Choice ideal_choice(const Dco &dco, int floor)
         }
     }
 
-    // fg by the five frequencies
+    // fg by the six frequencies, on the larger step to a neighbour
     int    other      = band == 31 ? 30 : band + 1;
     double span_low   = dco.frequency(band, 0, FG_LOW, 0) - dco.frequency(band, 127, FG_LOW, 0);
     double span_high  = dco.frequency(band, 0, FG_HIGH, 0) - dco.frequency(band, 127, FG_HIGH, 0);
     double step       = dco.frequency(band, 0, FG_HIGH, 0) - dco.frequency(other, 0, FG_HIGH, 0);
     if (band == 31)
         step = -step;
+    if (band > 0 && band < 31 && band > floor)
+        step = std::max(step, dco.frequency(band - 1, 0, FG_HIGH, 0) - dco.frequency(band, 0, FG_HIGH, 0));
     int fg = 0;
     best = 1e30;
     for (int g = 0; g < 16; g++) {
@@ -501,6 +506,17 @@ static std::vector<Case> cases()
         test.name = position < 0.5 ? "cold_band_end_low" : "cold_band_end_high";
         test.dco.place(11, position, 8);
         test.seed = 200 + int(position * 10);
+        list.push_back(test);
+    }
+
+    // A short step across the major carry, on either side of the searched band
+    for (int band : {15, 16}) {
+        Case test;
+        test.name = "cold_major_carry_" + std::to_string(band);
+        test.dco.carry_band  = 15;
+        test.dco.carry_scale = 0.75;
+        test.dco.place(band, 0.5, 8);
+        test.seed = 250 + band;
         list.push_back(test);
     }
 
