@@ -219,8 +219,9 @@ holds the status. The modules are listed in the next table.
      - Binary search of the coarse code at fine code 64, 32 cycles a step,
        never below coarse_floor, then the band nearest mid-range
    * - fine_cal
-     - Five counts of 128 cycles at fg 4 and 12, fg for a span of one
-       coarse step plus 5 MHz by the line through the two spans
+     - Six counts of 128 cycles at fg 4 and 12, fg for a span of the
+       larger coarse step to a neighbour plus 5 MHz by the line through the
+       two spans
    * - loop_filter
      - PI filter with nine gears and the hold override
    * - sigma_delta
@@ -252,16 +253,17 @@ random jitter are estimates from simulated sensitivities and device noise.
 
 The osc bench takes the bank from group capacitances. A settled run on the
 searched band gives the tank's swing and frequency. Driven-tank runs hold
-the tank nodes on that waveform with every group off, then with every group
-on at fg 4, fg 12 and the chosen fg, and each group's capacitance is the
-first harmonic of its own current. The table is built in 1/f² from these
-capacitances and anchored by settled direct runs at coarse code 0 and on
-the searched band. fine_cal's five frequencies come from the tables at fg
-4 and 12, and fg follows the logic's rule. The bench then checks the 63 to
-64 step in settled direct runs, and gives the tail devices' margin, the
-start-up margin and tank Q from small-signal runs, the power, and the
-bank's shift for a swing 10% larger. Its figures at the three corners are
-given in the next table.
+the tank nodes on that waveform with every group off, then with every
+group on at fg 4, fg 12 and the chosen fg, and each group's capacitance is
+the first harmonic of its own current. The table is built in 1/f² from
+these capacitances and anchored by settled direct runs at coarse code 0
+and on the searched band. fine_cal's six frequencies come from the tables
+at fg 4 and 12, and fg follows the logic's rule, which sizes the span on
+the larger coarse step to either neighbouring band. The bench then checks
+the 63 to 64 step in settled direct runs, and gives the tail devices'
+margin, the start-up margin and tank Q from small-signal runs, the power,
+and the bank's shift for a swing 10% larger. Its figures at the three
+corners are given in the next table.
 
 .. list-table::
    :header-rows: 1
@@ -384,10 +386,10 @@ over the eight samples at each corner in the clean-clone run.
      - 0.07816 to 0.1363
      - 0.09343 to 0.1199
 
-At ss_125C_1v71 the resized tail moved the searched band from 6 to 7, where
-fine_cal measures the coarse step across the major carry, and the fine span
-falls just short of the largest c0 step (doc/failures.rst 1.30). The
-band_overlap and fine_span rows stand in signoff/pending for that corner.
+At ss_125C_1v71 the searched band is 7, whose step to band 8 crosses the
+major carry and is 13.2 MHz. fine_cal sized on that step alone left adjacent
+bands 0.08 MHz apart in the clean-clone run with the resized tail, so it now
+takes the larger step to either neighbour (doc/failures.rst 1.30).
 doc/tuning_tt_27C_1v80.png shows the typical code table of the clean-clone
 run.
 

@@ -390,9 +390,9 @@ findings are kept below in the same form.
      - High
      - The trim target is one coarse step plus 5 MHz, and recentring uses
        2 MHz from either end in LSB by the measured gain.
-     - fine_cal rule in the logic and the osc bench (span target one
-       coarse step plus 5 MHz); recentring and relock wait for the
-       standby logic.
+     - fine_cal rule in the logic and the osc bench (span target the
+       larger coarse step to a neighbour plus 5 MHz); recentring and
+       relock wait for the standby logic.
    * - P4
      - Three unary bits cannot hold fine_lsb_mismatch.
      - High

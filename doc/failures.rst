@@ -210,8 +210,13 @@ a note says otherwise.
   fg 8 where the table gives 17.4 MHz. The fine span then falls 0.2% short
   of the largest c0 step near 3.28 GHz, and adjacent bands overlap by only
   0.1 MHz. Taking the lowest fg whose span reaches the target does not help,
-  because the law overstates the span at fg 8. Open. The rule needs a coarse
-  step measured away from a carry, or the span read at the chosen fg.
+  because the law overstates the span at fg 8. fine_cal now counts the band
+  above as well and takes the larger of the two steps (17.5 MHz from band 6
+  to 7 at ss), which gives fg 9 there. In a run of the osc bench at
+  ss_125C_1v71 outside signoff the span then covered 1.164 coarse steps and
+  adjacent bands overlapped by 2.18 MHz, with the largest fine step at
+  0.175 MHz. A logic-bench case with a step shortened by a quarter across
+  the major carry fails on the old rule.
 
 2. Clock buffer, divider and phase buffers
 ==========================================
