@@ -207,13 +207,52 @@ def table_error(table_row, direct_hz, checks):
 # ------------------------------------------------------------------------------
 # Frequency and margins of one run
 # ------------------------------------------------------------------------------
-def tank_frequency(time_s, outp, outn, start, stop):
-    """Frequency from a straight-line fit of the differential rising zero crossings."""
+def rising_edges(time_s, wave):
+    """Rising zero crossings, each a root of the cubic through two samples either side.
+
+    A crossing next to either end of the record falls back to the straight
+    line between its two samples.
+    """
+    time_s = numpy.asarray(time_s, dtype=float)
+    wave = numpy.asarray(wave, dtype=float)
+    edges = measure.crossings(time_s, wave, 0.0)
+    index = numpy.nonzero((wave[:-1] <= 0) & (wave[1:] > 0))[0]
+    inner = (index >= 1) & (index + 2 < len(wave))
+    if len(index) != len(edges) or not numpy.any(inner):
+        return edges
+    chosen = index[inner]
+
+    # Newton steps on the Lagrange cubic, from the straight-line crossing
+    nodes = numpy.stack([time_s[chosen + shift] for shift in (-1, 0, 1, 2)]) - time_s[chosen]
+    values = numpy.stack([wave[chosen + shift] for shift in (-1, 0, 1, 2)])
+    guess = edges[inner] - time_s[chosen]
+    for _ in range(4):
+        value = numpy.zeros_like(guess)
+        slope = numpy.zeros_like(guess)
+        for j in range(4):
+            others = [k for k in range(4) if k != j]
+            scale = values[j] / numpy.prod([nodes[j] - nodes[k] for k in others], axis=0)
+            factors = [guess - nodes[k] for k in others]
+            value += scale * factors[0] * factors[1] * factors[2]
+            slope += scale * (factors[1] * factors[2] + factors[0] * factors[2] + factors[0] * factors[1])
+        guess = numpy.clip(guess - value / slope, 0.0, nodes[2])
+    edges = edges.copy()
+    edges[inner] = time_s[chosen] + guess
+    return edges
+
+
+def tank_frequency(time_s, outp, outn, start, stop, cubic=False):
+    """Frequency from a straight-line fit of the differential rising zero crossings.
+
+    cubic takes each crossing from a cubic through four samples, whose
+    error at 50 samples a cycle scatters a 4 ns window's frequency about a
+    third as much as the straight line between two.
+    """
     swing = numpy.asarray(outp) - numpy.asarray(outn)
     inside = (numpy.asarray(time_s) >= start) & (numpy.asarray(time_s) <= stop)
     if not numpy.any(inside) or numpy.max(numpy.abs(swing[inside])) < MIN_SWING:
         raise OscError(f"the tank does not oscillate between {start} and {stop} s")
-    edges = measure.crossings(time_s, swing, 0.0)
+    edges = rising_edges(time_s, swing) if cubic else measure.crossings(time_s, swing, 0.0)
     edges = edges[(edges >= start) & (edges <= stop)]
     if len(edges) < 8:
         raise OscError(f"only {len(edges)} tank cycles between {start} and {stop} s")
@@ -284,17 +323,22 @@ def group_levels(coarse, group, fg):
     return levels
 
 
-def blocks(vdd, asleep=False):
-    """Bias, DCO, coil and clock buffer with their loads, supply through vsupply; asleep turns the tail off."""
+def blocks(vdd, asleep=False, tank=True):
+    """Bias, DCO, coil and clock buffer with their loads, supply through vsupply.
+
+    asleep turns the tail off. Without tank the coil, the clock buffer and
+    its loads are left out, for runs whose tank nodes a source holds.
+    """
     tie = "sleep sleep_low" if asleep else "sleep_high sleep"
+    load = ["xcoil outp outn 0 coil",
+            "xckbuf vdd 0 outp outn ck ckb ckbuf",
+            f"cdivp ck 0 {CLOCK_LOAD}",
+            f"cdivn ckb 0 {CLOCK_LOAD}"] if tank else []
     return [f'.include "{SC_HD}"', "vsupply vdd 0 {vdd}", "vlines vlogic 0 {vdd}", "",
             "* blocks",
             "xbias vdd 0 vbp vbpc vbn flo fhi fg3 fg2 fg1 fg0 bias",
             "xdco vdd 0 outp outn vbp vbpc flo fhi sleep " + " ".join(COARSE_LINES + FINE_LINES) + " dco",
-            "xcoil outp outn 0 coil",
-            "xckbuf vdd 0 outp outn ck ckb ckbuf",
-            f"cdivp ck 0 {CLOCK_LOAD}",
-            f"cdivn ckb 0 {CLOCK_LOAD}",
+            *load,
             f"xsleep 0 0 vlogic vlogic {tie} sky130_fd_sc_hd__conb_1", ""]
 
 
@@ -516,25 +560,43 @@ def swing_shift(fine_f, stretched_f, offset, constant, coarse_added, fine_code, 
 # 100 MHz, so ANCHOR_DRIFT moves the constant by under 0.2% and no step by
 # a thousandth of an LSB. The group-edge check reads a step between two
 # runs, whose slow drift is alike, so the step itself must hold within
-# STEP_DRIFT from one window to the next. The checks run CHECK_RUN and read
-# CHECK_WINDOW, since at ff a 4 ns window reads the step with a scatter of
-# 15 kHz from window to window. The bottom of the banks takes
-# BOTTOM_RUN and a mismatch sample's anchor SHORT_RUN, since the first gives
-# a range end and the tail margin, and the second an offset that no step or
-# ratio depends on. A driven run holds the tank nodes on the anchor's first
-# three harmonics and reads each group over its last DRIVEN_WINDOW. Its
-# step is four times the direct runs', which scales every capacitance alike
-# (the ratios of the group steps move by under 0.1% against a step of
-# 12.5 ps), and the anchors take that out with the tank constant.
+# STEP_DRIFT from one window to the next.
+#
+# From the plain operating point the tank's common mode falls 0.1 to 0.16 V
+# and the pair's source 0.1 to 0.18 V while the swing builds, which pulls
+# the tail's middle node down for tens of nanoseconds and the wells through
+# their MIMs. So only the top of the banks runs SETTLED_RUN from the plain
+# start. Every later direct run holds the tank's common mode and the pair's
+# source at an earlier run's window means in its operating point
+# (START_NODES), the band's anchor those of the top and the rest those of
+# the anchor. The anchor then runs ANCHOR_RUN, the checks CHECK_RUN with
+# CHECK_WINDOW, and the bottom of the banks BOTTOM_RUN, which gives a range
+# end and the tail margin. A mismatch sample's anchor runs SHORT_RUN from
+# the plain start, since it gives the drive's swing, within 0.6% of a 16 ns
+# run, and an offset that no step or ratio depends on. Crossings are read
+# from cubics, since at ff a 4 ns window read from straight lines scatters
+# the step by 15 kHz.
+#
+# A driven run holds the tank nodes on the anchor's first three harmonics
+# and reads each group over its last DRIVEN_WINDOW. The wells take about
+# 3 ns to settle from their operating point, so a window from 2 ns reads the
+# fine bank 1 to 1.5% low at ff and one from 3 ns within 0.5% of a 12 ns
+# run. The drive holds the tank nodes, so the coil and the clock buffer
+# carry no group current and stay out. Its step is four times the direct runs',
+# which scales every capacitance alike (the ratios of the group steps move
+# by under 0.1% against a step of 12.5 ps), and the anchors take that out
+# with the tank constant.
+START_NODES = ["outp", "outn", "xdco.ptop"]
 SETTLED_RUN = 16e-9
-CHECK_RUN = 24e-9
-CHECK_WINDOW = 8e-9
-SHORT_RUN = 12e-9
+ANCHOR_RUN = 14e-9
+CHECK_RUN = 12e-9
+CHECK_WINDOW = 4e-9
+SHORT_RUN = 8e-9
 BOTTOM_RUN = 10e-9
 SETTLED_WINDOW = 4e-9
 ANCHOR_DRIFT = 0.2e6
 STEP_DRIFT = 0.01e6
-DRIVEN_RUN = 8e-9
+DRIVEN_RUN = 6e-9
 DRIVEN_WINDOW = 3e-9
 DRIVEN_STEP = 25e-12
 STRETCH = 1.1
@@ -602,11 +664,18 @@ def run_started(tag, build, folder):
                 raise
 
 
-def direct_deck(levels, vdd, high_v, stop, extras=False, card=".ic", inner=".nodeset"):
-    """Self-oscillating run at fixed code levels, started from its operating point."""
+def direct_deck(levels, vdd, high_v, stop, extras=False, card=".ic", inner=".nodeset", start=None):
+    """Self-oscillating run at fixed code levels, started from its operating point.
+
+    start maps tank and tail nodes to the levels at which the operating
+    point holds them, from an earlier run's last window.
+    """
     lines = [".options method=trap noopiter klu", *blocks(vdd), *fixed_lines(levels, vdd), "",
              f"ikick outn outp pwl(0 0 20p {KICK} 70p {KICK} 90p 0)", well_start("xdco.", vdd, levels, high_v,
-                                                                                 card, inner), ""]
+                                                                                 card, inner)]
+    if start:
+        lines.append(".ic " + " ".join(f"v({node})={start[node]:.6g}" for node in START_NODES))
+    lines.append("")
     saved = " ".join(f"v({node})" for node in (SAVED_NODES if extras else ["outp", "outn"]))
     if extras:
         saved += " i(vsupply) " + " ".join(f"@m.{device}.{PFET}[vdsat]" for device, _, _ in TAIL.values())
@@ -616,30 +685,47 @@ def direct_deck(levels, vdd, high_v, stop, extras=False, card=".ic", inner=".nod
     return "\n".join(lines)
 
 
-def settled(folder, tag, levels, high_v, extras=False, run=SETTLED_RUN, window=SETTLED_WINDOW):
+def settled(folder, tag, levels, high_v, extras=False, run=SETTLED_RUN, window=SETTLED_WINDOW, start=None):
     """Frequency of a code over the last window of a run from its own operating point.
 
     Returns the frequency, its drift from the window before, the harmonics
     of both tank nodes and, with extras, the window's swing, supply, tail
-    and stress figures.
+    and stress figures and the start that it gives a later run. start is
+    such a start from an earlier run.
     """
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     names = SAVED if extras else ["outp", "outn"]
-    text = run_started(tag, lambda card, inner: direct_deck(levels, vdd, high_v, run, extras, card, inner), Path(folder) / tag)
+    text = run_started(tag, lambda card, inner: direct_deck(levels, vdd, high_v, run, extras, card, inner, start),
+                       Path(folder) / tag)
     seconds = ngspice.cpu_seconds(text)[0]
     waves = ngspice.read_wrdata(Path(folder) / tag / "waves.txt", names)
-    start = run - window
-    last = tank_frequency(waves["time"], waves["outp"], waves["outn"], start, run)
-    before = tank_frequency(waves["time"], waves["outp"], waves["outn"], start - window, start)
-    cycles = whole_cycles(last, start, run)
+    first = run - window
+    last = tank_frequency(waves["time"], waves["outp"], waves["outn"], first, run, cubic=True)
+    before = tank_frequency(waves["time"], waves["outp"], waves["outn"], first - window, first, cubic=True)
+    cycles = whole_cycles(last, first, run)
     result = {"hz": last, "before_hz": before, "drift_hz": last - before,
-              "shape": {node: [harmonic(waves["time"], waves[node], last, start, cycles, order)
+              "shape": {node: [harmonic(waves["time"], waves[node], last, first, cycles, order)
                                for order in range(HARMONICS + 1)] for node in ("outp", "outn")}}
     if extras:
-        window = (waves["time"] >= start) & (waves["time"] <= run)
-        result.update(measure_window(waves, window, start, run, vdd))
+        inside = (waves["time"] >= first) & (waves["time"] <= run)
+        result.update(measure_window(waves, inside, first, run, vdd))
         result["hz"] = last
+        result["start"] = tank_start({node: harmonic(waves["time"], waves[node], last, first, cycles, 0).real
+                                      for node in ("outp", "outn", *START_NODES[2:])})
     return result, seconds
+
+
+def tank_start(means):
+    """Start of a later direct run from one run's window means of the tank and tail nodes.
+
+    Both tank nodes start at their common mode, so the operating point
+    carries no differential voltage across the coil.
+    """
+    needed = ["outp", "outn", *START_NODES[2:]]
+    if any(node not in means or not numpy.isfinite(means[node]) for node in needed):
+        raise OscError(f"a tank start needs finite means of {', '.join(needed)}")
+    common = 0.5 * (means["outp"] + means["outn"])
+    return {"outp": common, "outn": common, **{node: float(means[node]) for node in START_NODES[2:]}}
 
 
 def held(runs, limit, name):
@@ -671,7 +757,7 @@ def drive_lines(shape, hz, scale):
 
 def driven_deck(levels, vdd, high_v, shape, hz, scale, card=".ic", inner=".nodeset"):
     """Tank driven at the anchor's swing and frequency, with every group's MIM current saved."""
-    lines = [".options method=trap noopiter klu", *blocks(vdd), *fixed_lines(levels, vdd), "",
+    lines = [".options method=trap noopiter klu", *blocks(vdd, tank=False), *fixed_lines(levels, vdd), "",
              *drive_lines(shape, hz, scale), well_start("xdco.", vdd, levels, high_v, card, inner), ""]
     saved = "v(outp) v(outn) " + " ".join(f"@c.{device}.c1[i]" for pairs in GROUP_MIMS.values()
                                              for device, _ in pairs)
@@ -811,8 +897,9 @@ def bank_runs(folder, cpu, ends=True):
     else:
         band = guess_band(resonances[0, False], resonances[COARSE_CODES - 1, False])
 
-    run = SETTLED_RUN if ends else SHORT_RUN
-    anchor = keep(settled(folder, "osc_anchor", code_levels(band, 0, FG_HIGH), None, True, run), "osc_anchor")
+    run = ANCHOR_RUN if ends else SHORT_RUN
+    anchor = keep(settled(folder, "osc_anchor", code_levels(band, 0, FG_HIGH), None, True, run,
+                          start=top["start"] if ends else None), "osc_anchor")
     shape, hz = anchor["shape"], anchor["hz"]
     off = keep(driven(folder, "osc_off", code_levels(0, 0, FG_HIGH), None, shape, hz), "osc_off")
     on = {fg: keep(driven(folder, f"osc_on_{fg}", code_levels(COARSE_CODES - 1, FINE_CODES - 1, fg), high_v[fg],
@@ -906,12 +993,12 @@ def bench(folder, table_only=False):
     # settled direct runs: the bottom of the banks and the group-edge checks
     high_v = runs["high_v"][fg]
     bottom = keep(settled(folder, "osc_bottom", code_levels(COARSE_CODES - 1, FINE_CODES - 1, fg), high_v,
-                          True, BOTTOM_RUN), "osc_bottom")
+                          True, BOTTOM_RUN, start=anchor["start"]), "osc_bottom")
     direct = {}
     for code in sorted({code for pair in CHECKS for code in pair}):
         tag = f"osc_check_{code}"
         direct[code] = keep(settled(folder, tag, code_levels(band, code, fg), high_v, extras=code == 64,
-                                    run=CHECK_RUN, window=CHECK_WINDOW), tag)
+                                    run=CHECK_RUN, window=CHECK_WINDOW, start=anchor["start"]), tag)
     drifts = {pair: step_drift(direct[pair[0]], direct[pair[1]]) for pair in CHECKS}
     held([{"drift_hz": value} for value in drifts.values()], STEP_DRIFT, "a group-edge step")
 

@@ -371,6 +371,45 @@ def test_tank_frequency_swapped_sides_same_frequency():
     assert osc.tank_frequency(time, -wave, wave, 5e-9, 20e-9) == pytest.approx(3.1e9, rel=1e-6)
 
 
+def distorted_tank(hz, step=6.25e-12, stop=20e-9):
+    """A tank wave with a third harmonic, on a grid that beats with its period."""
+    time = numpy.arange(0, stop, step)
+    wave = 0.5 * numpy.sin(2 * numpy.pi * hz * time + 0.4) + 0.05 * numpy.sin(6 * numpy.pi * hz * time + 1.0)
+    return time, wave
+
+
+def test_rising_edges_known_crossings():
+    hz = 3.2037e9
+    time = numpy.arange(0, 20e-9, 6.25e-12)
+    wave = 0.5 * numpy.sin(2 * numpy.pi * hz * time + 0.4)
+    exact = (2 * numpy.pi - 0.4) / (2 * numpy.pi * hz) + numpy.arange(60) / hz
+    cubic = osc.rising_edges(time, wave)[:60]
+    linear = osc.measure.crossings(time, wave, 0.0)[:60]
+    assert numpy.max(numpy.abs(cubic - exact)) < 1e-16 < numpy.max(numpy.abs(linear - exact))
+
+
+def test_rising_edges_keep_the_straight_line_at_the_ends():
+    time = numpy.array([0.0, 1.0, 2.0])
+    wave = numpy.array([-1.0, 1.0, 2.0])
+    assert osc.rising_edges(time, wave) == pytest.approx([0.5])
+
+
+def test_rising_edges_reject_a_garbled_wave():
+    time = numpy.arange(0, 1e-9, 1e-11)
+    wave = numpy.sin(2 * numpy.pi * 3e9 * time)
+    wave[40] = numpy.nan
+    with pytest.raises(osc.measure.MeasureError):
+        osc.rising_edges(time, wave)
+
+
+def test_tank_frequency_from_cubics_beats_the_straight_line():
+    hz = 3.2037e9
+    time, wave = distorted_tank(hz)
+    errors = {cubic: abs(osc.tank_frequency(time, wave / 2, -wave / 2, 12e-9, 16e-9, cubic) / hz - 1)
+              for cubic in (False, True)}
+    assert errors[True] < 3e-7 and errors[False] > 10 * errors[True]
+
+
 def test_tank_frequency_rejects_a_dead_tank():
     time = numpy.arange(0, 20e-9, 6.25e-12)
     with pytest.raises(osc.OscError):
@@ -519,6 +558,44 @@ def test_well_start_needs_the_high_level_for_an_on_group():
     with pytest.raises(osc.OscError):
         osc.well_start("xdco.", 1.71, inner=".option")
     assert osc.well_start("xdco.", 1.71, osc.code_levels(0, 0, 9)).count("=1.71") == 132
+
+
+# ------------------------------------------------------------------------------
+# Run starts and decks
+# ------------------------------------------------------------------------------
+def test_tank_start_holds_both_sides_at_the_common_mode():
+    start = osc.tank_start({"outp": 0.55, "outn": 0.53, "xdco.ptop": 1.08, "xdco.tmid": 1.46})
+    assert start == pytest.approx({"outp": 0.54, "outn": 0.54, "xdco.ptop": 1.08})
+
+
+@pytest.mark.parametrize("damage", ["missing", "nan"])
+def test_tank_start_rejects_garbled_means(damage):
+    means = {"outp": 0.55, "outn": 0.53, "xdco.ptop": 1.08}
+    if damage == "missing":
+        del means["outn"]
+    else:
+        means["xdco.ptop"] = numpy.nan
+    with pytest.raises(osc.OscError):
+        osc.tank_start(means)
+
+
+def test_direct_deck_holds_the_start_in_its_operating_point():
+    levels = osc.code_levels(7, 63, 8)
+    start = {"outp": 0.54, "outn": 0.54, "xdco.ptop": 1.079}
+    plain = osc.direct_deck(levels, 1.71, 1.59, 12e-9)
+    held = osc.direct_deck(levels, 1.71, 1.59, 12e-9, start=start)
+    line = [text for text in held.splitlines() if text.startswith(".ic v(outp)")]
+    assert line == [".ic v(outp)=0.54 v(outn)=0.54 v(xdco.ptop)=1.079"]
+    assert "v(outp)=" not in plain and "xcoil" in held and "xckbuf" in held
+
+
+def test_driven_deck_leaves_out_the_tank_load():
+    hz = 3.2e9
+    shape = {node: [0.54, 0.3j, 0.01, 0.002] for node in ("outp", "outn")}
+    text = osc.driven_deck(osc.code_levels(0, 0, 12), 1.71, 1.59, shape, hz, 1.0)
+    assert "xdco " in text and "xbias " in text and "vdriveoutp_1" in text
+    assert "xcoil" not in text and "xckbuf" not in text and "cdivp" not in text
+    assert f"tran 1p {osc.DRIVEN_RUN * 1e9:.4f}n" in text
 
 
 # ------------------------------------------------------------------------------
