@@ -592,7 +592,7 @@ ANCHOR_RUN = 14e-9
 CHECK_RUN = 12e-9
 CHECK_WINDOW = 4e-9
 SHORT_RUN = 8e-9
-BOTTOM_RUN = 10e-9
+BOTTOM_RUN = 8e-9
 SETTLED_WINDOW = 4e-9
 ANCHOR_DRIFT = 0.2e6
 STEP_DRIFT = 0.01e6
@@ -788,48 +788,57 @@ AC_STOP = 4.0e9
 AC_POINTS = 161
 
 
-def ac_deck(levels, vdd, asleep):
-    """Operating point and differential admittance sweep at fixed code levels."""
-    lines = [".options noopiter klu", *blocks(vdd, asleep), "* code lines through kit inverters"]
-    for line in COARSE_LINES + FINE_LINES + GAIN_LINES:
-        lines += [f"v{line} in_{line} 0 {(1 - levels[line]) * vdd:g}",
-                  f"x{line} in_{line} 0 0 vlogic vlogic {line} sky130_fd_sc_hd__inv_1",
-                  f"cw_{line} {line} 0 {LINE_WIRE}"]
-    lines += ["", "iprobe outn outp dc 0 ac 1", well_nodesets("xdco.", vdd), ""]
+def ac_deck(cases, vdd, asleep):
+    """Differential admittance sweep at each of some fixed code levels, in one run.
 
-    gm = " ".join(f"@m.xdco.{device}.{model}[gm]" for device, model in PAIR.items())
-    gds = " ".join(f"@m.xdco.{device}.{model}[gds]" for device, model in PAIR.items())
-    bank = []
-    for group in FINE_LINES:
-        bank.append(f"@c.xdco.xs{group}p.c1[capacitance]*(1-v(xdco.m{group}p)/v(outp))")
-    lines += [".control", "set num_threads=1", "op",
-              f"let gm_sum = {' + '.join(gm.split())}",
-              f"let gds_sum = {' + '.join(gds.split())}",
-              "print gm_sum gds_sum",
-              f"ac lin {AC_POINTS} {AC_START:g} {AC_STOP:g}",
-              "let y = 1 / (v(outp) - v(outn))",
-              "let fixed = 0",
-              *[f"let fixed = fixed + real({term})" for term in bank],
-              "wrdata ac.txt real(y) imag(y) fixed",
-              "rusage all", ".endc"]
+    Each later case alters the code lines that change, and each sweep takes
+    its own operating point, from which the pair's gm and gds are printed.
+    """
+    lines = [".options noopiter klu", *blocks(vdd, asleep), *fixed_lines(cases[0], vdd),
+             "", "iprobe outn outp dc 0 ac 1", well_nodesets("xdco.", vdd), ""]
+
+    gm = " + ".join(f"@m.xdco.{device}.{model}[gm]" for device, model in PAIR.items())
+    gds = " + ".join(f"@m.xdco.{device}.{model}[gds]" for device, model in PAIR.items())
+    bank = [f"@c.xdco.xs{group}p.c1[capacitance]*(1-v(xdco.m{group}p)/v(outp))" for group in FINE_LINES]
+    lines += [".control", "set num_threads=1"]
+    for index, levels in enumerate(cases):
+        if index:
+            lines += [f"alter @v{line}[dc] = {(1 - levels[line]) * vdd:g}"
+                      for line in COARSE_LINES + FINE_LINES + GAIN_LINES if levels[line] != cases[index - 1][line]]
+        lines += [f"ac lin {AC_POINTS} {AC_START:g} {AC_STOP:g}",
+                  f"let gm_sum_{index} = {gm}",
+                  f"let gds_sum_{index} = {gds}",
+                  f"print gm_sum_{index} gds_sum_{index}",
+                  "let y = 1 / (v(outp) - v(outn))",
+                  "let fixed = 0",
+                  *[f"let fixed = fixed + real({term})" for term in bank],
+                  f"wrdata ac_{index}.txt real(y) imag(y) fixed"]
+    lines += ["rusage all", ".endc"]
     return "\n".join(lines)
 
 
-def small_signal(levels, folder, tag, asleep=False):
-    """gm and gds sums of the pair, the admittance sweep and the fine bank's fixed capacitance.
+def small_signals(cases, folder, tag, asleep=False):
+    """gm and gds sums of the pair, the admittance sweep and the fine bank's fixed capacitance of each case.
 
-    With asleep the tail is off, so the sweep shows the tank's own loss.
+    cases lists code levels, all run in one deck. With asleep the tail is
+    off, so the sweeps show the tank's own loss.
     """
+    if not cases:
+        raise OscError(f"{tag}: no code levels to sweep")
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     folder = Path(folder) / tag
-    text = ngspice.run(tag, ac_deck(levels, vdd, asleep), folder=folder, minutes=10)
+    text = ngspice.run(tag, ac_deck(cases, vdd, asleep), folder=folder, minutes=10)
     seconds, _ = ngspice.cpu_seconds(text)
     found = ngspice.measures(text)
-    if not asleep and ("gm_sum" not in found or "gds_sum" not in found):
-        raise OscError(f"{tag}: the operating point printed no gm or gds of the pair")
-    data = ngspice.read_wrdata(folder / "ac.txt", ["real", "imag", "fixed"])
-    return {"gm_sum": found.get("gm_sum"), "gds_sum": found.get("gds_sum"), "hz": data["time"],
-            "admittance": data["real"] + 1j * data["imag"], "fixed_f": data["fixed"]}, seconds
+    results = []
+    for index in range(len(cases)):
+        gm_sum, gds_sum = found.get(f"gm_sum_{index}"), found.get(f"gds_sum_{index}")
+        if not asleep and (gm_sum is None or gds_sum is None):
+            raise OscError(f"{tag}: the operating point of case {index} printed no gm or gds of the pair")
+        data = ngspice.read_wrdata(folder / f"ac_{index}.txt", ["real", "imag", "fixed"])
+        results.append({"gm_sum": gm_sum, "gds_sum": gds_sum, "hz": data["time"],
+                        "admittance": data["real"] + 1j * data["imag"], "fixed_f": data["fixed"]})
+    return results, seconds
 
 
 # ------------------------------------------------------------------------------
@@ -879,10 +888,12 @@ def bank_runs(folder, cpu, ends=True):
 
     high_v = keep(high_levels(folder), "osc_fhi")
     resonances = {}
+    ends_codes = (0, COARSE_CODES - 1)
     for asleep in (False,) if ends else (False, True):
-        for coarse in (0, COARSE_CODES - 1):
-            tag = f"osc_resonance_{coarse}" + ("_asleep" if asleep else "")
-            sweep = keep(small_signal(code_levels(coarse, 0, FG_HIGH), folder, tag, asleep), tag)
+        tag = "osc_resonance" + ("_asleep" if asleep else "")
+        sweeps = keep(small_signals([code_levels(coarse, 0, FG_HIGH) for coarse in ends_codes], folder, tag, asleep),
+                      tag)
+        for coarse, sweep in zip(ends_codes, sweeps):
             resonances[coarse, asleep] = resonance(sweep["hz"], sweep["admittance"])[0]
     inverse_ac = resonances[COARSE_CODES - 1, False] ** -2.0 - resonances[0, False] ** -2.0
 
@@ -1017,15 +1028,12 @@ def bench(folder, table_only=False):
     # its operating point, the tank's loss from a sweep with the tail off.
     # The tank's Q and the fine bank's fixed capacitance on the searched band
     # at fine 0, tail off.
-    def small(levels, tag, asleep):
-        return keep(small_signal(levels, folder, tag, asleep), tag)
-
-    lowest = small(code_levels(COARSE_CODES - 1, 127, fg), "osc_startup", False)
-    _, loss_low, _ = resonance(*[small(code_levels(COARSE_CODES - 1, 127, fg), "osc_tank_low", True)[key]
-                                 for key in ("hz", "admittance")])
+    lowest = keep(small_signals([code_levels(COARSE_CODES - 1, 127, fg)], folder, "osc_startup"), "osc_startup")[0]
+    tank_low, middle = keep(small_signals([code_levels(COARSE_CODES - 1, 127, fg), code_levels(band, 0, fg)], folder,
+                                          "osc_tank", True), "osc_tank")
+    _, loss_low, _ = resonance(tank_low["hz"], tank_low["admittance"])
     startup = startup_margin(loss_low - lowest["gm_sum"] / 2 + lowest["gds_sum"] / 2, lowest["gm_sum"],
                              lowest["gds_sum"])
-    middle = small(code_levels(band, 0, fg), "osc_tank", True)
     f_tank, loss, differential_f = resonance(middle["hz"], middle["admittance"])
     fixed_f = float(numpy.interp(f_tank, middle["hz"], middle["fixed_f"]))
 

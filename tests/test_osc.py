@@ -598,6 +598,47 @@ def test_driven_deck_leaves_out_the_tank_load():
     assert f"tran 1p {osc.DRIVEN_RUN * 1e9:.4f}n" in text
 
 
+def test_ac_deck_alters_only_the_lines_that_change():
+    cases = [osc.code_levels(0, 0, 12), osc.code_levels(31, 0, 12)]
+    text = osc.ac_deck(cases, 1.71, False)
+    alters = [line for line in text.splitlines() if line.startswith("alter ")]
+    assert alters == [f"alter @vc{bit}[dc] = 0" for bit in range(4, -1, -1)]
+    assert text.count("ac lin ") == 2 and "wrdata ac_0.txt" in text and "wrdata ac_1.txt" in text
+    assert "print gm_sum_1 gds_sum_1" in text and "\nop\n" not in text
+    single = osc.ac_deck(cases[:1], 1.71, True)
+    assert "alter " not in single and single.count("ac lin ") == 1
+
+
+def sweep_log(folder, prints, cases=2):
+    for index in range(cases):
+        hz = numpy.linspace(2.4e9, 4.0e9, 5)
+        rows = [f"{f:.6e} {0.01 * (index + 1):.6e} {f:.6e} {f * 1e-12 - 3:.6e} {f:.6e} 1e-15" for f in hz]
+        (folder / f"ac_{index}.txt").write_text("\n".join(rows) + "\n")
+    return "\n".join(prints) + f"\nAccepted timepoints = 0\n{osc.ngspice.CPU_LINE} = 2.5\n"
+
+
+def test_small_signals_read_each_case(monkeypatch, tmp_path):
+    prints = ["gm_sum_0 = 4.0e-02", "gds_sum_0 = 3.0e-03", "gm_sum_1 = 5.0e-02", "gds_sum_1 = 2.0e-03"]
+    monkeypatch.setattr(osc.ngspice, "run", lambda tag, body, folder, minutes: sweep_log(folder, prints))
+    cases = [osc.code_levels(0, 0, 12), osc.code_levels(31, 0, 12)]
+    (tmp_path / "osc_resonance").mkdir()
+    results, seconds = osc.small_signals(cases, tmp_path, "osc_resonance")
+    assert seconds == 2.5 and [r["gm_sum"] for r in results] == [0.04, 0.05]
+    assert [r["gds_sum"] for r in results] == [0.003, 0.002]
+    assert results[1]["admittance"].real == pytest.approx([0.02] * 5)
+
+
+def test_small_signals_fail_without_a_case_gm(monkeypatch, tmp_path):
+    prints = ["gm_sum_0 = 4.0e-02", "gds_sum_0 = 3.0e-03"]
+    monkeypatch.setattr(osc.ngspice, "run", lambda tag, body, folder, minutes: sweep_log(folder, prints))
+    cases = [osc.code_levels(0, 0, 12), osc.code_levels(31, 0, 12)]
+    (tmp_path / "osc_resonance").mkdir()
+    with pytest.raises(osc.OscError):
+        osc.small_signals(cases, tmp_path, "osc_resonance")
+    with pytest.raises(osc.OscError):
+        osc.small_signals([], tmp_path, "osc_resonance")
+
+
 # ------------------------------------------------------------------------------
 # Mismatch samples
 # ------------------------------------------------------------------------------
