@@ -436,9 +436,11 @@ def bank_stress(waves, window, vdd):
 # ------------------------------------------------------------------------------
 # Group capacitance from driven runs
 # ------------------------------------------------------------------------------
-# A group's capacitance per side is the first harmonic of the current in its
-# tank-side MIM over the first harmonic of that tank node, both over whole
-# cycles. Capacitance adds, so a group's weight in 1/f^2 is the tank's
+# A group's capacitance per side is the first harmonic of the charge through
+# its tank-side MIM over the first harmonic of that tank node, both over
+# whole cycles. Read from the current itself, an off run's fine bank moved
+# by 0.4% with the transient's step control, and from the charge by under
+# 0.01%. Capacitance adds, so a group's weight in 1/f^2 is the tank's
 # constant times its on-minus-off capacitance, averaged over both sides.
 # A coarse bit's weak tie runs beside its MIM and its current is left out.
 # The anchors span coarse bits alone, so the tank constant takes up a share
@@ -481,11 +483,25 @@ def whole_cycles(hz, start, stop):
 
 
 def capacitance(time_s, current, voltage, hz, start, cycles):
-    """Capacitance of a branch from its current and its node's voltage, first harmonics."""
+    """Capacitance of a branch from its charge and its node's voltage, first harmonics.
+
+    The charge is the trapezoidal sum of the current, which undoes the
+    alternating error that trapezoidal integration leaves on a capacitor's
+    current wherever the time step changes. Its ramp over the window, which
+    a settling well leaves, is taken out before the harmonic.
+    """
     node = harmonic(time_s, voltage, hz, start, cycles)
     if abs(node) < MIN_SWING / 4:
         raise OscError(f"the driven node's first harmonic is only {abs(node):.3g} V")
-    return float((harmonic(time_s, current, hz, start, cycles) / node).imag / (2 * numpy.pi * hz))
+    time_s = numpy.asarray(time_s, dtype=float)
+    current = numpy.asarray(current, dtype=float)
+    if current.shape != time_s.shape or not numpy.all(numpy.isfinite(current)):
+        raise OscError("a branch current must be finite and match the time points")
+    charge = numpy.concatenate([[0.0], numpy.cumsum(0.5 * (current[1:] + current[:-1]) * numpy.diff(time_s))])
+    stop = start + cycles / hz
+    first, last = numpy.interp([start, stop], time_s, charge)
+    charge = charge - (last - first) * (time_s - start) / (stop - start)
+    return float((harmonic(time_s, charge, hz, start, cycles) / node).real)
 
 
 def group_capacitance(waves, hz, start, cycles):

@@ -290,6 +290,32 @@ def test_group_capacitance_known_unequal_groups():
         assert found[group] == pytest.approx(sizes[group], rel=2e-3)
 
 
+def test_capacitance_undoes_trapezoidal_ringing():
+    hz, size = 3.2e9, 12e-15
+    time = numpy.cumsum(numpy.concatenate([[0.0], numpy.tile([4e-12, 11e-12, 7e-12], 400)]))
+    voltage = 0.7 + 0.3 * numpy.sin(2 * numpy.pi * hz * time)
+
+    # a trapezoidal capacitor's current, started 1 mA off, rings from point to point
+    current = numpy.zeros_like(time)
+    current[0] = 1e-3
+    for index in range(1, len(time)):
+        step = time[index] - time[index - 1]
+        current[index] = 2 * size / step * (voltage[index] - voltage[index - 1]) - current[index - 1]
+    assert osc.capacitance(time, current, voltage, hz, 5e-9, 9) == pytest.approx(size, rel=1e-3)
+    from_current = (osc.harmonic(time, current, hz, 5e-9, 9) / osc.harmonic(time, voltage, hz, 5e-9, 9)).imag
+    assert abs(from_current / (2 * numpy.pi * hz) / size - 1) > 3e-3
+
+
+def test_capacitance_rejects_a_garbled_current():
+    waves = driven_waves()
+    current = waves["i:xdco.xsfl0p"].copy()
+    current[100] = numpy.nan
+    with pytest.raises(osc.OscError):
+        osc.capacitance(waves["time"], current, waves["outp"], 3.2e9, 5e-9, 9)
+    with pytest.raises(osc.OscError):
+        osc.capacitance(waves["time"], current[:-1], waves["outp"], 3.2e9, 5e-9, 9)
+
+
 def test_group_capacitance_of_a_reversed_current_is_negative():
     found = osc.group_capacitance(driven_waves(swap=True), 3.2e9, 5e-9, 9)
     assert all(value < 0 for value in found.values())
