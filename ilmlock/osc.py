@@ -215,13 +215,52 @@ def table_error(table_row, direct_hz, checks):
 # ------------------------------------------------------------------------------
 # Frequency and margins of one run
 # ------------------------------------------------------------------------------
-def tank_frequency(time_s, outp, outn, start, stop):
-    """Frequency from a straight-line fit of the differential rising zero crossings."""
+def rising_edges(time_s, wave):
+    """Rising zero crossings, each a root of the cubic through two samples either side.
+
+    A crossing next to either end of the record falls back to the straight
+    line between its two samples.
+    """
+    time_s = numpy.asarray(time_s, dtype=float)
+    wave = numpy.asarray(wave, dtype=float)
+    edges = measure.crossings(time_s, wave, 0.0)
+    index = numpy.nonzero((wave[:-1] <= 0) & (wave[1:] > 0))[0]
+    inner = (index >= 1) & (index + 2 < len(wave))
+    if len(index) != len(edges) or not numpy.any(inner):
+        return edges
+    chosen = index[inner]
+
+    # Newton steps on the Lagrange cubic, from the straight-line crossing
+    nodes = numpy.stack([time_s[chosen + shift] for shift in (-1, 0, 1, 2)]) - time_s[chosen]
+    values = numpy.stack([wave[chosen + shift] for shift in (-1, 0, 1, 2)])
+    guess = edges[inner] - time_s[chosen]
+    for _ in range(4):
+        value = numpy.zeros_like(guess)
+        slope = numpy.zeros_like(guess)
+        for j in range(4):
+            others = [k for k in range(4) if k != j]
+            scale = values[j] / numpy.prod([nodes[j] - nodes[k] for k in others], axis=0)
+            factors = [guess - nodes[k] for k in others]
+            value += scale * factors[0] * factors[1] * factors[2]
+            slope += scale * (factors[1] * factors[2] + factors[0] * factors[2] + factors[0] * factors[1])
+        guess = numpy.clip(guess - value / slope, 0.0, nodes[2])
+    edges = edges.copy()
+    edges[inner] = time_s[chosen] + guess
+    return edges
+
+
+def tank_frequency(time_s, outp, outn, start, stop, cubic=False):
+    """Frequency from a straight-line fit of the differential rising zero crossings.
+
+    cubic takes each crossing from a cubic through four samples, whose
+    error at 50 samples a cycle scatters a 4 ns window's frequency about a
+    third as much as the straight line between two.
+    """
     swing = numpy.asarray(outp) - numpy.asarray(outn)
     inside = (numpy.asarray(time_s) >= start) & (numpy.asarray(time_s) <= stop)
     if not numpy.any(inside) or numpy.max(numpy.abs(swing[inside])) < MIN_SWING:
         raise OscError(f"the tank does not oscillate between {start} and {stop} s")
-    edges = measure.crossings(time_s, swing, 0.0)
+    edges = rising_edges(time_s, swing) if cubic else measure.crossings(time_s, swing, 0.0)
     edges = edges[(edges >= start) & (edges <= stop)]
     if len(edges) < 8:
         raise OscError(f"only {len(edges)} tank cycles between {start} and {stop} s")
@@ -292,17 +331,22 @@ def group_levels(coarse, group, fg):
     return levels
 
 
-def blocks(vdd, asleep=False):
-    """Bias, DCO, coil and clock buffer with their loads, supply through vsupply; asleep turns the tail off."""
+def blocks(vdd, asleep=False, tank=True):
+    """Bias, DCO, coil and clock buffer with their loads, supply through vsupply.
+
+    asleep turns the tail off. Without tank the coil, the clock buffer and
+    its loads are left out, for runs whose tank nodes a source holds.
+    """
     tie = "sleep sleep_low" if asleep else "sleep_high sleep"
+    load = ["xcoil outp outn 0 coil",
+            "xckbuf vdd 0 outp outn ck ckb ckbuf",
+            f"cdivp ck 0 {CLOCK_LOAD}",
+            f"cdivn ckb 0 {CLOCK_LOAD}"] if tank else []
     return [f'.include "{SC_HD}"', "vsupply vdd 0 {vdd}", "vlines vlogic 0 {vdd}", "",
             "* blocks",
             "xbias vdd 0 vbp vbpc vbn flo fhi fg3 fg2 fg1 fg0 bias",
             "xdco vdd 0 outp outn vbp vbpc flo fhi sleep " + " ".join(COARSE_LINES + FINE_LINES) + " dco",
-            "xcoil outp outn 0 coil",
-            "xckbuf vdd 0 outp outn ck ckb ckbuf",
-            f"cdivp ck 0 {CLOCK_LOAD}",
-            f"cdivn ckb 0 {CLOCK_LOAD}",
+            *load,
             f"xsleep 0 0 vlogic vlogic {tie} sky130_fd_sc_hd__conb_1", ""]
 
 
@@ -400,9 +444,11 @@ def bank_stress(waves, window, vdd):
 # ------------------------------------------------------------------------------
 # Group capacitance from driven runs
 # ------------------------------------------------------------------------------
-# A group's capacitance per side is the first harmonic of the current in its
-# tank-side MIM over the first harmonic of that tank node, both over whole
-# cycles. Capacitance adds, so a group's weight in 1/f^2 is the tank's
+# A group's capacitance per side is the first harmonic of the charge through
+# its tank-side MIM over the first harmonic of that tank node, both over
+# whole cycles. Read from the current itself, an off run's fine bank moved
+# by 0.4% with the transient's step control, and from the charge by under
+# 0.01%. Capacitance adds, so a group's weight in 1/f^2 is the tank's
 # constant times its on-minus-off capacitance, averaged over both sides.
 # A coarse bit's weak tie runs beside its MIM and its current is left out.
 # The anchors span coarse bits alone, so the tank constant takes up a share
@@ -445,11 +491,25 @@ def whole_cycles(hz, start, stop):
 
 
 def capacitance(time_s, current, voltage, hz, start, cycles):
-    """Capacitance of a branch from its current and its node's voltage, first harmonics."""
+    """Capacitance of a branch from its charge and its node's voltage, first harmonics.
+
+    The charge is the trapezoidal sum of the current, which undoes the
+    alternating error that trapezoidal integration leaves on a capacitor's
+    current wherever the time step changes. Its ramp over the window, which
+    a settling well leaves, is taken out before the harmonic.
+    """
     node = harmonic(time_s, voltage, hz, start, cycles)
     if abs(node) < MIN_SWING / 4:
         raise OscError(f"the driven node's first harmonic is only {abs(node):.3g} V")
-    return float((harmonic(time_s, current, hz, start, cycles) / node).imag / (2 * numpy.pi * hz))
+    time_s = numpy.asarray(time_s, dtype=float)
+    current = numpy.asarray(current, dtype=float)
+    if current.shape != time_s.shape or not numpy.all(numpy.isfinite(current)):
+        raise OscError("a branch current must be finite and match the time points")
+    charge = numpy.concatenate([[0.0], numpy.cumsum(0.5 * (current[1:] + current[:-1]) * numpy.diff(time_s))])
+    stop = start + cycles / hz
+    first, last = numpy.interp([start, stop], time_s, charge)
+    charge = charge - (last - first) * (time_s - start) / (stop - start)
+    return float((harmonic(time_s, charge, hz, start, cycles) / node).real)
 
 
 def group_capacitance(waves, hz, start, cycles):
@@ -524,25 +584,43 @@ def swing_shift(fine_f, stretched_f, offset, constant, coarse_added, fine_code, 
 # 100 MHz, so ANCHOR_DRIFT moves the constant by under 0.2% and no step by
 # a thousandth of an LSB. The group-edge check reads a step between two
 # runs, whose slow drift is alike, so the step itself must hold within
-# STEP_DRIFT from one window to the next. The checks run CHECK_RUN and read
-# CHECK_WINDOW, since at ff a 4 ns window reads the step with a scatter of
-# 15 kHz from window to window. The bottom of the banks takes
-# BOTTOM_RUN and a mismatch sample's anchor SHORT_RUN, since the first gives
-# a range end and the tail margin, and the second an offset that no step or
-# ratio depends on. A driven run holds the tank nodes on the anchor's first
-# three harmonics and reads each group over its last DRIVEN_WINDOW. Its
-# step is four times the direct runs', which scales every capacitance alike
-# (the ratios of the group steps move by under 0.1% against a step of
-# 12.5 ps), and the anchors take that out with the tank constant.
+# STEP_DRIFT from one window to the next.
+#
+# From the plain operating point the tank's common mode falls 0.1 to 0.16 V
+# and the pair's source 0.1 to 0.18 V while the swing builds, which pulls
+# the tail's middle node down for tens of nanoseconds and the wells through
+# their MIMs. So only the top of the banks runs SETTLED_RUN from the plain
+# start. Every later direct run holds the tank's common mode and the pair's
+# source at an earlier run's window means in its operating point
+# (START_NODES), the band's anchor those of the top and the rest those of
+# the anchor. The anchor then runs ANCHOR_RUN, the checks CHECK_RUN with
+# CHECK_WINDOW, and the bottom of the banks BOTTOM_RUN, which gives a range
+# end and the tail margin. A mismatch sample's anchor runs SHORT_RUN from
+# the plain start, since it gives the drive's swing, within 0.6% of a 16 ns
+# run, and an offset that no step or ratio depends on. Crossings are read
+# from cubics, since at ff a 4 ns window read from straight lines scatters
+# the step by 15 kHz.
+#
+# A driven run holds the tank nodes on the anchor's first three harmonics
+# and reads each group over its last DRIVEN_WINDOW. The wells take about
+# 3 ns to settle from their operating point, so a window from 2 ns reads the
+# fine bank 1 to 1.5% low at ff and one from 3 ns within 0.5% of a 12 ns
+# run. The drive holds the tank nodes, so the coil and the clock buffer
+# carry no group current and stay out. Its step is four times the direct runs',
+# which scales every capacitance alike (the ratios of the group steps move
+# by under 0.1% against a step of 12.5 ps), and the anchors take that out
+# with the tank constant.
+START_NODES = ["outp", "outn", "xdco.ptop"]
 SETTLED_RUN = 16e-9
-CHECK_RUN = 24e-9
-CHECK_WINDOW = 8e-9
-SHORT_RUN = 12e-9
-BOTTOM_RUN = 10e-9
+ANCHOR_RUN = 14e-9
+CHECK_RUN = 12e-9
+CHECK_WINDOW = 4e-9
+SHORT_RUN = 8e-9
+BOTTOM_RUN = 8e-9
 SETTLED_WINDOW = 4e-9
 ANCHOR_DRIFT = 0.2e6
 STEP_DRIFT = 0.01e6
-DRIVEN_RUN = 8e-9
+DRIVEN_RUN = 6e-9
 DRIVEN_WINDOW = 3e-9
 DRIVEN_STEP = 25e-12
 STRETCH = 1.1
@@ -610,11 +688,18 @@ def run_started(tag, build, folder):
                 raise
 
 
-def direct_deck(levels, vdd, high_v, stop, extras=False, card=".ic", inner=".nodeset"):
-    """Self-oscillating run at fixed code levels, started from its operating point."""
+def direct_deck(levels, vdd, high_v, stop, extras=False, card=".ic", inner=".nodeset", start=None):
+    """Self-oscillating run at fixed code levels, started from its operating point.
+
+    start maps tank and tail nodes to the levels at which the operating
+    point holds them, from an earlier run's last window.
+    """
     lines = [".options method=trap noopiter klu", *blocks(vdd), *fixed_lines(levels, vdd), "",
              f"ikick outn outp pwl(0 0 20p {KICK} 70p {KICK} 90p 0)", well_start("xdco.", vdd, levels, high_v,
-                                                                                 card, inner), ""]
+                                                                                 card, inner)]
+    if start:
+        lines.append(".ic " + " ".join(f"v({node})={start[node]:.6g}" for node in START_NODES))
+    lines.append("")
     saved = " ".join(f"v({node})" for node in (SAVED_NODES if extras else ["outp", "outn"]))
     if extras:
         saved += " i(vsupply) " + " ".join(f"@m.{device}.{PFET}[vdsat]" for device, _, _ in TAIL.values())
@@ -624,30 +709,47 @@ def direct_deck(levels, vdd, high_v, stop, extras=False, card=".ic", inner=".nod
     return "\n".join(lines)
 
 
-def settled(folder, tag, levels, high_v, extras=False, run=SETTLED_RUN, window=SETTLED_WINDOW):
+def settled(folder, tag, levels, high_v, extras=False, run=SETTLED_RUN, window=SETTLED_WINDOW, start=None):
     """Frequency of a code over the last window of a run from its own operating point.
 
     Returns the frequency, its drift from the window before, the harmonics
     of both tank nodes and, with extras, the window's swing, supply, tail
-    and stress figures.
+    and stress figures and the start that it gives a later run. start is
+    such a start from an earlier run.
     """
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     names = SAVED if extras else ["outp", "outn"]
-    text = run_started(tag, lambda card, inner: direct_deck(levels, vdd, high_v, run, extras, card, inner), Path(folder) / tag)
+    text = run_started(tag, lambda card, inner: direct_deck(levels, vdd, high_v, run, extras, card, inner, start),
+                       Path(folder) / tag)
     seconds = ngspice.cpu_seconds(text)[0]
     waves = ngspice.read_wrdata(Path(folder) / tag / "waves.txt", names)
-    start = run - window
-    last = tank_frequency(waves["time"], waves["outp"], waves["outn"], start, run)
-    before = tank_frequency(waves["time"], waves["outp"], waves["outn"], start - window, start)
-    cycles = whole_cycles(last, start, run)
+    first = run - window
+    last = tank_frequency(waves["time"], waves["outp"], waves["outn"], first, run, cubic=True)
+    before = tank_frequency(waves["time"], waves["outp"], waves["outn"], first - window, first, cubic=True)
+    cycles = whole_cycles(last, first, run)
     result = {"hz": last, "before_hz": before, "drift_hz": last - before,
-              "shape": {node: [harmonic(waves["time"], waves[node], last, start, cycles, order)
+              "shape": {node: [harmonic(waves["time"], waves[node], last, first, cycles, order)
                                for order in range(HARMONICS + 1)] for node in ("outp", "outn")}}
     if extras:
-        window = (waves["time"] >= start) & (waves["time"] <= run)
-        result.update(measure_window(waves, window, start, run, vdd))
+        inside = (waves["time"] >= first) & (waves["time"] <= run)
+        result.update(measure_window(waves, inside, first, run, vdd))
         result["hz"] = last
+        result["start"] = tank_start({node: harmonic(waves["time"], waves[node], last, first, cycles, 0).real
+                                      for node in ("outp", "outn", *START_NODES[2:])})
     return result, seconds
+
+
+def tank_start(means):
+    """Start of a later direct run from one run's window means of the tank and tail nodes.
+
+    Both tank nodes start at their common mode, so the operating point
+    carries no differential voltage across the coil.
+    """
+    needed = ["outp", "outn", *START_NODES[2:]]
+    if any(node not in means or not numpy.isfinite(means[node]) for node in needed):
+        raise OscError(f"a tank start needs finite means of {', '.join(needed)}")
+    common = 0.5 * (means["outp"] + means["outn"])
+    return {"outp": common, "outn": common, **{node: float(means[node]) for node in START_NODES[2:]}}
 
 
 def held(runs, limit, name):
@@ -679,7 +781,7 @@ def drive_lines(shape, hz, scale):
 
 def driven_deck(levels, vdd, high_v, shape, hz, scale, card=".ic", inner=".nodeset"):
     """Tank driven at the anchor's swing and frequency, with every group's MIM current saved."""
-    lines = [".options method=trap noopiter klu", *blocks(vdd), *fixed_lines(levels, vdd), "",
+    lines = [".options method=trap noopiter klu", *blocks(vdd, tank=False), *fixed_lines(levels, vdd), "",
              *drive_lines(shape, hz, scale), well_start("xdco.", vdd, levels, high_v, card, inner), ""]
     saved = "v(outp) v(outn) " + " ".join(f"@c.{device}.c1[i]" for pairs in GROUP_MIMS.values()
                                              for device, _ in pairs)
@@ -710,48 +812,57 @@ AC_STOP = 4.0e9
 AC_POINTS = 161
 
 
-def ac_deck(levels, vdd, asleep):
-    """Operating point and differential admittance sweep at fixed code levels."""
-    lines = [".options noopiter klu", *blocks(vdd, asleep), "* code lines through kit inverters"]
-    for line in COARSE_LINES + FINE_LINES + GAIN_LINES:
-        lines += [f"v{line} in_{line} 0 {(1 - levels[line]) * vdd:g}",
-                  f"x{line} in_{line} 0 0 vlogic vlogic {line} sky130_fd_sc_hd__inv_1",
-                  f"cw_{line} {line} 0 {LINE_WIRE}"]
-    lines += ["", "iprobe outn outp dc 0 ac 1", well_nodesets("xdco.", vdd), ""]
+def ac_deck(cases, vdd, asleep):
+    """Differential admittance sweep at each of some fixed code levels, in one run.
 
-    gm = " ".join(f"@m.xdco.{device}.{model}[gm]" for device, model in PAIR.items())
-    gds = " ".join(f"@m.xdco.{device}.{model}[gds]" for device, model in PAIR.items())
-    bank = []
-    for group in FINE_LINES:
-        bank.append(f"@c.xdco.xs{group}p.c1[capacitance]*(1-v(xdco.m{group}p)/v(outp))")
-    lines += [".control", "set num_threads=1", "op",
-              f"let gm_sum = {' + '.join(gm.split())}",
-              f"let gds_sum = {' + '.join(gds.split())}",
-              "print gm_sum gds_sum",
-              f"ac lin {AC_POINTS} {AC_START:g} {AC_STOP:g}",
-              "let y = 1 / (v(outp) - v(outn))",
-              "let fixed = 0",
-              *[f"let fixed = fixed + real({term})" for term in bank],
-              "wrdata ac.txt real(y) imag(y) fixed",
-              "rusage all", ".endc"]
+    Each later case alters the code lines that change, and each sweep takes
+    its own operating point, from which the pair's gm and gds are printed.
+    """
+    lines = [".options noopiter klu", *blocks(vdd, asleep), *fixed_lines(cases[0], vdd),
+             "", "iprobe outn outp dc 0 ac 1", well_nodesets("xdco.", vdd), ""]
+
+    gm = " + ".join(f"@m.xdco.{device}.{model}[gm]" for device, model in PAIR.items())
+    gds = " + ".join(f"@m.xdco.{device}.{model}[gds]" for device, model in PAIR.items())
+    bank = [f"@c.xdco.xs{group}p.c1[capacitance]*(1-v(xdco.m{group}p)/v(outp))" for group in FINE_LINES]
+    lines += [".control", "set num_threads=1"]
+    for index, levels in enumerate(cases):
+        if index:
+            lines += [f"alter @v{line}[dc] = {(1 - levels[line]) * vdd:g}"
+                      for line in COARSE_LINES + FINE_LINES + GAIN_LINES if levels[line] != cases[index - 1][line]]
+        lines += [f"ac lin {AC_POINTS} {AC_START:g} {AC_STOP:g}",
+                  f"let gm_sum_{index} = {gm}",
+                  f"let gds_sum_{index} = {gds}",
+                  f"print gm_sum_{index} gds_sum_{index}",
+                  "let y = 1 / (v(outp) - v(outn))",
+                  "let fixed = 0",
+                  *[f"let fixed = fixed + real({term})" for term in bank],
+                  f"wrdata ac_{index}.txt real(y) imag(y) fixed"]
+    lines += ["rusage all", ".endc"]
     return "\n".join(lines)
 
 
-def small_signal(levels, folder, tag, asleep=False):
-    """gm and gds sums of the pair, the admittance sweep and the fine bank's fixed capacitance.
+def small_signals(cases, folder, tag, asleep=False):
+    """gm and gds sums of the pair, the admittance sweep and the fine bank's fixed capacitance of each case.
 
-    With asleep the tail is off, so the sweep shows the tank's own loss.
+    cases lists code levels, all run in one deck. With asleep the tail is
+    off, so the sweeps show the tank's own loss.
     """
+    if not cases:
+        raise OscError(f"{tag}: no code levels to sweep")
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     folder = Path(folder) / tag
-    text = ngspice.run(tag, ac_deck(levels, vdd, asleep), folder=folder, minutes=10)
+    text = ngspice.run(tag, ac_deck(cases, vdd, asleep), folder=folder, minutes=10)
     seconds, _ = ngspice.cpu_seconds(text)
     found = ngspice.measures(text)
-    if not asleep and ("gm_sum" not in found or "gds_sum" not in found):
-        raise OscError(f"{tag}: the operating point printed no gm or gds of the pair")
-    data = ngspice.read_wrdata(folder / "ac.txt", ["real", "imag", "fixed"])
-    return {"gm_sum": found.get("gm_sum"), "gds_sum": found.get("gds_sum"), "hz": data["time"],
-            "admittance": data["real"] + 1j * data["imag"], "fixed_f": data["fixed"]}, seconds
+    results = []
+    for index in range(len(cases)):
+        gm_sum, gds_sum = found.get(f"gm_sum_{index}"), found.get(f"gds_sum_{index}")
+        if not asleep and (gm_sum is None or gds_sum is None):
+            raise OscError(f"{tag}: the operating point of case {index} printed no gm or gds of the pair")
+        data = ngspice.read_wrdata(folder / f"ac_{index}.txt", ["real", "imag", "fixed"])
+        results.append({"gm_sum": gm_sum, "gds_sum": gds_sum, "hz": data["time"],
+                        "admittance": data["real"] + 1j * data["imag"], "fixed_f": data["fixed"]})
+    return results, seconds
 
 
 # ------------------------------------------------------------------------------
@@ -802,10 +913,12 @@ def bank_runs(folder, cpu, ends=True):
 
     high_v = keep(high_levels(folder), "osc_fhi")
     resonances = {}
+    ends_codes = (0, COARSE_CODES - 1)
     for asleep in (False,) if ends else (False, True):
-        for coarse in (0, COARSE_CODES - 1):
-            tag = f"osc_resonance_{coarse}" + ("_asleep" if asleep else "")
-            sweep = keep(small_signal(code_levels(coarse, 0, FG_HIGH), folder, tag, asleep), tag)
+        tag = "osc_resonance" + ("_asleep" if asleep else "")
+        sweeps = keep(small_signals([code_levels(coarse, 0, FG_HIGH) for coarse in ends_codes], folder, tag, asleep),
+                      tag)
+        for coarse, sweep in zip(ends_codes, sweeps):
             resonances[coarse, asleep] = resonance(sweep["hz"], sweep["admittance"])[0]
     inverse_ac = resonances[COARSE_CODES - 1, False] ** -2.0 - resonances[0, False] ** -2.0
 
@@ -820,8 +933,9 @@ def bank_runs(folder, cpu, ends=True):
     else:
         band = guess_band(resonances[0, False], resonances[COARSE_CODES - 1, False])
 
-    run = SETTLED_RUN if ends else SHORT_RUN
-    anchor = keep(settled(folder, "osc_anchor", code_levels(band, 0, FG_HIGH), None, True, run), "osc_anchor")
+    run = ANCHOR_RUN if ends else SHORT_RUN
+    anchor = keep(settled(folder, "osc_anchor", code_levels(band, 0, FG_HIGH), None, True, run,
+                          start=top["start"] if ends else None), "osc_anchor")
     shape, hz = anchor["shape"], anchor["hz"]
     off = keep(driven(folder, "osc_off", code_levels(0, 0, FG_HIGH), None, shape, hz), "osc_off")
     on = {fg: keep(driven(folder, f"osc_on_{fg}", code_levels(COARSE_CODES - 1, FINE_CODES - 1, fg), high_v[fg],
@@ -915,12 +1029,12 @@ def bench(folder, table_only=False):
     # settled direct runs: the bottom of the banks and the group-edge checks
     high_v = runs["high_v"][fg]
     bottom = keep(settled(folder, "osc_bottom", code_levels(COARSE_CODES - 1, FINE_CODES - 1, fg), high_v,
-                          True, BOTTOM_RUN), "osc_bottom")
+                          True, BOTTOM_RUN, start=anchor["start"]), "osc_bottom")
     direct = {}
     for code in sorted({code for pair in CHECKS for code in pair}):
         tag = f"osc_check_{code}"
         direct[code] = keep(settled(folder, tag, code_levels(band, code, fg), high_v, extras=code == 64,
-                                    run=CHECK_RUN, window=CHECK_WINDOW), tag)
+                                    run=CHECK_RUN, window=CHECK_WINDOW, start=anchor["start"]), tag)
     drifts = {pair: step_drift(direct[pair[0]], direct[pair[1]]) for pair in CHECKS}
     held([{"drift_hz": value} for value in drifts.values()], STEP_DRIFT, "a group-edge step")
 
@@ -939,15 +1053,12 @@ def bench(folder, table_only=False):
     # its operating point, the tank's loss from a sweep with the tail off.
     # The tank's Q and the fine bank's fixed capacitance on the searched band
     # at fine 0, tail off.
-    def small(levels, tag, asleep):
-        return keep(small_signal(levels, folder, tag, asleep), tag)
-
-    lowest = small(code_levels(COARSE_CODES - 1, 127, fg), "osc_startup", False)
-    _, loss_low, _ = resonance(*[small(code_levels(COARSE_CODES - 1, 127, fg), "osc_tank_low", True)[key]
-                                 for key in ("hz", "admittance")])
+    lowest = keep(small_signals([code_levels(COARSE_CODES - 1, 127, fg)], folder, "osc_startup"), "osc_startup")[0]
+    tank_low, middle = keep(small_signals([code_levels(COARSE_CODES - 1, 127, fg), code_levels(band, 0, fg)], folder,
+                                          "osc_tank", True), "osc_tank")
+    _, loss_low, _ = resonance(tank_low["hz"], tank_low["admittance"])
     startup = startup_margin(loss_low - lowest["gm_sum"] / 2 + lowest["gds_sum"] / 2, lowest["gm_sum"],
                              lowest["gds_sum"])
-    middle = small(code_levels(band, 0, fg), "osc_tank", True)
     f_tank, loss, differential_f = resonance(middle["hz"], middle["admittance"])
     fixed_f = float(numpy.interp(f_tank, middle["hz"], middle["fixed_f"]))
 

@@ -304,6 +304,32 @@ def test_group_capacitance_known_unequal_groups():
         assert found[group] == pytest.approx(sizes[group], rel=2e-3)
 
 
+def test_capacitance_undoes_trapezoidal_ringing():
+    hz, size = 3.2e9, 12e-15
+    time = numpy.cumsum(numpy.concatenate([[0.0], numpy.tile([4e-12, 11e-12, 7e-12], 400)]))
+    voltage = 0.7 + 0.3 * numpy.sin(2 * numpy.pi * hz * time)
+
+    # a trapezoidal capacitor's current, started 1 mA off, rings from point to point
+    current = numpy.zeros_like(time)
+    current[0] = 1e-3
+    for index in range(1, len(time)):
+        step = time[index] - time[index - 1]
+        current[index] = 2 * size / step * (voltage[index] - voltage[index - 1]) - current[index - 1]
+    assert osc.capacitance(time, current, voltage, hz, 5e-9, 9) == pytest.approx(size, rel=1e-3)
+    from_current = (osc.harmonic(time, current, hz, 5e-9, 9) / osc.harmonic(time, voltage, hz, 5e-9, 9)).imag
+    assert abs(from_current / (2 * numpy.pi * hz) / size - 1) > 3e-3
+
+
+def test_capacitance_rejects_a_garbled_current():
+    waves = driven_waves()
+    current = waves["i:xdco.xsfl0p"].copy()
+    current[100] = numpy.nan
+    with pytest.raises(osc.OscError):
+        osc.capacitance(waves["time"], current, waves["outp"], 3.2e9, 5e-9, 9)
+    with pytest.raises(osc.OscError):
+        osc.capacitance(waves["time"], current[:-1], waves["outp"], 3.2e9, 5e-9, 9)
+
+
 def test_group_capacitance_of_a_reversed_current_is_negative():
     found = osc.group_capacitance(driven_waves(swap=True), 3.2e9, 5e-9, 9)
     assert all(value < 0 for value in found.values())
@@ -383,6 +409,45 @@ def test_tank_frequency_swapped_sides_same_frequency():
     time = numpy.arange(0, 20e-9, 6.25e-12)
     wave = 0.4 * numpy.sin(2 * numpy.pi * 3.1e9 * time)
     assert osc.tank_frequency(time, -wave, wave, 5e-9, 20e-9) == pytest.approx(3.1e9, rel=1e-6)
+
+
+def distorted_tank(hz, step=6.25e-12, stop=20e-9):
+    """A tank wave with a third harmonic, on a grid that beats with its period."""
+    time = numpy.arange(0, stop, step)
+    wave = 0.5 * numpy.sin(2 * numpy.pi * hz * time + 0.4) + 0.05 * numpy.sin(6 * numpy.pi * hz * time + 1.0)
+    return time, wave
+
+
+def test_rising_edges_known_crossings():
+    hz = 3.2037e9
+    time = numpy.arange(0, 20e-9, 6.25e-12)
+    wave = 0.5 * numpy.sin(2 * numpy.pi * hz * time + 0.4)
+    exact = (2 * numpy.pi - 0.4) / (2 * numpy.pi * hz) + numpy.arange(60) / hz
+    cubic = osc.rising_edges(time, wave)[:60]
+    linear = osc.measure.crossings(time, wave, 0.0)[:60]
+    assert numpy.max(numpy.abs(cubic - exact)) < 1e-16 < numpy.max(numpy.abs(linear - exact))
+
+
+def test_rising_edges_keep_the_straight_line_at_the_ends():
+    time = numpy.array([0.0, 1.0, 2.0])
+    wave = numpy.array([-1.0, 1.0, 2.0])
+    assert osc.rising_edges(time, wave) == pytest.approx([0.5])
+
+
+def test_rising_edges_reject_a_garbled_wave():
+    time = numpy.arange(0, 1e-9, 1e-11)
+    wave = numpy.sin(2 * numpy.pi * 3e9 * time)
+    wave[40] = numpy.nan
+    with pytest.raises(osc.measure.MeasureError):
+        osc.rising_edges(time, wave)
+
+
+def test_tank_frequency_from_cubics_beats_the_straight_line():
+    hz = 3.2037e9
+    time, wave = distorted_tank(hz)
+    errors = {cubic: abs(osc.tank_frequency(time, wave / 2, -wave / 2, 12e-9, 16e-9, cubic) / hz - 1)
+              for cubic in (False, True)}
+    assert errors[True] < 3e-7 and errors[False] > 10 * errors[True]
 
 
 def test_tank_frequency_rejects_a_dead_tank():
@@ -533,6 +598,85 @@ def test_well_start_needs_the_high_level_for_an_on_group():
     with pytest.raises(osc.OscError):
         osc.well_start("xdco.", 1.71, inner=".option")
     assert osc.well_start("xdco.", 1.71, osc.code_levels(0, 0, 9)).count("=1.71") == 132
+
+
+# ------------------------------------------------------------------------------
+# Run starts and decks
+# ------------------------------------------------------------------------------
+def test_tank_start_holds_both_sides_at_the_common_mode():
+    start = osc.tank_start({"outp": 0.55, "outn": 0.53, "xdco.ptop": 1.08, "xdco.tmid": 1.46})
+    assert start == pytest.approx({"outp": 0.54, "outn": 0.54, "xdco.ptop": 1.08})
+
+
+@pytest.mark.parametrize("damage", ["missing", "nan"])
+def test_tank_start_rejects_garbled_means(damage):
+    means = {"outp": 0.55, "outn": 0.53, "xdco.ptop": 1.08}
+    if damage == "missing":
+        del means["outn"]
+    else:
+        means["xdco.ptop"] = numpy.nan
+    with pytest.raises(osc.OscError):
+        osc.tank_start(means)
+
+
+def test_direct_deck_holds_the_start_in_its_operating_point():
+    levels = osc.code_levels(7, 63, 8)
+    start = {"outp": 0.54, "outn": 0.54, "xdco.ptop": 1.079}
+    plain = osc.direct_deck(levels, 1.71, 1.59, 12e-9)
+    held = osc.direct_deck(levels, 1.71, 1.59, 12e-9, start=start)
+    line = [text for text in held.splitlines() if text.startswith(".ic v(outp)")]
+    assert line == [".ic v(outp)=0.54 v(outn)=0.54 v(xdco.ptop)=1.079"]
+    assert "v(outp)=" not in plain and "xcoil" in held and "xckbuf" in held
+
+
+def test_driven_deck_leaves_out_the_tank_load():
+    hz = 3.2e9
+    shape = {node: [0.54, 0.3j, 0.01, 0.002] for node in ("outp", "outn")}
+    text = osc.driven_deck(osc.code_levels(0, 0, 12), 1.71, 1.59, shape, hz, 1.0)
+    assert "xdco " in text and "xbias " in text and "vdriveoutp_1" in text
+    assert "xcoil" not in text and "xckbuf" not in text and "cdivp" not in text
+    assert f"tran 1p {osc.DRIVEN_RUN * 1e9:.4f}n" in text
+
+
+def test_ac_deck_alters_only_the_lines_that_change():
+    cases = [osc.code_levels(0, 0, 12), osc.code_levels(31, 0, 12)]
+    text = osc.ac_deck(cases, 1.71, False)
+    alters = [line for line in text.splitlines() if line.startswith("alter ")]
+    assert alters == [f"alter @vc{bit}[dc] = 0" for bit in range(4, -1, -1)]
+    assert text.count("ac lin ") == 2 and "wrdata ac_0.txt" in text and "wrdata ac_1.txt" in text
+    assert "print gm_sum_1 gds_sum_1" in text and "\nop\n" not in text
+    single = osc.ac_deck(cases[:1], 1.71, True)
+    assert "alter " not in single and single.count("ac lin ") == 1
+
+
+def sweep_log(folder, prints, cases=2):
+    for index in range(cases):
+        hz = numpy.linspace(2.4e9, 4.0e9, 5)
+        rows = [f"{f:.6e} {0.01 * (index + 1):.6e} {f:.6e} {f * 1e-12 - 3:.6e} {f:.6e} 1e-15" for f in hz]
+        (folder / f"ac_{index}.txt").write_text("\n".join(rows) + "\n")
+    return "\n".join(prints) + f"\nAccepted timepoints = 0\n{osc.ngspice.CPU_LINE} = 2.5\n"
+
+
+def test_small_signals_read_each_case(monkeypatch, tmp_path):
+    prints = ["gm_sum_0 = 4.0e-02", "gds_sum_0 = 3.0e-03", "gm_sum_1 = 5.0e-02", "gds_sum_1 = 2.0e-03"]
+    monkeypatch.setattr(osc.ngspice, "run", lambda tag, body, folder, minutes: sweep_log(folder, prints))
+    cases = [osc.code_levels(0, 0, 12), osc.code_levels(31, 0, 12)]
+    (tmp_path / "osc_resonance").mkdir()
+    results, seconds = osc.small_signals(cases, tmp_path, "osc_resonance")
+    assert seconds == 2.5 and [r["gm_sum"] for r in results] == [0.04, 0.05]
+    assert [r["gds_sum"] for r in results] == [0.003, 0.002]
+    assert results[1]["admittance"].real == pytest.approx([0.02] * 5)
+
+
+def test_small_signals_fail_without_a_case_gm(monkeypatch, tmp_path):
+    prints = ["gm_sum_0 = 4.0e-02", "gds_sum_0 = 3.0e-03"]
+    monkeypatch.setattr(osc.ngspice, "run", lambda tag, body, folder, minutes: sweep_log(folder, prints))
+    cases = [osc.code_levels(0, 0, 12), osc.code_levels(31, 0, 12)]
+    (tmp_path / "osc_resonance").mkdir()
+    with pytest.raises(osc.OscError):
+        osc.small_signals(cases, tmp_path, "osc_resonance")
+    with pytest.raises(osc.OscError):
+        osc.small_signals([], tmp_path, "osc_resonance")
 
 
 # ------------------------------------------------------------------------------
