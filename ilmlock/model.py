@@ -2,11 +2,12 @@
 # model.py: behavioural loop fitted to block runs, and the model bench
 # ==============================================================================
 
+import multiprocessing
 import os
 import resource
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
@@ -27,7 +28,7 @@ REF_EDGE   = 100e-12   # reference edges through 50 ohm
 FIRST_EDGE = 5e-9
 TARGET_HZ  = 3.2e9
 DIVIDE     = 32        # DCO cycles a feedback period
-WORKERS    = 1         # runs beside the DCO runs, two ngspice runs at once in all
+WORKERS    = 1         # process beside the DCO runs, two ngspice runs at once in all
 
 # Start timing of the logic with use_preset = 1, as in the loop bench: reset
 # rises half a cycle after RESET_EDGE, the restart is taken on RESTART_EDGE
@@ -40,35 +41,31 @@ STEP_EDGE    = RESTART_EDGE + 1
 FG_LOW  = osc.FG_LOW
 FG_HIGH = osc.FG_HIGH
 
-# DCO segments of the fit (seconds). The tank starts and its cascode gate
-# creeps to its level (a time constant near 12 ns) within START_SEGMENT, a
-# change of one band settles within COARSE_SEGMENT, and the change from band
-# 0 to band 31 within FULL_SEGMENT, since the tank swing creeps back over
-# about 5 ns at ss_125C_1v71. A swing of the whole fine bank settles within
-# FINE_SEGMENT, which fhi's follower sets as it sinks the wells' charge. The
-# local runs start on a partly filled bank within LOCAL_START and swing 16
-# codes within LOCAL_SEGMENT.
-START_SEGMENT  = 36e-9
-ZERO_SEGMENT   = 15e-9
-COARSE_SEGMENT = 14e-9
-FULL_SEGMENT   = 20e-9
-FINE_SEGMENT   = 42e-9
+# Fine settling run (seconds). The tank starts from the operating point of
+# the searched band at fine 0 and the chosen fg, and its swing and bias
+# settle within FINE_START, after which every fine line switches on. The
+# frequency then falls with a time constant of 4 to 6 ns and is read over
+# the last window once it moves by at most FINE_SHARE of the switch's step
+# from the window before. That put the time constant within 3% of its
+# reading 32 ns after the switch at each corner.
+FINE_START     = 8e-9
+FINE_AFTER     = 25e-9
+FINE_SHARE     = 0.02
+
+# The local runs start on a partly filled bank within LOCAL_START and swing
+# 16 codes within LOCAL_SEGMENT.
 LOCAL_START    = 24e-9
 LOCAL_SEGMENT  = 30e-9
 LOCAL_CODES    = 8
 
 # Each frequency is the last of two windows, read only when it differs from
-# the one before by at most its drift limit. A whole-bank reading sets the
-# span, 9 to 41 MHz over the corners and fg codes, so 0.1 MHz is at most
-# 1.1% of it. Band and coarse-step readings only choose the band and fg, so
-# 1% of a coarse step is close enough for them. The local runs set the LSB
+# the one before by at most its drift limit. The local runs set the LSB
 # from 16 codes. Windows of 3.5 ns read a settled tank with a scatter of
-# 0.05 to 0.1 MHz from window to window at tt and ss, so the span and local
-# readings take FINE_WINDOW.
+# 0.05 to 0.1 MHz from window to window at tt and ss, so readings held to
+# FINE_DRIFT or less take FINE_WINDOW.
 WINDOW       = 3.5e-9
 FINE_WINDOW  = 5e-9
 FINE_DRIFT   = 0.1e6
-COARSE_DRIFT = 0.2e6
 LOCAL_DRIFT  = 0.01e6
 
 # Lock criterion and figures
@@ -133,8 +130,9 @@ class Fit:
     """Parameters of the behavioural loop at one corner.
 
     Bank weights are in 1/GHz^2: 1/f^2 = base + base_slope fg + sum of the
-    coarse bits' weights + (unit + unit_slope fg) x fine units at high
-    capacitance."""
+    coarse bits' weights + (unit + unit_slope fg + unit_curve (fg - self.fg)^2)
+    x fine units at high capacitance. The curve term is zero at the fitted
+    fg, so a unit set there by unit - unit_slope fg alone still holds."""
     base:         float
     base_slope:   float
     weights:      list                          # c4..c0
@@ -154,13 +152,18 @@ class Fit:
     divider_hz:   float                         # highest frequency the divider divides, or None
     coarse_floor: int
     output_delay: float = 0.0                   # s, div16 output stage less the reference pin's own delay
+    unit_curve:   float = 0.0                   # 1/GHz^2 a unit per fg code squared, about the fitted fg
     checks:       dict = field(default_factory=dict)
+
+    def unit_at(self, fg):
+        """Weight of one fine unit at fg, 1/GHz^2."""
+        return self.unit + self.unit_slope * fg + self.unit_curve * (fg - self.fg) ** 2
 
     def inverse(self, coarse, fine, fg):
         units = osc.fine_units(int(fine))
         bits = [(int(coarse) >> bit) & 1 for bit in range(4, -1, -1)]
         return (self.base + self.base_slope * fg + float(numpy.dot(self.weights, bits))
-                + (self.unit + self.unit_slope * fg) * units)
+                + self.unit_at(fg) * units)
 
     def frequency(self, coarse, fine, fg):
         return 1e9 / numpy.sqrt(self.inverse(coarse, fine, fg))
@@ -178,6 +181,7 @@ class Fit:
         weights = " ".join(f"weight{4 - index}={value:.9e}" for index, value in enumerate(self.weights))
         return (f".model {name} ilmlock_dco base={self.base:.12e} base_slope={self.base_slope:.9e} "
                 f"{weights} unit={self.unit:.9e} unit_slope={self.unit_slope:.9e} "
+                f"unit_curve={self.unit_curve:.9e} curve_fg={self.fg} "
                 f"fine_tau={self.fine_tau:.4e} capture={self.capture:.4e} count={self.count} "
                 f"delay={self.delay if delay is None else delay:.4e} start_phase={start_phase:.6f}")
 
@@ -288,66 +292,6 @@ def local_lsb(low_hz, high_hz, low_units, high_units):
     return float((1e18 / high_hz ** 2 - 1e18 / low_hz ** 2) / (high_units - low_units))
 
 
-def dco_runs(folder):
-    """Band, fg and bank weights from three settled DCO runs."""
-
-    # Coarse code 0 and 31 at fine 0 and FG_HIGH, binary coarse weights
-    ends, _, _ = segment_run(folder, "fit_coarse",
-                             [("zero", (0, 0, FG_HIGH), ZERO_SEGMENT, COARSE_DRIFT),
-                              ("full", (31, 0, FG_HIGH), FULL_SEGMENT, COARSE_DRIFT)])
-    zero, full = ends["zero"][0], ends["full"][0]
-    coarse_unit = (full ** -2.0 - zero ** -2.0) / 31 * 1e18
-    band_hz = [(zero ** -2.0 * 1e18 + coarse_unit * code) ** -0.5 * 1e9 for code in range(32)]
-
-    # band nearest the target at mid fine, taking a span of one coarse step
-    mids = [(1 / hz ** 2 + 0.5 * coarse_unit * 1e-18) ** -0.5 for hz in band_hz]
-    band = int(numpy.argmin(numpy.abs(numpy.array(mids) - TARGET_HZ)))
-    band = min(band, 30)
-
-    # The band at each fg code in a run of its own, since the fine-gain level
-    # settles over tens of nanoseconds after an fg change.
-    high, _, _ = segment_run(folder, "fit_high",
-                             [("top", (band, 0, FG_HIGH), START_SEGMENT, FINE_DRIFT),
-                              ("next", (band + 1, 0, FG_HIGH), COARSE_SEGMENT, COARSE_DRIFT),
-                              ("bottom", (band, 127, FG_HIGH), FINE_SEGMENT, FINE_DRIFT)])
-    low, waves, starts = segment_run(folder, "fit_low",
-                                     [("top", (band, 0, FG_LOW), START_SEGMENT, FINE_DRIFT),
-                                      ("bottom", (band, 127, FG_LOW), FINE_SEGMENT, FINE_DRIFT)])
-
-    # Fine settling from the switch of every fine line at FG_LOW
-    switch = starts["bottom"]
-    tau, _, _ = settling_time(waves["time"], waves["outp"], waves["outn"], switch + 0.2e-9,
-                              switch - WINDOW, switch + FINE_SEGMENT)
-
-    hz = {name: values[0] for name, values in
-          (("top_low", low["top"]), ("bottom_low", low["bottom"]), ("top_high", high["top"]),
-           ("bottom_high", high["bottom"]), ("next", high["next"]))}
-    fg, step = fine_gain(hz["top_low"], hz["bottom_low"], hz["top_high"], hz["bottom_high"], hz["next"])
-
-    # Weights in 1/GHz^2, pinned to the searched band at both fg codes
-    inverse = {name: 1e18 / value ** 2 for name, value in hz.items()}
-    units = osc.fine_units(127)
-    unit_low = (inverse["bottom_low"] - inverse["top_low"]) / units
-    unit_high = (inverse["bottom_high"] - inverse["top_high"]) / units
-    unit_slope = (unit_high - unit_low) / (FG_HIGH - FG_LOW)
-    weights = [coarse_unit * 2 ** bit for bit in range(4, -1, -1)]
-    band_weight = coarse_unit * band
-    base_high = inverse["top_high"] - band_weight
-    base_low = inverse["top_low"] - band_weight
-    base_slope = (base_high - base_low) / (FG_HIGH - FG_LOW)
-
-    predicted_next = 1e9 / numpy.sqrt(inverse["top_high"] + coarse_unit)
-    drifts = [values[1] for run in (ends, high, low) for values in run.values()]
-    checks = {"next_band_error_ppm": (predicted_next / hz["next"] - 1) * 1e6,
-              "coarse_zero_hz": zero, "coarse_full_hz": full,
-              "span_low_hz": hz["top_low"] - hz["bottom_low"],
-              "span_high_hz": hz["top_high"] - hz["bottom_high"],
-              "largest_drift_hz": float(max(numpy.abs(drifts)))}
-    return dict(base=base_low - base_slope * FG_LOW, base_slope=base_slope, weights=weights,
-                unit=unit_low - unit_slope * FG_LOW, unit_slope=unit_slope, fine_tau=tau,
-                band=band, fg=fg, coarse_step=step, checks=checks)
-
-
 def local_fit(fitted, folder, codes):
     """Copy of fitted with the fine LSB and settling time measured at the settled codes.
 
@@ -394,6 +338,129 @@ def trim_base(fitted, codes, frequency):
     if trimmed.base <= 0:
         raise ModelError(f"a base trimmed to {frequency / 1e9:.4f} GHz is not positive")
     return trimmed
+
+
+# ------------------------------------------------------------------------------
+# Code table from the oscillator bench's method
+# ------------------------------------------------------------------------------
+GIGA_SQUARED = 1e18                          # 1/Hz^2 to 1/GHz^2
+CHECK_CODES  = (0, osc.FINE_CODES // 2, osc.FINE_CODES - 1)
+
+
+def check_bank(bank):
+    """The oscillator bench's band, fg, offset, group weights and coarse step, or ModelError."""
+    missing = {"band", "fg", "offset", "coarse", "fine", "step_hz"} - set(bank)
+    if missing:
+        raise ModelError(f"the oscillator table lacks {', '.join(sorted(missing))}")
+    band, fg = bank["band"], bank["fg"]
+    if not isinstance(band, (int, numpy.integer)) or not 0 <= band < osc.COARSE_CODES:
+        raise ModelError(f"band {band!r} is not a coarse code")
+    if not isinstance(fg, (int, numpy.integer)) or not 0 <= fg < 16:
+        raise ModelError(f"fg {fg!r} is not a fine-gain code")
+    needed = {FG_LOW, FG_HIGH, int(fg)}
+    if not needed <= set(bank["fine"]):
+        raise ModelError(f"the oscillator table holds fine weights at fg {sorted(bank['fine'])}, "
+                         f"not at {sorted(needed)}")
+    groups = [("coarse", bank["coarse"], osc.COARSE_LINES)] + \
+             [(f"fine at fg {code}", weights, osc.FINE_LINES) for code, weights in bank["fine"].items()]
+    for name, weights, lines in groups:
+        if set(weights) != set(lines):
+            raise ModelError(f"the {name} weights do not name every line of the bank")
+        if not all(numpy.isfinite(value) and value > 0 for value in weights.values()):
+            raise ModelError(f"every {name} weight must be positive and finite")
+    for name in ("offset", "step_hz"):
+        if not (numpy.isfinite(bank[name]) and bank[name] > 0):
+            raise ModelError(f"the oscillator table's {name} must be positive and finite, not {bank[name]}")
+
+
+def bank_frequency(bank, coarse, fine, fg):
+    """Frequency (Hz) of a code from the oscillator bench's own group weights."""
+    inverse = bank["offset"] + \
+        sum(bank["coarse"][line] for line, on in osc.coarse_lines(coarse).items() if on) + \
+        sum(bank["fine"][fg][line] for line, on in osc.fine_lines(fine).items() if on)
+    return float(inverse ** -0.5)
+
+
+def table_fit(bank):
+    """Fit's bank parameters from the oscillator bench's group weights.
+
+    Each coarse bit keeps its own weight. A fine unit is the whole fine
+    bank's weight over its 127 units at each fg measured, so fine 0 and
+    127 hold exactly, and the unit's law is the curve through those fg codes
+    (the line through two), exact at the chosen fg. The table's offset holds
+    at every fg, since fine 0 leaves every well at flo."""
+    check_bank(bank)
+    fg = int(bank["fg"])
+    codes = sorted(bank["fine"])
+    units = [sum(bank["fine"][code].values()) / osc.fine_units(osc.FINE_CODES - 1) * GIGA_SQUARED
+             for code in codes]
+    law = numpy.polyfit(numpy.subtract(codes, fg), units, min(2, len(codes) - 1))
+    curve, slope, at_fg = [0.0] * (3 - len(law)) + [float(value) for value in law]
+    return dict(base=bank["offset"] * GIGA_SQUARED, base_slope=0.0,
+                weights=[bank["coarse"][line] * GIGA_SQUARED for line in osc.COARSE_LINES],
+                unit=at_fg - slope * fg, unit_slope=slope, unit_curve=curve,
+                band=int(bank["band"]), fg=fg, coarse_step=float(bank["step_hz"]))
+
+
+def table_error(fitted, bank, codes=CHECK_CODES):
+    """Largest difference (Hz) of the fitted table from the oscillator bench's on the band at its fg."""
+    return max(abs(fitted.frequency(fitted.band, code, fitted.fg) -
+                   bank_frequency(bank, fitted.band, code, fitted.fg)) for code in codes)
+
+
+def check_rule(fitted):
+    """The fitted table must give its own fg and coarse step by the fine_cal rule on its band."""
+    band = fitted.band
+    last = band == osc.COARSE_CODES - 1
+    other = band - 1 if last else band + 1
+    fg, step = fine_gain(fitted.frequency(band, 0, FG_LOW), fitted.frequency(band, 127, FG_LOW),
+                         fitted.frequency(band, 0, FG_HIGH), fitted.frequency(band, 127, FG_HIGH),
+                         fitted.frequency(other, 0, FG_HIGH), last_band=last)
+    if fg != fitted.fg or abs(step - fitted.coarse_step) > 1e3:
+        raise ModelError(f"the fitted table gives fg {fg} and a coarse step of {step / 1e6:.4f} MHz, "
+                         f"the oscillator table fg {fitted.fg} and {fitted.coarse_step / 1e6:.4f} MHz")
+
+
+# ------------------------------------------------------------------------------
+# Fine settling run
+# ------------------------------------------------------------------------------
+def fine_deck(band, fg, vdd, card=".ic", inner=".nodeset"):
+    """Direct run from the operating point of band at fine 0 and fg, every fine line on at FINE_START."""
+    before = osc.code_levels(band, 0, fg)
+    after = osc.code_levels(band, osc.FINE_CODES - 1, fg)
+    switch, edge = FINE_START * 1e9, (FINE_START + osc.EDGE) * 1e9
+    lines = [".options method=trap noopiter klu", *osc.blocks(vdd), "* code lines through kit inverters"]
+    for line in osc.COARSE_LINES + osc.FINE_LINES + osc.GAIN_LINES:
+        first, last = (1 - before[line]) * vdd, (1 - after[line]) * vdd
+        lines += [f"v{line} in_{line} 0 pwl(0 {first:g} {switch:.4f}n {first:g} {edge:.4f}n {last:g})",
+                  f"x{line} in_{line} 0 0 vlogic vlogic {line} sky130_fd_sc_hd__inv_1",
+                  f"cw_{line} {line} 0 {osc.LINE_WIRE}"]
+    lines += ["", f"ikick outn outp pwl(0 0 20p {osc.KICK} 70p {osc.KICK} 90p 0)",
+              osc.well_start("xdco.", vdd, before, None, card, inner), "",
+              ".control", "set num_threads=1", "save v(outp) v(outn)",
+              f"tran 1p {(FINE_START + FINE_AFTER) * 1e9:.4f}n 0 {ngspice.MAX_STEP * 1e12:g}p",
+              "wrdata waves.txt v(outp) v(outn)", "rusage all", ".endc"]
+    return "\n".join(lines)
+
+
+def fine_reading(time_s, outp, outn, switch=FINE_START, stop=FINE_START + FINE_AFTER):
+    """Time constant, frequencies before and after, and last drift of a fine switch at switch.
+
+    The frequency after the switch is read only once it moves by at most
+    FINE_SHARE of the step from one window to the next."""
+    tau, initial, final = settling_time(time_s, outp, outn, switch + 0.2e-9, switch - WINDOW, stop)
+    final, drift = settled_frequency(time_s, outp, outn, stop, FINE_SHARE * abs(initial - final))
+    return dict(tau=tau, initial_hz=initial, final_hz=final, drift_hz=drift)
+
+
+def fine_settling(folder, band, fg):
+    """Fine settling from one direct run that switches every fine line on, and its CPU seconds."""
+    vdd = _vdd()
+    folder = Path(folder) / "fit_fine"
+    text = osc.run_started("fit_fine", lambda card, inner: fine_deck(band, fg, vdd, card, inner), folder)
+    seconds, _ = ngspice.cpu_seconds(text)
+    waves = ngspice.read_wrdata(folder / "waves.txt", ["outp", "outn"])
+    return {**fine_reading(waves["time"], waves["outp"], waves["outn"]), "cpu": seconds}
 
 
 # ------------------------------------------------------------------------------
@@ -524,33 +591,41 @@ foreach side -600e-12 600e-12
   end
 end
 
-* bisection on the edge from each preset
-foreach start 1 0
-  set low = -600e-12
-  set high = 600e-12
-  repeat {steps}
-    let middle = ($low + $high) / 2
-    set shifted = "$&middle"
-    alterparam shift = $shifted
-    alterparam preset = $start
-    reset
-    run
-    let half = v(vdd)[0] / 2
-    meas tran decision find v(early) at=4.8n
-    let leading = 1 - abs((decision gt half) - $polarity_high)
-    if leading gt 0.5
-      set low = $shifted
-    else
-      set high = $shifted
-    end
-  end
-  let middle = ($low + $high) / 2
-  let fit_start = $start
-  let fit_edge_ps = middle / 1p
-  print fit_start fit_edge_ps
-end
-
+* bisection on the edge from preset 1 over the whole span, then from
+* preset 0 near the first edge
+set low = -600e-12
+set high = 600e-12
+set start = 1
+{bisection}
+let low_near = middle - {bracket}
+let high_near = middle + {bracket}
+set low = "$&low_near"
+set high = "$&high_near"
+set start = 0
+{near}
 """
+
+BBPD_BISECTION = """\
+repeat {steps}
+  let middle = ($low + $high) / 2
+  set shifted = "$&middle"
+  alterparam shift = $shifted
+  alterparam preset = $start
+  reset
+  run
+  let half = v(vdd)[0] / 2
+  meas tran decision find v(early) at=4.8n
+  let leading = 1 - abs((decision gt half) - $polarity_high)
+  if leading gt 0.5
+    set low = $shifted
+  else
+    set high = $shifted
+  end
+end
+let middle = ($low + $high) / 2
+let fit_start = $start
+let fit_edge_ps = middle / 1p
+print fit_start fit_edge_ps"""
 
 BBPD_DELAY = """\
 * delay at 5 ps from the threshold, and the fb and ref pin crossings there
@@ -598,11 +673,14 @@ def output_stage():
     return "div16_output_interim", OUTPUT_STAGE
 
 
-def bbpd_run(folder, steps=14):
+def bbpd_run(folder, steps=14, near_steps=7, bracket=4e-12):
     """Decision sign, threshold, window and delay of the transistor bbpd.
 
     fb and fbb come from the div16 output stage, driven from in. The window
-    is the span between the thresholds found from each preset of early."""
+    is the span between the thresholds found from each preset of early. The
+    threshold from preset 0 is searched within bracket of the one from
+    preset 1, at a finer step than the first search over 1.2 ns, and an
+    edge found at the bracket's end is refused."""
     vdd = _vdd()
     stage, lines = output_stage()
     output = lines + f"xout   vdd vss in fb fbb {stage}"
@@ -611,12 +689,18 @@ def bbpd_run(folder, steps=14):
     def deck(body):
         return f'.include "{SC_HD}"\n' + BBPD_DECK.format(vdd=vdd, output=output, body=body)
 
-    text = ngspice.run("fit_bbpd", deck(BBPD_SEARCH.format(steps=steps)), Path(folder) / "fit_bbpd", minutes=20)
+    search = BBPD_SEARCH.format(bisection=BBPD_BISECTION.format(steps=steps),
+                                near=BBPD_BISECTION.format(steps=near_steps), bracket=f"{bracket:.4e}")
+    text = ngspice.run("fit_bbpd", deck(search), Path(folder) / "fit_bbpd", minutes=20)
     found = _printed(text)
-    sides = dict(zip(found["fit_side_ps"], found["fit_level"]))
-    edges = dict(zip(found["fit_start"], found["fit_edge_ps"]))
+    sides = dict(zip(found.get("fit_side_ps", []), found.get("fit_level", [])))
+    edges = dict(zip(found.get("fit_start", []), found.get("fit_edge_ps", [])))
     if set(sides) != {-600.0, 600.0} or set(edges) != {0.0, 1.0}:
         raise ModelError("the bbpd run printed too few figures")
+    resolution = 2 * bracket / 2 ** near_steps * 1e12
+    if abs(abs(edges[0.0] - edges[1.0]) - bracket * 1e12) < resolution:
+        raise ModelError(f"the bbpd's threshold from preset 0 lies {bracket * 1e12:g} ps or more from "
+                         f"the one from preset 1, outside the search")
     early_when_leading = sides[-600.0] > 0.5
     late_when_lagging = sides[600.0] < 0.5
     if early_when_leading != late_when_lagging:
@@ -650,27 +734,61 @@ def _printed(text):
 # ------------------------------------------------------------------------------
 # fit()
 # ------------------------------------------------------------------------------
+def side_runs(folder, divider):
+    """Detector, restart and divider-speed runs in turn, and each one's CPU seconds."""
+    cpu = {}
+
+    def timed(name, function, *arguments):
+        began = _child_cpu()
+        result = function(*arguments)
+        cpu[name] = _child_cpu() - began
+        return result
+
+    detector = timed("fit_bbpd", bbpd_run, folder)
+    restart = timed("fit_restart", restart_run, folder)
+    speed = timed("fit_divq", divider_speed, folder) if divider else None
+    return detector, restart, speed, cpu
+
+
 def fit(folder, divider=True):
     """Fit at the corner of the environment from short block runs.
 
-    divider=False leaves out the divider-speed search, for decks that do not
-    limit band search, and leaves divider_hz at None and coarse_floor at 0."""
+    The code table comes from the oscillator bench's method and the fine
+    settling time from one direct run. divider=False leaves out the
+    divider-speed search, for decks that do not limit band search, and
+    leaves divider_hz at None and coarse_floor at 0."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     began = _child_cpu()
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        detector = pool.submit(bbpd_run, folder)
-        restart = pool.submit(restart_run, folder)
-        speed = pool.submit(divider_speed, folder) if divider else None
-        dco = dco_runs(folder)
-        detector, restart = detector.result(), restart.result()
-        speed = speed.result() if divider else None
 
-    result = Fit(**dco, capture=restart["capture"], count=restart["count"], delay=restart["delay"],
-                 **detector, divider_hz=speed, coarse_floor=0)
+    # Run the detector, restart and divider runs in a worker process beside
+    # the DCO runs. Each process then reaps only its own ngspice runs, so the
+    # CPU seconds of every run are its own.
+    with ProcessPoolExecutor(max_workers=WORKERS, mp_context=multiprocessing.get_context("fork")) as pool:
+        side = pool.submit(side_runs, folder, divider)
+        try:
+            bank = osc.dco_fit(folder)
+        except osc.OscError as error:
+            raise ModelError(f"oscillator table: {error}") from error
+        table = table_fit(bank)
+        fine = fine_settling(folder, table["band"], table["fg"])
+        detector, restart, speed, side_cpu = side.result()
+
+    result = Fit(**table, fine_tau=fine["tau"], capture=restart["capture"], count=restart["count"],
+                 delay=restart["delay"], **detector, divider_hz=speed, coarse_floor=0)
     result.coarse_floor = coarse_floor(result)
-    result.checks.update(restart_first_error_ps=restart["first_error"] * 1e12,
-                         fit_cpu_s=_child_cpu() - began)
+
+    check_rule(result)
+
+    cpu = {**bank["cpu"], "fit_fine": fine["cpu"], **side_cpu}
+    span = {code: result.frequency(result.band, 0, code) - result.frequency(result.band, 127, code)
+            for code in (FG_LOW, FG_HIGH, result.fg)}
+    result.checks.update(table_error_hz=table_error(result, bank), span_low_hz=span[FG_LOW],
+                         span_high_hz=span[FG_HIGH], span_fit_hz=span[result.fg],
+                         span_direct_hz=fine["initial_hz"] - fine["final_hz"],
+                         largest_drift_hz=abs(fine["drift_hz"]),
+                         restart_first_error_ps=restart["first_error"] * 1e12,
+                         fit_cpu_by_run=cpu, fit_cpu_s=_child_cpu() - began)
     return result
 
 
@@ -1177,11 +1295,15 @@ def main(argv):
                "fit_span_low_mhz": fitted.checks["span_low_hz"] / 1e6,
                "fit_span_high_mhz": fitted.checks["span_high_hz"] / 1e6,
                "fit_output_delay_ps": fitted.output_delay * 1e12,
-               "fit_next_band_error_ppm": fitted.checks["next_band_error_ppm"],
+               "fit_table_error_mhz": fitted.checks["table_error_hz"] / 1e6,
                "fit_drift_mhz": fitted.checks["largest_drift_hz"] / 1e6,
                "fit_cpu_s": fitted.checks["fit_cpu_s"]}
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    print(f"* fit span at fg {fitted.fg}: {fitted.checks['span_fit_hz'] / 1e6:.3f} MHz in the fitted table, "
+          f"{fitted.checks['span_direct_hz'] / 1e6:.3f} MHz in the fine settling run")
+    print("* fit CPU by run (s): " + ", ".join(f"{tag} {seconds:.0f}"
+                                               for tag, seconds in fitted.checks["fit_cpu_by_run"].items()))
     print(f"* preset for 3.2 GHz: coarse {preset[0]}, fine {preset[1]}, fg {fitted.fg}, "
           f"{fitted.frequency(*preset, fitted.fg) / 1e9:.6f} GHz in the fitted table")
 

@@ -59,7 +59,7 @@ module ilmlock_dco(vdd, vss, sleep, c4, c3, c2, c1, c0,
     // Fitted parameters
     // ------------------------------------------------------------------------
     // 1/f^2 at coarse 0 and fine 0 is base + base_slope * fg, and a fine unit
-    // adds unit + unit_slope * fg.
+    // adds unit + unit_slope * fg + unit_curve * (fg - curve_fg)^2.
     parameter real base         = 0.1    from (0:inf);
     parameter real base_slope   = 0.0;
     parameter real weight4      = 0.0    from [0:inf);
@@ -69,6 +69,8 @@ module ilmlock_dco(vdd, vss, sleep, c4, c3, c2, c1, c0,
     parameter real weight0      = 0.0    from [0:inf);
     parameter real unit         = 0.0;
     parameter real unit_slope   = 0.0;
+    parameter real unit_curve   = 0.0;
+    parameter real curve_fg     = 0.0;
     parameter real fine_tau     = 1e-9   from (0:inf);
     parameter real coarse_tau   = 1e-9   from (0:inf);
 
@@ -117,7 +119,8 @@ module ilmlock_dco(vdd, vss, sleep, c4, c3, c2, c1, c0,
         // Frequency and phase
         // --------------------------------------------------------------------
         inverse = base + base_slope * V(gain) + V(coarse)
-                + (unit + unit_slope * V(gain)) * V(fine);
+                + (unit + unit_slope * V(gain) + unit_curve * (V(gain) - curve_fg) * (V(gain) - curve_fg))
+                * V(fine);
         hz = 1e9 / sqrt(max(inverse, 1e-3)) * (1.0 - `LEVEL(sleep));
 
         // The operating point has no time, so the phase rests at its start

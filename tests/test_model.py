@@ -8,7 +8,7 @@ import subprocess
 import numpy
 import pytest
 
-from ilmlock import measure, model
+from ilmlock import measure, model, osc
 
 PERIOD = model.REF_PERIOD
 
@@ -173,6 +173,114 @@ def test_coarse_floor_skips_bands_above_the_divider():
 
 
 # ------------------------------------------------------------------------------
+# Code table from the oscillator bench's weights
+# ------------------------------------------------------------------------------
+OFFSET   = 1 / 3.45e9 ** 2                                     # 1/Hz^2 at no added capacitance
+COARSE   = {f"c{bit}": 1e-21 * 2 ** bit for bit in range(5)}   # 1/Hz^2 a coarse bit
+UNIT_LAW = (2e-24, 0.8e-24, 0.02e-24)                          # 1/Hz^2 a unit: constant, per fg, per fg^2
+
+
+def unit_law(fg):
+    constant, slope, curve = UNIT_LAW
+    return constant + slope * fg + curve * fg ** 2
+
+
+def fine_weights(fg, binary=1.0):
+    """Fine weights at fg, four units a unary group and binary times the unit's share in fl1 and fl0."""
+    unit = unit_law(fg)
+    return {**{f"fu{index}": 4 * unit for index in range(31)}, "fl1": 2 * unit * binary, "fl0": unit * binary}
+
+
+def hand_hz(coarse, fine_weight_sum):
+    inverse = OFFSET + sum(COARSE[f"c{bit}"] for bit in range(5) if coarse >> bit & 1) + fine_weight_sum
+    return inverse ** -0.5
+
+
+def bank(band=13, binary=1.0, codes=None):
+    """Oscillator table whose fg and coarse step follow from its own weights by fine_cal."""
+    whole = {fg: sum(fine_weights(fg, binary).values()) for fg in range(16)}
+    fg, step, _, _ = osc.fine_cal(hand_hz(band, 0), hand_hz(band, whole[4]), hand_hz(band, 0),
+                                  hand_hz(band, whole[12]), hand_hz(band + 1, 0))
+    codes = codes or {4, 12, fg}
+    return {"band": band, "fg": fg, "offset": OFFSET, "coarse": dict(COARSE), "step_hz": step, "cpu": {},
+            "fine": {code: fine_weights(code, binary) for code in codes}}
+
+
+def test_table_fit_gives_back_known_weights():
+    table = bank()
+    assert table["fg"] not in (4, 12)
+    params = model.table_fit(table)
+    assert params["base"] == pytest.approx(OFFSET * 1e18, rel=1e-12)
+    assert params["base_slope"] == 0.0
+    assert params["weights"] == pytest.approx([COARSE[f"c{bit}"] * 1e18 for bit in range(4, -1, -1)], rel=1e-12)
+    fit = fitted(**params)
+    for fg in range(16):
+        assert fit.unit_at(fg) == pytest.approx(unit_law(fg) * 1e18, rel=1e-9)
+
+    # band 13 sets c3, c2 and c0; fine 64 sets sixteen unary groups
+    fg = table["fg"]
+    assert fit.frequency(13, 64, fg) == pytest.approx(hand_hz(13, 64 * unit_law(fg)), rel=1e-12)
+    assert fit.frequency(13, 127, fg) == pytest.approx(hand_hz(13, 127 * unit_law(fg)), rel=1e-12)
+    assert model.table_error(fit, table) < 1.0
+    model.check_rule(fit)
+
+
+def test_fitted_card_carries_the_unit_curve_about_the_fitted_fg():
+    fit = fitted(**model.table_fit(bank()))
+    card = fit.dco_card()
+    assert f"unit_curve={fit.unit_curve:.9e}" in card and f"curve_fg={fit.fg} " in card
+    assert fit.unit_curve == pytest.approx(UNIT_LAW[2] * 1e18, rel=1e-6)
+    assert fit.unit + fit.unit_slope * fit.fg == pytest.approx(fit.unit_at(fit.fg), rel=1e-12)
+
+
+def test_table_fit_takes_a_line_through_two_fg_codes():
+    table = bank(codes={4, 12})
+    table["fg"] = 12
+    fit = fitted(**model.table_fit(table))
+    assert fit.unit_curve == 0.0
+    assert fit.unit_at(8) == pytest.approx(0.5 * (unit_law(4) + unit_law(12)) * 1e18, rel=1e-9)
+    # fg 12 does not follow from these spans, so the rule refuses the table
+    with pytest.raises(model.ModelError):
+        model.check_rule(fit)
+
+
+@pytest.mark.parametrize("binary", [0.5, 1.5])
+def test_table_error_of_uneven_binary_groups_either_way(binary):
+    table = bank(binary=binary)
+    fg = table["fg"]
+    fit = fitted(**model.table_fit(table))
+    whole = sum(fine_weights(fg, binary).values())
+    uniform = hand_hz(13, 64 * whole / 127)
+    direct = hand_hz(13, 16 * 4 * unit_law(fg))
+    assert abs(uniform - direct) > 10e3
+    assert model.table_error(fit, table) == pytest.approx(abs(uniform - direct), rel=1e-3)
+    assert model.table_error(fit, table, codes=(0, 127)) < 1.0
+
+
+def garbled(change):
+    table = bank()
+    change(table)
+    return table
+
+
+@pytest.mark.parametrize("change", [
+    lambda table: table.pop("offset"),
+    lambda table: table["fine"].pop(4),
+    lambda table: table["fine"][table["fg"]].pop("fl0"),
+    lambda table: table["coarse"].update(c2=-1e-21),
+    lambda table: table["fine"][12].update(fu3=numpy.inf),
+    lambda table: table.update(offset=numpy.nan),
+    lambda table: table.update(step_hz=0.0),
+    lambda table: table.update(band=32),
+    lambda table: table.update(fg=16),
+    lambda table: table.update(fg=7.0),
+])
+def test_table_fit_refuses_a_missing_or_garbled_table(change):
+    with pytest.raises(model.ModelError):
+        model.table_fit(garbled(change))
+
+
+# ------------------------------------------------------------------------------
 # Fine settling
 # ------------------------------------------------------------------------------
 def tank(tau, switch=20e-9, stop=60e-9):
@@ -196,6 +304,21 @@ def test_settling_time_refuses_a_frequency_that_does_not_move_the_right_way():
     time, outp, outn = tank(2e-9)
     with pytest.raises(model.ModelError):
         model.settling_time(time, outp, outn, 20e-9, 19.5e-9, 60e-9)
+
+
+@pytest.mark.parametrize("tau", [4e-9, 6e-9])
+def test_fine_reading_of_a_settled_switch(tau):
+    time, outp, outn = tank(tau, switch=model.FINE_START, stop=model.FINE_START + model.FINE_AFTER)
+    found = model.fine_reading(time, outp, outn)
+    assert found["tau"] == pytest.approx(tau, rel=0.08)
+    assert found["initial_hz"] - found["final_hz"] == pytest.approx(20e6, rel=0.03)
+    assert abs(found["drift_hz"]) <= model.FINE_SHARE * 20e6
+
+
+def test_fine_reading_refuses_a_switch_still_settling():
+    time, outp, outn = tank(12e-9, switch=model.FINE_START, stop=model.FINE_START + model.FINE_AFTER)
+    with pytest.raises(model.ModelError):
+        model.fine_reading(time, outp, outn)
 
 
 def drifting_tank(step_hz, tau, switch=10e-9, stop=40e-9, base=3.2e9):
