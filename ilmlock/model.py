@@ -777,7 +777,6 @@ def fit(folder, divider=True):
     result = Fit(**table, fine_tau=fine["tau"], capture=restart["capture"], count=restart["count"],
                  delay=restart["delay"], **detector, divider_hz=speed, coarse_floor=0)
     result.coarse_floor = coarse_floor(result)
-
     check_rule(result)
 
     cpu = {**bank["cpu"], "fit_fine": fine["cpu"], **side_cpu}
@@ -786,7 +785,7 @@ def fit(folder, divider=True):
     result.checks.update(table_error_hz=table_error(result, bank), span_low_hz=span[FG_LOW],
                          span_high_hz=span[FG_HIGH], span_fit_hz=span[result.fg],
                          span_direct_hz=fine["initial_hz"] - fine["final_hz"],
-                         largest_drift_hz=abs(fine["drift_hz"]),
+                         fine_drift_hz=abs(fine["drift_hz"]),
                          restart_first_error_ps=restart["first_error"] * 1e12,
                          fit_cpu_by_run=cpu, fit_cpu_s=_child_cpu() - began)
     return result
@@ -1296,7 +1295,7 @@ def main(argv):
                "fit_span_high_mhz": fitted.checks["span_high_hz"] / 1e6,
                "fit_output_delay_ps": fitted.output_delay * 1e12,
                "fit_table_error_mhz": fitted.checks["table_error_hz"] / 1e6,
-               "fit_drift_mhz": fitted.checks["largest_drift_hz"] / 1e6,
+               "fit_drift_mhz": fitted.checks["fine_drift_hz"] / 1e6,
                "fit_cpu_s": fitted.checks["fit_cpu_s"]}
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -280,6 +280,39 @@ def test_table_fit_refuses_a_missing_or_garbled_table(change):
         model.table_fit(garbled(change))
 
 
+def test_fit_joins_the_table_the_fine_run_and_the_side_runs(tmp_path, monkeypatch):
+    table = bank()
+    table["cpu"] = {"osc_top": 40.0}
+    asked = []
+
+    def fine_settling(folder, band, fg):
+        asked.append((band, fg))
+        return {"tau": 4.5e-9, "initial_hz": 3.21e9, "final_hz": 3.19e9, "drift_hz": -0.1e6, "cpu": 80.0}
+
+    detector = dict(polarity=1, threshold=6.4e-11, window=3e-14, latency=3.9e-10, output_delay=1.5e-10)
+    monkeypatch.setattr(model.osc, "dco_fit", lambda folder: table)
+    monkeypatch.setattr(model, "fine_settling", fine_settling)
+    monkeypatch.setattr(model, "bbpd_run", lambda folder: detector)
+    monkeypatch.setattr(model, "restart_run", lambda folder: dict(capture=1.3e-10, count=16, delay=3.8e-10,
+                                                                   first_error=7.8e-11))
+    monkeypatch.setattr(model, "divider_speed", lambda folder: 5.6e9)
+    fit = model.fit(tmp_path)
+    assert asked == [(13, table["fg"])]
+    assert (fit.band, fit.fg, fit.fine_tau, fit.count, fit.divider_hz) == (13, table["fg"], 4.5e-9, 16, 5.6e9)
+    assert fit.polarity == 1 and fit.latency == 3.9e-10 and fit.coarse_floor == 0
+    assert fit.checks["span_direct_hz"] == pytest.approx(20e6)
+    assert fit.checks["fine_drift_hz"] == pytest.approx(0.1e6)
+    assert set(fit.checks["fit_cpu_by_run"]) == {"osc_top", "fit_fine", "fit_bbpd", "fit_restart", "fit_divq"}
+    assert model.fit(tmp_path, divider=False).divider_hz is None
+
+    def refused(folder):
+        raise model.ModelError("the bbpd run printed too few figures")
+
+    monkeypatch.setattr(model, "bbpd_run", refused)
+    with pytest.raises(model.ModelError, match="too few figures"):
+        model.fit(tmp_path)
+
+
 # ------------------------------------------------------------------------------
 # Fine settling
 # ------------------------------------------------------------------------------
