@@ -396,6 +396,9 @@ def table_fit(bank):
              for code in codes]
     law = numpy.polyfit(numpy.subtract(codes, fg), units, min(2, len(codes) - 1))
     curve, slope, at_fg = [0.0] * (3 - len(law)) + [float(value) for value in law]
+    lowest = min(at_fg + slope * (code - fg) + curve * (code - fg) ** 2 for code in range(16))
+    if lowest <= 0:
+        raise ModelError(f"the fine unit's law through fg {codes} falls to {lowest:.3g} within fg 0 to 15")
     return dict(base=bank["offset"] * GIGA_SQUARED, base_slope=0.0,
                 weights=[bank["coarse"][line] * GIGA_SQUARED for line in osc.COARSE_LINES],
                 unit=at_fg - slope * fg, unit_slope=slope, unit_curve=curve,

@@ -244,6 +244,13 @@ def test_table_fit_takes_a_line_through_two_fg_codes():
         model.check_rule(fit)
 
 
+def test_table_fit_refuses_a_unit_law_that_turns_negative():
+    table = bank()
+    table["fine"][table["fg"]] = fine_weights(12)
+    with pytest.raises(model.ModelError, match="falls to"):
+        model.table_fit(table)
+
+
 @pytest.mark.parametrize("binary", [0.5, 1.5])
 def test_table_error_of_uneven_binary_groups_either_way(binary):
     table = bank(binary=binary)
