@@ -261,6 +261,7 @@ def test_table_error_of_uneven_binary_groups_either_way(binary):
     direct = hand_hz(13, 16 * 4 * unit_law(fg))
     assert abs(uniform - direct) > 10e3
     assert model.table_error(fit, table) == pytest.approx(abs(uniform - direct), rel=1e-3)
+    assert model.table_error(fit, table, codes=(127, 64, 0)) == model.table_error(fit, table)
     assert model.table_error(fit, table, codes=(0, 127)) < 1.0
 
 
