@@ -419,9 +419,10 @@ def check_rule(fitted):
     band = fitted.band
     last = band == osc.COARSE_CODES - 1
     other = band - 1 if last else band + 1
+    above = fitted.frequency(band - 1, 0, FG_HIGH) if 0 < band < osc.COARSE_CODES - 1 else None
     fg, step = fine_gain(fitted.frequency(band, 0, FG_LOW), fitted.frequency(band, 127, FG_LOW),
                          fitted.frequency(band, 0, FG_HIGH), fitted.frequency(band, 127, FG_HIGH),
-                         fitted.frequency(other, 0, FG_HIGH), last_band=last)
+                         fitted.frequency(other, 0, FG_HIGH), last_band=last, above_top_high=above)
     if fg != fitted.fg or abs(step - fitted.coarse_step) > 1e3:
         raise ModelError(f"the fitted table gives fg {fg} and a coarse step of {step / 1e6:.4f} MHz, "
                          f"the oscillator table fg {fitted.fg} and {fitted.coarse_step / 1e6:.4f} MHz")

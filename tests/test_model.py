@@ -211,7 +211,7 @@ def bank(band=13, binary=1.0, codes=None):
     """Oscillator table whose fg and coarse step follow from its own weights by fine_cal."""
     whole = {fg: sum(fine_weights(fg, binary).values()) for fg in range(16)}
     fg, step, _, _ = osc.fine_cal(hand_hz(band, 0), hand_hz(band, whole[4]), hand_hz(band, 0),
-                                  hand_hz(band, whole[12]), hand_hz(band + 1, 0))
+                                  hand_hz(band, whole[12]), hand_hz(band + 1, 0), above_high=hand_hz(band - 1, 0))
     codes = codes or {4, 12, fg}
     return {"band": band, "fg": fg, "offset": OFFSET, "coarse": dict(COARSE), "step_hz": step, "cpu": {},
             "fine": {code: fine_weights(code, binary) for code in codes}}
