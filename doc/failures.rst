@@ -218,6 +218,35 @@ a note says otherwise.
   0.175 MHz. A logic-bench case with a step shortened by a quarter across
   the major carry fails on the old rule.
 
+1.31 Direct runs drifted from their own start
+  From the plain operating point the tank's common mode falls 0.1 to 0.16 V
+  and the pair's source 0.1 to 0.18 V as the swing builds, which pulls the
+  tail's middle node down 15 mV at tt for tens of nanoseconds. Later direct
+  runs now hold the common mode and the pair's source at an earlier run's
+  window means in their operating point. At ss the anchor then holds within
+  69 kHz a window at 14 ns, and the bottom run is flat from 5 ns. Holding
+  the tail's middle node as well made it jump 20 mV at release and settle
+  0.23 MHz away, so it is left free. A 12 ns anchor failed the anchor guard
+  at ss (0.35 MHz a window), so the anchor runs 14 ns.
+
+1.32 Group capacitance moved with the time grid
+  Read from each MIM's current, a group's capacitance moved by 0.45% with
+  the step control of an off run. It is now read from the charge through
+  the MIM (0.002%). A driven window read from 2 ns put the fine bank 1 to
+  1.5% low at ff, so the window starts at 3 ns. trtol=30 in the driven runs
+  moved the fine span by 1.4% and is not used.
+
+1.33 Table's fine span over a direct switch
+  A direct run that switches every fine line on the searched band, read
+  settled, steps 16.12, 16.89 and 13.04 MHz at tt, ss and ff, while the
+  driven-tank table gives 17.66, 17.37 and 15.39 MHz (9%, 3% and 18% more).
+  Direct runs at fine 0 and 127 from the anchor's start gave 13.12 MHz at
+  ff against 15.40 MHz from the table. The fine-0 reading of the switch run
+  is taken while the tank still creeps by about 0.1 MHz a ns, so part of
+  the gap is the direct run's. A finer driven step moves the table by only
+  0.9%, and the swing at codes 0 and 127 is the same. The cause is open, so
+  the ff fine_lsb and fine_span figures may read high (case.fine_span_direct).
+
 2. Clock buffer, divider and phase buffers
 ==========================================
 
@@ -507,6 +536,30 @@ a note says otherwise.
   slower, so the trigger is probably KLU on an ill-conditioned step after a
   breakpoint. The sparse solver has not been run over a whole step run, so
   this stays open.
+
+5.17 Fine time constant moved with the read-out time
+  After a whole-bank switch the frequency is not one exponential. At tt,
+  fg 6, its logarithm falls at 1/4.9 ns over the first 5 ns and at 1/3.9 ns
+  after 12 ns, so the 90 to 10% time constant read 3.79 ns with the final
+  value taken 14 ns after the switch, 4.55 ns at 25 ns and 4.61 ns at 32 ns.
+  The fit's fine run reads at 25 ns and refuses a final value that moved
+  more than 2% of the step in the window before.
+
+5.18 Divider runs hidden in the fit's run-time table
+  The clean-clone run listed fit_divq at 3 to 4 CPU s a corner, because
+  each of the divider search's five runs overwrote one log, and runs in a
+  thread beside the DCO runs counted each other's children. The search
+  costs 13 to 25 s. The fit now runs its detector, restart and divider runs
+  in a worker process and prints each run's CPU.
+
+5.19 Cold lock at ss without a lock flag
+  With the table's own coarse weights and fine_cal sized on the 13.2 MHz
+  step across the 7 to 8 carry, fg 8 lay only 0.1 MHz ahead of fg 7, inside
+  freq_count's resolution, and the logic chose fg 7. The model loop sat at
+  fine 107 to 110, and 54 of its 85 decision runs in the tracking gear
+  reached 8 or more, so lock_detect never raised the flag before the run
+  stopped at 20.71 us, although the edge error held within 10 ps from
+  12.30 us. The neighbouring-step rule of 1.30 gives fg 9 there.
 
 6. Tools
 ========
