@@ -26,27 +26,41 @@ BAND_SECOND            = 8e-9
 BAND_WINDOW            = 3e-9
 
 # kick run
-SETTLE                 = 24e-9            # the tank, clock buffer and bias settle first
-STEADY_CYCLES          = 12               # unkicked cycles before the first kick
-SPACING_CYCLES         = 11.37            # kicks land at spread phases
-WINDOW_CYCLES          = 5                # crossings fitted before each kick
-DIFFERENTIAL_KICKS     = 20
-COMMON_KICKS           = 12
+SETTLE                 = 8e-9             # start-up, whose remaining drift is fitted with the kicks
+STEADY_CYCLES          = 7                # unkicked cycles before the first kick
+SPACING_CYCLES         = 5.37             # kicks land at spread phases
+KICKS                  = 20
 KICK_CHARGE            = 10e-15           # C into outp and out of outn, about 7 mrad
-COMMON_CHARGE          = 40e-15           # C into each tank node, 12 mV of common mode
 KICK_RAMP              = 10e-12
-DIFFERENTIAL_HARMONICS = 3
-COMMON_HARMONICS       = 2
+HARMONICS              = 3
 EVEN_HARMONICS         = 1                # the response that ignores the kick's sign
 SIGN_SEED              = 1
 
 # Common-mode current step after the kicks. Flicker at the offsets of interest
-# is slow against the kicks' windows of a few nanoseconds, and the tank's
-# common mode settles more slowly than its phase, so the common-mode dc term
-# is taken from the frequency shift under a held current.
+# is slow against the kicks, and a common-mode kick's response settles over
+# tens of cycles, so the common sensitivity is its dc term alone, taken from
+# the frequency shift under a held current. The harmonics that common kicks
+# gave in the clean-clone run with the resized tail moved its estimate by
+# under 0.05 dB at every corner. The period before the step is read once the
+# last kick has settled, because a kick's unsettled part would tilt it.
 STEP_CURRENT           = 20e-6            # A into each tank node
+STEP_GAP_CYCLES        = 16               # after the last kick
+QUIET_CYCLES           = 8                # after the last kick, before the step's first window
 STEP_SETTLE            = 4e-9
 STEP_WINDOW            = 3e-9
+
+# Kick fit. A kick's shift keeps moving for about ten cycles, as its
+# amplitude change settles, and the next kick comes sooner. All crossings are
+# therefore fitted at once, each kick's response as a settled shift plus two
+# decaying parts whose sizes follow the kick's phase, with the two decay
+# rates per cycle taken from a search of the grids below.
+DRIFT_TIMES            = (2e-9, 4e-9, 8e-9, 16e-9)   # start-up drift as decays from SETTLE
+FAST_RATES             = numpy.arange(0.10, 0.91, 0.05)
+SLOW_RATES             = numpy.arange(0.30, 0.91, 0.03)
+RATE_GAP               = 0.04             # least gap between the two rates of a pair
+DECAY_HARMONICS        = 2
+GUARD_CYCLES           = 0.1              # crossings this close to a kick are left out
+FIT_LIMIT              = 10e-15           # largest rms crossing residual, s
 
 # noise run
 POINTS                 = 16               # bias points over one cycle
@@ -133,7 +147,7 @@ def band_deck(vdd, fg):
 
 
 def kick_times(period):
-    """Kick start times, kinds and signs for a period estimate.
+    """Kick start times and signs for a period estimate.
 
     The signs come in equal numbers in a seeded random order, so that the
     fit can take apart the response that follows the kick's sign from one
@@ -141,34 +155,26 @@ def kick_times(period):
     step, and any second-order response).
     """
     first = SETTLE + STEADY_CYCLES * period
-    count = DIFFERENTIAL_KICKS + COMMON_KICKS
-    starts = first + numpy.arange(count) * SPACING_CYCLES * period
-    kinds = ["differential"] * DIFFERENTIAL_KICKS + ["common"] * COMMON_KICKS
-    random = numpy.random.default_rng(SIGN_SEED)
-    signs = numpy.concatenate([random.permutation(numpy.resize([1.0, -1.0], total))
-                               for total in (DIFFERENTIAL_KICKS, COMMON_KICKS)])
-    return starts, kinds, signs
+    starts = first + numpy.arange(KICKS) * SPACING_CYCLES * period
+    signs = numpy.random.default_rng(SIGN_SEED).permutation(numpy.resize([1.0, -1.0], KICKS))
+    return starts, signs
+
+
+def step_time(starts, period):
+    """Start of the common-mode step, a few cycles after the last kick."""
+    return starts[-1] + STEP_GAP_CYCLES * period
 
 
 def kick_deck(vdd, coarse, fg, period):
     lines = blocks(osc.code_levels(coarse, FINE_CODE, fg))
     lines.append(START)
-    starts, kinds, signs = kick_times(period)
-    for index, (start, kind, sign) in enumerate(zip(starts, kinds, signs)):
-        if kind == "differential":
-            lines.append(kick_source(f"ikick{index}", "outn", "outp", start, sign * KICK_CHARGE))
-        else:
-            lines += [kick_source(f"ikick{index}p", "0", "outp", start, sign * COMMON_CHARGE),
-                      kick_source(f"ikick{index}n", "0", "outn", start, sign * COMMON_CHARGE)]
+    starts, signs = kick_times(period)
+    for index, (start, sign) in enumerate(zip(starts, signs)):
+        lines.append(kick_source(f"ikick{index}", "outn", "outp", start, sign * KICK_CHARGE))
     step = step_time(starts, period)
     ramp = f"pwl(0 0 {step * 1e9:.4f}n 0 {(step + osc.EDGE) * 1e9:.4f}n {STEP_CURRENT:g})"
     lines += [f"istepp 0 outp {ramp}", f"istepn 0 outn {ramp}"]
-    return transient(lines, step + STEP_SETTLE + STEP_WINDOW, SAVED, vdd), starts, kinds, signs
-
-
-def step_time(starts, period):
-    """Start of the common-mode step, one window after the last kick has settled."""
-    return starts[-1] + SPACING_CYCLES * period + STEP_WINDOW
+    return transient(lines, step + STEP_SETTLE + STEP_WINDOW, SAVED, vdd), starts, signs, step
 
 
 def noise_deck(vdd, coarse, fg, points, f0):
@@ -319,61 +325,106 @@ def group_of(device):
 # ------------------------------------------------------------------------------
 # Impulse sensitivity
 # ------------------------------------------------------------------------------
-def kick_shifts(crossings, period_guess, kicks, settle_cycles=WINDOW_CYCLES):
-    """Time shift of the steady crossings across each kick, and the kick phases.
+def kick_fit(crossings, period_guess, kicks, signs, start):
+    """Settled shift and phase of each kick, and the period.
 
-    crossings are the zero crossings (one polarity) of the tank's
-    differential voltage, and kicks the kick centre times in increasing
-    order. The crossings in the settle_cycles before each kick (and before
-    one more kick spacing after the last) are fitted with one common period
-    and an intercept of their own. A kick's shift is the change of intercept across it, in seconds;
-    a positive shift means later crossings, a delayed phase. The phase of
-    a kick is its time after the last fitted crossing, in cycles.
+    crossings are the rising zero crossings of the tank's differential
+    voltage, kicks the kick centre times in increasing order and signs
+    their signs. Every crossing after start is fitted at once: a drift (a
+    line and decays from start) and, for each kick, a settled shift and
+    two decaying parts. A positive shift means later crossings, a delayed
+    phase. The phase of a kick is its time after the last crossing before
+    it, in cycles. Returns a dict of shifts (s), phases, period (s),
+    residual (rms, s) and rates (per cycle).
     """
-    crossings = numpy.asarray(crossings, dtype=float)
-    kicks = numpy.asarray(kicks, dtype=float)
-    if crossings.ndim != 1 or kicks.ndim != 1 or len(kicks) < 1 or not numpy.all(numpy.isfinite(crossings)):
-        raise NoiseError("crossings and kicks must be finite one-dimensional arrays")
+    crossings, kicks, signs = (numpy.asarray(values, dtype=float) for values in (crossings, kicks, signs))
+    if (crossings.ndim != 1 or kicks.ndim != 1 or kicks.shape != signs.shape or len(kicks) < 1
+            or not all(numpy.all(numpy.isfinite(values)) for values in (crossings, kicks, signs))):
+        raise NoiseError("crossings, kicks and signs must be finite one-dimensional arrays")
     if numpy.any(numpy.diff(kicks) <= 0) or numpy.any(numpy.diff(crossings) <= 0):
         raise NoiseError("crossings and kicks must increase")
-    if not period_guess > 0:
-        raise NoiseError("the period guess must be positive")
+    if not period_guess > 0 or not numpy.all(numpy.abs(signs) == 1):
+        raise NoiseError("the period guess must be positive and every sign 1 or -1")
 
-    # the last kick's window follows it by the usual spacing
-    spacing = numpy.median(numpy.diff(kicks)) if len(kicks) > 1 else (settle_cycles + 2) * period_guess
-    bounds = [*kicks, kicks[-1] + spacing]
-    windows = []
-    for index, end in enumerate(bounds):
-        start = end - settle_cycles * period_guess
-        if index > 0 and start <= bounds[index - 1] + period_guess:
-            raise NoiseError("kicks are closer than the settling window")
-        inside = crossings[(crossings > start) & (crossings < end - 0.05 * period_guess)]
-        if len(inside) < settle_cycles - 1:
-            raise NoiseError(f"only {len(inside)} crossings in the window before {end:.4e} s")
-        windows.append(inside)
-
-    # one period, one intercept a window
-    origin = windows[0][0]
-    rows, times = [], []
-    for index, inside in enumerate(windows):
-        cycle = numpy.round((inside - origin) / period_guess)
-        for number, time in zip(cycle, inside):
-            row = numpy.zeros(len(windows) + 1)
-            row[index], row[-1] = 1.0, number
-            rows.append(row)
-            times.append(time)
-    solution, *_ = numpy.linalg.lstsq(numpy.array(rows), numpy.array(times) - origin, rcond=None)
-    intercepts, period = solution[:-1], solution[-1]
+    # cycle numbers, one a crossing
+    times = crossings[crossings > start]
+    if len(times) < 3:
+        raise NoiseError(f"only {len(times)} crossings after {start:.4e} s")
+    cycles = numpy.round(numpy.diff(times) / period_guess)
+    if numpy.any(cycles != 1):
+        raise NoiseError("a crossing is missing or extra")
+    number = numpy.arange(len(times), dtype=float)
+    period = numpy.polyfit(number, times, 1)[0]
     if abs(period / period_guess - 1) > 0.02:
-        raise NoiseError(f"fitted period {period:.4e} s is far from the guess {period_guess:.4e} s")
+        raise NoiseError(f"period {period:.4e} s is far from the guess {period_guess:.4e} s")
 
-    shifts = numpy.diff(intercepts)
+    # kicks inside the record
+    since = (times[:, None] - kicks[None, :]) / period
+    after = since > 0
+    before = numpy.sum(~after, axis=0)
+    if kicks[0] <= times[0] or numpy.any(numpy.sum(after, axis=0) < 3) or numpy.any(before < 3):
+        raise NoiseError("every kick needs three crossings before it and after it")
+    weight = numpy.all(numpy.abs(since) > GUARD_CYCLES, axis=1).astype(float)
+
+    # drift and settled shifts
+    columns = [numpy.ones_like(number), number, *(numpy.exp(-(times - start) / tau) for tau in DRIFT_TIMES),
+               *after.T.astype(float)]
+
+    # Search the decay rates. The kicks' cycle counts take the period of a
+    # first fit, since a line through all crossings is tilted by the kicks.
+    for _ in range(2):
+        since = (times[:, None] - kicks[None, :]) / period
+        phases = ((kicks - times[before - 1]) / period) % 1.0
+        basis = fourier_basis(phases, DECAY_HARMONICS)
+        sizes = numpy.column_stack([signs[:, None] * basis, basis])
+        best = None
+        for fast in FAST_RATES:
+            for slow in SLOW_RATES[SLOW_RATES > fast + RATE_GAP]:
+                decays = [numpy.where(after, rate ** numpy.where(after, since, 0.0), 0.0) @ sizes
+                          for rate in (fast, slow)]
+                matrix = numpy.column_stack([*columns, *decays])
+                scale = numpy.sqrt(numpy.mean(matrix ** 2, axis=0))
+                solution, *_ = numpy.linalg.lstsq(matrix / scale * weight[:, None], (times - times[0]) * weight,
+                                                  rcond=None)
+                solution = solution / scale
+                residual = float(numpy.sqrt(numpy.sum((((times - times[0]) - matrix @ solution) * weight) ** 2)
+                                            / numpy.sum(weight)))
+                if best is None or residual < best[0]:
+                    best = (residual, (float(fast), float(slow)), solution)
+        residual, rates, solution = best
+        period = solution[1]
+
+    shifts = solution[2 + len(DRIFT_TIMES):][:len(kicks)]
     # a shift of a quarter period or more points to a lost or extra cycle
     if numpy.any(numpy.abs(shifts) > 0.25 * period):
         raise NoiseError("a kick moved the crossings by more than a quarter period")
-    phases = numpy.array([((kick - (origin + intercepts[index])) / period) % 1.0
-                          for index, kick in enumerate(kicks)])
-    return shifts, phases, period
+    if residual > FIT_LIMIT:
+        raise NoiseError(f"the crossings fit only to {residual * 1e15:.2f} fs rms")
+    return {"shifts": shifts, "phases": phases, "period": float(period), "residual": residual, "rates": rates}
+
+
+def step_sensitivity(crossings, quiet, step, current=STEP_CURRENT):
+    """Sensitivity in s/C from the period change under a held current.
+
+    The period before is a line through the crossings from quiet to the
+    step, the period after a line through those from STEP_SETTLE to
+    STEP_SETTLE + STEP_WINDOW after it. Delay accrues at h i a second, so
+    the held current i lengthens the period by the share h i.
+    """
+    crossings = numpy.asarray(crossings, dtype=float)
+    if crossings.ndim != 1 or not numpy.all(numpy.isfinite(crossings)) or numpy.any(numpy.diff(crossings) <= 0):
+        raise NoiseError("the crossings must be finite and increase")
+    periods = []
+    for low, high in ((quiet, step), (step + STEP_SETTLE, step + STEP_SETTLE + STEP_WINDOW)):
+        inside = crossings[(crossings > low) & (crossings < high)]
+        if len(inside) < 5:
+            raise NoiseError(f"only {len(inside)} crossings between {low:.4e} and {high:.4e} s")
+        gaps = numpy.diff(inside)
+        if numpy.max(gaps) > 1.5 * numpy.min(gaps):
+            raise NoiseError("a crossing is missing between the step's windows")
+        periods.append(numpy.polyfit(numpy.arange(len(inside)), inside, 1)[0])
+    before, after = periods
+    return float((after - before) / after / current)
 
 
 def fit_isf(phases, shifts, charges, harmonics, even_harmonics=EVEN_HARMONICS):
@@ -658,36 +709,25 @@ def find_band(folder, fg):
 
 def kick_run(folder, band, fg, f_estimate):
     """Steady waves before the kicks, the differential and common impulse sensitivities."""
-    body, starts, kinds, signs = kick_deck(corner_vdd(), band, fg, 1 / f_estimate)
+    body, starts, signs, step = kick_deck(corner_vdd(), band, fg, 1 / f_estimate)
     text, place, seconds = run_deck("noise_kicks", body, folder)
     waves = ngspice.read_wrdata(place / "waves.txt", SAVED)
 
+    crossings = differential_crossings(waves)
     centres = starts + KICK_RAMP
-    period_guess = 1 / window_frequency(waves, SETTLE, starts[0] - 0.1 / f_estimate)
-    shifts, phases, period = kick_shifts(differential_crossings(waves), period_guess, centres)
-    kinds = numpy.array(kinds)
-    charges = signs * numpy.where(kinds == "differential", KICK_CHARGE, COMMON_CHARGE)
+    fitted = kick_fit(crossings[crossings < step], 1 / f_estimate, centres, signs, SETTLE)
+    common = step_sensitivity(crossings, centres[-1] + QUIET_CYCLES * fitted["period"], step)
+    charges = signs * KICK_CHARGE
+    coefficients, residual, even = fit_isf(fitted["phases"], fitted["shifts"], charges, HARMONICS)
+    isf = {"differential": {"coefficients": coefficients, "residual": residual, "even": even,
+                            "phases": fitted["phases"], "shifts": fitted["shifts"], "charges": charges,
+                            "crossings_residual": fitted["residual"], "rates": fitted["rates"]},
+           "common": {"coefficients": numpy.array([common])}}
 
-    isf = {}
-    for kind, harmonics in (("differential", DIFFERENTIAL_HARMONICS), ("common", COMMON_HARMONICS)):
-        chosen = kinds == kind
-        coefficients, residual, even = fit_isf(phases[chosen], shifts[chosen], charges[chosen], harmonics)
-        isf[kind] = {"coefficients": coefficients, "residual": residual, "even": even,
-                     "phases": phases[chosen], "shifts": shifts[chosen], "charges": charges[chosen]}
-
-    # Delay accrues at h i a second, so a held current i lowers the frequency
-    # by the share h i.
-    step = step_time(starts, 1 / f_estimate)
-    before = window_frequency(waves, step - STEP_WINDOW, step)
-    after = window_frequency(waves, step + STEP_SETTLE, step + STEP_SETTLE + STEP_WINDOW)
-    isf["common"]["kick_dc"] = isf["common"]["coefficients"][0]
-    isf["common"]["coefficients"][0] = -(after / before - 1) / STEP_CURRENT
-
-    peak = numpy.max(numpy.abs(isf["differential"]["shifts"]))
-    if isf["differential"]["residual"] > 0.1 * peak:
-        raise NoiseError(f"the differential kicks fit only to {isf['differential']['residual'] / peak:.0%} "
-                         f"of their largest shift")
-    return waves, isf, period, starts[0], seconds
+    peak = numpy.max(numpy.abs(fitted["shifts"]))
+    if residual > 0.1 * peak:
+        raise NoiseError(f"the kicks fit only to {residual / peak:.0%} of their largest shift")
+    return waves, isf, fitted["period"], starts[0], seconds
 
 
 def bias_points(waves, period, before, count=POINTS):
@@ -906,15 +946,17 @@ def main():
     if result.dropped:
         print(f"* the kit's models give negative noise parts, under {NEGATIVE_SHARE:.0%} of the total and "
               "counted as zero: " + ", ".join(result.dropped))
-    for kind in ("differential", "common"):
-        coefficients = result.isf[kind]["coefficients"]
-        print(f"* estimate: {kind} sensitivity dc {coefficients[0]:.4g} s/C, first harmonic "
-              f"{numpy.hypot(coefficients[1], coefficients[2]):.4g} s/C, fit residual "
-              f"{result.isf[kind]['residual'] * 1e15:.2f} fs over {len(result.isf[kind]['shifts'])} kicks, "
-              f"shift ignoring the sign {result.isf[kind]['even'][0] * 1e15:.2f} fs")
-    print(f"* estimate: the common sensitivity's dc term is taken from a {STEP_CURRENT * 1e6:g} uA "
-          f"common-mode step, read {STEP_SETTLE * 1e9:g} to {(STEP_SETTLE + STEP_WINDOW) * 1e9:g} ns after it; "
-          f"the kicks alone give {result.isf['common']['kick_dc']:.4g} s/C")
+    differential = result.isf["differential"]
+    coefficients = differential["coefficients"]
+    print(f"* estimate: differential sensitivity dc {coefficients[0]:.4g} s/C, first harmonic "
+          f"{numpy.hypot(coefficients[1], coefficients[2]):.4g} s/C, fit residual "
+          f"{differential['residual'] * 1e15:.2f} fs over {len(differential['shifts'])} kicks, "
+          f"shift ignoring the sign {differential['even'][0] * 1e15:.2f} fs")
+    print(f"* estimate: the kicks' crossings fit to {differential['crossings_residual'] * 1e15:.2f} fs rms, "
+          f"their responses decaying by {differential['rates'][0]:.2f} and {differential['rates'][1]:.2f} a cycle")
+    print(f"* estimate: common sensitivity dc {result.isf['common']['coefficients'][0]:.4g} s/C from a "
+          f"{STEP_CURRENT * 1e6:g} uA common-mode step, read {STEP_SETTLE * 1e9:g} to "
+          f"{(STEP_SETTLE + STEP_WINDOW) * 1e9:g} ns after it")
     print(f"* random jitter 10 kHz to 50 MHz, loop high-pass at 2 MHz, DCO alone (estimate); the divider, "
           f"buffer and bbpd device noise is not estimated")
     print("* CPU " + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in result.run_cpu.items())

@@ -138,53 +138,123 @@ def test_drift_rate_rejects_mismatched_or_garbled_input():
 # ------------------------------------------------------------------------------
 # Kick shifts and sensitivity fit
 # ------------------------------------------------------------------------------
-def synthetic_crossings(period, kicks, delays, count=400, origin=1e-9):
-    """Crossings of a steady oscillator whose later crossings each kick delays."""
-    crossings = origin + numpy.arange(count) * period
-    for kick, delay in zip(kicks, delays):
-        crossings = numpy.where(crossings > kick, crossings + delay, crossings)
-    return crossings
+PERIOD    = 312.5e-12
+START     = 1e-9
+TRUTH_ISF = numpy.array([-0.3, -30.0, 20.0, 1.0, -1.0, 0.5, 1.0])
 
 
-def test_kick_shifts_known_answer_both_signs():
-    period = 312.5e-12
-    kicks = 1e-9 + numpy.array([10.25, 22.6, 34.9]) * period
-    delays = numpy.array([0.4e-12, -0.25e-12, 0.1e-12])
-    crossings = synthetic_crossings(period, kicks, delays)
-    shifts, phases, fitted = noise.kick_shifts(crossings, period * 1.001, kicks)
-    assert shifts == pytest.approx(delays, abs=1e-17)
-    assert fitted == pytest.approx(period, rel=1e-9)
-    # phases after the last crossing, with the earlier delays taken into account
-    assert phases == pytest.approx([0.25, 0.6 - 0.4e-12 / period, 0.9 - 0.15e-12 / period], abs=1e-6)
+def synthetic_record(count=130):
+    """Crossings of a settling oscillator with kicks whose responses decay at two grid rates.
+
+    Kicks are applied in order, so that each kick's phase is read from
+    crossings that the earlier kicks have already moved.
+    """
+    signs = numpy.random.default_rng(3).permutation(numpy.resize([1.0, -1.0], 20))
+    kicks = START + (7 + noise.SPACING_CYCLES * numpy.arange(20)) * PERIOD + 0.3e-12
+    number = numpy.arange(count)
+    crossings = START + 10e-12 + number * PERIOD + 2e-12 * numpy.exp(-number * PERIOD / 4e-9)
+    fast, slow = noise.FAST_RATES[2], noise.SLOW_RATES[14]
+    shifts, phases = [], []
+    for kick, sign in zip(kicks, signs):
+        phase = ((kick - crossings[crossings < kick][-1]) / PERIOD) % 1.0
+        shift = sign * noise.KICK_CHARGE * noise.evaluate_isf(TRUTH_ISF, [phase])[0] - 30e-15
+        cosine, sine = numpy.cos(2 * numpy.pi * phase), numpy.sin(2 * numpy.pi * phase)
+        fast_part, slow_part = sign * 40e-15 * cosine, sign * -60e-15 * sine + 10e-15
+        since = (crossings - kick) / PERIOD
+        after = since > 0
+        crossings = crossings + numpy.where(after, shift - fast_part * fast ** numpy.where(after, since, 0)
+                                            - slow_part * slow ** numpy.where(after, since, 0), 0.0)
+        shifts.append(shift)
+        phases.append(phase)
+    return crossings, kicks, signs, numpy.array(shifts), numpy.array(phases)
 
 
-def test_kick_shifts_wait_for_a_slow_response():
-    # each kick's delay settles with a time constant of one cycle, so the
-    # windows must start several cycles after it, the last one too
-    period = 312.5e-12
-    kicks = 1e-9 + numpy.array([10.25, 21.6, 32.9]) * period
-    delays = [0.4e-12, -0.25e-12, 0.3e-12]
-    crossings = 1e-9 + numpy.arange(400) * period
-    moved = crossings.copy()
-    for kick, delay in zip(kicks, delays):
-        after = crossings > kick
-        moved[after] += delay * (1 - numpy.exp(-(crossings[after] - kick) / period))
-    shifts, _, _ = noise.kick_shifts(moved, period, kicks)
-    assert shifts == pytest.approx(delays, rel=0.01)
+def test_kick_fit_known_answer_both_signs():
+    crossings, kicks, signs, shifts, phases = synthetic_record()
+    fitted = noise.kick_fit(crossings, PERIOD * 1.003, kicks, signs, START)
+    assert fitted["shifts"] == pytest.approx(shifts, abs=0.2e-15)
+    assert fitted["phases"] == pytest.approx(phases, abs=1e-6)
+    assert fitted["period"] == pytest.approx(PERIOD, rel=1e-7)
+    assert fitted["rates"] == pytest.approx((noise.FAST_RATES[2], noise.SLOW_RATES[14]))
+    assert fitted["residual"] < 1e-17
+    assert noise.fit_isf(fitted["phases"], fitted["shifts"], signs * noise.KICK_CHARGE, 3)[0] == \
+        pytest.approx(TRUTH_ISF, abs=0.01)
+
+    # every kick reversed
+    crossings, kicks, signs, shifts, phases = synthetic_record()
+    fitted = noise.kick_fit(crossings, PERIOD, kicks, signs, START)
+    coefficients = noise.fit_isf(fitted["phases"], -fitted["shifts"], signs * noise.KICK_CHARGE, 3)[0]
+    assert coefficients == pytest.approx(-TRUTH_ISF, abs=0.01)
 
 
-def test_kick_shifts_reject_garbled_crossings():
-    period = 312.5e-12
-    kicks = 1e-9 + numpy.array([10.25, 22.6]) * period
-    crossings = synthetic_crossings(period, kicks, [0.1e-12, 0.1e-12])
+def test_kick_fit_rejects_garbled_records():
+    crossings, kicks, signs, _, _ = synthetic_record()
     with pytest.raises(NoiseError):
-        noise.kick_shifts(crossings[::-1], period, kicks)
+        noise.kick_fit(crossings[::-1], PERIOD, kicks, signs, START)
     with pytest.raises(NoiseError):
-        noise.kick_shifts(crossings[:20], period, kicks)
+        noise.kick_fit(numpy.delete(crossings, 60), PERIOD, kicks, signs, START)
     with pytest.raises(NoiseError):
-        noise.kick_shifts(synthetic_crossings(period, kicks, [0.3 * period, 0.0]), period, kicks)
+        noise.kick_fit(numpy.where(numpy.arange(len(crossings)) == 50, numpy.nan, crossings), PERIOD, kicks, signs,
+                       START)
     with pytest.raises(NoiseError):
-        noise.kick_shifts(crossings, period, kicks[:1] + [0.0, 2 * period])
+        noise.kick_fit(crossings, PERIOD, kicks[::-1], signs, START)
+    with pytest.raises(NoiseError):
+        noise.kick_fit(crossings, PERIOD, kicks, signs * 0.5, START)
+    with pytest.raises(NoiseError):
+        noise.kick_fit(crossings[crossings < kicks[-1] + 2 * PERIOD], PERIOD, kicks, signs, START)
+    with pytest.raises(NoiseError):
+        noise.kick_fit(crossings, 1.05 * PERIOD, kicks, signs, START)
+
+
+def test_kick_fit_rejects_a_lost_cycle_and_a_poor_fit():
+    crossings, kicks, signs, _, _ = synthetic_record()
+    lost = numpy.where(crossings > kicks[5], crossings + 0.3 * PERIOD, crossings)
+    with pytest.raises(NoiseError, match="quarter period"):
+        noise.kick_fit(lost, PERIOD, kicks, signs, START)
+    scattered = crossings + 30e-15 * numpy.random.default_rng(5).standard_normal(len(crossings))
+    with pytest.raises(NoiseError, match="fit only"):
+        noise.kick_fit(scattered, PERIOD, kicks, signs, START)
+
+
+def step_record(change, count=60):
+    """Crossings with a held current from cycle 20 on, settled after STEP_SETTLE."""
+    number = numpy.arange(count)
+    crossings = START + number * PERIOD
+    step = START + 20.3 * PERIOD
+    since = numpy.maximum(crossings - step, 0) / PERIOD
+    settled = numpy.maximum(crossings - step - noise.STEP_SETTLE, 0) / PERIOD
+    # a fast approach while settling, a plain change of period after
+    crossings = crossings + change * (since - settled) * 0.7 + change * settled
+    return crossings, step
+
+
+def test_step_sensitivity_known_answer_both_signs():
+    for change in (0.1e-12, -0.05e-12):
+        crossings, step = step_record(change)
+        assert noise.step_sensitivity(crossings, step - 3e-9, step) == \
+            pytest.approx(change / (PERIOD + change) / noise.STEP_CURRENT, rel=1e-6)
+
+
+def test_step_sensitivity_rejects_garbled_crossings():
+    crossings, step = step_record(0.1e-12)
+    with pytest.raises(NoiseError):
+        noise.step_sensitivity(crossings[::-1], step - 3e-9, step)
+    with pytest.raises(NoiseError):
+        noise.step_sensitivity(numpy.delete(crossings, 38), step - 3e-9, step)
+    with pytest.raises(NoiseError):
+        noise.step_sensitivity(crossings, step - 1e-9, step)
+    with pytest.raises(NoiseError):
+        noise.step_sensitivity(crossings[:38], step - 3e-9, step)
+    with pytest.raises(NoiseError):
+        noise.step_sensitivity(numpy.where(numpy.arange(60) == 10, numpy.nan, crossings), step - 3e-9, step)
+
+
+def test_kick_times_and_deck():
+    starts, signs = noise.kick_times(PERIOD)
+    assert len(starts) == noise.KICKS and numpy.sum(signs) == 0 and set(signs) == {1.0, -1.0}
+    assert starts[0] == pytest.approx(noise.SETTLE + noise.STEADY_CYCLES * PERIOD)
+    assert numpy.diff(starts) == pytest.approx(noise.SPACING_CYCLES * PERIOD)
+    assert noise.step_time(starts, PERIOD) == pytest.approx(starts[-1] + noise.STEP_GAP_CYCLES * PERIOD)
 
 
 def test_fit_isf_takes_apart_the_signed_response():
@@ -219,20 +289,24 @@ DEVICES = {"onoise.m.xdco.xnp.msky130_fd_pr__nfet_01v8_lvt":     {".id": 3e-24, 
            "onoise.m.xbias.xn1.msky130_fd_pr__nfet_01v8":        {".id": 1e-27, ".1overf": 5e-26}}
 
 
-def raw_text(devices=DEVICES, total=None, plot="Noise Spectral Density Curves - (V^2 or A^2)/Hz"):
-    names, values = ["frequency", "inoise_spectrum"], [1e6, 1.0]
+def raw_text(devices=DEVICES, total=None, plot="Noise Spectral Density Curves - (V^2 or A^2)/Hz", frequencies=(1e6,),
+             scales=None):
+    """An ascii noise raw file, each device part times scales at each frequency."""
+    scales = numpy.ones(len(frequencies)) if scales is None else scales
+    names = ["frequency", "inoise_spectrum"]
     for device, parts in devices.items():
-        names.append(device)
-        values.append(sum(parts.values()))
-        for suffix, value in parts.items():
-            names.append(device + suffix)
-            values.append(value)
+        names += [device, *(device + suffix for suffix in parts)]
     names.append("onoise_spectrum")
-    values.append(sum(values[2:]) / 2 if total is None else total)
     lines = ["Title: * noise_points", f"Plotname: {plot}", "Flags: real",
-             f"No. Variables: {len(names)}", "No. Points: 1", "Variables:"]
+             f"No. Variables: {len(names)}", f"No. Points: {len(frequencies)}", "Variables:"]
     lines += [f"\t{index}\t{name}\tvoltage^2-density" for index, name in enumerate(names)]
-    lines += ["Values:", f" 0\t{values[0]:e}"] + [f"\t{value:e}" for value in values[1:]]
+    lines.append("Values:")
+    for row, (frequency, scale) in enumerate(zip(frequencies, scales)):
+        values = [frequency, 1.0]
+        for parts in devices.values():
+            values += [scale * sum(parts.values()), *(scale * value for value in parts.values())]
+        values.append(sum(values[2:]) / 2 if total is None else total)
+        lines += [f" {row}\t{values[0]:e}"] + [f"\t{value:e}" for value in values[1:]]
     return "\n".join(lines) + "\n"
 
 
