@@ -63,7 +63,7 @@ GUARD_CYCLES           = 0.1              # crossings this close to a kick are l
 FIT_LIMIT              = 10e-15           # largest rms crossing residual, s
 
 # noise run
-POINTS                 = 16               # bias points over one cycle
+POINTS                 = 8                # bias points over one cycle
 LOW_HZ                 = (1e4, 1e5, 1e6, 1e7)
 HOLD_HENRY             = 1000             # dc hold of capacitive state nodes, open at the noise frequencies
 NEGATIVE_SHARE         = 0.01             # largest negative device noise counted as zero, share of the total

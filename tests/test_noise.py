@@ -355,6 +355,42 @@ def test_noise_files_that_must_fail(tmp_path):
             noise.noise_parts(noise.read_raw(path))
 
 
+def test_noise_run_reads_the_low_and_carrier_files(tmp_path, monkeypatch):
+    carrier = 3.20503e9
+    low = numpy.array(noise.LOW_HZ)
+    points = [{node: 0.5 for node in noise.SAVED}] * 2
+
+    # the device parts fall as 1/f at the low offsets and double at the carrier
+    def fake_run(name, body, folder, frequencies=low):
+        place = tmp_path / name
+        place.mkdir(exist_ok=True)
+        runs = body.count("\nac lin 1")
+        assert body.count("noise v(sensed) iprobe dec 1 10000 1e+07 1") == runs
+        assert body.count(f"noise v(sensec) iprobe lin 1 {carrier:.6g} {carrier:.6g} 1") == runs
+        for index in range(len(points)):
+            for output in ("d", "c"):
+                (place / f"{output}_low_{index}.raw").write_text(raw_text(frequencies=frequencies,
+                                                                          scales=1e6 / frequencies))
+                (place / f"{output}_f0_{index}.raw").write_text(raw_text(frequencies=(carrier,), scales=(2.0,)))
+        return "point 0 transfer = -0.25 0.5\npoint 1 transfer = -0.25 0.5\n", place, 12.0
+
+    monkeypatch.setattr(noise, "run_deck", fake_run)
+    parts, transfers, dropped, seconds = noise.noise_run(tmp_path, 13, 6, points, carrier)
+    assert transfers == [(-0.25, 0.5)] * 2 and dropped == [] and seconds == 12.0
+    nmos = parts[1]["c"]["onoise.m.xdco.xnp.msky130_fd_pr__nfet_01v8_lvt"]
+    assert nmos["carrier"] == pytest.approx(2 * (3.01e-24 + 1e-25))
+    assert nmos["flicker"] == pytest.approx(1e-25 * 1e6 / low)
+    assert nmos["white"] == pytest.approx(3.01e-24 * 1e6 / low)
+
+    # low offsets elsewhere, or a point's files missing, fail
+    monkeypatch.setattr(noise, "run_deck", lambda *args: fake_run(*args, frequencies=low * 1.01))
+    with pytest.raises(NoiseError):
+        noise.noise_run(tmp_path, 13, 6, points, carrier)
+    monkeypatch.setattr(noise, "run_deck", fake_run)
+    with pytest.raises(NoiseError):
+        noise.noise_run(tmp_path, 13, 6, points * 2, carrier)
+
+
 # ------------------------------------------------------------------------------
 # Transfer signs
 # ------------------------------------------------------------------------------
