@@ -595,3 +595,33 @@ a note says otherwise.
   and hold the capacitive state nodes through 1000 H, which stays open at
   10 kHz. The estimate at ff is 1.59 ps, with the phase noise at 1 MHz
   unchanged.
+
+6.7 Kick shifts read before their settling ended
+  A differential kick's phase shift keeps moving for ten cycles or more as
+  its amplitude change settles. The window fit read each shift about nine
+  cycles after its kick, which needed 11.37 cycles a kick and a 151 ns run.
+  The kick run now fits all crossings at once, each kick as a settled shift
+  with two decaying parts, and the kicks come 5.37 cycles apart in a run of
+  about 54 ns. At 4.37 cycles the fit at tt chose other decay rates and read
+  34.3 s/C, so 5.37 stays.
+
+6.8 Step's reference period tilted by the last common kick
+  The period before the held-current step was read right after the last
+  common kick, whose response still moved 2 to 3 fs a cycle, so the common
+  dc term read 14.91 s/C at tt against 15.29 s/C from an unkicked twin.
+  Common kicks are gone (their harmonics moved the phase noise by under
+  0.05 dB at every corner), the period before the step is read 8 to 16
+  cycles after the last kick, and the step is read from straight lines on
+  either side of it, which gave 15.32 to 15.37 s/C on the twin's step.
+
+6.9 One noise sweep for the low offsets and the carrier
+  A single decade sweep from the carrier down saves two operating points a
+  bias point, but it puts no point at 1 MHz, so tail and bias flicker read
+  2 dB high (-112.71 against -114.56 dBc/Hz at tt, and a failed row at ff).
+  It was reverted.
+
+6.10 Slow common-mode creep after the step
+  The step's reading rises from 15.29 s/C 4 to 7 ns after it to 15.65 s/C
+  25 to 38 cycles after, and a common kick's shift still moves 40 cycles
+  later. The common dc term, and with it the flicker upconversion, is
+  probably read 2% or more low. This is open.
