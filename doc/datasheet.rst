@@ -396,10 +396,12 @@ run.
 5.2 Phase noise
 ---------------
 
-The noise bench runs .noise at 16 held bias points over one cycle of the
-oscillator and 24 charge kicks of both signs in one transient for the
-impulse sensitivity, and its budget sums each source group through the
-sensitivity into phase noise. Every figure here is an estimate, given in
+The noise bench runs .noise at 8 held bias points over one cycle of the
+oscillator and 20 differential charge kicks of both signs, 5.37 cycles
+apart in one transient, for the impulse sensitivity. The kicks' crossings
+are fitted at once, each kick as a settled shift with two decaying parts,
+and the common-mode sensitivity comes from a held-current step. The budget
+sums each source group through the sensitivity into phase noise. Every figure here is an estimate, given in
 the next table in dBc/Hz at 1 MHz. ngspice gives the kit's poly resistors
 no thermal noise, so the estimate leaves their noise out (doc/failures.rst
 1.20).
