@@ -559,7 +559,9 @@ a note says otherwise.
   fine 107 to 110, and 54 of its 85 decision runs in the tracking gear
   reached 8 or more, so lock_detect never raised the flag before the run
   stopped at 20.71 us, although the edge error held within 10 ps from
-  12.30 us. The neighbouring-step rule of 1.30 gives fg 9 there.
+  12.30 us. The neighbouring-step rule of 1.30 gives fg 9 there, and in a
+  model bench run at ss_125C_1v71 outside signoff cold lock came at
+  13.95 us with the flag raised before 16.08 us.
 
 6. Tools
 ========
