@@ -561,7 +561,7 @@ a note says otherwise.
   stopped at 20.71 us, although the edge error held within 10 ps from
   12.30 us. The neighbouring-step rule of 1.30 gives fg 9 there, and in a
   model bench run at ss_125C_1v71 outside signoff cold lock came at
-  13.95 us with the flag raised before 16.08 us.
+  13.95 us and the lock flag at 16.08 us, 80 cycles before the run stopped.
 
 6. Tools
 ========
