@@ -27,11 +27,13 @@ LINE_WIRE   = "20f"      # logic buffers to the banks, as in the oscillator benc
 TARGET_HZ   = 3.2e9
 KICK        = 2e-3       # amperes into the tank for 50 ps, which starts it without moving the bias
 
+BYPASS      = True       # device bypass in the transistor runs
+
 # With use_preset = 1 the logic takes the restart on the reference edge two
 # cycles after the reset release edge, and the first feedback edge in step
-# follows one cycle later. Reset is held for 80 ns, because the tank starts
-# only once the bias has started, about 40 ns after the operating point.
-RESET_EDGE   = 8         # reset_n rises half a cycle after this reference edge
+# follows one cycle later. Reset rises at 20 ns, when the kicked tank and the
+# dividers have run for over 10 ns at every corner.
+RESET_EDGE   = 1         # reset_n rises half a cycle after this reference edge
 RESTART_EDGE = RESET_EDGE + 2
 STEP_EDGE    = RESTART_EDGE + 1
 
@@ -42,6 +44,15 @@ STEP_CYCLES  = 10
 POWER_EDGES  = 4         # power over the last reference cycles of the run
 RESTART_SPAN = 1e-9      # first feedback edge after the restart, either side of its reference edge
 SAMPLE       = model.SAMPLE_DELAY / REF_PERIOD   # decisions and bank lines read 3 ns after an edge
+
+# Reference moves inside the transistor run. div16 free-runs from time 0, and
+# after the restart fb falls on the 8th clk edge and rises on the 16th, so
+# its first rise is predicted from that fall, 8 clk periods and the fall to
+# rise skew of the last free-running fb period before the restart.
+FREE_SPAN   = 9e-9       # last free-running fb rise sought from this long before the restart edge
+FALL_AFTER  = 3.5e-9     # fb fall of the restart sought from this long after the restart edge
+HALF_CLOCKS = 8
+MOVE_BEFORE = 3e-9       # each move made this long before the edge it moves, while the reference is low
 
 # Settling run and whole loop
 PHASE_ERROR = 300e-12
@@ -183,9 +194,53 @@ def reference_edges(cycles, shift=0.0, step=0.0):
     return edges
 
 
-def reference_source(edges, vdd):
-    """Reference pin through 50 ohm, as the model's decks drive it."""
-    return "\n".join(model.reference_lines(edges, vdd)[:2])
+def reference_pulse(vdd, delay):
+    """Pulse values of the reference source whose first edge is centred at delay."""
+    return (f"0 {vdd:g} {delay - REF_EDGE / 2:.6e} {REF_EDGE:g} {REF_EDGE:g} "
+            f"{REF_PERIOD / 2 - REF_EDGE:g} {REF_PERIOD:g}")
+
+
+def reference_source(vdd):
+    """Reference pin through 50 ohm, a pulse source that the run's control block moves."""
+    return "\n".join([f"vref refsource 0 pulse({reference_pulse(vdd, FIRST_EDGE)})", "rref refsource ref 50"])
+
+
+def reference_moves(vdd, target, step, step_edge=STEP_EDGE + STEP_INDEX):
+    """Control lines that move the reference inside the run, and the time of the first move.
+
+    The reference moves from STEP_EDGE on so that the first feedback edge
+    after the restart lands target after it, and step more from step_edge
+    on. Each move is made while the reference is low in both its old and
+    its new timing, so the pin sees no jump."""
+    restart = FIRST_EDGE + RESTART_EDGE * REF_PERIOD
+    level = f"{vdd / 2:g}"
+    pulse = reference_pulse(vdd, 0.0).split()
+    moved = " ".join([*pulse[:2], "$&delay", *pulse[3:]])
+    lines = ["* first edge in step predicted from the restart's fb fall",
+             f"meas tran restart_ref when v(ref)={level} rise=1 from={restart - RESTART_SPAN:.6e}",
+             f"meas tran free_rise when v(xtop.fb)={level} rise=1 from={restart - FREE_SPAN:.6e}",
+             f"let free_from = free_rise - {0.6 * REF_PERIOD:.6e}",
+             f"meas tran free_fall when v(xtop.fb)={level} fall=1 from=$&free_from",
+             f"meas tran free_clk when v(ti)={level} rise=1 from=$&free_fall",
+             f"meas tran free_clk_last when v(ti)={level} rise={HALF_CLOCKS + 1} from=$&free_fall",
+             "let skew = free_rise - free_fall - (free_clk_last - free_clk)",
+             f"meas tran restart_fall when v(xtop.fb)={level} fall=1 from={restart + FALL_AFTER:.6e}",
+             f"let clk_from = restart_fall - {(HALF_CLOCKS + 1.6) * REF_PERIOD / 16:.6e}",
+             f"meas tran restart_clk when v(ti)={level} rise=1 from=$&clk_from",
+             f"meas tran restart_clk_last when v(ti)={level} rise={HALF_CLOCKS + 1} from=$&clk_from",
+             "let predicted = restart_fall + restart_clk_last - restart_clk + skew",
+             f"let shift = predicted - ({target:.6e}) - restart_ref - {REF_PERIOD:g}",
+             f"let delay = {FIRST_EDGE - REF_EDGE / 2:.6e} + shift",
+             "print skew predicted shift",
+             "delete all",
+             f"alter @vref[pulse] = [ {moved} ]"]
+    if step:
+        lines += [f"stop when time > {FIRST_EDGE + step_edge * REF_PERIOD - MOVE_BEFORE:.6e}",
+                  "resume",
+                  f"let delay = delay + ({step:.6e})",
+                  "delete all",
+                  f"alter @vref[pulse] = [ {moved} ]"]
+    return lines, restart + REF_PERIOD - MOVE_BEFORE
 
 
 COARSE = [f"c{bit}" for bit in range(4, -1, -1)]
@@ -197,18 +252,25 @@ STATE  = [f"s{bit}" for bit in range(7, -1, -1)]
 
 # Vectors written by the step run and by the whole loop
 STEP_SIGNALS = ["ref", "refo", "fb", "ti", "early", "supply", *GEAR, *UNARY, *BINARY]
-FULL_SIGNALS = ["ref", "fb", "supply", *GEAR]
+FULL_SIGNALS = ["ref", "refo", "fb", "ti", "supply", *GEAR]
 PROBES = {"fb": "v(xtop.fb)", "supply": "i(vdd)"}
 
 
-def deck(coarse, fine, fg, vdd, edges, stop, hold_gear, signals):
-    """Whole transistor loop with the logic through d_cosim, started from preset codes."""
-    reset = edges[RESET_EDGE] + REF_PERIOD / 2
+def deck(coarse, fine, fg, vdd, stop, hold_gear, signals, target, step=0.0, bypass=None, solver="klu"):
+    """Whole transistor loop with the logic through d_cosim, started from preset codes.
+
+    The reference is moved inside the run so that the first edge in step
+    has the error target, and step more STEP_INDEX cycles later. solver is
+    klu or sparse."""
+    bypass = BYPASS if bypass is None else bypass
+    if solver not in ("klu", "sparse"):
+        raise LoopError(f"no solver {solver!r}")
+    reset = FIRST_EDGE + RESET_EDGE * REF_PERIOD + REF_PERIOD / 2
 
     lines = [f'.include "{TOP}"', f'.include "{SC_HD}"',
              "* supplies, analog blocks on vdd, the logic boundary cells on vdl",
              "vdd vdd 0 {vdd}", "vdl vdl 0 {vdd}",
-             reference_source(edges, vdd), ""]
+             reference_source(vdd), ""]
 
     # Logic outputs through kit buffers
     driven = {"coarse": COARSE, "fine_unary": UNARY, "fine_binary": BINARY, "fine_gain": GAIN,
@@ -257,24 +319,29 @@ def deck(coarse, fine, fg, vdd, edges, stop, hold_gear, signals):
     lines += [f"cload{phase} p{phase} 0 {PHASE_LOAD}" for phase in PHASES]
     lines.append("cw_dec dec 0 5f")
 
-    # Start the varactor wells near flo, which is vdd, since a first Newton
-    # step far off overflows the varactor model's cosh. Leave device bypass
-    # off, because with it the fast corner's step run threw a Newton step of
-    # over 200 V into a fine-bank varactor near its end.
+    # Start the varactor wells near flo, which is vdd, by initial conditions,
+    # because under signoff's ngbehavior=hsa a transient started from
+    # nodesets on the wells can diverge at its first step on the varactor
+    # model's cosh.
     wells = " ".join(f"v(xtop.xdco.{node})={vdd:g}" for node in varactor_nodes())
     vectors = " ".join(PROBES.get(name, f"v({name})") for name in signals)
     # The bridges leave the logic outputs undriven in the operating point, where
     # they would settle near half the supply with sleep half on. Start them low,
     # as the logic drives them within the first nanosecond.
     low = " ".join(f"v({node})=0" for names in driven.values() for line in names for node in (f"logic_{line}", line))
+    moves, first_move = reference_moves(vdd, target, step)
+    options = "method=trap" + (" klu" if solver == "klu" else "") + f" noopiter trtol=30 chgtol=1e-13 bypass={int(bypass)}"
     lines += [f"ikick xtop.outn xtop.outp pwl(0 0 20p {KICK:g} 70p {KICK:g} 90p 0)",
               f".ic {low}",
-              f".nodeset {wells}",
-              ".options method=trap klu noopiter trtol=30 chgtol=1e-13",
+              f".ic {wells}",
+              f".options {options}",
               ".control",
               "set num_threads=1",
               f"save {vectors}",
+              f"stop when time > {first_move:.6e}",
               f"tran 1p {stop:.6e} 0 {ngspice.MAX_STEP:.4e}",
+              *moves,
+              "resume",
               f"wrdata loop.dat {vectors}",
               "rusage everything",
               ".endc"]
@@ -300,10 +367,27 @@ def varactor_nodes(netlist=None):
     return nodes
 
 
-def simulate(name, folder, codes, vdd, edges, stop, hold_gear, signals, minutes=40):
-    body = deck(*codes, vdd, edges, stop, hold_gear, signals)
-    text = ngspice.run(name, body, Path(folder), minutes=minutes)
-    seconds, points = ngspice.cpu_seconds(text)
+def simulate(name, folder, codes, vdd, stop, hold_gear, signals, target, step=0.0, minutes=40):
+    """Run the transistor deck, and once more with the sparse solver if KLU stops on the varactor's cosh.
+
+    At ss_125C_1v71 KLU meets the overflow on the first step after a corner
+    of the reference source, where the sparse solver passes. Returns the
+    waves, the CPU seconds of every try and the time points of the last."""
+    seconds = 0.0
+    for solver in ("klu", "sparse"):
+        body = deck(*codes, vdd, stop, hold_gear, signals, target, step, solver=solver)
+        began = ngspice.child_seconds()
+        try:
+            text = ngspice.run(name, body, Path(folder), minutes=minutes)
+        except ngspice.SimulationError as error:
+            seconds += ngspice.child_seconds() - began
+            if "cosh" not in str(error) or solver == "sparse":
+                raise
+            print(f"* {name} run: KLU stopped on the varactor's cosh, run again with the sparse solver")
+            continue
+        run_seconds, points = ngspice.cpu_seconds(text)
+        seconds += run_seconds
+        break
     waves = ngspice.read_wrdata(Path(folder) / "loop.dat", signals)
     return waves, seconds, points
 
@@ -332,7 +416,11 @@ def in_step(waves, vdd, first=STEP_EDGE):
 
 
 def first_error(waves, vdd):
-    """Edge error of the first edge in step, and the restart count in clk cycles."""
+    """Edge error of the first edge in step, the restart's error before the move, and the restart count.
+
+    The restart error is the first feedback edge after the restart less one
+    reference period after the restart's reference edge, as the reference
+    stood before it was moved. The count is in clk cycles from refo."""
     ref = measure.crossings(waves["time"], waves["ref"], vdd / 2)
     fb = measure.crossings(waves["time"], waves["fb"], vdd / 2)
     if len(ref) <= STEP_EDGE or len(fb) == 0:
@@ -343,23 +431,77 @@ def first_error(waves, vdd):
     refo = measure.crossings(waves["time"], waves["refo"], vdd / 2)
     ti = measure.crossings(waves["time"], waves["ti"], vdd / 2)
     restart = refo[numpy.argmin(numpy.abs(refo - ref[RESTART_EDGE]))]
-    return float(first - ref[STEP_EDGE]), measure.edges_inside(ti, restart, first)
+    return (float(first - ref[STEP_EDGE]), float(first - ref[RESTART_EDGE] - REF_PERIOD),
+            measure.edges_inside(ti, restart, first))
+
+
+# ------------------------------------------------------------------------------
+# Pre-step drift
+# ------------------------------------------------------------------------------
+def pre_step(series_ps, before):
+    """A finite edge error series and its first before values, which must span an even number of cycles."""
+    series = numpy.asarray(series_ps, dtype=float)
+    if series.ndim != 1 or not numpy.all(numpy.isfinite(series)):
+        raise LoopError("an edge error series must be a finite one-dimensional series")
+    if before < 3 or (before - 1) % 2 or before > len(series):
+        raise LoopError(f"{before} pre-step values of a series of {len(series)} do not span "
+                        "an even number of cycles")
+    return series, series[:before]
+
+
+def drift_line(series_ps, before):
+    """Level and slope a cycle of the straight line through the first before values of a series.
+
+    The slope is the mean change a cycle from the first to the last of
+    them, and the level their mean less that slope over whole cycles only,
+    so a decision pattern of two cycles adds nothing to either, where a
+    least-squares line would tilt with its phase."""
+    _, values = pre_step(series_ps, before)
+    cycles = before - 1
+    slope = (values[-1] - values[0]) / cycles
+    level = numpy.mean(values[:cycles] - slope * numpy.arange(cycles))
+    return float(level), float(slope)
+
+
+def drift_removed(series_ps, before):
+    """A series less the straight line through its first before values, extended over the rest."""
+    series, _ = pre_step(series_ps, before)
+    level, slope = drift_line(series, before)
+    return series - level - slope * numpy.arange(len(series))
+
+
+def start_frequency_ppm(first_ps, second_ps, before, period=REF_PERIOD):
+    """How far apart two loops' feedback frequencies lie over the same pre-step cycles, in ppm.
+
+    Both series run against one reference period, so each pre-step slope
+    is that loop's feedback period less the reference period."""
+    if not numpy.isfinite(period) or period <= 0:
+        raise LoopError(f"the reference period must be a positive time, not {period}")
+    periods = [period + drift_line(series, before)[1] * 1e-12 for series in (first_ps, second_ps)]
+    if min(periods) <= 0:
+        raise LoopError("a pre-step slope leaves no positive feedback period")
+    return float(abs(period / periods[0] - period / periods[1]) * 1e6)
 
 
 def step_figures(waves, vdd, step):
-    """Counts, decisions, fine code, correction and power of the transistor step run."""
+    """Counts, decisions, fine code, correction and power of the transistor step run.
+
+    The correction is taken on the edge error less its own pre-step drift.
+    fb_period_s is the first feedback period in step, which the bank codes
+    of the restart set, since the first decision reaches the bank after it."""
     ref, fb, paired_ref, paired_fb = in_step(waves, vdd)
     cycles = STEP_INDEX + STEP_CYCLES
     if len(paired_ref) < cycles:
         raise LoopError(f"{len(paired_ref)} edges in step, fewer than {cycles}")
     error = (paired_fb[:cycles] - paired_ref[:cycles]) * 1e12
+    level = drift_removed(error, STEP_INDEX)
 
     # one feedback edge a reference edge, 16 clk cycles a feedback edge
     fb_counts = measure.feedback_counts(ref, fb, STEP_EDGE, cycles)
     ti = measure.crossings(waves["time"], waves["ti"], vdd / 2)
     clk_counts = measure.clock_counts(paired_fb[:cycles], ti)
 
-    # decisions and applied fine code half a cycle after each edge
+    # decisions and applied fine code 3 ns after each edge
     samples = paired_ref[:cycles] + SAMPLE * REF_PERIOD
     decisions = measure.levels_at(waves["time"], waves["early"], samples, vdd)
     unary = numpy.array([measure.levels_at(waves["time"], waves[f"fu{index}"], samples, vdd) for index in range(31)])
@@ -367,12 +509,14 @@ def step_figures(waves, vdd, step):
     fine = measure.fine_codes(unary, binary)
 
     # A later reference leaves fb early, so early decisions and a rising code must follow.
-    after = error[STEP_INDEX:]
+    after = level[STEP_INDEX:]
     sign = 1 if step > 0 else -1
     start, stop = paired_ref[cycles - POWER_EDGES - 1], paired_ref[cycles - 1]
     return {
         "error_ps": error,
+        "level_ps": level,
         "after_ps": after,
+        "fb_period_s": float(paired_fb[1] - paired_fb[0]),
         "decisions": decisions,
         "fine": fine,
         "gear": gear_series(waves, vdd, samples),
@@ -451,7 +595,7 @@ def fit_and_preset(folder):
     # Import here, where the bench's test puts a stub model in its place.
     from ilmlock import model
 
-    fit = model.fit(folder / "fit")
+    fit = model.fit(folder / "fit", divider=False)
     preset = presets(fit.frequency, fg=fit.fg)
     print(f"preset_coarse = {preset.coarse}")
     print(f"preset_fine = {preset.fine}")
@@ -462,37 +606,36 @@ def fit_and_preset(folder):
     return model, fit, preset
 
 
+def run_stop(last_edge):
+    """Stop time of a transistor run whose last edge read is last_edge, moved at most RESTART_SPAN."""
+    return FIRST_EDGE + last_edge * REF_PERIOD + RESTART_SPAN + STEP_SIZE + (SAMPLE + 0.1) * REF_PERIOD
+
+
 def transistor_step(folder, codes, vdd, step, locked=0.0):
-    """The transistor run: a short run to the first edge in step, then the step run.
+    """The transistor run, one run from reset to ten cycles after the step.
 
-    The first run finds the edge error after the restart, and the step run
-    moves the reference from the first edge in step on so that this edge's
-    error is locked, the settling run's mean error. Both runs are identical
-    up to that edge."""
-    cycles = STEP_EDGE + STEP_INDEX + STEP_CYCLES
-    edges = reference_edges(cycles)
-    probe, probe_s, _ = simulate("restart", folder / "restart", codes, vdd, edges,
-                                 edges[STEP_EDGE] + RESTART_SPAN, True, STEP_SIGNALS)
-    shift, count = first_error(probe, vdd)
-
-    edges = reference_edges(cycles, shift=shift - locked, step=step)
-    stop = edges[STEP_EDGE + STEP_INDEX + STEP_CYCLES - 1] + (SAMPLE + 0.1) * REF_PERIOD
-    waves, seconds, points = simulate("step", folder / "step", codes, vdd, edges, stop, True, STEP_SIGNALS)
+    The reference is moved inside the run so that the first edge in step
+    has the error locked, the settling run's mean error, and moved step
+    more STEP_INDEX cycles later."""
+    stop = run_stop(STEP_EDGE + STEP_INDEX + STEP_CYCLES - 1)
+    waves, seconds, points = simulate("step", folder / "step", codes, vdd, stop, True, STEP_SIGNALS, locked, step)
     found = step_figures(waves, vdd, step)
-    found["restart_count"] = count
-    found["restart_error_ps"] = shift * 1e12
-    found["cpu_s"] = probe_s + seconds
+    _, restart, found["restart_count"] = first_error(waves, vdd)
+    found["restart_error_ps"] = restart * 1e12
+    found["cpu_s"] = seconds
     found["points"] = points
     return found
 
 
 def model_response(model, fit, folder, codes, found, step):
-    """Model edge errors in ps over the cycles after the step, from the transistor run's first error."""
+    """Model edge errors in ps from the first edge in step, from the transistor run's first error and period."""
+    cycles = STEP_INDEX + STEP_CYCLES
     predicted = numpy.asarray(model.step_response(fit, folder / "model_step", codes, found["error_ps"][0] * 1e-12,
-                                                  step, STEP_INDEX, STEP_CYCLES), dtype=float)
-    if predicted.shape != (STEP_INDEX + STEP_CYCLES,):
-        raise LoopError(f"the model's step response holds {predicted.shape} values, not {STEP_INDEX + STEP_CYCLES}")
-    return predicted[STEP_INDEX:] * 1e12
+                                                  step, STEP_INDEX, STEP_CYCLES, fb_period_s=found["fb_period_s"]),
+                              dtype=float)
+    if predicted.shape != (cycles,):
+        raise LoopError(f"the model's step response holds {predicted.shape} values, not {cycles}")
+    return predicted * 1e12
 
 
 def bench():
@@ -526,6 +669,9 @@ def bench():
     print(f"restart_count = {found['restart_count']}")
     print(f"first_error_ps = {found['error_ps'][0]:.4g}")
     print(f"restart_error_ps = {found['restart_error_ps']:.4g}")
+    print(f"fb_period_ps = {found['fb_period_s'] * 1e12:.4f}")
+    print(f"loop_cpu_s = {found['cpu_s']:.1f}")
+    print(f"loop_timepoints = {found['points']}")
 
     print("* transistor edge error from the first edge in step (ps): " +
           " ".join(f"{value:.1f}" for value in found["error_ps"]))
@@ -533,28 +679,32 @@ def bench():
     print("* transistor decisions: " + "".join(str(value) for value in found["decisions"]))
     numpy.savetxt(folder / "settling_error_ps.txt", numpy.asarray(settled["error_ps"], dtype=float), fmt="%.4f")
 
-    # Model on the same step from the same codes and first edge error. A
-    # model run that cannot place its first edge leaves the comparison rows
-    # without a figure, so they fail, while the transistor figures above
-    # stay judged.
+    # Model on the same step from the same codes, first edge error and
+    # feedback period, with the local LSB and fine settling at the settled
+    # codes. A model run that fails leaves the comparison rows without a
+    # figure, so they fail, while the transistor figures above stay judged.
     try:
-        predicted_ps = model_response(model, fit, folder, codes, found, step)
+        local = model.local_fit(fit, folder / "local", codes)
+        print(f"local_lsb_mhz = {local.checks['local_lsb_hz'] / 1e6:.5f}")
+        print(f"local_fine_tau_ns = {local.checks['local_fine_tau'] * 1e9:.4g}")
+        predicted_ps = model_response(model, local, folder, codes, found, step)
     except model.ModelError as failure:
         print(f"* no model comparison: {failure}")
         print(f"loop: no model comparison: {failure}", file=sys.stderr)
         predicted_ps = None
     if predicted_ps is not None:
-        print("* model edge error from the step (ps): " + " ".join(f"{value:.1f}" for value in predicted_ps))
-        expected = measure.step_correction(predicted_ps, step * 1e12)
+        print("* model edge error from the first edge in step (ps): " +
+              " ".join(f"{value:.1f}" for value in predicted_ps))
+        model_after = drift_removed(predicted_ps, STEP_INDEX)[STEP_INDEX:]
+        expected = measure.step_correction(model_after, step * 1e12)
+        print(f"start_frequency_ppm = {start_frequency_ppm(found['error_ps'], predicted_ps, STEP_INDEX):.4g}")
         print(f"model_correction_ps = {expected:.4g}")
-        print(f"model_error_pct = {measure.model_error_pct(found['after_ps'], predicted_ps, step * 1e12):.4g}")
+        print(f"model_error_pct = {measure.model_error_pct(found['after_ps'], model_after, step * 1e12):.4g}")
         print(f"correction_ratio = {measure.correction_ratio(found['figures']['correction_ps'], expected):.4g}")
-        numpy.savetxt(folder / "step_response_ps.txt", numpy.column_stack([found["after_ps"], predicted_ps]),
-                      fmt="%.4f", header="transistors model")
-        lock_plot(settled["error_ps"], found["after_ps"], predicted_ps, folder / "lock.png", corner)
+        numpy.savetxt(folder / "step_response_ps.txt", numpy.column_stack([found["after_ps"], model_after]),
+                      fmt="%.4f", header="transistors model, each less its pre-step drift")
+        lock_plot(settled["error_ps"], found["after_ps"], model_after, folder / "lock.png", corner)
 
-    print(f"loop_cpu_s = {found['cpu_s']:.1f}")
-    print(f"loop_timepoints = {found['points']}")
     print(f"bench_cpu_s = {time.process_time() + child_seconds() - began:.1f}")
     return 0
 
@@ -569,17 +719,12 @@ def full():
     _, _, preset = fit_and_preset(folder)
     codes = (preset.coarse, preset.fine, preset.fg)
 
-    edges = reference_edges(STEP_EDGE)
-    probe, _, _ = simulate("restart", folder / "restart", codes, vdd, edges,
-                           edges[STEP_EDGE] + RESTART_SPAN, False, STEP_SIGNALS)
-    shift, count = first_error(probe, vdd)
-    print(f"restart_count = {count}")
-
-    edges = reference_edges(FULL_CYCLES, shift=shift + PHASE_ERROR)
-    stop = edges[-1] + REF_PERIOD * 0.6
-    waves, seconds, points = simulate("full", folder / "full", codes, vdd, edges, stop, False, FULL_SIGNALS,
-                                      minutes=240)
+    # Reference placed so that the first edge in step leads it by the phase error
+    stop = run_stop(STEP_EDGE + FULL_CYCLES)
+    waves, seconds, points = simulate("full", folder / "full", codes, vdd, stop, False, FULL_SIGNALS,
+                                      -PHASE_ERROR, minutes=240)
     found, error = full_figures(waves, vdd)
+    print(f"restart_count = {first_error(waves, vdd)[2]}")
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
     print(f"first_error_ps = {error[0]:.4g}")

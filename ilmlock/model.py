@@ -46,14 +46,14 @@ FG_HIGH = osc.FG_HIGH
 # 0 to band 31 within FULL_SEGMENT, since the tank swing creeps back over
 # about 5 ns at ss_125C_1v71. A swing of the whole fine bank settles within
 # FINE_SEGMENT, which fhi's follower sets as it sinks the wells' charge. The
-# local runs start on a partly filled bank within LOCAL_START and swing 16
-# codes within LOCAL_SEGMENT.
+# local runs share a start of LOCAL_START, and 16 codes settle within
+# LOCAL_SEGMENT of a switch.
 START_SEGMENT  = 36e-9
 ZERO_SEGMENT   = 15e-9
 COARSE_SEGMENT = 14e-9
 FULL_SEGMENT   = 20e-9
 FINE_SEGMENT   = 42e-9
-LOCAL_START    = 24e-9
+LOCAL_START    = 12e-9
 LOCAL_SEGMENT  = 30e-9
 LOCAL_CODES    = 8
 
@@ -62,7 +62,7 @@ LOCAL_CODES    = 8
 # span, 9 to 41 MHz over the corners and fg codes, so 0.1 MHz is at most
 # 1.1% of it. Band and coarse-step readings only choose the band and fg, so
 # 1% of a coarse step is close enough for them. The local runs set the LSB
-# from 16 codes. Windows of 3.5 ns read a settled tank with a scatter of
+# from 16 codes, and their limit holds the step between two runs. Windows of 3.5 ns read a settled tank with a scatter of
 # 0.05 to 0.1 MHz from window to window at tt and ss, so the span and local
 # readings take FINE_WINDOW.
 WINDOW       = 3.5e-9
@@ -351,25 +351,50 @@ def dco_runs(folder):
 def local_fit(fitted, folder, codes):
     """Copy of fitted with the fine LSB and settling time measured at the settled codes.
 
-    Two settled frequencies at fine - 8 and fine + 8 (kept inside the bank)
-    on the same coarse code and fg give the local LSB, the switch between
-    them the settling time. The base moves so that the model passes through
-    both readings."""
+    Two DCO runs at the coarse code and fg start alike at fine - 8 (kept
+    inside the bank), and one switches to fine + 8 after LOCAL_START. A
+    direct run drifts alike at every code for tens of nanoseconds, so the
+    step is read between the two runs at the same time, and only once it
+    holds within LOCAL_DRIFT from the window before. The switch gives the
+    settling time. The base moves so that the model passes through both
+    readings."""
     coarse, fine, fg = (int(value) for value in codes)
     low_code = int(numpy.clip(fine - LOCAL_CODES, 0, osc.FINE_CODES - 1))
     high_code = int(numpy.clip(fine + LOCAL_CODES, 0, osc.FINE_CODES - 1))
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    found, waves, starts = segment_run(folder, "fit_local",
-                                       [("low", (coarse, low_code, fg), LOCAL_START, LOCAL_DRIFT),
-                                        ("high", (coarse, high_code, fg), LOCAL_SEGMENT, LOCAL_DRIFT)])
-    switch = starts["high"]
-    tau, _, _ = settling_time(waves["time"], waves["outp"], waves["outn"], switch + 0.2e-9,
-                              switch - WINDOW, switch + LOCAL_SEGMENT)
-    low_units, high_units = osc.fine_units(low_code), osc.fine_units(high_code)
-    lsb = local_lsb(found["low"][0], found["high"][0], low_units, high_units)
-    return local_adjust(fitted, codes, found["low"][0], found["high"][0], lsb, tau,
-                        (low_code, high_code))
+
+    # Held and switched runs of one length
+    low, high = osc.code_levels(coarse, low_code, fg), osc.code_levels(coarse, high_code, fg)
+    runs = {"held": [("low", low, LOCAL_START + LOCAL_SEGMENT)],
+            "switched": [("low", low, LOCAL_START), ("high", high, LOCAL_SEGMENT)]}
+    readings, waves = {}, {}
+    stop = osc.START + LOCAL_START + LOCAL_SEGMENT
+    for name, segments in runs.items():
+        osc.simulate(segments, folder, f"fit_local_{name}")
+        waves[name] = ngspice.read_wrdata(folder / f"fit_local_{name}" / "waves.txt", osc.SAVED)
+        try:
+            readings[name] = [osc.tank_frequency(waves[name]["time"], waves[name]["outp"], waves[name]["outn"],
+                                                 end - FINE_WINDOW, end)
+                              for end in (stop - FINE_WINDOW, stop)]
+        except (osc.OscError, measure.MeasureError) as error:
+            raise ModelError(str(error)) from error
+    steps = numpy.subtract(readings["held"], readings["switched"])
+    if not numpy.all(numpy.isfinite(steps)):
+        raise ModelError("a local reading is not finite")
+    if abs(steps[1] - steps[0]) > LOCAL_DRIFT:
+        raise ModelError(f"the local step still moves by {(steps[1] - steps[0]) / 1e6:+.4f} MHz a window "
+                         f"before {stop * 1e9:.2f} ns, over the {LOCAL_DRIFT / 1e6:g} MHz allowed")
+
+    switch = osc.START + LOCAL_START
+    switched = waves["switched"]
+    tau, _, _ = settling_time(switched["time"], switched["outp"], switched["outn"], switch + 0.2e-9,
+                              switch - WINDOW, stop)
+    low_hz, high_hz = readings["held"][1], readings["switched"][1]
+    lsb = local_lsb(low_hz, high_hz, osc.fine_units(low_code), osc.fine_units(high_code))
+    local = local_adjust(fitted, codes, low_hz, high_hz, lsb, tau, (low_code, high_code))
+    local.checks.update(local_step_drift_hz=float(steps[1] - steps[0]))
+    return local
 
 
 def local_adjust(fitted, codes, low_hz, high_hz, lsb, tau, local_codes):
@@ -1050,9 +1075,10 @@ def step_response(fitted, folder, codes, first_error_s, step_s, step_cycle, cycl
     from the first in-step edge, so the first step_cycle values come before
     the step. hold_gear = 1 keeps the acquisition gear, as in the transistor
     run, and the fb delay is set so that the first in-step edge error is
-    first_error_s. With fb_period_s, the transistor run's mean feedback
-    period before the step, the base is trimmed so that the DCO runs at
-    32 / fb_period_s at codes."""
+    first_error_s. With fb_period_s, the transistor run's first feedback
+    period in step, which its codes set before the first decision reaches
+    the bank, the base is trimmed so that the DCO runs at 32 / fb_period_s
+    at codes."""
     vdd = _vdd()
     folder = Path(folder)
     coarse, fine, fg = codes

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import re
+import subprocess
 from pathlib import Path
 
 import numpy
@@ -146,15 +147,18 @@ def test_varactor_nodes_refuse_a_missing_netlist(tmp_path):
         loop.varactor_nodes(tmp_path / "empty.spice")
 
 
-def test_deck_ties_every_top_port_and_logic_port(monkeypatch):
-    seen = {}
-
+def cosim_stub(monkeypatch, seen):
     def cosim_lines(inputs, outputs, name="logic", supply=1.8):
         seen.update(inputs=inputs, outputs=outputs)
         return ".model logic_dac dac_bridge out_low=0 out_high=1.8 out_undef=0.9 t_rise=1e-10"
     monkeypatch.setattr(logic, "cosim_lines", cosim_lines)
     monkeypatch.setenv("SIGNOFF_NETLIST", str(ROOT / "cells/dco.spice"))
-    text = loop.deck(17, 5, 9, VDD, loop.reference_edges(20), 100e-9, True, loop.STEP_SIGNALS)
+
+
+def test_deck_ties_every_top_port_and_logic_port(monkeypatch):
+    seen = {}
+    cosim_stub(monkeypatch, seen)
+    text = loop.deck(17, 5, 9, VDD, 100e-9, True, loop.STEP_SIGNALS, -64e-12, 100e-12)
 
     instance = next(line for line in text.splitlines() if line.startswith("xtop "))
     assert len(instance.split()) == len(top_ports()) + 2
@@ -174,6 +178,124 @@ def test_deck_ties_every_top_port_and_logic_port(monkeypatch):
     assert "v(logic_sleep)=0 v(sleep)=0" in text and "v(logic_fu0)=0 v(fu0)=0" in text
 
 
+def test_deck_starts_the_wells_by_initial_conditions_and_resets_at_20_ns(monkeypatch):
+    cosim_stub(monkeypatch, {})
+    text = loop.deck(17, 5, 9, VDD, 100e-9, True, loop.STEP_SIGNALS, -64e-12)
+    wells = next(line for line in text.splitlines() if "v(xtop.xdco." in line)
+    assert wells.startswith(".ic ") and ".nodeset" not in text
+    reset = re.search(r"vreset reset_n 0 pwl\(0 0 (\S+) 0", text)[1]
+    assert float(reset) == pytest.approx(20e-9)
+    assert "vref refsource 0 pulse(0 1.8 4.950000e-09 1e-10 1e-10 4.9e-09 1e-08)" in text
+
+
+@pytest.mark.parametrize("solver, bypass, options", [
+    ("klu", True, "method=trap klu noopiter trtol=30 chgtol=1e-13 bypass=1"),
+    ("sparse", True, "method=trap noopiter trtol=30 chgtol=1e-13 bypass=1"),
+    ("klu", False, "method=trap klu noopiter trtol=30 chgtol=1e-13 bypass=0")])
+def test_deck_solver_and_bypass(monkeypatch, solver, bypass, options):
+    cosim_stub(monkeypatch, {})
+    text = loop.deck(17, 5, 9, VDD, 100e-9, True, loop.STEP_SIGNALS, -64e-12, solver=solver, bypass=bypass)
+    assert f".options {options}" in text.splitlines()
+
+
+def test_deck_refuses_an_unknown_solver(monkeypatch):
+    cosim_stub(monkeypatch, {})
+    with pytest.raises(LoopError):
+        loop.deck(17, 5, 9, VDD, 100e-9, True, loop.STEP_SIGNALS, -64e-12, solver="gmres")
+
+
+def test_reference_moves_stop_while_the_reference_is_low():
+    lines, first = loop.reference_moves(VDD, -64e-12, 100e-12)
+    step_stop = float(next(line for line in lines if line.startswith("stop when"))[len("stop when time > "):])
+    for stop, edge in ((first, loop.STEP_EDGE), (step_stop, loop.STEP_EDGE + loop.STEP_INDEX)):
+        nominal = loop.FIRST_EDGE + edge * loop.REF_PERIOD
+        assert nominal - loop.REF_PERIOD / 2 + loop.RESTART_SPAN < stop < nominal - loop.RESTART_SPAN
+    assert sum(line.startswith("alter @vref[pulse]") for line in lines) == 2
+    lines, _ = loop.reference_moves(VDD, -64e-12, 0.0)
+    assert sum(line.startswith("alter @vref[pulse]") for line in lines) == 1
+
+
+# ------------------------------------------------------------------------------
+# Reference moves in ngspice
+# ------------------------------------------------------------------------------
+CLOCK = 625e-12
+SKEW  = -34.6e-12
+
+
+def pwl(points):
+    return " ".join(f"{time:.6e} {value:g}" for time, value in points)
+
+
+def edge_points(rises, falls, start_high=False):
+    """PWL points of a logic wave with 20 ps edges centred on the given times."""
+    events = sorted([(time, 1) for time in rises] + [(time, 0) for time in falls])
+    level = VDD if start_high else 0.0
+    points = [(0.0, level)]
+    for time, rising in events:
+        new = VDD if rising else 0.0
+        points += [(time - RAMP / 2, level), (time + RAMP / 2, new)]
+        level = new
+    return points
+
+
+def moves_deck(fb_rises, fb_falls, target, step, clock_start=0.113e-9):
+    """A deck of the reference source, a clk and an fb of given edges, and the loop bench's moves."""
+    stop = loop.FIRST_EDGE + (loop.STEP_EDGE + loop.STEP_INDEX + 1) * loop.REF_PERIOD
+    lines, first = loop.reference_moves(VDD, target, step)
+    return "\n".join([
+        "* reference moves", loop.reference_source(VDD), "cref ref 0 1f",
+        f"vti ti 0 pulse(0 {VDD:g} {clock_start - RAMP / 2:.6e} {RAMP:g} {RAMP:g} {CLOCK / 2 - RAMP:.6e} {CLOCK:.6e})",
+        ".subckt feedback out", f"vfb fb 0 pwl({pwl(edge_points(fb_rises, fb_falls))})", "rout fb out 1k", ".ends",
+        "xtop fbout feedback", "rload fbout 0 1meg", ".options method=trap",
+        ".control", "set num_threads=1", "save v(ref) v(ti) v(xtop.fb)", f"stop when time > {first:.6e}",
+        f"tran 1p {stop:.6e} 0 5p", *lines, "resume", "wrdata moves.txt v(ref)", ".endc", ".end", ""])
+
+
+def run_moves(tmp_path, body):
+    (tmp_path / "moves.sp").write_text(body)
+    done = subprocess.run(["ngspice", "-b", "moves.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    text = done.stdout + done.stderr
+    if done.returncode != 0 or re.search(r"(?im)^.*\berror\b", text) or not (tmp_path / "moves.txt").exists():
+        raise RuntimeError(text[-2000:])
+    data = numpy.loadtxt(tmp_path / "moves.txt")
+    return measure.crossings(data[:, 0], data[:, 1], VDD / 2)
+
+
+def clock_edge(index, clock_start=0.113e-9):
+    return clock_start + index * CLOCK
+
+
+def fb_edges(restart_offset):
+    """fb free-running in 16-clock periods, then restarted so that it falls on a clk edge near 40 ns."""
+    rises, falls = [], []
+    for period in range(3):
+        fall = clock_edge(16 * period + 8) + 150e-12
+        falls.append(fall)
+        rises.append(fall + 8 * CLOCK + SKEW)
+    restart_fall = clock_edge(64 + restart_offset) + 150e-12
+    return rises, falls + [restart_fall], restart_fall + 8 * CLOCK + SKEW
+
+
+@pytest.mark.parametrize("restart_offset, target, step", [(0, -64e-12, 100e-12), (-1, -64e-12, -100e-12),
+                                                          (1, 20e-12, 100e-12)])
+def test_reference_moves_place_the_first_edge_and_the_step(tmp_path, restart_offset, target, step):
+    rises, falls, predicted = fb_edges(restart_offset)
+    ref = run_moves(tmp_path, moves_deck(rises, falls, target, step))
+    nominal = loop.FIRST_EDGE + loop.REF_PERIOD * numpy.arange(len(ref))
+    assert ref[:loop.STEP_EDGE] - nominal[:loop.STEP_EDGE] == pytest.approx(0, abs=0.2e-12)
+    assert ref[loop.STEP_EDGE] == pytest.approx(predicted - target, abs=0.2e-12)
+    moved = ref[loop.STEP_EDGE] - nominal[loop.STEP_EDGE]
+    index = loop.STEP_EDGE + loop.STEP_INDEX
+    assert ref[loop.STEP_EDGE:index] - nominal[loop.STEP_EDGE:index] == pytest.approx(moved, abs=0.2e-12)
+    assert ref[index] - nominal[index] == pytest.approx(moved + step, abs=0.2e-12)
+
+
+def test_reference_moves_fail_without_the_restart_fall(tmp_path):
+    rises, falls, _ = fb_edges(0)
+    with pytest.raises(RuntimeError):
+        run_moves(tmp_path, moves_deck(rises, falls[:-1], -64e-12, 100e-12))
+
+
 # ------------------------------------------------------------------------------
 # Figures on synthetic waves
 # ------------------------------------------------------------------------------
@@ -190,10 +312,11 @@ def square(time, rises, high):
     return wave
 
 
-def synthetic(error_ps, step, decisions, fine, gear=0, clk_slip=None):
-    """Waves of a transistor step run with the given edge errors, decisions and fine codes a cycle."""
+def synthetic(error_ps, step, decisions, fine, gear=0, clk_slip=None, shift=0.0):
+    """Waves of a transistor step run with the given edge errors, decisions and fine codes a cycle.
+
+    The reference is moved shift late from the first edge in step on."""
     cycles = len(error_ps)
-    shift = 0.0
     edges = loop.reference_edges(loop.STEP_EDGE + cycles + 1, shift=shift, step=step)
     stop = edges[loop.STEP_EDGE + cycles - 1] + 0.7 * loop.REF_PERIOD
     time = numpy.arange(0, stop, GRID)
@@ -233,7 +356,8 @@ BEFORE = loop.STEP_INDEX
 
 
 def response(step_ps, taken):
-    before = [4.0, -6.0, 5.0, -3.0][:BEFORE]
+    """Edge errors with a pre-step pattern of two cycles and no drift, then a linear correction."""
+    before = [4.0, -6.0, 4.0, -6.0, 4.0][:BEFORE]
     back = numpy.linspace(0, taken * step_ps, loop.STEP_CYCLES)
     return numpy.concatenate([before, -step_ps + back])
 
@@ -290,13 +414,130 @@ def test_step_figures_refuse_a_broken_bank_line():
         loop.step_figures(waves, VDD, 100e-12)
 
 
-def test_restart_count_and_first_error():
+def test_step_figures_take_the_correction_less_the_pre_step_drift():
+    step = 100e-12
+    error = response(100.0, 0.7) - 2.0 * numpy.arange(BEFORE + 10)
+    cycles = len(error)
+    found = loop.step_figures(synthetic(error, step, [1] * cycles, [64] * cycles), VDD, step)
+    assert found["level_ps"] == pytest.approx(response(100.0, 0.7) + 1.0, abs=0.01)
+    assert found["figures"]["correction_ps"] == pytest.approx(70.0, abs=0.05)
+    assert found["fb_period_s"] == pytest.approx(loop.REF_PERIOD - 10e-12 - 2e-12, abs=0.02e-12)
+
+
+@pytest.mark.parametrize("shift", [0.0, -250e-12])
+def test_restart_count_first_error_and_restart_error(shift):
     error = response(100.0, 0.7)
     error[0] = 37.0
-    shift, count = loop.first_error(synthetic(error, 100e-12, [1] * len(error), [64] * len(error)), VDD)
-    assert shift == pytest.approx(37e-12, abs=0.02e-12)
+    first, restart, count = loop.first_error(synthetic(error, 100e-12, [1] * len(error), [64] * len(error),
+                                                       shift=shift), VDD)
+    assert first == pytest.approx(37e-12, abs=0.02e-12)
+    assert restart == pytest.approx(37e-12 + shift, abs=0.02e-12)
     # ti edges fall 60 ps before each fb edge, and the refo edge lies 80 ps after the reference edge
     assert count == 16
+
+
+def test_first_error_refuses_a_run_without_a_first_edge():
+    error = response(100.0, 0.7)
+    error[0] = 1500.0
+    with pytest.raises(LoopError):
+        loop.first_error(synthetic(error, 100e-12, [1] * len(error), [64] * len(error)), VDD)
+
+
+# ------------------------------------------------------------------------------
+# Pre-step drift
+# ------------------------------------------------------------------------------
+def test_drift_line_of_a_ramp_with_a_two_cycle_pattern():
+    series = 5.0 - 3.0 * numpy.arange(8) + numpy.array([2.0, -2.0] * 4)
+    level, slope = loop.drift_line(series, 5)
+    assert slope == pytest.approx(-3.0)
+    assert level == pytest.approx(5.0)
+    assert loop.drift_removed(series, 5) == pytest.approx([2.0, -2.0] * 4)
+
+
+def test_drift_line_takes_only_the_pre_step_values():
+    series = numpy.array([1.0, 2.0, 3.0, 50.0, -20.0])
+    assert loop.drift_line(series, 3) == pytest.approx((1.0, 1.0))
+    assert loop.drift_removed(series, 3) == pytest.approx([0.0, 0.0, 0.0, 46.0, -25.0])
+
+
+@pytest.mark.parametrize("series, before", [([1.0, 2.0, 3.0, 4.0], 4), ([1.0, 2.0], 2), ([1.0, 2.0, 3.0], 5),
+                                            ([1.0, numpy.nan, 3.0, 4.0], 3), ([[1.0, 2.0, 3.0]], 3)])
+def test_drift_line_refuses_a_garbled_series(series, before):
+    with pytest.raises(LoopError):
+        loop.drift_line(series, before)
+
+
+def test_start_frequency_of_two_drifts_in_both_orders():
+    # 1 ps a cycle of 10 ns is 100 ppm; slopes of -1 and +0.5 ps are 150 ppm apart
+    first = 3.0 - 1.0 * numpy.arange(13)
+    second = -2.0 + 0.5 * numpy.arange(13) + numpy.array([1.0, -1.0] * 6 + [1.0])
+    expected = (1 / (1 - 1e-4) - 1 / (1 + 0.5e-4)) * 1e6
+    assert loop.start_frequency_ppm(first, second, 3) == pytest.approx(expected, rel=1e-9)
+    assert loop.start_frequency_ppm(second, first, 3) == pytest.approx(expected, rel=1e-9)
+    assert expected == pytest.approx(150.0, abs=0.1)
+    assert loop.start_frequency_ppm(first, first + 7.0, 3) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_start_frequency_refuses_garbled_input():
+    with pytest.raises(LoopError):
+        loop.start_frequency_ppm([1.0, 2.0, 3.0], [1.0, 2.0], 3)
+    with pytest.raises(LoopError):
+        loop.start_frequency_ppm([1.0, 2.0, 3.0], [1.0, 2.0, 3.0], 3, period=0.0)
+    with pytest.raises(LoopError):
+        loop.start_frequency_ppm([0.0, -1e4, -2e4], [1.0, 2.0, 3.0], 3)
+
+
+# ------------------------------------------------------------------------------
+# Transistor run
+# ------------------------------------------------------------------------------
+def test_step_run_is_one_run_with_the_reference_moved_inside(monkeypatch, tmp_path):
+    error = response(100.0, 0.7)
+    error[0] = -64.0
+    waves = synthetic(error, 100e-12, [1] * len(error), [64] * len(error), shift=-101e-12)
+    calls = []
+
+    def simulate(name, folder, codes, vdd, stop, hold_gear, signals, target, step=0.0, minutes=40):
+        calls.append((name, stop, hold_gear, target, step))
+        return waves, 10.0, 100
+    monkeypatch.setattr(loop, "simulate", simulate)
+    found = loop.transistor_step(tmp_path, (15, 74, 2), VDD, -100e-12, locked=-64e-12)
+    assert len(calls) == 1
+    name, stop, hold, target, step = calls[0]
+    assert hold and target == -64e-12 and step == -100e-12
+    last = loop.FIRST_EDGE + (loop.STEP_EDGE + loop.STEP_INDEX + loop.STEP_CYCLES - 1) * loop.REF_PERIOD
+    assert last + loop.RESTART_SPAN + (loop.SAMPLE + 0.1) * loop.REF_PERIOD < stop < last + 0.6 * loop.REF_PERIOD
+    assert found["restart_count"] == 16 and found["cpu_s"] == 10.0
+    assert found["restart_error_ps"] == pytest.approx(-165.0, abs=0.05)
+
+
+def simulate_with(monkeypatch, tmp_path, failures):
+    """loop.simulate on a fake ngspice.run that raises the given failures in turn, then passes."""
+    bodies = []
+
+    def run(name, body, folder=None, minutes=60):
+        bodies.append(body)
+        if len(bodies) <= len(failures):
+            raise loop.ngspice.SimulationError(failures[len(bodies) - 1])
+        (Path(folder) / "loop.dat").write_text("0 0 0 1\n1e-9 1 1e-9 0\n")
+        return "Accepted timepoints = 77\nCPU time of ngspice (seconds) = 12.5\n"
+    monkeypatch.setattr(loop.ngspice, "run", run)
+    monkeypatch.setattr(loop, "deck", lambda *arguments, solver="klu": f"options {solver}")
+    return bodies, loop.simulate("step", tmp_path, (1, 2, 3), VDD, 10e-9, True, ["ref", "fb"], -64e-12)
+
+
+def test_simulate_runs_the_sparse_solver_after_a_cosh_stop(monkeypatch, tmp_path):
+    bodies, (waves, seconds, points) = simulate_with(monkeypatch, tmp_path,
+                                                     ["step.sp: exit 1: ['Error: argument out of range for cosh']"])
+    assert bodies == ["options klu", "options sparse"]
+    assert points == 77 and seconds >= 12.5
+    assert waves["fb"] == pytest.approx([1.0, 0.0])
+
+
+def test_simulate_passes_on_other_failures(monkeypatch, tmp_path):
+    with pytest.raises(loop.ngspice.SimulationError, match="timestep"):
+        simulate_with(monkeypatch, tmp_path, ["step.sp: exit 1: ['timestep too small']"])
+    with pytest.raises(loop.ngspice.SimulationError, match="cosh"):
+        simulate_with(monkeypatch, tmp_path, ["out of range for cosh", "out of range for cosh"])
 
 
 # ------------------------------------------------------------------------------
@@ -310,7 +551,10 @@ class StubFit:
 
 
 class StubModel:
-    """Model functions of the interface, with a settling run that ends on fine code 90."""
+    """Model functions of the interface, with a settling run that ends on fine code 90.
+
+    The step run returns the transistor series less drift, so the model
+    starts 100 ppm apart from the transistors before the step."""
     ModelError = RuntimeError
     fine_gain = None
 
@@ -318,7 +562,8 @@ class StubModel:
         self.taken = taken
         self.calls = []
 
-    def fit(self, folder):
+    def fit(self, folder, divider=True):
+        self.calls.append(("fit", divider))
         return StubFit()
 
     def settle(self, fit, folder, coarse, fine, fg, phase_error_s):
@@ -326,9 +571,16 @@ class StubModel:
         return {"lock_error_ps": 4.5, "freq_error_ppm": 0.8, "tracking_cycles": 70,
                 "coarse": coarse, "fine": 90, "fg": fg, "error_ps": numpy.linspace(300, 0, 240)}
 
-    def step_response(self, fit, folder, codes, first_error_s, step_s, step_cycle, cycles):
-        self.calls.append(("step", codes, first_error_s, step_s, step_cycle, cycles))
-        return response(step_s * 1e12, self.taken)[:step_cycle + cycles] * 1e-12
+    def local_fit(self, fit, folder, codes):
+        self.calls.append(("local", codes))
+        local = StubFit()
+        local.checks = {"local_lsb_hz": 0.15e6, "local_fine_tau": 4.5e-9}
+        return local
+
+    def step_response(self, fit, folder, codes, first_error_s, step_s, step_cycle, cycles, fb_period_s=None):
+        self.calls.append(("step", codes, first_error_s, step_s, step_cycle, cycles, fb_period_s, fit.checks))
+        series = response(step_s * 1e12, self.taken)[:step_cycle + cycles] + 1.0 * numpy.arange(step_cycle + cycles)
+        return series * 1e-12
 
 
 def synthetic_step(vdd, step):
@@ -369,14 +621,22 @@ def test_bench_against_a_stub_model(monkeypatch, tmp_path, capsys):
     assert float(printed["correction_ratio"]) == pytest.approx(0.75, abs=1e-3)
     assert float(printed["model_error_pct"]) == pytest.approx(20.0, abs=0.01)
     assert float(printed["model_correction_ps"]) == pytest.approx(80.0, abs=0.01)
+    assert float(printed["start_frequency_ppm"]) == pytest.approx(100.0, abs=0.1)
+    assert float(printed["fb_period_ps"]) == pytest.approx(10000.0 - 10.0, abs=0.02)
+    assert float(printed["local_lsb_mhz"]) == pytest.approx(0.15)
     assert int(printed["fine_move_lsb"]) == 45
     assert int(printed["step_decisions"]) == 7
     assert float(printed["lock_error_ps"]) == 4.5
     coarse = int(printed["preset_coarse"])
-    assert stub.calls[0] == ("settle", coarse, int(printed["preset_fine"]), 7, loop.PHASE_ERROR)
-    assert stub.calls[1][1] == (coarse, 90, 7)
-    assert stub.calls[1][2] == pytest.approx(4e-12, abs=0.02e-12)
-    assert stub.calls[1][3:] == (-100e-12, loop.STEP_INDEX, loop.STEP_CYCLES)
+    assert stub.calls[0] == ("fit", False)
+    assert stub.calls[1] == ("settle", coarse, int(printed["preset_fine"]), 7, loop.PHASE_ERROR)
+    assert stub.calls[2] == ("local", (coarse, 90, 7))
+    step = stub.calls[3]
+    assert step[1] == (coarse, 90, 7)
+    assert step[2] == pytest.approx(4e-12, abs=0.02e-12)
+    assert step[3:6] == (-100e-12, loop.STEP_INDEX, loop.STEP_CYCLES)
+    assert step[6] == pytest.approx(loop.REF_PERIOD - 10e-12, abs=0.02e-12)
+    assert step[7]["local_lsb_hz"] == 0.15e6
     assert (tmp_path / "lock.png").read_bytes()[:4] == b"\x89PNG"
     assert loop.replot(tmp_path) == 0
 
@@ -388,41 +648,91 @@ def test_unknown_arguments_fail():
         loop.main(["--full"])
 
 
-def test_step_run_places_the_first_edge_at_the_locked_error(monkeypatch, tmp_path):
-    error = response(100.0, 0.7)
-    error[0] = 37.0
-    probe = synthetic(error, 100e-12, [1] * len(error), [64] * len(error))
-    calls = []
-
-    def simulate(name, folder, codes, vdd, edges, stop, hold_gear, signals, minutes=40):
-        calls.append((name, edges, hold_gear))
-        return probe, 10.0, 100
-    monkeypatch.setattr(loop, "simulate", simulate)
-    monkeypatch.setattr(loop, "step_figures", lambda waves, vdd, step: {"figures": {}})
-    found = loop.transistor_step(tmp_path, (15, 74, 2), VDD, -100e-12, locked=-64e-12)
-    ideal = loop.reference_edges(len(calls[1][1]) - 1)
-    moved = (calls[1][1] - ideal) * 1e12
-    assert [name for name, _, _ in calls] == ["restart", "step"]
-    assert all(hold for _, _, hold in calls)
-    assert moved[:loop.STEP_EDGE] == pytest.approx(0, abs=1e-6)
-    assert moved[loop.STEP_EDGE] == pytest.approx(37 + 64, abs=0.05)
-    assert moved[loop.STEP_EDGE + loop.STEP_INDEX] == pytest.approx(37 + 64 - 100, abs=0.05)
-    assert found["restart_count"] == 16 and found["cpu_s"] == 20.0
-
-
-def test_bench_keeps_transistor_figures_when_the_model_step_fails(monkeypatch, tmp_path, capsys):
+@pytest.mark.parametrize("failing", ["local_fit", "step_response"])
+def test_bench_keeps_transistor_figures_when_the_model_fails(monkeypatch, tmp_path, capsys, failing):
     stub = StubModel(taken=0.8)
 
-    def step_response(*arguments):
+    def fails(*arguments, **keywords):
         raise RuntimeError("the model's first edge in step misses -64.2 ps by 1.7 ps after 3 runs")
-    stub.step_response = step_response
+    setattr(stub, failing, fails)
     use_stub(monkeypatch, tmp_path, stub)
 
     monkeypatch.setattr(loop, "transistor_step", lambda folder, codes, vdd, step, locked: synthetic_step(vdd, step))
 
     assert loop.main([]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
-    for name in ("model_error_pct", "correction_ratio", "model_correction_ps"):
+    for name in ("model_error_pct", "correction_ratio", "model_correction_ps", "start_frequency_ppm"):
         assert name not in printed
     assert float(printed["lock_error_ps"]) == 4.5 and int(printed["fb_per_ref_min"]) == 1
     assert "power_mw" in printed and not (tmp_path / "step_response_ps.txt").exists()
+
+
+# ------------------------------------------------------------------------------
+# Local fit of the model on synthetic tank runs
+# ------------------------------------------------------------------------------
+def tank_waves(path, frequency, stop, sample=5e-12):
+    """waves.txt of a tank whose frequency at time t is frequency(t), with every saved column."""
+    from ilmlock import osc
+    time = numpy.arange(0, stop + sample, sample)
+    phase = 2 * numpy.pi * numpy.concatenate([[0.0], numpy.cumsum(frequency(time[:-1])) * sample])
+    columns = {name: numpy.zeros_like(time) for name in osc.SAVED}
+    columns["outp"] = 0.4 * numpy.sin(phase)
+    columns["outn"] = -columns["outp"]
+    table = numpy.column_stack([value for name in osc.SAVED for value in (time, columns[name])])
+    path.parent.mkdir(parents=True, exist_ok=True)
+    numpy.savetxt(path, table, fmt="%.9e")
+
+
+def local_fit_with(monkeypatch, tmp_path, low_hz, high_hz, tau, drift):
+    """model.local_fit on synthetic runs: both start at low_hz and drift alike, and one settles to high_hz."""
+    from ilmlock import model, osc
+    stop = osc.START + model.LOCAL_START + model.LOCAL_SEGMENT
+    switch = osc.START + model.LOCAL_START
+    tags = []
+
+    def simulate(segments, folder, tag, windows=None):
+        tags.append((tag, [(name, duration) for name, _, duration in segments]))
+        switched = len(segments) == 2
+
+        def frequency(time):
+            settled = numpy.where(time > switch, 1 - numpy.exp(-(time - switch) / tau), 0.0)
+            return low_hz + drift * time + (high_hz - low_hz) * settled * switched
+        tank_waves(Path(folder) / tag / "waves.txt", frequency, stop)
+        return {}, 1.0
+    monkeypatch.setattr(model.osc, "simulate", simulate)
+    fit = model.Fit(base=1 / 3.45 ** 2, base_slope=-2e-5, weights=[1.07e-3 * 2 ** bit for bit in range(4, -1, -1)],
+                    unit=1.0e-5, unit_slope=1e-6, fine_tau=2e-9, band=12, fg=8, coarse_step=17.5e6,
+                    capture=135e-12, count=16, delay=226e-12, polarity=1, threshold=-124e-12,
+                    window=4e-12, latency=380e-12, divider_hz=None, coarse_floor=0)
+    return model.local_fit(fit, tmp_path, (12, 64, 8)), tags
+
+
+def test_local_fit_reads_the_step_between_runs_that_drift_alike(monkeypatch, tmp_path):
+    from ilmlock import model, osc
+    low, high = 3.2e9, 3.2e9 - 16 * 0.15e6
+    local, tags = local_fit_with(monkeypatch, tmp_path, low, high, 3e-9, 5e12)
+    assert [tag for tag, _ in tags] == ["fit_local_held", "fit_local_switched"]
+    assert sum(duration for _, duration in tags[0][1]) == pytest.approx(sum(duration for _, duration in tags[1][1]))
+    units = osc.fine_units(72) - osc.fine_units(56)
+    assert local.checks["local_codes"] == (56, 72)
+    assert local.checks["local_lsb_hz"] == pytest.approx(0.15e6 * 16 / units, rel=0.01)
+    assert model.local_lsb(low, high, osc.fine_units(56), osc.fine_units(72)) == pytest.approx(
+        local.unit + local.unit_slope * 8, rel=0.01)
+
+
+def test_local_fit_settling_time_of_a_steady_tank(monkeypatch, tmp_path):
+    local, _ = local_fit_with(monkeypatch, tmp_path, 3.2e9, 3.2e9 - 16 * 0.15e6, 3e-9, 0.0)
+    assert local.fine_tau == pytest.approx(3e-9, rel=0.05)
+    assert local.checks["local_fine_tau"] == local.fine_tau
+
+
+def test_local_fit_refuses_a_step_still_settling(monkeypatch, tmp_path):
+    from ilmlock import model
+    with pytest.raises(model.ModelError, match="still moves"):
+        local_fit_with(monkeypatch, tmp_path, 3.2e9, 3.2e9 - 16 * 0.15e6, 12e-9, 0.0)
+
+
+def test_local_fit_refuses_a_dead_tank(monkeypatch, tmp_path):
+    from ilmlock import model
+    with pytest.raises(model.ModelError):
+        local_fit_with(monkeypatch, tmp_path, 0.0, 0.0, 3e-9, 0.0)
