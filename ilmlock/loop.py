@@ -319,10 +319,11 @@ def deck(coarse, fine, fg, vdd, stop, hold_gear, signals, target, step=0.0, bypa
     lines += [f"cload{phase} p{phase} 0 {PHASE_LOAD}" for phase in PHASES]
     lines.append("cw_dec dec 0 5f")
 
-    # Start the varactor wells near flo, which is vdd, by initial conditions,
-    # because under signoff's ngbehavior=hsa a transient started from
-    # nodesets on the wells can diverge at its first step on the varactor
-    # model's cosh.
+    # Start the varactor wells near flo, which is vdd, by nodesets, since a
+    # first Newton step far off overflows the varactor model's cosh. Initial
+    # conditions there held the slow corner's tank still for 43 ns after the
+    # operating point, and at typical left the DCO 440 ppm fast, because the
+    # bias settles from an operating point solved with the wells forced.
     wells = " ".join(f"v(xtop.xdco.{node})={vdd:g}" for node in varactor_nodes())
     vectors = " ".join(PROBES.get(name, f"v({name})") for name in signals)
     # The bridges leave the logic outputs undriven in the operating point, where
@@ -333,7 +334,7 @@ def deck(coarse, fine, fg, vdd, stop, hold_gear, signals, target, step=0.0, bypa
     options = "method=trap" + (" klu" if solver == "klu" else "") + f" noopiter trtol=30 chgtol=1e-13 bypass={int(bypass)}"
     lines += [f"ikick xtop.outn xtop.outp pwl(0 0 20p {KICK:g} 70p {KICK:g} 90p 0)",
               f".ic {low}",
-              f".ic {wells}",
+              f".nodeset {wells}",
               f".options {options}",
               ".control",
               "set num_threads=1",
@@ -470,17 +471,33 @@ def drift_removed(series_ps, before):
     return series - level - slope * numpy.arange(len(series))
 
 
-def start_frequency_ppm(first_ps, second_ps, before, period=REF_PERIOD):
-    """How far apart two loops' feedback frequencies lie over the same pre-step cycles, in ppm.
+def frequency_apart_ppm(first_period, second_period, period=REF_PERIOD):
+    """How far apart two feedback periods' frequencies lie, in ppm of the reference."""
+    values = numpy.array([first_period, second_period, period], dtype=float)
+    if not numpy.all(numpy.isfinite(values)) or numpy.any(values <= 0):
+        raise LoopError(f"periods {first_period}, {second_period} and {period} must be positive times")
+    return float(abs(period / first_period - period / second_period) * 1e6)
 
-    Both series run against one reference period, so each pre-step slope
-    is that loop's feedback period less the reference period."""
-    if not numpy.isfinite(period) or period <= 0:
-        raise LoopError(f"the reference period must be a positive time, not {period}")
-    periods = [period + drift_line(series, before)[1] * 1e-12 for series in (first_ps, second_ps)]
-    if min(periods) <= 0:
-        raise LoopError("a pre-step slope leaves no positive feedback period")
-    return float(abs(period / periods[0] - period / periods[1]) * 1e6)
+
+def start_frequency_ppm(first_ps, second_ps, period=REF_PERIOD):
+    """How far apart two loops' feedback frequencies start, in ppm, from the first cycle of each edge error series.
+
+    Both series run against one reference period, so the change of the
+    edge error over the first cycle is that loop's feedback period less the
+    reference period. The first decision reaches the bank only after it."""
+    periods = []
+    for series in (first_ps, second_ps):
+        series = numpy.asarray(series, dtype=float)
+        if series.ndim != 1 or len(series) < 2 or not numpy.all(numpy.isfinite(series[:2])):
+            raise LoopError("an edge error series needs two finite values to give a period")
+        periods.append(period + (series[1] - series[0]) * 1e-12)
+    return frequency_apart_ppm(*periods, period)
+
+
+def slopes_apart_ppm(first_ps, second_ps, before, period=REF_PERIOD):
+    """How far apart the pre-step drift lines of two edge error series run, in ppm."""
+    return frequency_apart_ppm(*(period + drift_line(series, before)[1] * 1e-12 for series in (first_ps, second_ps)),
+                               period)
 
 
 def step_figures(waves, vdd, step):
@@ -697,7 +714,8 @@ def bench():
               " ".join(f"{value:.1f}" for value in predicted_ps))
         model_after = drift_removed(predicted_ps, STEP_INDEX)[STEP_INDEX:]
         expected = measure.step_correction(model_after, step * 1e12)
-        print(f"start_frequency_ppm = {start_frequency_ppm(found['error_ps'], predicted_ps, STEP_INDEX):.4g}")
+        print(f"start_frequency_ppm = {start_frequency_ppm(found['error_ps'], predicted_ps):.4g}")
+        print(f"* pre-step drift lines {slopes_apart_ppm(found['error_ps'], predicted_ps, STEP_INDEX):.4g} ppm apart")
         print(f"model_correction_ps = {expected:.4g}")
         print(f"model_error_pct = {measure.model_error_pct(found['after_ps'], model_after, step * 1e12):.4g}")
         print(f"correction_ratio = {measure.correction_ratio(found['figures']['correction_ps'], expected):.4g}")

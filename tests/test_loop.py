@@ -178,11 +178,11 @@ def test_deck_ties_every_top_port_and_logic_port(monkeypatch):
     assert "v(logic_sleep)=0 v(sleep)=0" in text and "v(logic_fu0)=0 v(fu0)=0" in text
 
 
-def test_deck_starts_the_wells_by_initial_conditions_and_resets_at_20_ns(monkeypatch):
+def test_deck_starts_the_wells_by_nodesets_and_resets_at_20_ns(monkeypatch):
     cosim_stub(monkeypatch, {})
     text = loop.deck(17, 5, 9, VDD, 100e-9, True, loop.STEP_SIGNALS, -64e-12)
     wells = next(line for line in text.splitlines() if "v(xtop.xdco." in line)
-    assert wells.startswith(".ic ") and ".nodeset" not in text
+    assert wells.startswith(".nodeset ") and "v(xtop.xdco." not in text.split(".nodeset")[0]
     reset = re.search(r"vreset reset_n 0 pwl\(0 0 (\S+) 0", text)[1]
     assert float(reset) == pytest.approx(20e-9)
     assert "vref refsource 0 pulse(0 1.8 4.950000e-09 1e-10 1e-10 4.9e-09 1e-08)" in text
@@ -467,24 +467,36 @@ def test_drift_line_refuses_a_garbled_series(series, before):
         loop.drift_line(series, before)
 
 
-def test_start_frequency_of_two_drifts_in_both_orders():
-    # 1 ps a cycle of 10 ns is 100 ppm; slopes of -1 and +0.5 ps are 150 ppm apart
+def test_start_frequency_of_two_first_cycles_in_both_orders():
+    # 1 ps a cycle of 10 ns is 100 ppm; first cycles of -1 and +0.5 ps are 150 ppm apart
+    first = numpy.array([3.0, 2.0, -30.0, 80.0])
+    second = numpy.array([-2.0, -1.5, 40.0, 7.0])
+    expected = (1 / (1 - 1e-4) - 1 / (1 + 0.5e-4)) * 1e6
+    assert expected == pytest.approx(150.0, abs=0.1)
+    assert loop.start_frequency_ppm(first, second) == pytest.approx(expected, rel=1e-9)
+    assert loop.start_frequency_ppm(second, first) == pytest.approx(expected, rel=1e-9)
+    assert loop.start_frequency_ppm(first, first + 7.0) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_slopes_apart_of_two_drifts_in_both_orders():
     first = 3.0 - 1.0 * numpy.arange(13)
     second = -2.0 + 0.5 * numpy.arange(13) + numpy.array([1.0, -1.0] * 6 + [1.0])
     expected = (1 / (1 - 1e-4) - 1 / (1 + 0.5e-4)) * 1e6
-    assert loop.start_frequency_ppm(first, second, 3) == pytest.approx(expected, rel=1e-9)
-    assert loop.start_frequency_ppm(second, first, 3) == pytest.approx(expected, rel=1e-9)
-    assert expected == pytest.approx(150.0, abs=0.1)
-    assert loop.start_frequency_ppm(first, first + 7.0, 3) == pytest.approx(0.0, abs=1e-9)
+    assert loop.slopes_apart_ppm(first, second, 3) == pytest.approx(expected, rel=1e-9)
+    assert loop.slopes_apart_ppm(second, first, 3) == pytest.approx(expected, rel=1e-9)
 
 
 def test_start_frequency_refuses_garbled_input():
     with pytest.raises(LoopError):
-        loop.start_frequency_ppm([1.0, 2.0, 3.0], [1.0, 2.0], 3)
+        loop.start_frequency_ppm([1.0, 2.0, 3.0], [1.0])
     with pytest.raises(LoopError):
-        loop.start_frequency_ppm([1.0, 2.0, 3.0], [1.0, 2.0, 3.0], 3, period=0.0)
+        loop.start_frequency_ppm([1.0, numpy.nan], [1.0, 2.0])
     with pytest.raises(LoopError):
-        loop.start_frequency_ppm([0.0, -1e4, -2e4], [1.0, 2.0, 3.0], 3)
+        loop.start_frequency_ppm([1.0, 2.0, 3.0], [1.0, 2.0, 3.0], period=0.0)
+    with pytest.raises(LoopError):
+        loop.start_frequency_ppm([0.0, -1e4, -2e4], [1.0, 2.0, 3.0])
+    with pytest.raises(LoopError):
+        loop.slopes_apart_ppm([1.0, 2.0, 3.0], [1.0, 2.0], 3)
 
 
 # ------------------------------------------------------------------------------
@@ -617,11 +629,13 @@ def test_bench_against_a_stub_model(monkeypatch, tmp_path, capsys):
     monkeypatch.setattr(loop, "transistor_step", transistor_step)
 
     assert loop.main([]) == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    output = capsys.readouterr().out
+    printed = dict(line.split(" = ") for line in output.splitlines() if " = " in line)
     assert float(printed["correction_ratio"]) == pytest.approx(0.75, abs=1e-3)
     assert float(printed["model_error_pct"]) == pytest.approx(20.0, abs=0.01)
     assert float(printed["model_correction_ps"]) == pytest.approx(80.0, abs=0.01)
-    assert float(printed["start_frequency_ppm"]) == pytest.approx(100.0, abs=0.1)
+    assert float(printed["start_frequency_ppm"]) == pytest.approx(100.0, abs=0.5)
+    assert float(re.search(r"pre-step drift lines (\S+) ppm apart", output)[1]) == pytest.approx(100.0, abs=0.5)
     assert float(printed["fb_period_ps"]) == pytest.approx(10000.0 - 10.0, abs=0.02)
     assert float(printed["local_lsb_mhz"]) == pytest.approx(0.15)
     assert int(printed["fine_move_lsb"]) == 45
