@@ -40,7 +40,13 @@ RESET_EDGE   = 1         # reset_n rises half a cycle after this reference edge
 RESTART_EDGE = RESET_EDGE + 2
 STEP_EDGE    = RESTART_EDGE + 1
 
-# Transistor step run, in edges counted from the first edge in step
+# Transistor step run, in edges counted from the first edge in step. The
+# first edge in step is placed START_OFFSET from the settled mean error, on
+# the side away from the step, so that the decisions before the step do not
+# hang on the detector's threshold. That threshold lies some ps apart in the
+# transistor loop and the model (over 4 ps at tt_27C_1v80), and an edge at
+# it moves by 4.7 ps with the latch's decision.
+START_OFFSET = 20e-12
 STEP_INDEX   = 3
 STEP_SIZE    = 100e-12
 STEP_CYCLES  = 10
@@ -631,14 +637,13 @@ def run_stop(last_edge):
     return FIRST_EDGE + last_edge * REF_PERIOD + RESTART_SPAN + STEP_SIZE + (SAMPLE + 0.1) * REF_PERIOD
 
 
-def transistor_step(folder, codes, vdd, step, locked=0.0):
+def transistor_step(folder, codes, vdd, step, target=0.0):
     """The transistor run, one run from reset to ten cycles after the step.
 
     The reference is moved inside the run so that the first edge in step
-    has the error locked, the settling run's mean error, and moved step
-    more STEP_INDEX cycles later."""
+    has the error target, and moved step more STEP_INDEX cycles later."""
     stop = run_stop(STEP_EDGE + STEP_INDEX + STEP_CYCLES - 1)
-    waves, seconds, points = simulate("step", folder / "step", codes, vdd, stop, True, STEP_SIGNALS, locked, step)
+    waves, seconds, points = simulate("step", folder / "step", codes, vdd, stop, True, STEP_SIGNALS, target, step)
     found = step_figures(waves, vdd, step)
     _, restart, found["restart_count"] = first_error(waves, vdd)
     found["restart_error_ps"] = restart * 1e12
@@ -677,13 +682,13 @@ def bench():
     print(f"settled_fine = {codes[1]}")
     print(f"settled_fg = {codes[2]}")
 
-    # Transistor run from the settled mean error, stepped so that the fine code
-    # moves toward mid-range. The mean is the detector's balance point, which
-    # its timing offset moves from zero.
+    # Transistor run from near the settled mean error, stepped so that the
+    # fine code moves toward mid-range. The mean is the detector's balance
+    # point, which its timing offset moves from zero.
     locked = float(numpy.mean(numpy.asarray(settled["error_ps"], dtype=float)[-WINDOW:])) * 1e-12
     print(f"settled_error_ps = {locked * 1e12:.4g}")
     step = STEP_SIZE if codes[1] < MID_FINE else -STEP_SIZE
-    found = transistor_step(folder / "transistor", codes, vdd, step, locked)
+    found = transistor_step(folder / "transistor", codes, vdd, step, locked + numpy.copysign(START_OFFSET, step))
     for name, value in found["figures"].items():
         print(f"{name} = {value:.6g}")
     print(f"restart_count = {found['restart_count']}")

@@ -54,7 +54,7 @@ COARSE_SEGMENT = 14e-9
 FULL_SEGMENT   = 20e-9
 FINE_SEGMENT   = 42e-9
 LOCAL_START    = 12e-9
-LOCAL_SEGMENT  = 30e-9
+LOCAL_SEGMENT  = 40e-9
 LOCAL_CODES    = 8
 
 # Each frequency is the last of two windows, read only when it differs from
@@ -62,7 +62,8 @@ LOCAL_CODES    = 8
 # span, 9 to 41 MHz over the corners and fg codes, so 0.1 MHz is at most
 # 1.1% of it. Band and coarse-step readings only choose the band and fg, so
 # 1% of a coarse step is close enough for them. The local runs set the LSB
-# from 16 codes, and their limit holds the step between two runs. Windows of 3.5 ns read a settled tank with a scatter of
+# from 16 codes, and their limit holds the step between two runs, read over
+# LOCAL_WINDOW, since 5 ns windows scatter by 0.01 MHz at tt_27C_1v80. Windows of 3.5 ns read a settled tank with a scatter of
 # 0.05 to 0.1 MHz from window to window at tt and ss, so the span and local
 # readings take FINE_WINDOW.
 WINDOW       = 3.5e-9
@@ -70,6 +71,7 @@ FINE_WINDOW  = 5e-9
 FINE_DRIFT   = 0.1e6
 COARSE_DRIFT = 0.2e6
 LOCAL_DRIFT  = 0.01e6
+LOCAL_WINDOW = 10e-9
 
 # Lock criterion and figures
 LOCK_BAND   = 10.0     # ps either side of the final mean
@@ -375,8 +377,8 @@ def local_fit(fitted, folder, codes):
         waves[name] = ngspice.read_wrdata(folder / f"fit_local_{name}" / "waves.txt", osc.SAVED)
         try:
             readings[name] = [osc.tank_frequency(waves[name]["time"], waves[name]["outp"], waves[name]["outn"],
-                                                 end - FINE_WINDOW, end)
-                              for end in (stop - FINE_WINDOW, stop)]
+                                                 end - LOCAL_WINDOW, end)
+                              for end in (stop - LOCAL_WINDOW, stop)]
         except (osc.OscError, measure.MeasureError) as error:
             raise ModelError(str(error)) from error
     steps = numpy.subtract(readings["held"], readings["switched"])

@@ -512,7 +512,7 @@ def test_step_run_is_one_run_with_the_reference_moved_inside(monkeypatch, tmp_pa
         calls.append((name, stop, hold_gear, target, step))
         return waves, 10.0, 100
     monkeypatch.setattr(loop, "simulate", simulate)
-    found = loop.transistor_step(tmp_path, (15, 74, 2), VDD, -100e-12, locked=-64e-12)
+    found = loop.transistor_step(tmp_path, (15, 74, 2), VDD, -100e-12, target=-64e-12)
     assert len(calls) == 1
     name, stop, hold, target, step = calls[0]
     assert hold and target == -64e-12 and step == -100e-12
@@ -622,9 +622,9 @@ def test_bench_against_a_stub_model(monkeypatch, tmp_path, capsys):
     stub = StubModel(taken=0.8)
     use_stub(monkeypatch, tmp_path, stub)
 
-    def transistor_step(folder, codes, vdd, step, locked):
+    def transistor_step(folder, codes, vdd, step, target):
         assert codes[1] == 90 and step == -100e-12
-        assert locked == pytest.approx(numpy.mean(numpy.linspace(300, 0, 240)[-64:]) * 1e-12)
+        assert target == pytest.approx(numpy.mean(numpy.linspace(300, 0, 240)[-64:]) * 1e-12 - 20e-12)
         return synthetic_step(vdd, step)
     monkeypatch.setattr(loop, "transistor_step", transistor_step)
 
@@ -655,6 +655,24 @@ def test_bench_against_a_stub_model(monkeypatch, tmp_path, capsys):
     assert loop.replot(tmp_path) == 0
 
 
+@pytest.mark.parametrize("fine, step, offset", [(30, 100e-12, 20e-12), (90, -100e-12, -20e-12)])
+def test_bench_places_the_first_edge_away_from_the_step(monkeypatch, tmp_path, fine, step, offset):
+    stub = StubModel(taken=0.8)
+    settle = stub.settle
+    stub.settle = lambda *arguments: {**settle(*arguments), "fine": fine}
+    use_stub(monkeypatch, tmp_path, stub)
+    seen = []
+
+    def transistor_step(folder, codes, vdd, asked, target):
+        seen.append((asked, target))
+        return synthetic_step(vdd, -100e-12)
+    monkeypatch.setattr(loop, "transistor_step", transistor_step)
+    loop.main([])
+    locked = numpy.mean(numpy.linspace(300, 0, 240)[-64:]) * 1e-12
+    assert seen[0][0] == step
+    assert seen[0][1] == pytest.approx(locked + offset)
+
+
 def test_unknown_arguments_fail():
     with pytest.raises(LoopError):
         loop.main(["--everything"])
@@ -671,7 +689,7 @@ def test_bench_keeps_transistor_figures_when_the_model_fails(monkeypatch, tmp_pa
     setattr(stub, failing, fails)
     use_stub(monkeypatch, tmp_path, stub)
 
-    monkeypatch.setattr(loop, "transistor_step", lambda folder, codes, vdd, step, locked: synthetic_step(vdd, step))
+    monkeypatch.setattr(loop, "transistor_step", lambda folder, codes, vdd, step, target: synthetic_step(vdd, step))
 
     assert loop.main([]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
