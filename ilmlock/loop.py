@@ -28,9 +28,8 @@ TARGET_HZ   = 3.2e9
 KICK        = 2e-3       # amperes into the tank for 50 ps, which starts it without moving the bias
 
 # Leave device bypass off in the transistor runs. With it, the operating
-# point lands in a low-current state of the bias (0.8 mA against 10 mA at
-# ss_125C_1v71), and the tank stays still for 26 ns at tt_27C_1v80 and 43 ns
-# at ss_125C_1v71.
+# point lands in a low-current state of the bias (0.8 mA of supply against
+# 10 mA at ss_125C_1v71), and at tt_27C_1v80 the tank stayed still for 26 ns.
 BYPASS      = False
 
 # With use_preset = 1 the logic takes the restart on the reference edge two
