@@ -522,9 +522,13 @@ a note says otherwise.
   decision than the model's (-16 LSB proportional), because the reference
   can only be moved from the edge after the one that it measures. At tt the
   runs then started 508.6 ppm apart, model agreement read 56.73% and the
-  correction ratio 0.400. It was not kept, and the loop bench keeps its
-  probe run and step run. The model must start from the transistor run's
-  code at the first edge in step for this form to serve.
+  correction ratio 0.400. It was not kept then. The model must start from
+  the transistor run's code at the first edge in step for this form to
+  serve. The loop bench's one run now predicts its first edge in step from
+  the restart's fb fall, eight measured clk periods and the last free
+  period's fall-to-rise skew, and moves the reference by alter before that
+  edge, so that neither run makes a decision before the comparison starts.
+  The prediction landed within 0.5 ps of its target at tt and 1.7 ps at ss.
 
 5.16 Varactor overflow in the slow corner's step run
   At ss_125C_1v71 the transistor step run stops at 135.44 ns, and with the
@@ -534,8 +538,9 @@ a note says otherwise.
   at a smaller step meets the same value. The same deck with the sparse
   solver in place of KLU passed 145.34 ns and reached 150 ns, about 20%
   slower, so the trigger is probably KLU on an ill-conditioned step after a
-  breakpoint. The sparse solver has not been run over a whole step run, so
-  this stays open.
+  breakpoint. After a cosh stop under KLU the loop bench now repeats its
+  transistor run with the sparse solver. In the one-run form the ss stop
+  comes at 19.29 ns, and the sparse run completed its 170 ns.
 
 5.17 Fine time constant moved with the read-out time
   After a whole-bank switch the frequency is not one exponential. At tt,
@@ -562,6 +567,38 @@ a note says otherwise.
   12.30 us. The neighbouring-step rule of 1.30 gives fg 9 there, and in a
   model bench run at ss_125C_1v71 outside signoff cold lock came at
   13.95 us and the lock flag at 16.08 us, 80 cycles before the run stopped.
+
+5.20 Device bypass put the bias in a low-current state
+  With device bypass, the loop deck's operating point at ss_125C_1v71 failed
+  dynamic gmin stepping, and true gmin stepping reached a state drawing
+  0.8 mA against 10.2 mA without bypass. At tt_27C_1v80 the tank stayed
+  still for 26 ns and the run was unusable. Device bypass stays off in the
+  loop deck.
+
+5.21 Local fit could not meet its drift limit
+  The local fit read fine - 8 and fine + 8 in one run against 0.01 MHz a
+  5 ns window, while a direct run still moved 0.095 MHz a window at
+  24.5 ns and about 3 kHz a nanosecond after that. Two runs now start
+  alike, one switches after 12 ns, and the step between them is read at
+  the same time over 10 ns windows 40 ns after the switch. At tt it held
+  to 6.9 kHz against the 10 kHz limit.
+
+5.22 First edge at the detector threshold
+  At the balance point a change of 2.45 ps in the model's feedback delay
+  moved its first edge by 4.7 ps with the latch's decision, so the 1 ps
+  placement failed after three runs (2.3 ps off), which is probably the
+  clean-clone run's 1.7 ps miss. The transistor loop also balances over
+  4 ps from the model at tt. The first edge in step is now placed 20 ps
+  from the settled mean, on the side away from the step.
+
+5.23 Starting frequency 100 ppm apart
+  At tt the model's first period in step is 1.0 ps longer than its trimmed
+  frequency gives (3.201311 GHz), and in the next cycle it takes back
+  2.9 ps less of the first kick than the transistors, so
+  start_frequency_ppm reads 100.2 ppm against 20. The model-driven fb edge
+  at the transistor detector and the model's fine response in the first
+  8.5 ns after a code change are the candidates, and neither is tested.
+  This is open.
 
 6. Tools
 ========
