@@ -672,13 +672,20 @@ It fits the model at the corner, finds preset codes from the fitted table,
 and runs the settling run: the Verilog-A DCO and dividers with the
 transistor bbpd driven through div16's transistor output stage, kit
 boundary cells and the logic through d_cosim, until 64 cycles have passed
-in the tracking gear. The transistor run then starts every block as
-transistors with the settled codes and the first edge at the settled mean
-error, holds the acquisition gear through the register override, steps
-the reference 100 ps three cycles in, toward mid-range, and runs ten
-reference cycles. The model takes the same step from the same codes. The
-next table gives the figures, the settling rows from the model and the
-step rows from the schematic.
+in the tracking gear. The transistor run is one run of about 170 ns. It
+starts every block as transistors with the settled codes, releases reset
+at 20 ns and holds the acquisition gear through the register override.
+Inside the run the first edge in step is predicted from the restart, and
+the reference is moved by alter before it, so that this edge lies 20 ps
+from the settled mean error on the side away from the step. The run then
+steps the reference 100 ps three cycles in, toward mid-range, and runs ten
+reference cycles. After a varactor overflow under KLU the run is repeated
+with the sparse solver. The model takes the same step from the same codes
+and first edge error, with its base trimmed to the transistor run's first
+feedback period and its LSB and fine settling from a local fit at the
+settled code ±8, and each response has its own pre-step drift removed
+before the two are compared. The next table gives the figures, the
+settling rows from the model and the step rows from the schematic.
 
 The figures are from the clean-clone run of .ci/run on the configuration
 with device bypass off in the loop deck.
