@@ -88,7 +88,7 @@ SAMPLE_DELAY    = 3e-9      # decisions and bank lines read after an edge, in bo
 NOISE_POINTS    = 8         # bias points of the random-jitter estimate
 
 # Step runs at most to place the model's first edge in step, and how near
-FIRST_RUNS      = 3
+FIRST_RUNS      = 5
 FIRST_TOLERANCE = 1e-12
 
 # Largest time step of the loop decks. The tank's fixed step does not apply,
@@ -1173,6 +1173,23 @@ def natural_first_error(fitted, frequency, start_phase=0.0, edge=RESTART_EDGE):
     return float(rise - taken - REF_PERIOD)
 
 
+def next_delay(delay, miss, previous=None):
+    """fb delay for the next placement run, by the secant through the last two runs.
+
+    The first edge moves with the delay by a gain near 1 but not at 1 (the
+    restart's capture moves with it), so a plain correction by the miss
+    creeps. With no earlier run, or a secant gain outside 0.2 to 5, the
+    correction is the miss itself."""
+    if not (numpy.isfinite(delay) and numpy.isfinite(miss)):
+        raise ModelError(f"cannot place the first edge from a delay of {delay} s and a miss of {miss} s")
+    gain = 1.0
+    if previous is not None and previous[0] != delay:
+        slope = (miss - previous[1]) / (delay - previous[0])
+        if numpy.isfinite(slope) and 0.2 <= slope <= 5.0:
+            gain = slope
+    return delay - miss / gain
+
+
 def step_response(fitted, folder, codes, first_error_s, step_s, step_cycle, cycles=10, fb_period_s=None,
                   library=logic.LIBRARY):
     """Model edge errors t_fb - t_ref (s) from the first edge in step, step_cycle + cycles of them.
@@ -1201,6 +1218,7 @@ def step_response(fitted, folder, codes, first_error_s, step_s, step_cycle, cycl
     # 400 ps of fb at ff_n40C_1v89). Correct the delay by the first edge
     # error that a run finds, and run again.
     delay = fitted.delay + first_error_s - natural_first_error(fitted, frequency)
+    previous = None
     for _ in range(FIRST_RUNS):
         body = loop_deck(fitted, edges, codes, detector="transistor", hold_gear=1, delay=delay, library=library)
         run = run_loop("step", body, folder, edges, vdd, "transistor", minutes=20)
@@ -1210,7 +1228,7 @@ def step_response(fitted, folder, codes, first_error_s, step_s, step_cycle, cycl
         miss = error[first] - first_error_s
         if abs(miss) <= FIRST_TOLERANCE:
             break
-        delay -= miss
+        delay, previous = next_delay(delay, miss, previous), (delay, miss)
     else:
         raise ModelError(f"the model's first edge in step misses {first_error_s * 1e12:.1f} ps by "
                          f"{miss * 1e12:.1f} ps after {FIRST_RUNS} runs")

@@ -644,3 +644,32 @@ def test_stale_model_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(model, "OSDI", tmp_path / "missing.osdi")
     with pytest.raises(model.ModelError):
         model._osdi()
+
+
+# ------------------------------------------------------------------------------
+# First-edge placement of the step run
+# ------------------------------------------------------------------------------
+def test_next_delay_takes_the_miss_on_the_first_run():
+    assert model.next_delay(500e-12, 3e-12) == pytest.approx(497e-12)
+    assert model.next_delay(500e-12, -3e-12) == pytest.approx(503e-12)
+
+
+@pytest.mark.parametrize("gain", [0.5, 2.0])
+def test_next_delay_lands_a_linear_response_by_the_secant(gain):
+    def miss(delay):
+        return gain * (delay - 480e-12)
+
+    first = 500e-12
+    second = model.next_delay(first, miss(first))
+    third = model.next_delay(second, miss(second), (first, miss(first)))
+    assert third == pytest.approx(480e-12, abs=1e-16)
+
+
+def test_next_delay_ignores_a_secant_of_the_wrong_sign():
+    assert model.next_delay(510e-12, 2e-12, (500e-12, 4e-12)) == pytest.approx(508e-12)
+    assert model.next_delay(510e-12, 2e-12, (500e-12, -4e-12)) == pytest.approx(510e-12 - 2e-12 / 0.6)
+
+
+def test_next_delay_refuses_a_garbled_miss():
+    with pytest.raises(model.ModelError):
+        model.next_delay(500e-12, float("nan"))
