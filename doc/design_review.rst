@@ -442,7 +442,10 @@ power-up, restart, divider and wake work, which is not built yet.
      - Two driven-tank runs (all groups on, all off) give each group's
        capacitance from the first harmonic of its current, and settled
        direct runs anchor the table.
-     - The osc bench's CPU time that CI prints. Eight mismatch samples run at
+     - The osc bench's CPU time that CI prints. Later direct runs start
+       from an earlier run's common mode, driven runs leave out the coil
+       and clock buffer, and capacitance is read from each MIM's charge
+       (doc/failures.rst 1.31 and 1.32). Eight mismatch samples run at
        every corner (rows fine_lsb_mismatch, fine_monotonic_mismatch and
        their slow and fast corner rows).
    * - C3
@@ -453,8 +456,11 @@ power-up, restart, divider and wake work, which is not built yet.
        slow loop's stop is found and mended at its cause.
      - Each oscillator run tries three well starts in turn after a cosh stop
        at the first step (doc/failures.rst 1.26), and every mismatch sample
-       completes. The slow loop's step run still stops (doc/failures.rst
-       5.16), and its rows stand in signoff/pending.
+       completes. The loop's transistor run repeats itself with the sparse
+       solver after a cosh stop under KLU (doc/failures.rst 5.16), and its
+       rows have figures at every corner. Device bypass stays off in the
+       loop deck, since it put the bias in a low-current state
+       (doc/failures.rst 5.20).
    * - C4
      - A fine switch leaves a 0.04 to 0.08 MHz drift after its wells have
        settled, which the model lacks.
@@ -507,22 +513,24 @@ power-up, restart, divider and wake work, which is not built yet.
        feedback period, its local LSB and settling come from settled runs
        at the settled code ±8 LSB, and each response has its own pre-step
        drift removed.
-     - Partly. The model trims its base to a given feedback period, takes its
-       local LSB and settling from settled runs at the settled code ±8 LSB,
-       and returns its pre-step cycles. The loop bench's single-run form that
-       would use them was not kept (doc/failures.rst 5.15), so
-       model_agreement stands in signoff/pending and the 20 ppm starting
-       frequency row is not yet built.
+     - The loop bench trims the model's base to the transistor run's first
+       feedback period, takes the local LSB and settling from two settled
+       runs at the settled code ±8 LSB, and removes each response's own
+       pre-step line (row model_agreement at every corner). The starting
+       frequencies still differ by 77 to 100 ppm against the 20 ppm of row
+       model_start_frequency, which stands in signoff/pending
+       (doc/failures.rst 5.23).
    * - C10
      - The loop bench repeats and pads its work (a restart probe, an 80 ns
        reset hold, a fit that reruns the model bench's divider search).
      - Medium
      - One transistor run with reset released near 20 ns and the step
        applied inside the run, one fit without the divider search.
-     - Partly. The fit reads every frequency settled and costs about half of
-       its former CPU. The single transistor run was built and not kept
-       (doc/failures.rst 5.15), so the loop bench keeps its probe and step
-       runs, and bench.cpu stands in signoff/pending.
+     - One transistor run of 170 ns with reset released at 20 ns and the
+       reference moved by alter inside it (doc/failures.rst 5.15), and a
+       fit from the oscillator bench's method without the divider search.
+       The loop bench is still over its 15 CPU minutes, and bench.cpu
+       stands in signoff/pending.
    * - C11
      - The restart residual is a full clock period of sawtooth, so no
        count meets ±400 ps.
