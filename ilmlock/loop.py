@@ -578,7 +578,7 @@ def full():
     edges = reference_edges(FULL_CYCLES, shift=shift + PHASE_ERROR)
     stop = edges[-1] + REF_PERIOD * 0.6
     waves, seconds, points = simulate("full", folder / "full", codes, vdd, edges, stop, False, FULL_SIGNALS,
-                                      minutes=240)
+                                      minutes=360)
     found, error = full_figures(waves, vdd)
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
