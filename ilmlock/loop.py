@@ -746,23 +746,10 @@ def full():
     _, _, preset = fit_and_preset(folder)
     codes = (preset.coarse, preset.fine, preset.fg)
 
-<<<<<<< HEAD
     # Reference placed so that the first edge in step leads it by the phase error
     stop = run_stop(STEP_EDGE + FULL_CYCLES)
     waves, seconds, points = simulate("full", folder / "full", codes, vdd, stop, False, FULL_SIGNALS,
-                                      -PHASE_ERROR, minutes=240)
-=======
-    edges = reference_edges(STEP_EDGE)
-    probe, _, _ = simulate("restart", folder / "restart", codes, vdd, edges,
-                           edges[STEP_EDGE] + RESTART_SPAN, False, STEP_SIGNALS)
-    shift, count = first_error(probe, vdd)
-    print(f"restart_count = {count}")
-
-    edges = reference_edges(FULL_CYCLES, shift=shift + PHASE_ERROR)
-    stop = edges[-1] + REF_PERIOD * 0.6
-    waves, seconds, points = simulate("full", folder / "full", codes, vdd, edges, stop, False, FULL_SIGNALS,
-                                      minutes=360)
->>>>>>> full
+                                      -PHASE_ERROR, minutes=360)
     found, error = full_figures(waves, vdd)
     print(f"restart_count = {first_error(waves, vdd)[2]}")
     for name, value in found.items():
