@@ -82,7 +82,6 @@ class LoopError(RuntimeError):
 # Preset codes
 # ------------------------------------------------------------------------------
 # fine_cal codes, the same as the logic's
-FG_LOW       = 4
 FG_HIGH      = 12
 MID_FINE     = 64
 FINE_LOW     = 8
@@ -104,13 +103,8 @@ class Preset:
 
 def fine_gain(frequency, band):
     """fine_cal: the fg whose span is nearest the larger coarse step to a neighbour plus 5 MHz on band."""
-    last = band == osc.COARSE_CODES - 1
-    other = band - 1 if last else band + 1
-    above = frequency(band - 1, 0, FG_HIGH) if 0 < band < osc.COARSE_CODES - 1 else None
     try:
-        fg, _ = model.fine_gain(frequency(band, 0, FG_LOW), frequency(band, 127, FG_LOW),
-                                frequency(band, 0, FG_HIGH), frequency(band, 127, FG_HIGH),
-                                frequency(other, 0, FG_HIGH), last_band=last, above_top_high=above)
+        fg, _ = model.band_gain(frequency, band)
     except model.ModelError as error:
         raise LoopError(f"no fg fits band {band}: {error}") from None
     return fg

@@ -213,6 +213,16 @@ def fine_gain(top_low, bottom_low, top_high, bottom_high, next_top_high, last_ba
     return fg, step
 
 
+def band_gain(frequency, band):
+    """fg and coarse step by the fine_cal rule on band, from frequency(coarse, fine, fg) in Hz."""
+    last = band == osc.COARSE_CODES - 1
+    other = band - 1 if last else band + 1
+    above = frequency(band - 1, 0, FG_HIGH) if 0 < band < osc.COARSE_CODES - 1 else None
+    return fine_gain(frequency(band, 0, FG_LOW), frequency(band, 127, FG_LOW),
+                     frequency(band, 0, FG_HIGH), frequency(band, 127, FG_HIGH),
+                     frequency(other, 0, FG_HIGH), last_band=last, above_top_high=above)
+
+
 # ------------------------------------------------------------------------------
 # DCO runs
 # ------------------------------------------------------------------------------
@@ -423,13 +433,7 @@ def table_error(fitted, bank, codes=CHECK_CODES):
 
 def check_rule(fitted):
     """The fitted table must give its own fg and coarse step by the fine_cal rule on its band."""
-    band = fitted.band
-    last = band == osc.COARSE_CODES - 1
-    other = band - 1 if last else band + 1
-    above = fitted.frequency(band - 1, 0, FG_HIGH) if 0 < band < osc.COARSE_CODES - 1 else None
-    fg, step = fine_gain(fitted.frequency(band, 0, FG_LOW), fitted.frequency(band, 127, FG_LOW),
-                         fitted.frequency(band, 0, FG_HIGH), fitted.frequency(band, 127, FG_HIGH),
-                         fitted.frequency(other, 0, FG_HIGH), last_band=last, above_top_high=above)
+    fg, step = band_gain(fitted.frequency, fitted.band)
     if fg != fitted.fg or abs(step - fitted.coarse_step) > 1e3:
         raise ModelError(f"the fitted table gives fg {fg} and a coarse step of {step / 1e6:.4f} MHz, "
                          f"the oscillator table fg {fitted.fg} and {fitted.coarse_step / 1e6:.4f} MHz")
