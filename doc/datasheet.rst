@@ -687,8 +687,11 @@ settled code ±8, and each response has its own pre-step drift removed
 before the two are compared. The next table gives the figures, the
 settling rows from the model and the step rows from the schematic.
 
-The figures are from the clean-clone run of .ci/run on the configuration
-with device bypass off in the loop deck.
+The figures in the next table are still those of the earlier clean-clone
+run with the resized tail, whose loop bench made a restart probe and a
+step run. The clean-clone run with the one-run loop bench met every row
+here at every corner, with model agreement of 19.93%, 4.62% and 1.37%, and
+its figures are in the README's results table.
 
 .. list-table::
    :header-rows: 1
@@ -881,11 +884,12 @@ transistor restart probe stopped on the varactor model's cosh overflow
 ============
 
 The CPU times below are from single-thread ngspice runs in the clean-clone
-run of .ci/run with the resized tail, on a machine with every core busy.
-That run took 4651 s of wall time on 8 cores, 4163 s of it in the spec
-check, against the 30 minutes that the plan aims at, and the noise, model, loop and osc benches are over their
-shares (bench.cpu in signoff/pending). A mismatch sample of the osc bench
-took 52 to 112 s.
+run of .ci/run with the one-run loop bench, on a machine with every core
+busy. That run took 2579 s of wall time on 8 cores, 2362 s of it in the
+spec check, against the 30 minutes (1800 s) that the plan aims at. The loop
+bench is over its share at every corner and the model bench at ff
+(bench.cpu in signoff/pending). A mismatch sample of the osc bench took
+30 to 60 s against its share of 60 s.
 
 .. list-table::
    :header-rows: 1
@@ -897,47 +901,54 @@ took 52 to 112 s.
      - ff_n40C_1v89
    * - osc, one corner (s)
      - 240
-     - 322
-     - 297
-     - 399
+     - 156
+     - 130
+     - 184
    * - noise, one corner (s)
      - 360
-     - 524
-     - 465
-     - 581
+     - 161
+     - 149
+     - 192
    * - model fit (s)
      - 
-     - 582
-     - 577
-     - 820
+     - 192
+     - 189
+     - 217
    * - model cold lock (s)
      - 
-     - 69
-     - 88
-     - 71
+     - 61
+     - 60
+     - 56
    * - model tracking record and tones (s)
      - 
-     - 134
-     - 133
-     - 120
+     - 103
+     - 101
+     - 100
+   * - model noise kicks and points (s)
+     - 
+     - 118
+     - 107
+     - 155
    * - model bench (s)
      - 480
-     - 1225
-     - 1239
-     - 1544
-   * - loop transistor runs (s)
+     - 479
+     - 461
+     - 532
+   * - loop transistor run (s)
      - 
-     - not printed
-     - not printed
-     - 2348
+     - 719
+     - 733
+     - 1303
    * - loop bench (s)
      - 900
-     - not printed
-     - not printed
-     - 3582
+     - 1471
+     - 1354
+     - 2074
 
-The loop bench at tt stopped on the model's step run after its transistor
-runs, and at ss in its transistor runs, so neither printed its CPU time.
+At ff_n40C_1v89 the loop's transistor run stopped on the varactor model's
+cosh overflow under KLU and ran again with the sparse solver, and its time
+above holds both runs. The whole transistor loop of make loop-full took
+11418 CPU s for its 2.6 us run at tt_27C_1v80 (section 5.7).
 
 7. Design notes
 ===============

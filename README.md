@@ -24,27 +24,27 @@ inverters.
 ## 2. Results
 
 The table gives the main results, from the clean-clone run of .ci/run with
-the resized tail. No block is drawn yet, so no figure is from an extracted
+the one-run loop bench (2579 s of wall time on 8 cores). No block is drawn yet, so no figure is from an extracted
 layout. Phase noise and random jitter are estimates. The rows not met and
 the parts not built yet are listed in signoff/pending, and the datasheet,
 doc/datasheet.rst, gives every figure at every corner.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
-| Band low, fmin | at most 3.12 GHz | 2.971, 2.85, 3.041 GHz at tt, ss, ff | osc bench, schematic |
+| Band low, fmin | at most 3.12 GHz | 2.972, 2.849, 3.042 GHz at tt, ss, ff | osc bench, schematic |
 | Band high, fmax | at least 3.28 GHz | 3.411, 3.338, 3.436 GHz | osc bench, schematic |
-| Band overlap | at least 0.5 MHz | 2.845, 0.08213, 2.829 MHz (unmet at ss) | osc bench, schematic |
-| Fine LSB | at most 0.25 MHz | 0.1644, 0.1476, 0.1526 MHz | osc bench, schematic |
-| Fine span over coarse step | at least 1.0 | 1.239, 0.9982, 1.252 (unmet at ss) | osc bench, schematic |
-| Phase noise at 1 MHz | at most -108 dBc/Hz | -114.75, -116.8, -109.3 dBc/Hz | noise bench, schematic estimate |
-| Jitter, 10 kHz to 50 MHz | at most 2.0 ps | 0.78, 0.2602, 1.613 ps | model bench, model with the noise estimate |
-| Cold lock | at most 20 us | 12.38, 12.37, 12.18 us | model bench, model |
-| Lock error, last 64 cycles | at most 10 ps | 2.53, 3.27, 0.22 ps, judged at ff only (the tt bench stopped on the model step run, the ss bench stops in its transistor runs on the varactor overflow) | loop bench settling run, model with the transistor bbpd |
-| Model against transistors on a 100 ps step | at most 20% | no figure at tt and ss, 19.06% at ff | loop bench, model and schematic |
-| Analog power | at most 25 mW at tt | 18.42 mW (printed, not judged in that run) | loop bench transistor run, schematic |
+| Band overlap | at least 0.5 MHz | 2.504, 2.216, 2.838 MHz | osc bench, schematic |
+| Fine LSB | at most 0.25 MHz | 0.1586, 0.1753, 0.1515 MHz | osc bench, schematic |
+| Fine span over coarse step | at least 1.0 | 1.210, 1.168, 1.253 | osc bench, schematic |
+| Phase noise at 1 MHz | at most -108 dBc/Hz | -114.60, -116.82, -109.01 dBc/Hz | noise bench, schematic estimate |
+| Jitter, 10 kHz to 50 MHz | at most 2.0 ps | 0.794, 0.252, 1.626 ps | model bench, model with the noise estimate |
+| Cold lock | at most 20 us | 14.43, 13.95, 13.65 us | model bench, model |
+| Lock error, last 64 cycles | at most 10 ps | 2.25, 3.40, 0.23 ps | loop bench settling run, model with the transistor bbpd |
+| Model against transistors on a 100 ps step | at most 20% | 19.93%, 4.62%, 1.37% (starting frequencies 338.8, 76.94, 42.55 ppm apart against 20, unmet) | loop bench, model and schematic |
+| Analog power | at most 25 mW at tt | 18.42 mW | loop bench transistor run, schematic |
 | bbpd decisions at 0.1 ps from the threshold | no wrong decision | none wrong, dead zone 0.03 to 0.15 ps | bbpd bench, schematic |
 | Restart residual over the whole clk period | -400 to 400 ps | -14 to 572, 137 to 723, -115 to 471 ps (unmet) | restart bench, schematic |
-| Logic bench | no failed check | 0 failed checks over 146 cases | logic bench, model |
+| Logic bench | no failed check | 0 failed checks over 148 cases | logic bench, model |
 | Relock, spacing, duty, flow | specification rows | not built yet | |
 
 ## 3. Use
@@ -52,7 +52,7 @@ doc/datasheet.rst, gives every figure at every corner.
 Two commands do all the set-up on a fresh machine with the kit, ngspice,
 OpenVAF, Verilator, Icarus and signoff installed. The first runs the loop
 bench at typical in its two-run form (the settling run on the fitted model,
-then the transistor step run, about 50 CPU minutes) and writes its lock
+then one transistor run, about 25 CPU minutes) and writes its lock
 transient to doc/lock_tt_27C_1v80.png. The second runs the tests.
 
 ```
