@@ -690,8 +690,9 @@ settling rows from the model and the step rows from the schematic.
 The figures in the next table are still those of the earlier clean-clone
 run with the resized tail, whose loop bench made a restart probe and a
 step run. The clean-clone run with the one-run loop bench met every row
-here at every corner, with model agreement of 19.93%, 4.62% and 1.37%, and
-its figures are in the README's results table.
+here at every corner, with model agreement of 19.93%, 4.62% and 1.37%,
+and missed the new starting-frequency row (338.8, 76.94 and 42.55 ppm
+against 20). Its figures are in the README's results table.
 
 .. list-table::
    :header-rows: 1
