@@ -371,10 +371,9 @@ findings are kept below in the same form.
        override, steps toward mid-range and fails a correction under half
        the model's.
      - hold_gear = 1 in the transistor step run; rows loop_correction,
-       loop_step_sign, loop_fine_direction and model_agreement
-       (model_agreement unmet, 35% at tt). A patched copy with the swapped
-       detector never reaches cold lock in the model; the CI fault is aimed
-       at the bbpd row, and the model row stays listed.
+       loop_step_sign, loop_fine_direction and model_agreement. The
+       swapped-detector fault is aimed at the model's cold_lock row, whose
+       fit stops on the reversed decision.
    * - P2
      - A 1 ps dead zone gives runs of 36 to 38 equal decisions in the
        tracking gear, so lock is never declared.
@@ -458,8 +457,10 @@ power-up, restart, divider and wake work, which is not built yet.
        at the first step (doc/failures.rst 1.26), and every mismatch sample
        completes. The loop's transistor run repeats itself with the sparse
        solver after a cosh stop under KLU (doc/failures.rst 5.16), and its
-       rows have figures at every corner. Device bypass stays off in the
-       loop deck, since it put the bias in a low-current state
+       rows have figures at every corner. Device bypass returns to the
+       loop deck 1 ns into the transient, after an operating point solved
+       without it, since bypass in the operating point put the bias in a
+       low-current state. Rerun so, the step runs moved by at most 0.1 ps
        (doc/failures.rst 5.20).
    * - C4
      - A fine switch leaves a 0.04 to 0.08 MHz drift after its wells have

@@ -572,8 +572,13 @@ a note says otherwise.
   With device bypass, the loop deck's operating point at ss_125C_1v71 failed
   dynamic gmin stepping, and true gmin stepping reached a state drawing
   0.8 mA against 10.2 mA without bypass. At tt_27C_1v80 the tank stayed
-  still for 26 ns and the run was unusable. Device bypass stays off in the
-  loop deck.
+  still for 26 ns and the run was unusable. The loop deck now solves its
+  operating point without bypass and turns it on 1 ns into the transient.
+  Rerun so from the clean-clone decks, the step runs moved by at most
+  0.1 ps in edge error and 0.1 ps in correction, with power unchanged, and
+  took 454, 426 and 560 CPU s at tt, ss and ff against 719, 733 and 1303.
+  The ff run, which had stopped on the varactor's cosh under KLU, ran
+  through with KLU.
 
 5.21 Local fit could not meet its drift limit
   The local fit read fine - 8 and fine + 8 in one run against 0.01 MHz a
@@ -592,13 +597,21 @@ a note says otherwise.
   from the settled mean, on the side away from the step.
 
 5.23 Starting frequency 100 ppm apart
-  At tt the model's first period in step is 1.0 ps longer than its trimmed
-  frequency gives (3.201311 GHz), and in the next cycle it takes back
-  2.9 ps less of the first kick than the transistors, so
-  start_frequency_ppm reads 100.2 ppm against 20. The model-driven fb edge
-  at the transistor detector and the model's fine response in the first
-  8.5 ns after a code change are the candidates, and neither is tested.
-  This is open.
+  At tt the model's first period in step was 1.0 to 3.4 ps longer than its
+  trimmed frequency gives, so start_frequency_ppm read 100 to 339 ppm
+  against 20. The model DCO's own phase ran at the trimmed frequency to
+  1 ppm, while its fb output, a tanh edge 12 ps wide from 10 to 90%, has no
+  time-step control and fell between the 20 ps steps of the loop run. Each
+  fb edge at the detector then moved by up to 3.5 ps with the time grid,
+  which also showed as 2.3 and 3.4 ps of lock error in the settling runs
+  at tt and ss. The fb and divider state edges are now about 60 ps wide.
+  In a model step run at tt the fb periods then followed the DCO phase
+  within 0.35 ps, and the settling runs' lock error fell to 0.33, 0.46
+  and 0.22 ps at tt, ss and ff. At 20 ps the step run's edges still moved
+  by up to 0.7 ps against a 10 ps run, so the step run now takes 10 ps
+  steps. Loop bench runs outside signoff then read start_frequency_ppm of
+  4.57 and 2.43 ppm at tt and ss, and model_error_pct fell from 19.93% to
+  1.61% at tt.
 
 6. Tools
 ========

@@ -2,10 +2,12 @@
 # loop.py: loop bench, settling run and transistor step run
 # ==============================================================================
 
+import multiprocessing
 import os
 import resource
 import sys
 import time
+from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -27,10 +29,11 @@ LINE_WIRE   = "20f"      # logic buffers to the banks, as in the oscillator benc
 TARGET_HZ   = 3.2e9
 KICK        = 2e-3       # amperes into the tank for 50 ps, which starts it without moving the bias
 
-# Leave device bypass off in the transistor runs. With it, the operating
-# point lands in a low-current state of the bias (0.8 mA of supply against
-# 10 mA at ss_125C_1v71), and at tt_27C_1v80 the tank stayed still for 26 ns.
-BYPASS      = False
+# Turn device bypass on only once the transient has left its operating
+# point. In the operating point it lands in a low-current state of the bias
+# (0.8 mA of supply against 10 mA at ss_125C_1v71).
+BYPASS      = True
+BYPASS_FROM = 1e-9
 
 # With use_preset = 1 the logic takes the restart on the reference edge two
 # cycles after the reset release edge, and the first feedback edge in step
@@ -66,7 +69,7 @@ MOVE_BEFORE = 3e-9       # each move made this long before the edge it moves, wh
 # Settling run and whole loop
 PHASE_ERROR = 300e-12
 WINDOW      = 64
-FULL_CYCLES = 260
+FULL_CYCLES = 300
 
 TRIM_MID = [1, 0, 0, 0, 0]
 PHASES   = ["0", "90", "180", "270"]
@@ -335,7 +338,8 @@ def deck(coarse, fine, fg, vdd, stop, hold_gear, signals, target, step=0.0, bypa
     # as the logic drives them within the first nanosecond.
     low = " ".join(f"v({node})=0" for names in driven.values() for line in names for node in (f"logic_{line}", line))
     moves, first_move = reference_moves(vdd, target, step)
-    options = "method=trap" + (" klu" if solver == "klu" else "") + f" noopiter trtol=30 chgtol=1e-13 bypass={int(bypass)}"
+    options = "method=trap" + (" klu" if solver == "klu" else "") + " noopiter trtol=30 chgtol=1e-13 bypass=0"
+    switch = ["option bypass=1", "delete all", f"stop when time > {first_move:.6e}", "resume"] if bypass else []
     lines += [f"ikick xtop.outn xtop.outp pwl(0 0 20p {KICK:g} 70p {KICK:g} 90p 0)",
               f".ic {low}",
               f".nodeset {wells}",
@@ -343,8 +347,9 @@ def deck(coarse, fine, fg, vdd, stop, hold_gear, signals, target, step=0.0, bypa
               ".control",
               "set num_threads=1",
               f"save {vectors}",
-              f"stop when time > {first_move:.6e}",
+              f"stop when time > {BYPASS_FROM if bypass else first_move:.6e}",
               f"tran 1p {stop:.6e} 0 {ngspice.MAX_STEP:.4e}",
+              *switch,
               *moves,
               "resume",
               f"wrdata loop.dat {vectors}",
@@ -627,6 +632,13 @@ def fit_and_preset(folder):
     return model, fit, preset
 
 
+def local_fit(fit, folder, codes):
+    """The model's local fit at codes, run in a worker process."""
+    from ilmlock import model
+
+    return model.local_fit(fit, folder, codes)
+
+
 def run_stop(last_edge):
     """Stop time of a transistor run whose last edge read is last_edge, moved at most RESTART_SPAN."""
     return FIRST_EDGE + last_edge * REF_PERIOD + RESTART_SPAN + STEP_SIZE + (SAMPLE + 0.1) * REF_PERIOD
@@ -683,7 +695,14 @@ def bench():
     locked = float(numpy.mean(numpy.asarray(settled["error_ps"], dtype=float)[-WINDOW:])) * 1e-12
     print(f"settled_error_ps = {locked * 1e12:.4g}")
     step = STEP_SIZE if codes[1] < MID_FINE else -STEP_SIZE
-    found = transistor_step(folder / "transistor", codes, vdd, step, locked + numpy.copysign(START_OFFSET, step))
+
+    # Run the local fit at the settled codes in a worker process beside the
+    # transistor run. Each process reaps only its own ngspice runs, so the
+    # CPU seconds of the transistor run stay its own.
+    with ProcessPoolExecutor(max_workers=1, mp_context=multiprocessing.get_context("fork")) as pool:
+        local_run = pool.submit(local_fit, fit, folder / "local", codes)
+        found = transistor_step(folder / "transistor", codes, vdd, step, locked + numpy.copysign(START_OFFSET, step))
+
     for name, value in found["figures"].items():
         print(f"{name} = {value:.6g}")
     print(f"restart_count = {found['restart_count']}")
@@ -704,7 +723,7 @@ def bench():
     # codes. A model run that fails leaves the comparison rows without a
     # figure, so they fail, while the transistor figures above stay judged.
     try:
-        local = model.local_fit(fit, folder / "local", codes)
+        local = local_run.result()
         print(f"local_lsb_mhz = {local.checks['local_lsb_hz'] / 1e6:.5f}")
         print(f"local_fine_tau_ns = {local.checks['local_fine_tau'] * 1e9:.4g}")
         predicted_ps = model_response(model, local, folder, codes, found, step)

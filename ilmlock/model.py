@@ -99,6 +99,12 @@ FIRST_TOLERANCE = 1e-12
 MODEL_STEP     = 40e-12
 SETTLE_STEP    = 20e-12
 
+# The step run's first period is compared with the transistors' to 0.2 ps
+# (20 ppm). At 20 ps its fb edges moved by up to 0.7 ps against a 10 ps run
+# at tt_27C_1v80, and at 10 ps its first period met the transistors' within
+# 0.02 ps, for 1.3 times the CPU time.
+STEP_RUN_STEP  = 10e-12
+
 
 class ModelError(RuntimeError):
     pass
@@ -792,6 +798,12 @@ def fit(folder, divider=True):
         fine = fine_settling(folder, table["band"], table["fg"])
         detector, restart, speed, side_cpu = side.result()
 
+    # A detector that says early while fb lags makes the loop's feedback
+    # positive, so no loop run on it can lock.
+    if detector["polarity"] != 1:
+        raise ModelError("the bbpd decides early when fb lags the reference, against the sign that "
+                         "the logic's filter takes")
+
     result = Fit(**table, fine_tau=fine["tau"], capture=restart["capture"], count=restart["count"],
                  delay=restart["delay"], **detector, divider_hz=speed, coarse_floor=0)
     result.coarse_floor = coarse_floor(result)
@@ -1224,7 +1236,8 @@ def step_response(fitted, folder, codes, first_error_s, step_s, step_cycle, cycl
     delay = fitted.delay + first_error_s - natural_first_error(fitted, frequency)
     previous = None
     for _ in range(FIRST_RUNS):
-        body = loop_deck(fitted, edges, codes, detector="transistor", hold_gear=1, delay=delay, library=library)
+        body = loop_deck(fitted, edges, codes, detector="transistor", hold_gear=1, delay=delay, library=library,
+                         step=STEP_RUN_STEP)
         run = run_loop("step", body, folder, edges, vdd, "transistor", minutes=20)
         paired_ref, paired_fb = measure.pair_edges(run.ref, run.fb)
         error = paired_fb - paired_ref

@@ -188,14 +188,24 @@ def test_deck_starts_the_wells_by_nodesets_and_resets_at_20_ns(monkeypatch):
     assert "vref refsource 0 pulse(0 1.8 4.950000e-09 1e-10 1e-10 4.9e-09 1e-08)" in text
 
 
-@pytest.mark.parametrize("solver, bypass, options", [
-    ("klu", True, "method=trap klu noopiter trtol=30 chgtol=1e-13 bypass=1"),
-    ("sparse", True, "method=trap noopiter trtol=30 chgtol=1e-13 bypass=1"),
-    ("klu", False, "method=trap klu noopiter trtol=30 chgtol=1e-13 bypass=0")])
-def test_deck_solver_and_bypass(monkeypatch, solver, bypass, options):
+@pytest.mark.parametrize("solver, options", [
+    ("klu", "method=trap klu noopiter trtol=30 chgtol=1e-13 bypass=0"),
+    ("sparse", "method=trap noopiter trtol=30 chgtol=1e-13 bypass=0")])
+def test_deck_solver(monkeypatch, solver, options):
     cosim_stub(monkeypatch, {})
-    text = loop.deck(17, 5, 9, VDD, 100e-9, True, loop.STEP_SIGNALS, -64e-12, solver=solver, bypass=bypass)
+    text = loop.deck(17, 5, 9, VDD, 100e-9, True, loop.STEP_SIGNALS, -64e-12, solver=solver)
     assert f".options {options}" in text.splitlines()
+
+
+def test_deck_turns_bypass_on_after_the_operating_point(monkeypatch):
+    cosim_stub(monkeypatch, {})
+    control = loop.deck(17, 5, 9, VDD, 100e-9, True, loop.STEP_SIGNALS, -64e-12).split(".control")[1].splitlines()
+    stops = [float(line.split(">")[1]) for line in control if line.startswith("stop when time >")]
+    assert stops[0] == pytest.approx(loop.BYPASS_FROM) and stops[0] < stops[1]
+    assert control.index("option bypass=1") < control.index("delete all") < control.index(f"stop when time > {stops[1]:.6e}")
+    assert control.index(next(line for line in control if line.startswith("tran "))) < control.index("option bypass=1")
+    held = loop.deck(17, 5, 9, VDD, 100e-9, True, loop.STEP_SIGNALS, -64e-12, bypass=False)
+    assert "option bypass=1" not in held
 
 
 def test_deck_refuses_an_unknown_solver(monkeypatch):
@@ -584,9 +594,8 @@ class StubModel:
                 "coarse": coarse, "fine": 90, "fg": fg, "error_ps": numpy.linspace(300, 0, 240)}
 
     def local_fit(self, fit, folder, codes):
-        self.calls.append(("local", codes))
         local = StubFit()
-        local.checks = {"local_lsb_hz": 0.15e6, "local_fine_tau": 4.5e-9}
+        local.checks = {"local_lsb_hz": 0.15e6, "local_fine_tau": 4.5e-9, "codes": codes}
         return local
 
     def step_response(self, fit, folder, codes, first_error_s, step_s, step_cycle, cycles, fb_period_s=None):
@@ -644,13 +653,12 @@ def test_bench_against_a_stub_model(monkeypatch, tmp_path, capsys):
     coarse = int(printed["preset_coarse"])
     assert stub.calls[0] == ("fit", False)
     assert stub.calls[1] == ("settle", coarse, int(printed["preset_fine"]), 7, loop.PHASE_ERROR)
-    assert stub.calls[2] == ("local", (coarse, 90, 7))
-    step = stub.calls[3]
+    step = stub.calls[2]
     assert step[1] == (coarse, 90, 7)
     assert step[2] == pytest.approx(4e-12, abs=0.02e-12)
     assert step[3:6] == (-100e-12, loop.STEP_INDEX, loop.STEP_CYCLES)
     assert step[6] == pytest.approx(loop.REF_PERIOD - 10e-12, abs=0.02e-12)
-    assert step[7]["local_lsb_hz"] == 0.15e6
+    assert step[7]["local_lsb_hz"] == 0.15e6 and step[7]["codes"] == (coarse, 90, 7)
     assert (tmp_path / "lock.png").read_bytes()[:4] == b"\x89PNG"
     assert loop.replot(tmp_path) == 0
 
