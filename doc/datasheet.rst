@@ -679,13 +679,16 @@ Inside the run the first edge in step is predicted from the restart, and
 the reference is moved by alter before it, so that this edge lies 20 ps
 from the settled mean error on the side away from the step. The run then
 steps the reference 100 ps three cycles in, toward mid-range, and runs ten
-reference cycles. After a varactor overflow under KLU the run is repeated
-with the sparse solver. The model takes the same step from the same codes
-and first edge error, with its base trimmed to the transistor run's first
-feedback period and its LSB and fine settling from a local fit at the
-settled code ±8, and each response has its own pre-step drift removed
-before the two are compared. The next table gives the figures, the
-settling rows from the model and the step rows from the schematic.
+reference cycles. Its operating point is solved without device bypass,
+which is turned on 1 ns into the run. After a varactor overflow under KLU
+the run is repeated with the sparse solver. The local fit at the settled
+code ±8 runs in a worker process beside the transistor run. The model
+takes the same step from the same codes and first edge error, with its
+base trimmed to the transistor run's first feedback period and its LSB and
+fine settling from the local fit, in 10 ps steps, and each response has
+its own pre-step drift removed before the two are compared. The next table
+gives the figures, the settling rows from the model and the step rows from
+the schematic.
 
 The figures in the next table are still those of the earlier clean-clone
 run with the resized tail, whose loop bench made a restart probe and a
@@ -792,12 +795,14 @@ resized tail.
 -------------------------
 
 make loop-full runs the whole transistor loop at typical from preset codes
-with a phase error until 64 cycles have passed in the tracking gear. It has
-not completed a run. Its one start used the dco and bias from before their
-last edit and was ended after its preset and restart stages, so no figure of it is given.
-The clean-clone step runs took about 4.6 CPU seconds per simulated ns with
-device bypass on and about 20% more without it, so its 260 reference
-cycles need about four CPU hours.
+with a phase error of 300 ps for 300 reference cycles. Its last completed
+run, of 260 reference cycles without device bypass, took 11418 CPU s. Over
+its last 64 cycles it held a lock error of 0.69 ps and a frequency error of
+0.89 ppm and drew 18.41 mW, but only its last 40 cycles were in the
+tracking gear, against 64. doc/lock_full_tt_27C_1v80.png shows its lock
+transient, a schematic run. The target now runs 300 cycles with device
+bypass after the operating point, and that run has not completed
+(loop.full_run in signoff/pending).
 
 5.8 Crossings
 -------------
@@ -863,23 +868,6 @@ are schematic figures.
 
 The first div16 stopped at ss_n40C_1v71 and is mended. The fb skew at
 ff_125C_1v71 and the phdet decisions stand in signoff/pending.
-
-After the table's run the tail and pair were resized and the cascode gate
-filtered (doc/failures.rst 1.22 and 1.23). In the clean-clone run with the
-resized tail, the settling run met 2.53 ps and 1.27 ppm at tt_27C_1v80 and
-0.22 ps and 0.15 ppm at ff_n40C_1v89, with 65 cycles in the tracking gear.
-At tt the transistor run counted 1 fb edge a reference edge and 16 clk
-cycles a feedback period, made 8 decisions of the step's sign, moved the
-fine code 7 LSB, took back 106.8 ps and drew 18.42 mW, but the model's step
-run could not place its first edge in step within 1 ps (1.7 ps off after
-three runs) and the bench stopped, so signoff judged none of these
-figures. The bench now keeps its transistor figures in that case and
-leaves the comparison rows without a figure. At ff the transistor run
-made 10 decisions of the step's sign, moved the fine code 41 LSB, took
-back 79.8 ps against the model's 65.4 ps (a ratio of 1.22) and drew 19.91
-mW, and the model agreed within 19.06% of the step. At ss_125C_1v71 the
-transistor restart probe stopped on the varactor model's cosh overflow
-(doc/failures.rst 5.16).
 
 6. Run times
 ============

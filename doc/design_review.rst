@@ -372,8 +372,8 @@ findings are kept below in the same form.
        the model's.
      - hold_gear = 1 in the transistor step run; rows loop_correction,
        loop_step_sign, loop_fine_direction and model_agreement. The
-       swapped-detector fault is aimed at the model's cold_lock row, whose
-       fit stops on the reversed decision.
+       swapped-detector fault is aimed at the model's cold_lock row, which
+       has no figure once the fit finds the decision reversed.
    * - P2
      - A 1 ps dead zone gives runs of 36 to 38 equal decisions in the
        tracking gear, so lock is never declared.

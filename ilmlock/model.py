@@ -798,12 +798,6 @@ def fit(folder, divider=True):
         fine = fine_settling(folder, table["band"], table["fg"])
         detector, restart, speed, side_cpu = side.result()
 
-    # A detector that says early while fb lags makes the loop's feedback
-    # positive, so no loop run on it can lock.
-    if detector["polarity"] != 1:
-        raise ModelError("the bbpd decides early when fb lags the reference, against the sign that "
-                         "the logic's filter takes")
-
     result = Fit(**table, fine_tau=fine["tau"], capture=restart["capture"], count=restart["count"],
                  delay=restart["delay"], **detector, divider_hz=speed, coarse_floor=0)
     result.coarse_floor = coarse_floor(result)
@@ -819,6 +813,16 @@ def fit(folder, divider=True):
                          restart_first_error_ps=restart["first_error"] * 1e12,
                          fit_cpu_by_run=cpu, fit_cpu_s=_child_cpu() - began)
     return result
+
+
+def reversed_detector(fitted):
+    """Why no loop run can lock on the fitted detector, or None.
+
+    A detector that says early while fb lags makes the loop's feedback
+    positive."""
+    if fitted.polarity != 1:
+        return "the bbpd decides early when fb lags the reference, against the sign that the logic's filter takes"
+    return None
 
 
 def coarse_floor(fitted):
@@ -1355,6 +1359,12 @@ def main(argv):
                                                for tag, seconds in fitted.checks["fit_cpu_by_run"].items()))
     print(f"* preset for 3.2 GHz: coarse {preset[0]}, fine {preset[1]}, fg {fitted.fg}, "
           f"{fitted.frequency(*preset, fitted.fg) / 1e9:.6f} GHz in the fitted table")
+
+    # Leave the loop rows without a figure on a reversed detector
+    reason = reversed_detector(fitted)
+    if reason:
+        print(f"* no loop run: {reason}")
+        return 0
 
     # Cold lock
     cold = cold_lock(fitted, folder / "cold")

@@ -331,9 +331,13 @@ def test_fit_joins_the_table_the_fine_run_and_the_side_runs(tmp_path, monkeypatc
     with pytest.raises(model.ModelError, match="too few figures"):
         model.fit(tmp_path)
 
-    monkeypatch.setattr(model, "bbpd_run", lambda folder: {**detector, "polarity": -1})
-    with pytest.raises(model.ModelError, match="early when fb lags"):
-        model.fit(tmp_path)
+
+def test_a_reversed_detector_leaves_the_loop_unrun():
+    class Fitted:
+        polarity = 1
+    assert model.reversed_detector(Fitted()) is None
+    Fitted.polarity = -1
+    assert "early when fb lags" in model.reversed_detector(Fitted())
 
 
 # ------------------------------------------------------------------------------

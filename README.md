@@ -70,7 +70,7 @@ Other targets are listed in the table below.
 | `make osc CORNER=ss_125C_1v71` | Oscillator bench at one corner |
 | `make noise CORNER=ss_125C_1v71` | Phase-noise estimate at one corner |
 | `make restart`, `make divq` | Restart and quadrature divider benches at one corner |
-| `make loop-full` | The whole transistor loop at typical until 64 cycles in the tracking gear, about four CPU hours |
+| `make loop-full` | The whole transistor loop at typical for 300 reference cycles, three to five CPU hours |
 | `make crossings` | Each block's shortest bench at the crossings of the ranges, about an hour |
 | `make signoff` | Every check of signoff/ilmlock.toml |
 | `make tables` | Regenerates the gm/ID and delay tables from kit sweeps |
