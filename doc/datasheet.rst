@@ -391,7 +391,7 @@ major carry and is 13.2 MHz. fine_cal sized on that step alone left adjacent
 bands 0.08 MHz apart in the clean-clone run with the resized tail, so it now
 takes the larger step to either neighbour (doc/failures.rst 1.30).
 doc/tuning_tt_27C_1v80.png shows the typical code table of the clean-clone
-run.
+run of section 6.
 
 5.2 Phase noise
 ---------------
@@ -476,7 +476,7 @@ band is extrapolated (doc/failures.rst 6.6). The random jitter row still
 high-passes the DCO noise with a first-order 2 MHz shape, not the loop's own
 transfer. The figures above come from the clean-clone run of .ci/run.
 doc/phase_noise_tt_27C_1v80.png shows the spectrum by source from the
-typical run, drawn by ilmlock/docplots.py.
+typical run of section 6, drawn by ilmlock/docplots.py.
 
 5.3 Divider and detectors
 -------------------------
@@ -690,12 +690,8 @@ its own pre-step drift removed before the two are compared. The next table
 gives the figures, the settling rows from the model and the step rows from
 the schematic.
 
-The figures in the next table are still those of the earlier clean-clone
-run with the resized tail, whose loop bench made a restart probe and a
-step run. The clean-clone run with the one-run loop bench met every row
-here at every corner, with model agreement of 19.93%, 4.62% and 1.37%,
-and missed the new starting-frequency row (338.8, 76.94 and 42.55 ppm
-against 20). Its figures are in the README's results table.
+The clean-clone run of section 6 met every row of the next table at every
+corner.
 
 .. list-table::
    :header-rows: 1
@@ -707,24 +703,29 @@ against 20). Its figures are in the README's results table.
      - ff_n40C_1v89
    * - Preset frequency error (ppm)
      - 
-     - -23.86
-     - -13.07
-     - 11.94
+     - -1.408
+     - -15.95
+     - -17.30
    * - Lock error, last 64 cycles, settling run (ps)
      - at most 10
-     - 2.674
-     - 2.784
-     - 0.2649
+     - 0.335
+     - 0.456
+     - 0.224
    * - Frequency error, settling run (ppm)
      - at most 20
-     - 1.671
-     - 0.699
-     - 0.186
+     - 0.424
+     - 0.074
+     - 0.086
    * - Cycles in the tracking gear, settling run
      - at least 64
      - 65
      - 65
      - 65
+   * - Settled codes (coarse, fine, fg)
+     - 
+     - 13, 98, 6
+     - 7, 79, 9
+     - 17, 81, 6
    * - Restart count, transistor run (clk cycles)
      - 
      - 16
@@ -742,54 +743,52 @@ against 20). Its figures are in the README's results table.
      - 16
    * - Decisions of the step's sign in a row
      - at least 3
-     - 8
-     - 7
+     - 10
+     - 10
      - 9
    * - Fine code moved toward the step (LSB)
      - at least 1
-     - 7
-     - 5
+     - 41
+     - 41
      - 41
    * - Correction, transistors (ps)
      - 
-     - 102.3
-     - 110.1
-     - 84.65
+     - 59.59
+     - 65.96
+     - 47.14
    * - Correction, model (ps)
      - 
-     - 75.70
-     - 43.78
-     - -59.77
+     - 59.75
+     - 71.74
+     - 48.29
    * - Transistors over model
      - at least 0.5
-     - 1.351
-     - 2.515
-     - none
+     - 0.997
+     - 0.919
+     - 0.976
    * - Model against transistors (% of the step)
      - at most 20
-     - 42.96
-     - 46.19
-     - 379
+     - 1.611
+     - 5.635
+     - 1.251
+   * - Starting frequencies apart (ppm)
+     - at most 20
+     - 4.574
+     - 2.431
+     - 6.173
+   * - Local fine LSB (MHz)
+     - 
+     - 0.1349
+     - 0.1623
+     - 0.1043
    * - Analog power, transistor run (mW)
      - at most 25 at tt
-     - 18.22
-     - 16.74
-     - 19.66
-   * - Loop bench CPU time (s)
-     - 
-     - 2974
-     - 3010
-     - not printed
+     - 18.42
+     - 16.99
+     - 19.90
 
-At ff_n40C_1v89 the model corrects the step the wrong way (doc/failures.rst
-5.12), so no correction ratio can be taken and the bench stops with an
-error after printing the figures above. signoff therefore measures no loop
-row at that corner, and the ff figures are read from the bench's log.
-doc/lock_tt_27C_1v80.png shows the typical settling run and the step from
-the clean-clone run before the tail resize, drawn by ilmlock/docplots.py,
-because the run with the resized tail made no model step response at tt.
-The tuning curves and the phase noise by source are from the run with the
-resized tail.
+doc/lock_tt_27C_1v80.png shows the typical settling run and the step of
+the clean-clone run of section 6, drawn by ilmlock/docplots.py.
 
 5.7 Whole transistor loop
 -------------------------
@@ -873,12 +872,17 @@ ff_125C_1v71 and the phdet decisions stand in signoff/pending.
 ============
 
 The CPU times below are from single-thread ngspice runs in the clean-clone
-run of .ci/run with the one-run loop bench, on a machine with every core
-busy. That run took 2579 s of wall time on 8 cores, 2362 s of it in the
-spec check, against the 30 minutes (1800 s) that the plan aims at. The loop
-bench is over its share at every corner and the model bench at ff
-(bench.cpu in signoff/pending). A mismatch sample of the osc bench took
-30 to 60 s against its share of 60 s.
+run of .ci/run after the swapped-detector fault was aimed at cold_lock,
+on a machine with every core busy and one more ngspice run of make
+loop-full beside it. That run took 3481 s of wall time, 2855 s of it in
+the spec check and 570 s in the faults, against the 30 minutes (1800 s)
+that the plan aims at. The clean-clone run
+one commit before it, with the same figures and no make loop-full beside
+it for most of its length, took 2303 s in all, with loop benches of 1496
+to 1696 CPU s, transistor runs of 672 to 785 s and model benches of 600 to
+705 s. The same transistor decks took 426 to 560 s on a lighter machine
+(doc/failures.rst 5.20). The loop and model benches are over their shares
+at every corner, and the osc bench at ff (bench.cpu in signoff/pending).
 
 .. list-table::
    :header-rows: 1
@@ -890,54 +894,54 @@ bench is over its share at every corner and the model bench at ff
      - ff_n40C_1v89
    * - osc, one corner (s)
      - 240
-     - 156
-     - 130
-     - 184
+     - 220
+     - 174
+     - 260
    * - noise, one corner (s)
      - 360
-     - 161
-     - 149
-     - 192
+     - 244
+     - 225
+     - 313
    * - model fit (s)
      - 
-     - 192
-     - 189
-     - 217
+     - 289
+     - 283
+     - 362
    * - model cold lock (s)
      - 
-     - 61
-     - 60
-     - 56
+     - 79
+     - 91
+     - 59
    * - model tracking record and tones (s)
      - 
-     - 103
-     - 101
-     - 100
+     - 116
+     - 116
+     - 130
    * - model noise kicks and points (s)
      - 
-     - 118
-     - 107
-     - 155
+     - 198
+     - 180
+     - 260
    * - model bench (s)
      - 480
-     - 479
-     - 461
-     - 532
+     - 687
+     - 676
+     - 817
    * - loop transistor run (s)
      - 
-     - 719
-     - 733
-     - 1303
+     - 1174
+     - 1170
+     - 1372
    * - loop bench (s)
      - 900
-     - 1471
-     - 1354
-     - 2074
+     - 2472
+     - 2326
+     - 2680
 
-At ff_n40C_1v89 the loop's transistor run stopped on the varactor model's
-cosh overflow under KLU and ran again with the sparse solver, and its time
-above holds both runs. The whole transistor loop of make loop-full took
-11418 CPU s for its 2.6 us run at tt_27C_1v80 (section 5.7).
+The loop bench runs its local fit in a worker process beside the
+transistor run, so its wall time is shorter than its CPU time. The whole
+transistor loop of make loop-full took 11418 CPU s for its 2.6 us run at
+tt_27C_1v80 without device bypass (section 5.7).
 
 7. Design notes
 ===============

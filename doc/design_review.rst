@@ -517,9 +517,11 @@ power-up, restart, divider and wake work, which is not built yet.
      - The loop bench trims the model's base to the transistor run's first
        feedback period, takes the local LSB and settling from two settled
        runs at the settled code ±8 LSB, and removes each response's own
-       pre-step line (row model_agreement at every corner). The starting
-       frequencies still differ by 77 to 100 ppm against the 20 ppm of row
-       model_start_frequency, which stands in signoff/pending
+       pre-step line (row model_agreement at every corner). The model's fb
+       edge no longer falls between time steps, and its step run takes
+       10 ps steps, so the starting frequencies differ by 2.4 to 6.2 ppm
+       against the 20 ppm of row model_start_frequency, and the model
+       agrees within 1.3 to 5.6% of the step in the clean-clone run
        (doc/failures.rst 5.23).
    * - C10
      - The loop bench repeats and pads its work (a restart probe, an 80 ns
@@ -530,8 +532,9 @@ power-up, restart, divider and wake work, which is not built yet.
      - One transistor run of 170 ns with reset released at 20 ns and the
        reference moved by alter inside it (doc/failures.rst 5.15), and a
        fit from the oscillator bench's method without the divider search.
-       The loop bench is still over its 15 CPU minutes, and bench.cpu
-       stands in signoff/pending.
+       Device bypass returns after the operating point, and the local fit
+       runs beside the transistor run. The loop bench is still over its 15
+       CPU minutes, and bench.cpu stands in signoff/pending.
    * - C11
      - The restart residual is a full clock period of sawtooth, so no
        count meets ±400 ps.

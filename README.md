@@ -24,7 +24,8 @@ inverters.
 ## 2. Results
 
 The table gives the main results, from the clean-clone run of .ci/run with
-the one-run loop bench (2579 s of wall time on 8 cores). No block is drawn yet, so no figure is from an extracted
+device bypass after the loop deck's operating point (3481 s of wall time on
+8 cores, against the 1800 s aimed at). No block is drawn yet, so no figure is from an extracted
 layout. Phase noise and random jitter are estimates. The rows not met and
 the parts not built yet are listed in signoff/pending, and the datasheet,
 doc/datasheet.rst, gives every figure at every corner.
@@ -39,8 +40,8 @@ doc/datasheet.rst, gives every figure at every corner.
 | Phase noise at 1 MHz | at most -108 dBc/Hz | -114.60, -116.82, -109.01 dBc/Hz | noise bench, schematic estimate |
 | Jitter, 10 kHz to 50 MHz | at most 2.0 ps | 0.794, 0.252, 1.626 ps | model bench, model with the noise estimate |
 | Cold lock | at most 20 us | 14.43, 13.95, 13.65 us | model bench, model |
-| Lock error, last 64 cycles | at most 10 ps | 2.25, 3.40, 0.23 ps | loop bench settling run, model with the transistor bbpd |
-| Model against transistors on a 100 ps step | at most 20% | 19.93%, 4.62%, 1.37% (starting frequencies 338.8, 76.94, 42.55 ppm apart against 20, unmet) | loop bench, model and schematic |
+| Lock error, last 64 cycles | at most 10 ps | 0.335, 0.456, 0.224 ps | loop bench settling run, model with the transistor bbpd |
+| Model against transistors on a 100 ps step | at most 20% | 1.611%, 5.635%, 1.251% (starting frequencies 4.57, 2.43, 6.17 ppm apart, at most 20) | loop bench, model and schematic |
 | Analog power | at most 25 mW at tt | 18.42 mW | loop bench transistor run, schematic |
 | bbpd decisions at 0.1 ps from the threshold | no wrong decision | none wrong, dead zone 0.03 to 0.15 ps | bbpd bench, schematic |
 | Restart residual over the whole clk period | -400 to 400 ps | -14 to 572, 137 to 723, -115 to 471 ps (unmet) | restart bench, schematic |
@@ -52,7 +53,7 @@ doc/datasheet.rst, gives every figure at every corner.
 Two commands do all the set-up on a fresh machine with the kit, ngspice,
 OpenVAF, Verilator, Icarus and signoff installed. The first runs the loop
 bench at typical in its two-run form (the settling run on the fitted model,
-then one transistor run, about 25 CPU minutes) and writes its lock
+then one transistor run, 25 to 30 CPU minutes) and writes its lock
 transient to doc/lock_tt_27C_1v80.png. The second runs the tests.
 
 ```
