@@ -877,8 +877,8 @@ on a machine with every core busy and one more ngspice run of make
 loop-full beside it. That run took 3481 s of wall time, 2855 s of it in
 the spec check and 570 s in the faults, against the 30 minutes (1800 s)
 that the plan aims at. The clean-clone run
-one commit before it, with the same figures and no make loop-full beside
-it for most of its length, took 2303 s in all, with loop benches of 1496
+one commit before it, with the same figures and make loop-full also beside
+it, took 2303 s in all, with loop benches of 1496
 to 1696 CPU s, transistor runs of 672 to 785 s and model benches of 600 to
 705 s. The same transistor decks took 426 to 560 s on a lighter machine
 (doc/failures.rst 5.20). The loop and model benches are over their shares

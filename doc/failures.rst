@@ -576,9 +576,9 @@ a note says otherwise.
   operating point without bypass and turns it on 1 ns into the transient.
   Rerun so from the clean-clone decks, the step runs moved by at most
   0.1 ps in edge error and 0.1 ps in correction, with power unchanged, and
-  took 454, 426 and 560 CPU s at tt, ss and ff against 719, 733 and 1303.
-  The ff run, which had stopped on the varactor's cosh under KLU, ran
-  through with KLU.
+  took 454, 426 and 560 CPU s at tt, ss and ff against 719, 733 and 1303
+  (the ff figure holds a KLU try that stopped on the varactor's cosh and
+  the sparse rerun). With bypass the ff run went through under KLU.
 
 5.21 Local fit could not meet its drift limit
   The local fit read fine - 8 and fine + 8 in one run against 0.01 MHz a
@@ -609,8 +609,8 @@ a note says otherwise.
   within 0.35 ps, and the settling runs' lock error fell to 0.33, 0.46
   and 0.22 ps at tt, ss and ff. At 20 ps the step run's edges still moved
   by up to 0.7 ps against a 10 ps run, so the step run now takes 10 ps
-  steps. Loop bench runs outside signoff then read start_frequency_ppm of
-  4.57 and 2.43 ppm at tt and ss, and model_error_pct fell from 19.93% to
+  steps. The clean-clone run then read start_frequency_ppm of 4.57, 2.43
+  and 6.17 ppm at tt, ss and ff, and model_error_pct fell from 19.93% to
   1.61% at tt.
 
 6. Tools
@@ -677,3 +677,11 @@ a note says otherwise.
   25 to 38 cycles after, and a common kick's shift still moves 40 cycles
   later. The common dc term, and with it the flicker upconversion, is
   probably read 2% or more low. This is open.
+
+6.11 A failing bench is no catch for a fault
+  With the swapped detector the model bench first exited 1 after its fit.
+  signoff counts a bench that exits with an error as a run that broke off,
+  not as a failed row, so the fault check failed in the clean-clone run
+  (no item of spec:cold_lock went from pass to fail). The bench now prints
+  its fit, leaves the loop rows without a figure and exits 0, and the row
+  fails as unmeasured.

@@ -84,9 +84,9 @@ module ilmlock_dco(vdd, vss, sleep, c4, c3, c2, c1, c0,
     parameter real start_count  = 0.0;
 
     // Edge sharpness of the outputs, in the tanh of the sine. Keep the fb
-    // edge near 60 ps from 10 to 90%, like a kit inverter's. Nothing bounds
-    // the time step on these outputs, so a 12 ps edge fell between the 20 ps
-    // steps of a loop run and moved each fb edge by up to 3.5 ps.
+    // and state edges near 60 ps from 10 to 90%. Nothing bounds the time
+    // step on these outputs, so a 12 ps edge fell between the 20 ps steps
+    // of a loop run and moved each fb edge by up to 3.5 ps.
     parameter real sharp_tap    = 6.0;
     parameter real sharp_div    = 60.0;
 
