@@ -633,7 +633,7 @@ def test_bench_against_a_stub_model(monkeypatch, tmp_path, capsys):
 
     def transistor_step(folder, codes, vdd, step, target):
         assert codes[1] == 90 and step == -100e-12
-        assert target == pytest.approx(numpy.mean(numpy.linspace(300, 0, 240)[-64:]) * 1e-12 - 20e-12)
+        assert target == pytest.approx(numpy.mean(numpy.linspace(300, 0, 240)[-64:]) * 1e-12 - 20e-12, abs=0)
         return synthetic_step(vdd, step)
     monkeypatch.setattr(loop, "transistor_step", transistor_step)
 
@@ -678,7 +678,7 @@ def test_bench_places_the_first_edge_away_from_the_step(monkeypatch, tmp_path, f
     loop.main([])
     locked = numpy.mean(numpy.linspace(300, 0, 240)[-64:]) * 1e-12
     assert seen[0][0] == step
-    assert seen[0][1] == pytest.approx(locked + offset)
+    assert seen[0][1] == pytest.approx(locked + offset, abs=0)
 
 
 def test_unknown_arguments_fail():

@@ -221,12 +221,12 @@ def test_table_fit_gives_back_known_weights():
     table = bank()
     assert table["fg"] not in (4, 12)
     params = model.table_fit(table)
-    assert params["base"] == pytest.approx(OFFSET * 1e18, rel=1e-12)
+    assert params["base"] == pytest.approx(OFFSET * 1e18, rel=1e-12, abs=0)
     assert params["base_slope"] == 0.0
-    assert params["weights"] == pytest.approx([COARSE[f"c{bit}"] * 1e18 for bit in range(4, -1, -1)], rel=1e-12)
+    assert params["weights"] == pytest.approx([COARSE[f"c{bit}"] * 1e18 for bit in range(4, -1, -1)], rel=1e-12, abs=0)
     fit = fitted(**params)
     for fg in range(16):
-        assert fit.unit_at(fg) == pytest.approx(unit_law(fg) * 1e18, rel=1e-9)
+        assert fit.unit_at(fg) == pytest.approx(unit_law(fg) * 1e18, rel=1e-9, abs=0)
 
     # band 13 sets c3, c2 and c0; fine 64 sets sixteen unary groups
     fg = table["fg"]
@@ -240,8 +240,8 @@ def test_fitted_card_carries_the_unit_curve_about_the_fitted_fg():
     fit = fitted(**model.table_fit(bank()))
     card = fit.dco_card()
     assert f"unit_curve={fit.unit_curve:.9e}" in card and f"curve_fg={fit.fg} " in card
-    assert fit.unit_curve == pytest.approx(UNIT_LAW[2] * 1e18, rel=1e-6)
-    assert fit.unit + fit.unit_slope * fit.fg == pytest.approx(fit.unit_at(fit.fg), rel=1e-12)
+    assert fit.unit_curve == pytest.approx(UNIT_LAW[2] * 1e18, rel=1e-6, abs=0)
+    assert fit.unit + fit.unit_slope * fit.fg == pytest.approx(fit.unit_at(fit.fg), rel=1e-12, abs=0)
 
 
 def test_table_fit_takes_a_line_through_two_fg_codes():
@@ -249,7 +249,7 @@ def test_table_fit_takes_a_line_through_two_fg_codes():
     table["fg"] = 12
     fit = fitted(**model.table_fit(table))
     assert fit.unit_curve == 0.0
-    assert fit.unit_at(8) == pytest.approx(0.5 * (unit_law(4) + unit_law(12)) * 1e18, rel=1e-9)
+    assert fit.unit_at(8) == pytest.approx(0.5 * (unit_law(4) + unit_law(12)) * 1e18, rel=1e-9, abs=0)
     # fg 12 does not follow from these spans, so the rule refuses the table
     with pytest.raises(model.ModelError):
         model.check_rule(fit)
@@ -421,7 +421,7 @@ def test_settled_frequency_refuses_a_dead_or_garbled_tank():
 def test_local_lsb_known_answer_and_swapped_codes():
     low, high = 3.2e9, 3.2e9 - 16 * 0.15e6
     lsb = model.local_lsb(low, high, 56, 72)
-    assert lsb == pytest.approx((1e18 / high ** 2 - 1e18 / low ** 2) / 16, rel=1e-12)
+    assert lsb == pytest.approx((1e18 / high ** 2 - 1e18 / low ** 2) / 16, rel=1e-12, abs=0)
     assert lsb * 16 * 3.2 ** 3 / 2 * 1e3 == pytest.approx(2.4, rel=0.01)   # MHz over 16 codes
     with pytest.raises(model.ModelError):
         model.local_lsb(high, low, 56, 72)
@@ -503,7 +503,7 @@ def test_reference_edges_step_and_modulation():
     edges, spans = model.modulated_edges(0, 4, [(1e6, 100)], peak=10e-12, settle=10)
     nominal = model.FIRST_EDGE + PERIOD * numpy.arange(len(edges))
     assert spans == [(1e6, 10, 110)]
-    assert numpy.max(numpy.abs(edges - nominal)) == pytest.approx(10e-12, rel=1e-3)
+    assert numpy.max(numpy.abs(edges - nominal)) == pytest.approx(10e-12, rel=1e-3, abs=0)
     assert numpy.all(edges[:10] == nominal[:10])
 
 
@@ -658,8 +658,8 @@ def test_stale_model_fails(tmp_path, monkeypatch):
 # First-edge placement of the step run
 # ------------------------------------------------------------------------------
 def test_next_delay_takes_the_miss_on_the_first_run():
-    assert model.next_delay(500e-12, 3e-12) == pytest.approx(497e-12)
-    assert model.next_delay(500e-12, -3e-12) == pytest.approx(503e-12)
+    assert model.next_delay(500e-12, 3e-12) == pytest.approx(497e-12, abs=0)
+    assert model.next_delay(500e-12, -3e-12) == pytest.approx(503e-12, abs=0)
 
 
 @pytest.mark.parametrize("gain", [0.5, 2.0])
@@ -674,8 +674,8 @@ def test_next_delay_lands_a_linear_response_by_the_secant(gain):
 
 
 def test_next_delay_ignores_a_secant_of_the_wrong_sign():
-    assert model.next_delay(510e-12, 2e-12, (500e-12, 4e-12)) == pytest.approx(508e-12)
-    assert model.next_delay(510e-12, 2e-12, (500e-12, -4e-12)) == pytest.approx(510e-12 - 2e-12 / 0.6)
+    assert model.next_delay(510e-12, 2e-12, (500e-12, 4e-12)) == pytest.approx(508e-12, abs=0)
+    assert model.next_delay(510e-12, 2e-12, (500e-12, -4e-12)) == pytest.approx(510e-12 - 2e-12 / 0.6, abs=0)
 
 
 def test_next_delay_refuses_a_garbled_miss():

@@ -25,8 +25,8 @@ def case(name):
 # ------------------------------------------------------------------------------
 def test_measures_of_a_log():
     found = ngspice.measures(case("measures"))
-    assert found["trise"] == pytest.approx(1.23546e-11, rel=1e-9)
-    assert found["tfall"] == pytest.approx(1.22354e-10, rel=1e-9)
+    assert found["trise"] == pytest.approx(1.23546e-11, rel=1e-9, abs=0)
+    assert found["tfall"] == pytest.approx(1.22354e-10, rel=1e-9, abs=0)
     assert found["vpeak"] == pytest.approx(0.9999715, rel=1e-9)
     assert found["swing"] == pytest.approx(-1.99994, rel=1e-9)
     assert "tnever" not in found
@@ -110,7 +110,7 @@ def test_cpu_seconds_refuse_a_log_without_both_figures(name, extra):
 def test_read_wrdata_of_two_ramps():
     waves = ngspice.read_wrdata(CASES / "waves.txt", ["a", "b"])
     assert len(waves["time"]) == 59
-    assert waves["time"][-1] == pytest.approx(1e-9, rel=1e-9)
+    assert waves["time"][-1] == pytest.approx(1e-9, rel=1e-9, abs=0)
     assert waves["a"] == pytest.approx(waves["time"] * 1e9, abs=1e-9)
     assert waves["b"] == pytest.approx(1.8 - waves["time"] * 1e9, abs=1e-9)
 
@@ -167,7 +167,7 @@ RC = "v1 in 0 pulse(0 1 0 10p 10p 100p 200p)\nr1 in out 1k\nc1 out 0 10f\n"
 def test_run_of_a_tiny_deck(header):
     body = RC + ".control\nset num_threads=1\ntran 1p 1n\nmeas tran trise when v(out)=0.5 rise=1\nrusage all\n.endc"
     text = ngspice.run("tiny", body, folder=header / "run", minutes=1)
-    assert ngspice.measures(text)["trise"] == pytest.approx(1.2355e-11, rel=1e-3)
+    assert ngspice.measures(text)["trise"] == pytest.approx(1.2355e-11, rel=1e-3, abs=0)
     seconds, points = ngspice.cpu_seconds(text)
     assert 0 < seconds < 5
     assert points > 1000

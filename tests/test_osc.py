@@ -139,7 +139,7 @@ def test_anchored_table_matches_ideal_tank(residual):
     anchors = [(0, 0, expected(coarse_f, fine_f, 0, 0)), (6, 0, expected(coarse_f, fine_f, 6, 0))]
     table, offset, constant = osc.anchored_table(coarse_f, fine_f, anchors)
     assert table.shape == (32, 128)
-    assert constant == pytest.approx(CONSTANT, rel=1e-9)
+    assert constant == pytest.approx(CONSTANT, rel=1e-9, abs=0)
     for coarse, fine in [(0, 0), (0, 127), (17, 64), (31, 127), (6, 63), (6, 64), (5, 2), (5, 1)]:
         assert table[coarse, fine] == pytest.approx(expected(coarse_f, fine_f, coarse, fine), rel=1e-9)
 
@@ -301,7 +301,7 @@ def test_group_capacitance_known_unequal_groups():
     sizes = {group: (1 + index / 10) * 1e-15 for index, group in enumerate(osc.GROUPS)}
     found = osc.group_capacitance(driven_waves(groups=sizes), 3.2e9, 5e-9, 9)
     for group in osc.GROUPS:
-        assert found[group] == pytest.approx(sizes[group], rel=2e-3)
+        assert found[group] == pytest.approx(sizes[group], rel=2e-3, abs=0)
 
 
 def test_capacitance_undoes_trapezoidal_ringing():
@@ -315,7 +315,7 @@ def test_capacitance_undoes_trapezoidal_ringing():
     for index in range(1, len(time)):
         step = time[index] - time[index - 1]
         current[index] = 2 * size / step * (voltage[index] - voltage[index - 1]) - current[index - 1]
-    assert osc.capacitance(time, current, voltage, hz, 5e-9, 9) == pytest.approx(size, rel=1e-3)
+    assert osc.capacitance(time, current, voltage, hz, 5e-9, 9) == pytest.approx(size, rel=1e-3, abs=0)
     from_current = (osc.harmonic(time, current, hz, 5e-9, 9) / osc.harmonic(time, voltage, hz, 5e-9, 9)).imag
     assert abs(from_current / (2 * numpy.pi * hz) / size - 1) > 3e-3
 
@@ -355,7 +355,7 @@ def test_group_steps_keep_unequal_residuals_in_both_orders():
           for index, (group, units) in enumerate(osc.FINE_GROUPS.items())}
     found = osc.group_steps(on, off)
     for index, (group, units) in enumerate(osc.FINE_GROUPS.items()):
-        assert found[group] == pytest.approx(0.33e-15 * units * (1 + 0.05 * (-1) ** index), rel=1e-9)
+        assert found[group] == pytest.approx(0.33e-15 * units * (1 + 0.05 * (-1) ** index), rel=1e-9, abs=0)
     assert list(osc.group_steps(on, off, ["fl0", "fu30"])) == ["fl0", "fu30"]
 
 
@@ -542,7 +542,7 @@ def test_resonance_of_a_parallel_tank():
     f0, real, capacitance = osc.resonance(frequency, rlc(frequency))
     assert f0 == pytest.approx(1 / (2 * numpy.pi * numpy.sqrt(1.5e-9 * 1.6e-12)), rel=1e-4)
     assert real == pytest.approx(1 / 500.0)
-    assert capacitance == pytest.approx(1.6e-12, rel=1e-3)
+    assert capacitance == pytest.approx(1.6e-12, rel=1e-3, abs=0)
 
 
 @pytest.mark.parametrize("frequency", [numpy.linspace(2.4e9, 2.9e9, 11), numpy.linspace(3.5e9, 4.0e9, 11)])
@@ -729,4 +729,4 @@ def test_dco_fit_weights_rebuild_the_table(monkeypatch, tmp_path):
         inverse = fit["offset"] + sum(fit["coarse"][line] for line, on in osc.coarse_lines(coarse).items() if on) + \
             sum(fit["fine"][6][line] for line, on in osc.fine_lines(fine).items() if on)
         assert inverse ** -0.5 == pytest.approx(tables[6][0][coarse, fine], rel=1e-9)
-    assert fit["unit"][4] == pytest.approx(sum(fit["fine"][4].values()) / 127)
+    assert fit["unit"][4] == pytest.approx(sum(fit["fine"][4].values()) / 127, abs=0)
