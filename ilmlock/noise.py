@@ -49,6 +49,17 @@ QUIET_CYCLES           = 8                # after the last kick, before the step
 STEP_SETTLE            = 4e-9
 STEP_WINDOW            = 3e-9
 
+# fhi step after the common-mode step. A current drawn from fhi moves it by
+# about 20 mV through the follower's output resistance. fhi settles through
+# the follower and its decoupling, and the wells follow it through their
+# resistors, so the tank's change is within 0.3% of its final value 12 ns
+# after the step at tt. The common step's last window is the window before it.
+FHI_CURRENT            = 200e-6           # A drawn from fhi
+FHI_SETTLE             = 12e-9
+FHI_WINDOW             = 3e-9
+FHI_LEAST_V            = 0.5e-3           # least change of fhi that gives a gain
+RECORD_MARGIN          = 0.1e-9           # the record runs past its last window
+
 # Kick fit. A kick's shift keeps moving for about ten cycles, as its
 # amplitude change settles, and the next kick comes sooner. All crossings are
 # therefore fitted at once, each kick's response as a settled shift plus two
@@ -77,6 +88,11 @@ TANK_NODES             = ("outp", "outn")
 TAIL_NODE              = "xdco.ptop"
 HELD_NODES             = (TAIL_NODE, "xckbuf.ap", "xckbuf.an")
 SAVED                  = (*TANK_NODES, *HELD_NODES)
+LEVEL_NODE             = "fhi"
+KICK_SAVED             = (*SAVED, LEVEL_NODE)
+
+# bias instance of every noise deck
+BIAS_INSTANCE          = "xbias vdd 0 vbp vbpc vbn flo fhi fg3 fg2 fg1 fg0 bias"
 
 # Source groups, in print order. A dco device that matches no pattern is
 # counted under "dco" so that none drops out of the sum.
@@ -90,6 +106,11 @@ BLOCK_GROUPS           = {"xbias": "bias", "xcoil": "coil", "xckbuf": "ckbuf"}
 # the tail and bias groups reach the tank through the tail node
 THROUGH_TAIL           = ("tail", "bias")
 
+# fhi's noise frequency-modulates the tank through the fine bank, a group of
+# its own beside the groups of the impulse sensitivity
+LEVEL_GROUP            = "fhi"
+ALL_GROUPS             = (*GROUPS, LEVEL_GROUP)
+
 # start the tank as the osc bench does
 START                  = f"istart outn outp pwl(0 0 20p {osc.KICK} 70p {osc.KICK} 90p 0)"
 
@@ -102,8 +123,13 @@ class NoiseError(RuntimeError):
 # Decks
 # ------------------------------------------------------------------------------
 def blocks(levels, driven=()):
-    """The oscillator bench's blocks and loads, code lines from kit tie cells."""
-    lines = [*osc.blocks(corner_vdd()), "* code lines from tie cells"]
+    """The oscillator bench's blocks and loads with the noise decks' bias, code lines from kit tie cells."""
+    lines = osc.blocks(corner_vdd())
+    places = [index for index, line in enumerate(lines) if line.split()[:1] == ["xbias"]]
+    if len(places) != 1:
+        raise NoiseError(f"the oscillator's blocks hold {len(places)} bias instances, not one")
+    lines[places[0]] = BIAS_INSTANCE
+    lines.append("* code lines from tie cells")
     for line, value in levels.items():
         if line in driven:
             continue
@@ -165,20 +191,39 @@ def step_time(starts, period):
     return starts[-1] + STEP_GAP_CYCLES * period
 
 
+def level_time(step):
+    """Start of the fhi step, at the end of the common step's last window."""
+    return step + STEP_SETTLE + STEP_WINDOW
+
+
+def ramp_source(name, plus, minus, start, value):
+    """Current from plus to minus through the source, stepping to value over one edge at start."""
+    return (f"{name} {plus} {minus} pwl(0 0 {start * 1e9:.4f}n 0 "
+            f"{(start + osc.EDGE) * 1e9:.4f}n {value:g})")
+
+
 def kick_deck(vdd, coarse, fg, period):
+    """Charge kicks, the common-mode step and the fhi step in one transient."""
     lines = blocks(osc.code_levels(coarse, FINE_CODE, fg))
     lines.append(START)
     starts, signs = kick_times(period)
     for index, (start, sign) in enumerate(zip(starts, signs)):
         lines.append(kick_source(f"ikick{index}", "outn", "outp", start, sign * KICK_CHARGE))
     step = step_time(starts, period)
-    ramp = f"pwl(0 0 {step * 1e9:.4f}n 0 {(step + osc.EDGE) * 1e9:.4f}n {STEP_CURRENT:g})"
-    lines += [f"istepp 0 outp {ramp}", f"istepn 0 outn {ramp}"]
-    return transient(lines, step + STEP_SETTLE + STEP_WINDOW, SAVED, vdd), starts, signs, step
+    lines += [ramp_source("istepp", "0", "outp", step, STEP_CURRENT),
+              ramp_source("istepn", "0", "outn", step, STEP_CURRENT)]
+    level = level_time(step)
+    lines.append(ramp_source("ilevel", LEVEL_NODE, "0", level, FHI_CURRENT))
+    stop = level + FHI_SETTLE + FHI_WINDOW + RECORD_MARGIN
+    return transient(lines, stop, KICK_SAVED, vdd), starts, signs, step
 
 
 def noise_deck(vdd, coarse, fg, points, f0):
-    """Operating point, .noise and a tail-node transfer at each held bias point."""
+    """Operating point, .noise and a tail-node transfer at each held bias point.
+
+    A third .noise at each point reads fhi's voltage noise with the fine
+    bank's load on it, for the fhi group.
+    """
     lines = blocks(osc.code_levels(coarse, FINE_CODE, fg))
     first = points[0]
     lines += ["", "* held bias point",
@@ -212,6 +257,8 @@ def noise_deck(vdd, coarse, fg, points, f0):
             for name, sweep in sweeps.items():
                 control += [f"noise v(sense{output}) iprobe {sweep}", "setplot noise1",
                             f"write {output}_{name}_{index}.raw", "destroy all"]
+        control += [f"noise v({LEVEL_NODE}) iprobe {sweeps['low']}", "setplot noise1",
+                    f"write {LEVEL_GROUP}_low_{index}.raw", "destroy all"]
         control += [f"ac lin 1 {OFFSET_HZ:g} {OFFSET_HZ:g}",
                     "let tail_d = real(v(sensed))",
                     "let tail_c = real(v(sensec))",
@@ -427,6 +474,52 @@ def step_sensitivity(crossings, quiet, step, current=STEP_CURRENT):
     return float((after - before) / after / current)
 
 
+def window_reading(time, level, crossings, low, high):
+    """Frequency and time mean of a level over the whole cycles between low and high."""
+    inside = crossings[(crossings > low) & (crossings < high)]
+    if len(inside) < 5:
+        raise NoiseError(f"only {len(inside)} crossings between {low:.4e} and {high:.4e} s")
+    gaps = numpy.diff(inside)
+    if numpy.max(gaps) > 1.5 * numpy.min(gaps):
+        raise NoiseError("a crossing is missing inside a window of the fhi step")
+    if inside[0] - low > 1.5 * numpy.max(gaps) or high - inside[-1] > 1.5 * numpy.max(gaps):
+        raise NoiseError(f"the crossings do not cover the window from {low:.4e} to {high:.4e} s")
+    period = numpy.polyfit(numpy.arange(len(inside)), inside, 1)[0]
+
+    # the time grid is not uniform, so the mean is an integral over time
+    first, last = inside[0], inside[-1]
+    between = (time > first) & (time < last)
+    times = numpy.concatenate([[first], time[between], [last]])
+    values = numpy.concatenate([[numpy.interp(first, time, level)], level[between], [numpy.interp(last, time, level)]])
+    return 1 / period, float(numpy.trapezoid(values, times) / (last - first))
+
+
+def tuning_gain(time, level, crossings, start, settle=FHI_SETTLE, window=FHI_WINDOW, before=STEP_WINDOW):
+    """Frequency change per volt of a level stepped at start, Hz/V.
+
+    Frequency and level are read over the whole cycles of a window of
+    before seconds up to the step and of a window of window seconds from
+    settle after it. Returns a dict of gain (Hz/V), volts and hz, the
+    changes of the level and of the frequency.
+    """
+    time, level, crossings = (numpy.asarray(values, dtype=float) for values in (time, level, crossings))
+    if time.ndim != 1 or time.shape != level.shape or crossings.ndim != 1 or len(time) < 2:
+        raise NoiseError("time and level must be equal one-dimensional arrays, crossings one-dimensional")
+    if not all(numpy.all(numpy.isfinite(values)) for values in (time, level, crossings)):
+        raise NoiseError("time, level and crossings must be finite")
+    if numpy.any(numpy.diff(time) <= 0) or numpy.any(numpy.diff(crossings) <= 0):
+        raise NoiseError("time and crossings must increase")
+    if not (settle > 0 and window > 0 and before > 0) or start + settle + window > time[-1]:
+        raise NoiseError("the record ends before the window after the fhi step")
+
+    hz_before, volts_before = window_reading(time, level, crossings, start - before, start)
+    hz_after, volts_after = window_reading(time, level, crossings, start + settle, start + settle + window)
+    volts, hz = volts_after - volts_before, hz_after - hz_before
+    if abs(volts) < FHI_LEAST_V:
+        raise NoiseError(f"fhi moved {volts * 1e3:.3f} mV, under the {FHI_LEAST_V * 1e3:g} mV that gives a gain")
+    return {"gain": float(hz / volts), "volts": float(volts), "hz": float(hz)}
+
+
 def fit_isf(phases, shifts, charges, harmonics, even_harmonics=EVEN_HARMONICS):
     """Sensitivity in seconds per coulomb as Fourier coefficients (dc, cos 1, sin 1, ...).
 
@@ -505,6 +598,24 @@ def phase_noise(rate, f0, offset):
     if numpy.any(offset <= 0) or not f0 > 0:
         raise NoiseError("the carrier and offsets must be positive")
     return f0 ** 2 * numpy.asarray(rate, dtype=float) / (2 * offset ** 2)
+
+
+# .noise at the held bias points already carries fhi's noise as a small
+# capacitive current from the wells into the held tank, in the bias group.
+# fhi's main path is another mechanism that a held tank cannot show: its
+# level sets the wells' voltage and so the varactors' capacitance under the
+# swing, which moves the frequency by K Hz/V like a VCO's tuning line. The
+# frequency noise K^2 S_v gives the one-sided phase spectrum K^2 S_v / f^2
+# and L(f) = K^2 S_v / (2 f^2). The two paths do not overlap in mechanism.
+def level_phase_noise(gain, spectrum, offset):
+    """L(f) in 1/Hz of a tuning level with gain K (Hz/V) and voltage noise S_v (V^2/Hz) at offsets."""
+    spectrum = numpy.asarray(spectrum, dtype=float)
+    offset = numpy.asarray(offset, dtype=float)
+    if not numpy.isfinite(gain) or not numpy.all(numpy.isfinite(spectrum)) or numpy.any(spectrum < 0):
+        raise NoiseError("the gain must be finite and the voltage noise finite and non-negative")
+    if numpy.any(offset <= 0) or not numpy.all(numpy.isfinite(offset)):
+        raise NoiseError("the offsets must be positive")
+    return gain ** 2 * spectrum / (2 * offset ** 2)
 
 
 def dbc(value):
@@ -588,10 +699,11 @@ class Budget:
     the drift-rate spectra at LOW_HZ from the group's low-frequency flicker
     and thermal noise, upconverted through the sensitivity's dc term. They
     are interpolated as power laws between those offsets and extended with
-    the slopes of the end segments.
+    the slopes of the end segments. The fhi group takes fhi's gain K (Hz/V)
+    and its voltage noise at LOW_HZ (V^2/Hz), interpolated the same way.
     """
 
-    def __init__(self, f0, white, flicker, low_white, cpu=0.0):
+    def __init__(self, f0, white, flicker, low_white, level_gain, level_noise, cpu=0.0):
         if not f0 > 0:
             raise NoiseError("the carrier must be positive")
         for table in (white, flicker, low_white):
@@ -606,6 +718,11 @@ class Budget:
             if (self.flicker[group].shape != (len(LOW_HZ),) or self.low_white[group].shape != (len(LOW_HZ),)
                     or not numpy.all(numpy.isfinite(values)) or min(values) < 0):
                 raise NoiseError(f"group {group} has an unusable figure")
+        self.level_gain = float(level_gain)
+        self.level_noise = numpy.asarray(level_noise, dtype=float)
+        if (not numpy.isfinite(self.level_gain) or self.level_noise.shape != (len(LOW_HZ),)
+                or not numpy.all(numpy.isfinite(self.level_noise)) or numpy.any(self.level_noise < 0)):
+            raise NoiseError(f"the {LEVEL_GROUP} group needs a finite gain and a voltage noise at {LOW_HZ} Hz")
 
     def rate(self, group, offset, part="all"):
         """Drift-rate spectrum of a group at offsets: all, white or flicker."""
@@ -621,6 +738,10 @@ class Budget:
 
     def source_level(self, group, offset, part="all"):
         """L(f) of one group in 1/Hz, the white part by the Lorentzian relation."""
+        if group == LEVEL_GROUP:
+            if part != "all":
+                raise NoiseError(f"the {LEVEL_GROUP} group is not split into white and flicker parts")
+            return level_phase_noise(self.level_gain, power_law(self.level_noise, offset), offset)
         level = numpy.zeros_like(numpy.asarray(offset, dtype=float))
         if part in ("all", "white"):
             level = level + lorentzian(offset, self.f0, self.rate(group, offset, "white") / 2)
@@ -628,20 +749,29 @@ class Budget:
             level = level + phase_noise(self.rate(group, offset, "flicker"), self.f0, offset)
         return level
 
-    def level(self, offset, part="all"):
-        """L(f) of the free-running DCO in 1/Hz."""
+    def tank_level(self, offset, part="all"):
+        """L(f) in 1/Hz of the groups of the impulse sensitivity, the fhi group left out."""
         return sum(self.source_level(group, offset, part) for group in GROUPS)
+
+    def level(self, offset):
+        """L(f) of the free-running DCO in 1/Hz, the fhi group counted."""
+        return self.tank_level(offset) + self.source_level(LEVEL_GROUP, offset)
 
     def pn_dbc(self, offset):
         return dbc(self.level(offset))
 
     def by_source(self, offset=OFFSET_HZ):
         """L(f) of each group in dBc/Hz, None for a group that adds nothing."""
-        levels = {group: float(self.source_level(group, offset)) for group in GROUPS}
+        levels = {group: float(self.source_level(group, offset)) for group in ALL_GROUPS}
         return {group: (float(dbc(level)) if level > 0 else None) for group, level in levels.items()}
 
     def period_jitter_ps(self):
-        """Period jitter from the carrier's white part by the Lorentzian relation (estimate)."""
+        """Period jitter from the carrier's white part by the Lorentzian relation (estimate).
+
+        fhi's decoupling holds its noise down far from the carrier, so it adds
+        no white floor out to the carrier and is left out here. The
+        integrated jitter counts it.
+        """
         white_level = phase_noise(sum(self.white.values()), self.f0, OFFSET_HZ)
         return period_jitter(float(white_level), OFFSET_HZ, self.f0) * 1e12
 
@@ -708,10 +838,10 @@ def find_band(folder, fg):
 
 
 def kick_run(folder, band, fg, f_estimate):
-    """Steady waves before the kicks, the differential and common impulse sensitivities."""
+    """Steady waves before the kicks, the differential and common impulse sensitivities and fhi's gain."""
     body, starts, signs, step = kick_deck(corner_vdd(), band, fg, 1 / f_estimate)
     text, place, seconds = run_deck("noise_kicks", body, folder)
-    waves = ngspice.read_wrdata(place / "waves.txt", SAVED)
+    waves = ngspice.read_wrdata(place / "waves.txt", KICK_SAVED)
 
     crossings = differential_crossings(waves)
     centres = starts + KICK_RAMP
@@ -722,7 +852,8 @@ def kick_run(folder, band, fg, f_estimate):
     isf = {"differential": {"coefficients": coefficients, "residual": residual, "even": even,
                             "phases": fitted["phases"], "shifts": fitted["shifts"], "charges": charges,
                             "crossings_residual": fitted["residual"], "rates": fitted["rates"]},
-           "common": {"coefficients": numpy.array([common])}}
+           "common": {"coefficients": numpy.array([common])},
+           LEVEL_GROUP: tuning_gain(waves["time"], waves[LEVEL_NODE], crossings, level_time(step))}
 
     peak = numpy.max(numpy.abs(fitted["shifts"]))
     if residual > 0.1 * peak:
@@ -758,7 +889,7 @@ def noise_run(folder, band, fg, points, f0):
 
     parts, dropped = [], set()
     for index in range(len(points)):
-        entry = {}
+        entry = {LEVEL_GROUP: level_spectrum(place / f"{LEVEL_GROUP}_low_{index}.raw", dropped)}
         for output in ("d", "c"):
             vectors = read_raw(place / f"{output}_low_{index}.raw")
             if not numpy.allclose(vectors.get("frequency", []), LOW_HZ, rtol=1e-6):
@@ -774,6 +905,31 @@ def noise_run(folder, band, fg, points, f0):
                              for device in high}
         parts.append(entry)
     return parts, [transfers[index] for index in range(len(points))], sorted(dropped), seconds
+
+
+def level_spectrum(path, dropped):
+    """fhi's voltage noise in V^2/Hz at LOW_HZ from one noise file, and its parts by device."""
+    vectors = read_raw(path)
+    if not numpy.allclose(vectors.get("frequency", []), LOW_HZ, rtol=1e-6):
+        raise NoiseError(f"{path.name}: the fhi noise file is not at {LOW_HZ} Hz")
+    devices, negative = noise_parts(vectors)
+    dropped.update(negative)
+    devices = {device: entry["white"] + entry["flicker"] for device, entry in devices.items()}
+    return {"total": sum(devices.values()), "devices": devices}
+
+
+def level_devices(parts, offset=OFFSET_HZ):
+    """Devices by their share of fhi's noise at an offset of LOW_HZ, over the bias points, largest first."""
+    column = list(LOW_HZ).index(offset)
+    powers = {}
+    for entry in parts:
+        for device, values in entry[LEVEL_GROUP]["devices"].items():
+            name = ".".join(part for part in device_path(device) if not part.startswith("msky130"))
+            powers[name] = powers.get(name, 0.0) + values[column]
+    total = sum(powers.values())
+    if not total > 0:
+        raise NoiseError("fhi's noise is not positive")
+    return sorted(((device, power / total) for device, power in powers.items()), key=lambda item: -item[1])
 
 
 # ------------------------------------------------------------------------------
@@ -846,6 +1002,12 @@ def assemble(f0, isf, phases, parts, transfers, netlist, cpu=0.0):
     if len(transfers) != len(parts) or len(phases) != len(parts):
         raise NoiseError("every bias point needs a phase and a tail transfer")
 
+    try:
+        gain = isf[LEVEL_GROUP]["gain"]
+        level_noise = numpy.mean([entry[LEVEL_GROUP]["total"] for entry in parts], axis=0)
+    except (KeyError, TypeError) as error:
+        raise NoiseError("the fhi group needs its gain from the kick run and its noise at every bias point") from error
+
     white = {group: 0.0 for group in GROUPS}
     low_white = {group: numpy.zeros(len(LOW_HZ)) for group in GROUPS}
     flicker = {group: numpy.zeros(len(LOW_HZ)) for group in GROUPS}
@@ -865,7 +1027,7 @@ def assemble(f0, isf, phases, parts, transfers, netlist, cpu=0.0):
         for column in range(len(LOW_HZ)):
             low_white[group][column] += conversion(list(zip(sensitivity, roots("white", column))), signs)[0]
             flicker[group][column] += conversion(list(zip(sensitivity, roots("flicker", column))), signs)[0]
-    return Budget(f0, white, flicker, low_white, cpu)
+    return Budget(f0, white, flicker, low_white, gain, level_noise, cpu)
 
 
 def budget(folder=None):
@@ -881,6 +1043,7 @@ def budget(folder=None):
     result = assemble(1 / period, isf, numpy.arange(POINTS) / POINTS, parts, transfers, netlist,
                       cpu=band_cpu + kick_cpu + noise_cpu)
     result.band, result.fg, result.isf, result.points, result.dropped = band, fg, isf, points, dropped
+    result.level_devices = level_devices(parts)
     result.run_cpu = {"band": band_cpu, "kicks": kick_cpu, "noise": noise_cpu}
     return result
 
@@ -901,7 +1064,7 @@ def write_spectra(result, path):
     """Phase noise by source group against offset, dBc/Hz, as csv."""
     columns = [PLOT_OFFSETS, result.pn_dbc(PLOT_OFFSETS)]
     names = ["offset_hz", "total"]
-    for group in GROUPS:
+    for group in ALL_GROUPS:
         level = result.source_level(group, PLOT_OFFSETS)
         if numpy.all(level > 0):
             columns.append(dbc(level))
@@ -919,7 +1082,11 @@ def main():
     try:
         result = budget(folder)
         total = float(result.pn_dbc(OFFSET_HZ))
+        tank = float(dbc(result.tank_level(OFFSET_HZ)))
         sources = result.by_source(OFFSET_HZ)
+        if sources[LEVEL_GROUP] is None:
+            raise NoiseError(f"the {LEVEL_GROUP} group adds nothing at 1 MHz")
+        level_noise = float(power_law(result.level_noise, OFFSET_HZ))
         period_fs = result.period_jitter_ps() * 1e3
         random_ps = result.random_jitter_ps(BANDWIDTH_HZ)
         spectra = write_spectra(result, folder / "noise_by_source.csv")
@@ -929,20 +1096,34 @@ def main():
         print(f"noise bench failed: {error}", file=sys.stderr)
         return 1
 
-    print("* Every figure below is an estimate from .noise at the cycle's bias points and the impulse")
-    print("* sensitivity of charge kicks (schematic); ngspice has no periodic noise analysis.")
+    print("* Every figure below is an estimate from .noise at the cycle's bias points, the impulse")
+    print("* sensitivity of charge kicks and fhi's gain from a step in the running oscillator (schematic);")
+    print("* ngspice has no periodic noise analysis.")
     print(f"pn_1mhz_dbc = {total:.2f}")
-    for group in GROUPS:
+    print(f"pn_tank_1mhz_dbc = {tank:.2f}")
+    for group in ALL_GROUPS:
         if sources[group] is not None:
             print(f"pn_{group}_1mhz_dbc = {sources[group]:.2f}")
+    print(f"pn_fhi_over_tank_db = {sources[LEVEL_GROUP] - tank:.2f}")
+    print(f"fhi_gain_mhz_per_v = {result.level_gain / 1e6:.2f}")
+    print(f"fhi_noise_1mhz_nv = {numpy.sqrt(level_noise) * 1e9:.2f}")
     print(f"period_jitter_fs = {period_fs:.3f}")
     print(f"random_jitter_2mhz_ps = {random_ps:.4f}")
 
     # information, not judged
     print(f"* estimate: band {result.band}, fine {FINE_CODE}, fg {result.fg}, carrier {result.f0 / 1e9:.5f} GHz")
-    parts = {part: float(result.level(OFFSET_HZ, part)) for part in ("white", "flicker")}
-    print("* estimate at 1 MHz: " + ", ".join(f"{part} part {float(dbc(level)):.2f} dBc/Hz" if level > 0
-                                            else f"{part} part none" for part, level in parts.items()))
+    parts = {part: float(result.tank_level(OFFSET_HZ, part)) for part in ("white", "flicker")}
+    print("* estimate at 1 MHz, the tank's own noise: "
+          + ", ".join(f"{part} part {float(dbc(level)):.2f} dBc/Hz" if level > 0 else f"{part} part none"
+                      for part, level in parts.items()))
+    step = result.isf[LEVEL_GROUP]
+    print(f"* estimate: the fhi group is K^2 S_v(fhi) / (2 f^2), K from a {FHI_CURRENT * 1e6:g} uA draw on fhi "
+          f"that moved it {step['volts'] * 1e3:.3f} mV and the tank {step['hz'] / 1e6:.4f} MHz, read "
+          f"{FHI_SETTLE * 1e9:g} to {(FHI_SETTLE + FHI_WINDOW) * 1e9:g} ns after it; S_v(fhi) from .noise at the "
+          f"bias points: " + ", ".join(f"{numpy.sqrt(value) * 1e9:.1f}" for value in result.level_noise)
+          + f" nV/rtHz at {', '.join(f'{offset:g}' for offset in LOW_HZ)} Hz")
+    print("* fhi's noise at 1 MHz by device: "
+          + ", ".join(f"{device} {share:.0%}" for device, share in result.level_devices[:4]))
     if result.dropped:
         print(f"* the kit's models give negative noise parts, under {NEGATIVE_SHARE:.0%} of the total and "
               "counted as zero: " + ", ".join(result.dropped))

@@ -90,9 +90,15 @@ def phase_noise_by_source(spectra, path, title="DCO phase noise by source, estim
     if names[:2] != ["offset_hz", "total"] or data.shape[1] != len(names) or not numpy.all(numpy.isfinite(data)):
         raise MeasureError(f"{spectra} is not a phase-noise table of offset, total and groups")
 
+    # fhi's group is frequency modulation of the tank, drawn apart from the
+    # groups of the impulse sensitivity
     figure, axes = pyplot.subplots(figsize=SIZE)
     for index, name in enumerate(names[2:], start=2):
-        axes.semilogx(data[:, 0], data[:, index], linewidth=0.9, label=name)
+        if name == "fhi":
+            axes.semilogx(data[:, 0], data[:, index], color="tab:purple", linestyle="-.", linewidth=1.4,
+                          label="fhi, frequency modulation")
+        else:
+            axes.semilogx(data[:, 0], data[:, index], linewidth=0.9, label=name)
     axes.semilogx(data[:, 0], data[:, 1], color="black", linestyle="--", linewidth=1.2, label="total")
     axes.plot([1e6], [limit_dbc], "v", color="tab:red", label="limit at 1 MHz")
     axes.set_xlabel("Offset from the carrier (Hz)")
