@@ -95,7 +95,7 @@ def phase_noise_by_source(spectra, path, title="DCO phase noise by source, estim
     figure, axes = pyplot.subplots(figsize=SIZE)
     for index, name in enumerate(names[2:], start=2):
         if name == "fhi":
-            axes.semilogx(data[:, 0], data[:, index], color="tab:purple", linestyle="-.", linewidth=1.4,
+            axes.semilogx(data[:, 0], data[:, index], color="tab:cyan", linestyle="-.", linewidth=1.6,
                           label="fhi, frequency modulation")
         else:
             axes.semilogx(data[:, 0], data[:, index], linewidth=0.9, label=name)
@@ -103,7 +103,7 @@ def phase_noise_by_source(spectra, path, title="DCO phase noise by source, estim
     axes.plot([1e6], [limit_dbc], "v", color="tab:red", label="limit at 1 MHz")
     axes.set_xlabel("Offset from the carrier (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
-    axes.set_ylim(max(numpy.min(data[:, 1:]) - 5, numpy.max(data[:, 1]) - 90), numpy.max(data[:, 1:]) + 5)
+    axes.set_ylim(max(numpy.min(data[:, 1:]) - 5, numpy.min(data[:, 1]) - 20), numpy.max(data[:, 1:]) + 5)
     axes.set_title(title, fontsize=9)
     axes.grid(alpha=0.3, which="both")
     axes.legend(loc="upper right", fontsize=7, ncol=2)
