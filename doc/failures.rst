@@ -685,3 +685,34 @@ a note says otherwise.
   (no item of spec:cold_lock went from pass to fail). The bench now prints
   its fit, leaves the loop rows without a figure and exits 0, and the row
   fails as unmeasured.
+6.12 fhi's frequency modulation left out of the phase noise
+  .noise at the held bias points sees fhi only as a small current from the
+  wells into a held tank. fhi's level sets the wells' voltage and so the
+  varactors' capacitance under the swing, so its noise moves the frequency
+  like a VCO's tuning line, and the budget did not count it. The kick run
+  now draws 200 uA from fhi after the common-mode step and reads the
+  frequency and fhi over whole cycles in the 3 ns before the draw and 12 to
+  15 ns after it. A .noise of fhi at each held bias point gives its voltage
+  noise with the fine bank's load, and the budget adds K^2 S_v(fhi) / (2 f^2)
+  as its own group, counted in the phase-noise figure. In the noise bench
+  (schematic estimate) K is 148.2 and 138.1 MHz/V at tt_27C_1v80 and
+  ff_n40C_1v89, fhi's noise at 1 MHz is 94.0 and 77.2 nV/rtHz, and the fhi
+  group gives -100.13 and -102.45 dBc/Hz against the tank's own -114.60 and
+  -109.01. The phase-noise row then fails at both corners, at -99.98 and
+  -101.59 dBc/Hz. The reference's xn1 gives 45 to 46% of fhi's noise at
+  1 MHz and xnt 14 to 16%. A filter at the follower's input is the fix,
+  and the row is open until it is in.
+
+6.13 Known answers that could not fail
+  pytest.approx keeps an absolute tolerance of 1e-12 when only rel is
+  given, so the noise tests' asserts on seconds, A^2/Hz and 1/Hz passed
+  anything that small. With each fault planted in a copy, the earlier flat
+  and 1/f^2 jitter tests passed a sqrt 2 in rms_jitter, the relation and
+  Table I tests passed a doubled period jitter, and all 36 noise tests
+  passed a mean square in place of the variance. No test read the
+  directions of the kick and step sources or the sense sources' 0.5. The
+  tests now give abs=0 beside rel, or compare in ps, fs and dB, since
+  pytest drops rel when only abs is given. The faults above and three of
+  the fhi group are patches in tests/mutants, which tests/test_mutants.py
+  applies to a copy before it runs the tests that each patch names. All
+  nine are caught.
