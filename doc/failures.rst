@@ -716,3 +716,11 @@ a note says otherwise.
   the fhi group are patches in tests/mutants, which tests/test_mutants.py
   applies to a copy before it runs the tests that each patch names. All
   nine are caught.
+
+6.14 Only the extra-high poly resistor lacks noise
+  Note 1.20 holds for res_xhigh_po alone. In a one-off .noise at
+  tt_27C_1v80 with 0.5 V across each resistor, res_high_po of w=1 l=6.4
+  gave 4kT/R within 1e-6, as a plain resistor did, while res_xhigh_po of
+  w=0.35 l=70 measured 516 kohm and gave 0.04% of 4kT/R. So xrs, xrt and
+  xrx in bias carry their noise in the bench, and the cascode gate's filter
+  resistor and the fine bank's well resistors do not.
