@@ -187,7 +187,7 @@ def synthetic_record(count=130):
 def test_kick_fit_known_answer_both_signs():
     crossings, kicks, signs, shifts, phases = synthetic_record()
     fitted = noise.kick_fit(crossings, PERIOD * 1.003, kicks, signs, START)
-    assert fitted["shifts"] == pytest.approx(shifts, abs=0.2e-15)
+    assert fitted["shifts"] * 1e15 == pytest.approx(shifts * 1e15, abs=0.2)
     assert fitted["phases"] == pytest.approx(phases, abs=1e-6)
     assert fitted["period"] * 1e12 == pytest.approx(PERIOD * 1e12, rel=1e-7)
     assert fitted["rates"] == pytest.approx((noise.FAST_RATES[2], noise.SLOW_RATES[14]))
@@ -389,7 +389,7 @@ def test_fit_isf_takes_apart_the_signed_response():
     shifts = charges * noise.evaluate_isf(truth, phases) + even
     coefficients, residual, even_part = noise.fit_isf(phases, shifts, charges, 3)
     assert coefficients == pytest.approx(truth, abs=1e-9)
-    assert even_part[:2] == pytest.approx([70e-15, 10e-15], abs=1e-21)
+    assert even_part[:2] * 1e15 == pytest.approx([70.0, 10.0], abs=1e-6)
     assert residual < 1e-20
 
 
