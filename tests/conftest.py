@@ -13,10 +13,6 @@ HERE    = Path(__file__).resolve().parent
 SMALL   = 1e-9    # values under this need their own abs
 LOOSEST = 0.1     # largest abs as a share of such a value
 
-# Leave test_noise.py unchecked until its asserts carry their own abs, then
-# empty this set.
-NOT_CHECKED = {HERE / "test_noise.py"}
-
 _approx = pytest.approx
 
 
@@ -55,7 +51,7 @@ def approx(expected, rel=None, abs=None, nan_ok=False):
     caller = sys._getframe(1)
     where = Path(caller.f_code.co_filename).resolve()
     value = loose(expected, abs)
-    if value is not None and where not in NOT_CHECKED:
+    if value is not None:
         name = where.relative_to(HERE.parent) if where.is_relative_to(HERE.parent) else where
         fault = "keeps the absolute tolerance of 1e-12" if abs is None else f"has abs={abs}, over a tenth of it"
         pytest.fail(f"{name}:{caller.f_lineno}: pytest.approx of {value:.4g} {fault}, "
