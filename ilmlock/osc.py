@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy
 
 from ilmlock import measure, ngspice
+from ilmlock.banks import band_figures
 
 # ------------------------------------------------------------------------------
 # Banks
@@ -210,6 +211,27 @@ def table_error(table_row, direct_hz, checks):
     if not numpy.all(numpy.isfinite(errors)):
         raise OscError("a group-edge step is not finite")
     return float(numpy.max(numpy.abs(errors)))
+
+
+def table_error_pct(table_row, direct_hz, checks):
+    """Largest error of a table row's group-edge steps, in percent of the direct runs' step.
+
+    Each direct step must fall in frequency, so a swapped pair of runs fails.
+    """
+    table_row = numpy.asarray(table_row, dtype=float)
+    if table_row.shape != (FINE_CODES,) or not numpy.all(numpy.isfinite(table_row)):
+        raise OscError("the table row must hold 128 finite frequencies")
+    if not checks:
+        raise OscError("no group-edge check to compare")
+    errors = []
+    for low, high in checks:
+        if low not in direct_hz or high not in direct_hz:
+            raise OscError(f"no direct run of codes {low} and {high}")
+        step = direct_hz[low] - direct_hz[high]
+        if not (numpy.isfinite(step) and step > 0):
+            raise OscError(f"the direct step from code {low} to {high} is {step:g} Hz, not a fall in frequency")
+        errors.append(abs((table_row[low] - table_row[high]) - step) / step)
+    return float(100 * max(errors))
 
 
 # ------------------------------------------------------------------------------
@@ -576,6 +598,50 @@ def swing_shift(fine_f, stretched_f, offset, constant, coarse_added, fine_code, 
 
 
 # ------------------------------------------------------------------------------
+# Fine scale from settled runs
+# ------------------------------------------------------------------------------
+# The driven runs hold the tank at one frequency and read capacitance alone.
+# The on units also add loss, and the oscillator turns tank loss into
+# frequency (a resistor of the fine bank's added conductance across the
+# tank raised fine 0 by 2.5 MHz at ff, about the whole gap between the
+# table's span and the settled runs'). So each fine gain's driven weights
+# are scaled to a settled pair at fine 0 and 127 on the searched band.
+def fine_scale(zero_hz, full_hz, fine_f, constant):
+    """Settled over driven weight of the whole fine bank at one fg, both in 1/f^2.
+
+    zero_hz and full_hz are settled direct runs of one band at fine 0 and
+    127, fine_f the driven group steps at the same fg and constant the
+    table's tank constant.
+    """
+    for name, value in (("fine 0", zero_hz), ("fine 127", full_hz)):
+        if not isinstance(value, (int, float)) or not (numpy.isfinite(value) and value > 0):
+            raise OscError(f"the {name} run must give a positive frequency, not {value}")
+    if not full_hz < zero_hz:
+        raise OscError(f"fine 127 ({full_hz:g} Hz) must run below fine 0 ({zero_hz:g} Hz)")
+    if set(fine_f) != set(FINE_LINES) or not all(numpy.isfinite(value) and value > 0 for value in fine_f.values()):
+        raise OscError("need a positive, finite capacitance step for every fine group")
+    if not (numpy.isfinite(constant) and constant > 0):
+        raise OscError(f"the tank constant must be positive and finite, not {constant}")
+    return float((full_hz ** -2.0 - zero_hz ** -2.0) / (constant * sum(fine_f.values())))
+
+
+def scale_at(scales, fg):
+    """Scale at fg: as measured there, else linear in fg through FG_LOW and FG_HIGH."""
+    if fg in scales:
+        return scales[fg]
+    if FG_LOW not in scales or FG_HIGH not in scales:
+        raise OscError(f"no scale at fg {FG_LOW} and {FG_HIGH} to reach fg {fg}")
+    return float(scales[FG_LOW] + (fg - FG_LOW) * (scales[FG_HIGH] - scales[FG_LOW]) / (FG_HIGH - FG_LOW))
+
+
+def scaled_steps(fine_f, scale):
+    """Fine group steps times one scale."""
+    if not (numpy.isfinite(scale) and scale > 0):
+        raise OscError(f"a fine scale must be positive and finite, not {scale}")
+    return {line: scale * value for line, value in fine_f.items()}
+
+
+# ------------------------------------------------------------------------------
 # Settled and driven runs
 # ------------------------------------------------------------------------------
 # A direct run starts from its code's own operating point and is read over
@@ -601,6 +667,14 @@ def swing_shift(fine_f, stretched_f, offset, constant, coarse_added, fine_code, 
 # from cubics, since at ff a 4 ns window read from straight lines scatters
 # the step by 15 kHz.
 #
+# The fine scale's runs at fine 127, and at fine 0 where the anchor lies on
+# another band, run CHECK_RUN from the anchor's start like the checks. Their
+# last window still moves 0.2 to 0.85 MHz from the one before as the start's
+# transient dies, which leaves under 0.05 MHz at tt and ff. At ss a slow
+# drift of the on wells adds 0.26 MHz between 12 and 24 ns at fine 127, so
+# the span there reads about 3% wide. PAIR_DRIFT stops only a run that has
+# not started.
+#
 # A driven run holds the tank nodes on the anchor's first three harmonics
 # and reads each group over its last DRIVEN_WINDOW. The wells take about
 # 3 ns to settle from their operating point, so a window from 2 ns reads the
@@ -620,6 +694,7 @@ BOTTOM_RUN = 8e-9
 SETTLED_WINDOW = 4e-9
 ANCHOR_DRIFT = 0.2e6
 STEP_DRIFT = 0.01e6
+PAIR_DRIFT = 1e6
 DRIVEN_RUN = 6e-9
 DRIVEN_WINDOW = 3e-9
 DRIVEN_STEP = 25e-12
@@ -959,12 +1034,68 @@ def bank_runs(folder, cpu, ends=True):
             "on": on, "coarse_f": coarse_f, "fine_f": fine_f, "constant_ac": constant_ac}
 
 
+def searched_band(coarse_f, fine_f, anchors):
+    """Band of the tables at FG_LOW and FG_HIGH whose mid fine code lies nearest the target."""
+    tables = [anchored_table(coarse_f, fine_f[fg], anchors)[0] for fg in (FG_LOW, FG_HIGH)]
+    return band_nearest(0.5 * (tables[0] + tables[1]))
+
+
+def pair_runs(folder, cpu, runs, band, pair=None):
+    """Settled runs on band at fine 0 and at fine 127 at FG_LOW and FG_HIGH.
+
+    Fine 0 leaves every well at flo whatever the fg (fg 4 and 12 read 2 Hz
+    apart at ff), so the anchor serves as fine 0 where it lies on band. A
+    pair already taken on band is returned as it is.
+    """
+    if pair is not None and pair["band"] == band:
+        return pair
+    anchor = runs["anchor"]
+
+    def run(fine, fg):
+        tag = f"osc_pair_{band}_{fine}" + (f"_{fg}" if fine else "")
+        result, cpu[tag] = settled(folder, tag, code_levels(band, fine, fg), runs["high_v"][fg] if fine else None,
+                                   run=CHECK_RUN, window=CHECK_WINDOW, start=anchor["start"])
+        return result
+
+    zero = anchor if band == runs["band"] else run(0, FG_HIGH)
+    full = {fg: run(FINE_CODES - 1, fg) for fg in (FG_LOW, FG_HIGH)}
+    held([zero, *full.values()], PAIR_DRIFT, "a fine-scale run")
+    return {"band": band, "zero": zero, "full": full}
+
+
 def bank_table(folder, cpu, ends=True):
-    """Bank runs, the tables at FG_LOW, FG_HIGH and the chosen fg, the band and fine_cal's results."""
+    """Bank runs, the tables at FG_LOW, FG_HIGH and the chosen fg, the band and fine_cal's results.
+
+    With ends each fg's driven fine weights are scaled to settled runs at
+    fine 0 and 127 on the searched band, taken at FG_LOW and FG_HIGH where
+    fine_cal takes its spans, and linear in fg between them. The band is
+    searched again on the scaled tables, and the pair taken again once if
+    it moves. A mismatch sample keeps the driven weights.
+    """
     runs = bank_runs(folder, cpu, ends)
-    coarse_f, fine_f, anchors, anchor = runs["coarse_f"], runs["fine_f"], runs["anchors"], runs["anchor"]
+    coarse_f, anchors, anchor = runs["coarse_f"], runs["anchors"], runs["anchor"]
+    driven_f = dict(runs["fine_f"])
+    band = searched_band(coarse_f, driven_f, anchors)
+
+    # fine scale
+    scales, pair = {}, None
+    if ends:
+        constant = anchored_table(coarse_f, driven_f[FG_HIGH], anchors)[2]
+        for _ in range(2):
+            pair = pair_runs(folder, cpu, runs, band, pair)
+            scales = {fg: fine_scale(pair["zero"]["hz"], pair["full"][fg]["hz"], driven_f[fg], constant)
+                      for fg in (FG_LOW, FG_HIGH)}
+            band = searched_band(coarse_f, {fg: scaled_steps(driven_f[fg], scales[fg]) for fg in scales}, anchors)
+            if band == pair["band"]:
+                break
+        else:
+            raise OscError(f"the searched band moves from {pair['band']} to {band} on its own pair's scale")
+
+    def weights(fg):
+        return scaled_steps(driven_f[fg], scale_at(scales, fg)) if scales else driven_f[fg]
+
+    fine_f = {fg: weights(fg) for fg in driven_f}
     tables = {fg: anchored_table(coarse_f, fine_f[fg], anchors) for fg in fine_f}
-    band = band_nearest(0.5 * (tables[FG_LOW][0] + tables[FG_HIGH][0]))
     inputs, last, above = cal_inputs(tables[FG_LOW][0], tables[FG_HIGH][0], band)
     fg, step, span_low, span_high = fine_cal(*inputs, last, above)
     if fg not in fine_f:
@@ -972,10 +1103,13 @@ def bank_table(folder, cpu, ends=True):
         on, cpu[tag] = driven(folder, tag, code_levels(COARSE_CODES - 1, FINE_CODES - 1, fg), runs["high_v"][fg],
                               anchor["shape"], anchor["hz"])
         runs["on"][fg] = on
-        fine_f[fg] = group_steps(on, runs["off"], FINE_LINES)
+        driven_f[fg] = group_steps(on, runs["off"], FINE_LINES)
+        fine_f[fg] = weights(fg)
         tables[fg] = anchored_table(coarse_f, fine_f[fg], anchors)
-    return {**runs, "tables": tables, "band": band, "anchor_band": runs["band"], "fg": fg, "step_hz": step,
-            "span_low_hz": span_low, "span_high_hz": span_high}
+    return {**runs, "fine_f": fine_f, "driven_f": driven_f, "tables": tables, "band": band,
+            "anchor_band": runs["band"], "fg": fg, "step_hz": step, "span_low_hz": span_low,
+            "span_high_hz": span_high, "pair": pair, "scales": {code: scale_at(scales, code) for code in fine_f}
+            if scales else {}}
 
 
 def dco_fit(folder=None):
@@ -1022,7 +1156,9 @@ def bench(folder, table_only=False):
     runs = found
     report.update(table=table, fg=fg, band=band, anchor_band=found["anchor_band"], span_low_hz=found["span_low_hz"],
                   span_high_hz=found["span_high_hz"], step_hz=found["step_hz"], constant=constant,
-                  constant_ac=found["constant_ac"], fine_f=fine_f[fg], coarse_f=coarse_f)
+                  constant_ac=found["constant_ac"], fine_f=found["driven_f"][fg], coarse_f=coarse_f,
+                  scales=found["scales"], pair=found["pair"],
+                  driven_table=anchored_table(coarse_f, found["driven_f"][fg], found["anchors"])[0])
     if table_only:
         return report
 
@@ -1073,6 +1209,7 @@ def bench(folder, table_only=False):
         top_hz=top["hz"], bottom_hz=bottom["hz"], anchor_hz=anchor["hz"],
         bottom_table_hz=float(table[-1, -1]),
         table_error_hz=table_error(table[band], {code: run["hz"] for code, run in direct.items()}, CHECKS),
+        table_error_pct=table_error_pct(table[band], {code: run["hz"] for code, run in direct.items()}, CHECKS),
         direct_steps={pair: direct[pair[0]]["hz"] - direct[pair[1]]["hz"] for pair in CHECKS},
         drift_hz={"anchor": max(abs(anchor["drift_hz"]), abs(top["drift_hz"])), "bottom": abs(bottom["drift_hz"]),
                   "step": max(abs(value) for value in drifts.values())},
@@ -1087,8 +1224,6 @@ def bench(folder, table_only=False):
 
 
 def main():
-    from ilmlock.banks import band_figures
-
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     sample = mismatch_sample()
     try:
@@ -1097,7 +1232,8 @@ def main():
         print(f"osc bench failed: {error}", file=sys.stderr)
         return 1
 
-    # A mismatch sample prints the table's fine figures only.
+    # A mismatch sample prints the table's fine figures only, from its
+    # driven weights without the settled scale.
     if sample:
         figures = band_figures(report["table"])
         for name in ("fine_lsb_mhz", "fine_step_min_mhz", "fine_span_ratio"):
@@ -1114,6 +1250,7 @@ def main():
     figures["fmax_ghz"] = report["top_hz"] / 1e9
     figures["fg_code"] = report["fg"]
     figures["table_error_mhz"] = report["table_error_hz"] / 1e6
+    figures["table_error_pct"] = report["table_error_pct"]
     figures["tail_margin_v"] = report["tail_v"]
     figures["startup_margin"] = report["startup"]
     figures["tank_q"] = report["tank_q"]
@@ -1138,6 +1275,8 @@ def main():
           f"bottom {report['drift_hz']['bottom'] / 1e3:.1f} over {SETTLED_WINDOW * 1e9:.0f} ns, group-edge steps "
           f"{report['drift_hz']['step'] / 1e3:.2f} over {CHECK_WINDOW * 1e9:.0f} ns")
     print(f"* tank constant {report['constant']:.5g} 1/(Hz^2 F) from the anchors")
+    for line in scale_lines(report):
+        print(line)
     print("* group steps per side (fF): coarse " +
           " ".join(f"{report['coarse_f'][line] * 1e15:.2f}" for line in COARSE_LINES) + ", fine fu30 "
           f"{report['fine_f']['fu30'] * 1e15:.4f} fu15 {report['fine_f']['fu15'] * 1e15:.4f} fl1 "
@@ -1150,6 +1289,18 @@ def main():
           f", {report['preset_hz'] / 1e9:.5f} GHz from the band's own weights")
     write_tail(report, folder)
     return 0
+
+
+def scale_lines(report):
+    """The fine scale's pair and scales, and the driven weights' figures at the chosen fg."""
+    pair, scales, fg = report["pair"], report["scales"], report["fg"]
+    spans = ", ".join(f"{(pair['zero']['hz'] - run['hz']) / 1e6:.3f} MHz at fg {code} (scale {scales[code]:.4f})"
+                      for code, run in sorted(pair["full"].items()))
+    driven = band_figures(report["driven_table"])
+    return [f"* fine scale from settled runs on band {pair['band']}: spans {spans}, scale {scales[fg]:.4f} at fg {fg}",
+            f"* driven weights alone at fg {fg}: overlap {driven['overlap_mhz']:.3f} MHz, fine_lsb "
+            f"{driven['fine_lsb_mhz']:.4f} MHz, fine_step_min {driven['fine_step_min_mhz']:.4f} MHz, fine_span "
+            f"{driven['fine_span_ratio']:.4f}"]
 
 
 def write_tail(report, folder):

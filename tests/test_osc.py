@@ -504,6 +504,226 @@ def test_table_error_rejects_missing_runs():
         osc.table_error(row, {}, [])
 
 
+def test_table_error_pct_known_answer_both_orders():
+    row = 3.2e9 - numpy.arange(128) * 0.2e6
+    direct = {63: row[63] + 0.01e6, 64: row[64], 31: row[31], 32: row[32] - 0.03e6}
+    # 63 to 64 steps 0.21 MHz direct against 0.2, 31 to 32 steps 0.23
+    assert osc.table_error_pct(row, direct, [(63, 64), (31, 32)]) == pytest.approx(100 * 0.03 / 0.23)
+    assert osc.table_error_pct(row, direct, [(31, 32), (63, 64)]) == pytest.approx(100 * 0.03 / 0.23)
+    assert osc.table_error_pct(row, direct, [(63, 64)]) == pytest.approx(100 * 0.01 / 0.21)
+
+
+def test_table_error_pct_catches_a_table_twice_the_step():
+    row = 3.2e9 - numpy.arange(128) * 0.2e6
+    direct = {63: row[63], 64: row[63] - 0.1e6}
+    assert osc.table_error_pct(row, direct, [(63, 64)]) == pytest.approx(100.0)
+
+
+def test_table_error_pct_fails_a_swapped_pair():
+    row = 3.2e9 - numpy.arange(128) * 0.2e6
+    with pytest.raises(osc.OscError):
+        osc.table_error_pct(row, {63: row[64], 64: row[63]}, [(63, 64)])
+
+
+@pytest.mark.parametrize("damage", ["missing", "nan_run", "nan_row", "short_row", "no_checks", "flat"])
+def test_table_error_pct_rejects_garbled_input(damage):
+    row = 3.2e9 - numpy.arange(128) * 0.2e6
+    direct, checks = {63: row[63], 64: row[64]}, [(63, 64)]
+    if damage == "missing":
+        del direct[64]
+    elif damage == "nan_run":
+        direct[63] = numpy.nan
+    elif damage == "nan_row":
+        row[64] = numpy.nan
+    elif damage == "short_row":
+        row = row[:64]
+    elif damage == "no_checks":
+        checks = []
+    else:
+        direct[64] = direct[63]
+    with pytest.raises(osc.OscError):
+        osc.table_error_pct(row, direct, checks)
+
+
+# ------------------------------------------------------------------------------
+# Fine scale
+# ------------------------------------------------------------------------------
+def test_fine_scale_known_answer():
+    coarse_f, fine_f = steps(0.2)
+    zero = expected(coarse_f, fine_f, 14, 0)
+    full = expected(coarse_f, {line: 0.85 * value for line, value in fine_f.items()}, 14, 127)
+    assert osc.fine_scale(zero, full, fine_f, CONSTANT) == pytest.approx(0.85, abs=1e-9)
+
+
+def test_fine_scale_catches_a_factor_of_two():
+    coarse_f, fine_f = steps()
+    zero = expected(coarse_f, fine_f, 14, 0)
+    full = expected(coarse_f, {line: 2 * value for line, value in fine_f.items()}, 14, 127)
+    assert osc.fine_scale(zero, full, fine_f, CONSTANT) == pytest.approx(2.0, abs=1e-9)
+    assert osc.fine_scale(zero, full, {line: 2 * value for line, value in fine_f.items()}, CONSTANT) == \
+        pytest.approx(1.0, abs=1e-9)
+
+
+def test_fine_scale_fails_a_swapped_pair():
+    coarse_f, fine_f = steps()
+    zero, full = expected(coarse_f, fine_f, 14, 0), expected(coarse_f, fine_f, 14, 127)
+    with pytest.raises(osc.OscError):
+        osc.fine_scale(full, zero, fine_f, CONSTANT)
+
+
+@pytest.mark.parametrize("damage", ["nan_zero", "nan_full", "none_full", "missing_group", "nan_group", "constant"])
+def test_fine_scale_rejects_garbled_input(damage):
+    coarse_f, fine_f = steps()
+    zero, full, constant = expected(coarse_f, fine_f, 14, 0), expected(coarse_f, fine_f, 14, 127), CONSTANT
+    if damage == "nan_zero":
+        zero = numpy.nan
+    elif damage == "nan_full":
+        full = numpy.nan
+    elif damage == "none_full":
+        full = None
+    elif damage == "missing_group":
+        del fine_f["fu7"]
+    elif damage == "nan_group":
+        fine_f["fu7"] = numpy.nan
+    else:
+        constant = -constant
+    with pytest.raises(osc.OscError):
+        osc.fine_scale(zero, full, fine_f, constant)
+
+
+def test_scale_at_is_linear_between_the_measured_codes():
+    scales = {osc.FG_LOW: 0.8, osc.FG_HIGH: 1.0}
+    assert osc.scale_at(scales, osc.FG_LOW) == 0.8
+    assert osc.scale_at(scales, 6) == pytest.approx(0.85)
+    assert osc.scale_at({**scales, 6: 0.9}, 6) == 0.9
+    with pytest.raises(osc.OscError):
+        osc.scale_at({osc.FG_HIGH: 1.0}, 6)
+
+
+@pytest.mark.parametrize("scale", [0.0, -0.9, numpy.nan, numpy.inf])
+def test_scaled_steps_reject_a_garbled_scale(scale):
+    with pytest.raises(osc.OscError):
+        osc.scaled_steps(steps()[1], scale)
+
+
+# The fake bank: driven group steps whose unit grows with fg, and a tank
+# whose true fine weights are TRUE_SCALE times the driven ones at FG_LOW
+# and FG_HIGH.
+TRUE_SCALE = {osc.FG_LOW: 0.8, osc.FG_HIGH: 0.9}
+
+
+def driven_fine(fg):
+    return {line: 0.33e-15 * units * (0.5 + fg / 8) for line, units in osc.FINE_GROUPS.items()}
+
+
+def true_fine(fg, scales=TRUE_SCALE):
+    return {line: osc.scale_at(scales, fg) * value for line, value in driven_fine(fg).items()}
+
+
+def levels_code(levels):
+    coarse = sum(levels[line] << (4 - index) for index, line in enumerate(osc.COARSE_LINES))
+    fg = sum(levels[line] << (3 - index) for index, line in enumerate(osc.GAIN_LINES))
+    return coarse, fg
+
+
+def fake_bank(monkeypatch, anchor_band, scales=TRUE_SCALE):
+    coarse_f = steps()[0]
+    ran = []
+
+    def hz(levels):
+        coarse, fg = levels_code(levels)
+        added = sum(coarse_f[line] for line in osc.COARSE_LINES if levels[line]) + \
+            sum(true_fine(fg, scales)[line] for line in osc.FINE_LINES if levels[line])
+        return ideal_hz(added)
+
+    def settled(folder, tag, levels, high_v, extras=False, run=osc.SETTLED_RUN, window=osc.SETTLED_WINDOW,
+                start=None):
+        ran.append(tag)
+        return {"hz": hz(levels), "drift_hz": 0.0}, 1.0
+
+    def driven(folder, tag, levels, high_v, shape, hz_drive, scale=1.0):
+        ran.append(tag)
+        fg = levels_code(levels)[1]
+        return {line: value + 1e-12 for line, value in driven_fine(fg).items()}, 1.0
+
+    anchor = {"hz": ideal_hz(osc.code_capacitance(coarse_f, driven_fine(0), anchor_band, 0)), "drift_hz": 0.0,
+              "start": {}, "shape": {}}
+
+    def bank_runs(folder, cpu, ends=True):
+        return {"band": anchor_band, "anchor": anchor, "top": None, "high_v": [1.0] * 16,
+                "anchors": [(0, 0, ideal_hz(0)), (anchor_band, 0, anchor["hz"])],
+                "off": {line: 1e-12 for line in osc.FINE_LINES}, "on": {}, "coarse_f": coarse_f,
+                "fine_f": {fg: driven_fine(fg) for fg in (osc.FG_LOW, osc.FG_HIGH)}, "constant_ac": None}
+
+    monkeypatch.setattr(osc, "bank_runs", bank_runs)
+    monkeypatch.setattr(osc, "settled", settled)
+    monkeypatch.setattr(osc, "driven", driven)
+    return coarse_f, ran
+
+
+def true_choice(coarse_f, fine):
+    anchors = [(0, 0, ideal_hz(0)), (6, 0, expected(coarse_f, fine(0), 6, 0))]
+    tables = {fg: osc.anchored_table(coarse_f, fine(fg), anchors)[0] for fg in (osc.FG_LOW, osc.FG_HIGH)}
+    band = osc.band_nearest(0.5 * (tables[osc.FG_LOW] + tables[osc.FG_HIGH]))
+    inputs, last, above = osc.cal_inputs(tables[osc.FG_LOW], tables[osc.FG_HIGH], band)
+    return band, osc.fine_cal(*inputs, last, above)[0]
+
+
+def test_bank_table_scales_to_the_settled_pair(monkeypatch, tmp_path):
+    coarse_f, ran = fake_bank(monkeypatch, anchor_band=10)
+    band, fg = true_choice(coarse_f, true_fine)
+    assert (band, fg) != true_choice(coarse_f, driven_fine)
+    found = osc.bank_table(tmp_path, {})
+    assert (found["band"], found["fg"]) == (band, fg)
+    assert found["scales"][osc.FG_LOW] == pytest.approx(0.8, abs=1e-9)
+    assert found["scales"][osc.FG_HIGH] == pytest.approx(0.9, abs=1e-9)
+    for code in (osc.FG_LOW, osc.FG_HIGH, fg):
+        table = found["tables"][code][0]
+        truth = [expected(coarse_f, true_fine(code), band, fine) for fine in (0, 63, 64, 127)]
+        assert table[band, [0, 63, 64, 127]] == pytest.approx(truth, rel=1e-9)
+        assert found["driven_f"][code] == pytest.approx(driven_fine(code), rel=1e-9)
+    # the anchor lies on another band, so fine 0 runs on the searched band
+    assert f"osc_pair_{band}_0" in ran and f"osc_pair_{band}_127_{osc.FG_LOW}" in ran
+
+
+def test_bank_table_takes_the_pair_again_where_the_scale_moves_the_band(monkeypatch, tmp_path):
+    # twice the driven weights move the band from 14 to 13
+    doubled = {osc.FG_LOW: 2.0, osc.FG_HIGH: 2.0}
+    coarse_f, ran = fake_bank(monkeypatch, 10, doubled)
+    assert true_choice(coarse_f, driven_fine)[0] == 14
+    band, fg = true_choice(coarse_f, lambda code: true_fine(code, doubled))
+    assert band == 13
+    found = osc.bank_table(tmp_path, {})
+    assert (found["band"], found["fg"], found["pair"]["band"]) == (13, fg, 13)
+    assert found["scales"][osc.FG_LOW] == pytest.approx(2.0, abs=1e-9)
+    assert {"osc_pair_14_0", "osc_pair_13_0", f"osc_pair_13_127_{osc.FG_HIGH}"} <= set(ran)
+
+
+def test_bank_table_takes_the_anchor_as_fine_0_on_its_band(monkeypatch, tmp_path):
+    coarse_f, _ = fake_bank(monkeypatch, anchor_band=0)
+    band, _ = true_choice(coarse_f, true_fine)
+    coarse_f, ran = fake_bank(monkeypatch, anchor_band=band)
+    found = osc.bank_table(tmp_path, {})
+    assert found["pair"]["zero"]["hz"] == found["anchor"]["hz"]
+    assert not [tag for tag in ran if tag.endswith("_0")]
+
+
+def test_scale_lines_name_each_span_and_scale():
+    report = {"fg": 7, "scales": {4: 0.85, 12: 0.87, 7: 0.8575}, "driven_table": ideal_table(),
+              "pair": {"band": 14, "zero": {"hz": 3.2e9}, "full": {12: {"hz": 3.17e9}, 4: {"hz": 3.19e9}}}}
+    first, second = osc.scale_lines(report)
+    assert "band 14: spans 10.000 MHz at fg 4 (scale 0.8500), 30.000 MHz at fg 12 (scale 0.8700)" in first
+    assert first.endswith("scale 0.8575 at fg 7") and second.startswith("* driven weights alone at fg 7")
+
+
+def test_bank_table_of_a_sample_keeps_the_driven_weights(monkeypatch, tmp_path):
+    coarse_f, ran = fake_bank(monkeypatch, anchor_band=10)
+    found = osc.bank_table(tmp_path, {}, ends=False)
+    assert found["scales"] == {} and found["pair"] is None
+    assert (found["band"], found["fg"]) == true_choice(coarse_f, driven_fine)
+    assert not [tag for tag in ran if tag.startswith("osc_pair")]
+
+
 # ------------------------------------------------------------------------------
 # Tail, start-up and tank
 # ------------------------------------------------------------------------------
