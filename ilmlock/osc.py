@@ -671,9 +671,9 @@ def scaled_steps(fine_f, scale):
 # another band, run CHECK_RUN from the anchor's start like the checks. Their
 # last window still moves 0.2 to 0.85 MHz from the one before as the start's
 # transient dies, which leaves under 0.05 MHz at tt and ff. At ss a slow
-# drift of the on wells adds 0.26 MHz between 12 and 24 ns at fine 127, so
-# the span there reads about 3% wide. PAIR_DRIFT stops only a run that has
-# not started.
+# drift adds 0.26 MHz between 12 and 24 ns at fine 127 and fg 4, so the
+# span there reads about 3% wide. PAIR_DRIFT stops only a run that has not
+# started.
 #
 # A driven run holds the tank nodes on the anchor's first three harmonics
 # and reads each group over its last DRIVEN_WINDOW. The wells take about
@@ -1044,8 +1044,10 @@ def pair_runs(folder, cpu, runs, band, pair=None):
     """Settled runs on band at fine 0 and at fine 127 at FG_LOW and FG_HIGH.
 
     Fine 0 leaves every well at flo whatever the fg (fg 4 and 12 read 2 Hz
-    apart at ff), so the anchor serves as fine 0 where it lies on band. A
-    pair already taken on band is returned as it is.
+    apart at ff), so the anchor serves as fine 0 where it lies on band. It
+    reads 64 kHz below a fine-0 run of the pair's own start and length at
+    ff, 0.7% of the span at FG_LOW. A pair already taken on band is
+    returned as it is.
     """
     if pair is not None and pair["band"] == band:
         return pair
