@@ -239,13 +239,62 @@ a note says otherwise.
 1.33 Table's fine span over a direct switch
   A direct run that switches every fine line on the searched band, read
   settled, steps 16.12, 16.89 and 13.04 MHz at tt, ss and ff, while the
-  driven-tank table gives 17.66, 17.37 and 15.39 MHz (9%, 3% and 18% more).
-  Direct runs at fine 0 and 127 from the anchor's start gave 13.12 MHz at
-  ff against 15.40 MHz from the table. The fine-0 reading of the switch run
-  is taken while the tank still creeps by about 0.1 MHz a ns, so part of
-  the gap is the direct run's. A finer driven step moves the table by only
-  0.9%, and the swing at codes 0 and 127 is the same. The cause is open, so
-  the ff fine_lsb and fine_span figures may read high (case.fine_span_direct).
+  driven-tank table gives 17.66, 17.37 and 15.39 MHz. The fine-0 reading
+  of the switch run is taken while the tank still creeps by about 0.1 MHz
+  a ns, so separate settled runs of 12 ns at fine 0 and 127 from the
+  anchor's start were taken on the searched band, through signoff sim with
+  a script beside the osc bench. Their spans over the table's came to
+  0.85, 0.84, 0.84 and 0.87 at fg 4, 6, 8 and 12 at ff, 1.00, 1.00, 0.97
+  and 0.93 at tt, and 1.06, 1.04, 1.04 and 1.03 at fg 4, 8, 9 and 12 at
+  ss. At ff the table's 63 to 64 step was 0.1404 MHz against 0.1217 MHz
+  direct.
+
+  The cause is the loss of the on units. A driven run holds the tank at one
+  frequency and reads capacitance alone, but at ff the on units add
+  0.1 mS a side (the fine bank's Q falls from 44 to 39), and the oscillator
+  turns tank loss into frequency. A resistor of that conductance across the
+  tank raised fine 0 by 2.50 MHz at ff, against a gap of 2.38 MHz between
+  the table's span and the settled runs' at fg 6. Drives taken from the
+  settled runs at fine 0 and 127 moved the driven step by only 0.6%, and
+  the swing at fine 127 is 0.8% below that at fine 0. The share of loss
+  in each fg's step changes with fg, so the gap does too.
+
+  Each fg's fine weights are now scaled to settled runs at fine 0 and 127
+  on the searched band at fg 4 and 12, the two spans that fine_cal
+  measures, and linear in fg between them, so fine_cal chooses fg on the
+  spans that the logic would see. The model bench's fit takes the same
+  weights. osc_table_error_pct judges the 63 to 64 step in percent of the
+  direct step. In runs of the osc bench through signoff sim the step came
+  within 1.28%, 0.71% and 1.00% of the direct one at tt, ss and ff, and
+  fine_cal took fg 6, 9 and 7 (7 in place of 6 at ff). The interpolated
+  scale at the chosen fg differs from the separate runs' by 1.1% at fg 6
+  at tt and by about 1.7% at fg 7 at ff, between its runs at fg 6 and 8.
+
+  A mismatch sample keeps its driven weights, since a pair costs three
+  settled runs against the sample's minute. Its fine_cal trims the span to
+  the coarse step plus 5 MHz on the same table, so a uniform error in the
+  weights comes out of the span up to the rounding of fg, half a code or
+  6 to 8% of the span either way. A sample's fine_lsb is therefore neither
+  high nor low by the scale beyond that rounding. At ff the driven table
+  read 0.1515 MHz at fg 6 and the scaled one 0.1508 MHz at fg 7. A scale
+  keeps the sign of every step, so fine_monotonic_mismatch does not hang
+  on it.
+
+1.34 Fine 127 still drifts at the slow corner
+  At ss_125C_1v71 a run at fine 127 and fg 4 rises 0.26 MHz between 12 and
+  24 ns and still moves 6 kHz a ns at 24 ns, while a fine-0 run of 12 ns
+  reads within 30 kHz of the 14 ns anchor. The scale's pair reads fine 127
+  at 12 ns for the bench's time, so its span at fg 4 reads 8.84 MHz
+  against 8.58 MHz at 24 ns and the ss scale about 3% high. The cause is
+  open.
+
+1.35 Table's coarse step over the direct runs
+  The coarse bits add loss as well, 0.50 mS a side for the whole coarse
+  bank at ff. The table's step from band 16 to 17 at fine 0 is 12.216 MHz
+  at ff against 11.776 MHz between settled runs, and from band 12 to 13 at
+  tt 14.353 against 14.060 MHz. fine_cal on silicon measures its coarse
+  step directly, so the bench's fine_cal sizes the span on a step 2 to 4%
+  larger than the logic would. This is open.
 
 2. Clock buffer, divider and phase buffers
 ==========================================
