@@ -681,7 +681,7 @@ def test_bank_table_scales_to_the_settled_pair(monkeypatch, tmp_path):
         table = found["tables"][code][0]
         truth = [expected(coarse_f, true_fine(code), band, fine) for fine in (0, 63, 64, 127)]
         assert table[band, [0, 63, 64, 127]] == pytest.approx(truth, rel=1e-9)
-        assert found["driven_f"][code] == pytest.approx(driven_fine(code), rel=1e-9)
+        assert found["driven_f"][code] == pytest.approx(driven_fine(code), rel=1e-9, abs=0)
     # the anchor lies on another band, so fine 0 runs on the searched band
     assert f"osc_pair_{band}_0" in ran and f"osc_pair_{band}_127_{osc.FG_LOW}" in ran
 
