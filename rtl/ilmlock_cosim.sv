@@ -23,6 +23,7 @@ module ilmlock_cosim (
     output logic [30:0] fine_unary,
     output logic [1:0]  fine_binary,
     output logic [3:0]  fine_gain,
+    output logic        fast,
     output logic        arm,
     output logic        sleep,
     output logic [3:0]  gear,

@@ -20,6 +20,7 @@ module ilmlock_logic (
     output logic [30:0] fine_unary,
     output logic [1:0]  fine_binary,
     output logic [3:0]  fine_gain,
+    output logic        fast,
     output logic        arm,
     output logic        sleep,
     output logic [3:0]  gear,
@@ -115,7 +116,8 @@ module ilmlock_logic (
         .run           (run),
         .failure       (failed),
         .arm           (arm),
-        .sleep         (sleep)
+        .sleep         (sleep),
+        .fast          (fast)
     );
 
     // -------------------------------------------------------------------------

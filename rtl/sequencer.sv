@@ -4,7 +4,8 @@
 `timescale 1ns / 1ps
 
 module sequencer #(
-    parameter int BIAS_CYCLES = 16
+    parameter int BIAS_CYCLES = 16,
+    parameter int FAST_CYCLES = 256
 ) (
     input  logic clock,
     input  logic clock_falling,
@@ -23,7 +24,8 @@ module sequencer #(
     output logic run,
     output logic failure,
     output logic arm,
-    output logic sleep
+    output logic sleep,
+    output logic fast
 );
 
     // Standby, wake, trim and recentring enter as states of their own
@@ -103,6 +105,29 @@ module sequencer #(
     assign run          = (state == ACQUIRE);
     assign failure      = (state == FAIL);
     assign sleep        = 1'b0;
+
+    // -------------------------------------------------------------------------
+    // Filter bypass
+    // -------------------------------------------------------------------------
+    // fast closes the bypass of fhi's filter from reset, through band search
+    // and calibration, and opens FAST_CYCLES edges after the load edge. The
+    // last fg step, at most about 0.12 V of fhi, settles through the closed
+    // bypass with a time constant of about 0.17 us at the slow corner, so
+    // 2.56 us leave under a microvolt of it. Open, the filter's own time
+    // constant is 21 us.
+    logic [7:0] fast_timer;
+
+    always_ff @(posedge clock or negedge reset_n) begin
+        if (!reset_n) begin
+            fast       <= 1'b1;
+            fast_timer <= 8'(FAST_CYCLES - 1);
+        end else if (loaded && fast) begin
+            if (fast_timer == 0)
+                fast <= 1'b0;
+            else
+                fast_timer <= fast_timer - 1'b1;
+        end
+    end
 
     // -------------------------------------------------------------------------
     // Restart arm

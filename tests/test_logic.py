@@ -121,6 +121,12 @@ PLANTED = {
                       "nearest(base + 6'd6, base + 6'd2, predicted)", "base + 6'd2"),
     "decision_polarity": ("ilmlock_logic", "ilmlock_logic.sv",
                           "early <= ~early_n;", "early <= early_n;"),
+    "bypass_count": ("ilmlock_logic", "sequencer.sv",
+                     "parameter int FAST_CYCLES = 256", "parameter int FAST_CYCLES = 255"),
+    "bypass_never_opens": ("ilmlock_logic", "sequencer.sv",
+                           "                fast <= 1'b0;", "                fast <= 1'b1;"),
+    "bypass_timer_reset": ("ilmlock_logic", "sequencer.sv",
+                           "            fast_timer <= 8'(FAST_CYCLES - 1);\n", ""),
 }
 
 
@@ -150,6 +156,7 @@ RESET_PLANTED = {
     "search_coarse": ("band_search.sv", "            code         <= 5'd16;\n", "", None),
     "calibration_fine": ("fine_cal.sv", "            fine         <= 7'd64;\n", "", STARTED),
     "sequencer_state": ("sequencer.sv", "            state <= PRESET;\n", "", None),
+    "bypass": ("sequencer.sv", "            fast       <= 1'b1;\n", "", None),
     "filter_integral": ("loop_filter.sv", "            integral    <= '0;\n", "", MISSED),
     "filter_fine": ("loop_filter.sv", "            fine        <= '0;\n            gear        <= '0;\n",
                     "            gear        <= '0;\n", MISSED),

@@ -112,7 +112,8 @@ def test_missing_or_wrong_ports_fail():
 # rises at 22 ns, so the edge at 30 ns loads the presets, the one at 40 ns is
 # the restart edge and the one at 50 ns the first in step. The detector
 # decides 1 ns after each rising edge: late at the restart edge, then early,
-# late, early. Codes leave the logic 1 ns after their edge.
+# late, early. Codes leave the logic 1 ns after their edge. fast falls 256
+# edges after the load edge, at 2590 ns.
 DECK = """\
 * logic through d_cosim
 vhi hi 0 1.8
@@ -123,7 +124,7 @@ vearly early_n 0 pwl(0 0 41n 0 41.05n 1.8 51n 1.8 51.05n 0 61n 0 61.05n 1.8 71n 
 {cosim}
 .control
 set num_threads=1
-tran 10p 90n
+tran 10p 2600n 0 0.5n
 let units = (4 * ({unary}) + 2 * v(fl1) + v(fl0)) / 1.8
 let coarse = (16 * v(c4) + 8 * v(c3) + 4 * v(c2) + 2 * v(c1) + v(c0)) / 1.8
 let gain = (8 * v(fg3) + 4 * v(fg2) + 2 * v(fg1) + v(fg0)) / 1.8
@@ -140,6 +141,9 @@ meas tran gear_85 find gear at=85n
 meas tran locked_85 find v(locked) at=85n
 meas tran failure_85 find v(failure) at=85n
 meas tran sleep_85 find v(sleep) at=85n
+meas tran fast_25 find v(fast) at=25n
+meas tran fast_2590 find v(fast) at=2590n
+meas tran fast_fall when v(fast)=0.9 fall=1
 meas tran arm_rise when v(arm)=0.9 rise=1
 meas tran arm_fall when v(arm)=0.9 fall=1
 .endc
@@ -160,7 +164,7 @@ def deck_nodes(preset_coarse=19, preset_fine=64, preset_gain=9):
                "fine_unary": [f"fu{bit}" for bit in range(30, -1, -1)],
                "fine_binary": ["fl1", "fl0"],
                "fine_gain": [f"fg{bit}" for bit in range(3, -1, -1)],
-               "arm": "arm", "sleep": "sleep",
+               "fast": "fast", "arm": "arm", "sleep": "sleep",
                "gear": [f"gear{bit}" for bit in range(3, -1, -1)],
                "locked": "locked", "failure": "failure"}
     return inputs, outputs
@@ -177,7 +181,7 @@ def test_built_ports(library):
     assert widths == {"ref_n": 1, "early_n": 1, "reset_n": 1, "state_n": 8, "ti_n": 1, "tq_n": 1,
                       "preset_coarse": 5, "preset_fine": 7, "preset_gain": 4, "use_preset": 1,
                       "hold_gear": 1, "coarse_floor": 5, "coarse": 5, "fine_unary": 31,
-                      "fine_binary": 2, "fine_gain": 4, "arm": 1, "sleep": 1, "gear": 4,
+                      "fine_binary": 2, "fine_gain": 4, "fast": 1, "arm": 1, "sleep": 1, "gear": 4,
                       "locked": 1, "failure": 1}
 
 
@@ -192,7 +196,8 @@ def test_cosim_sequence(library):
 
     found = {name: float(value) for name, value in re.findall(r"(?m)^(\w+)\s+=\s+([-+0-9.eE]+)", text)}
     names = ("units_25", "units_55", "units_60", "units_62", "units_72", "units_82", "coarse_45",
-             "gain_45", "gear_85", "locked_85", "failure_85", "sleep_85", "arm_rise", "arm_fall")
+             "gain_45", "gear_85", "locked_85", "failure_85", "sleep_85", "arm_rise", "arm_fall",
+             "fast_25", "fast_2590", "fast_fall")
     for name in names:
         assert name in found, f"{name} missing:\n{text}"
 
@@ -213,3 +218,8 @@ def test_cosim_sequence(library):
     # Arm spans the restart edge at 40 ns, launched 1 ns after the falling edges
     assert found["arm_rise"] == pytest.approx(36.05e-9, abs=0.1e-9)
     assert found["arm_fall"] == pytest.approx(46.05e-9, abs=0.1e-9)
+
+    # fhi's filter bypass closed from reset, open 256 edges after the load edge
+    assert found["fast_25"] == pytest.approx(1.8, abs=1e-6)
+    assert found["fast_2590"] == pytest.approx(1.8, abs=1e-6)
+    assert found["fast_fall"] == pytest.approx(2591.05e-9, abs=0.1e-9)

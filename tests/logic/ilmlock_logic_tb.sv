@@ -15,6 +15,7 @@ module ilmlock_logic_tb;
     logic [30:0] fine_unary;
     logic [1:0]  fine_binary;
     logic [3:0]  fine_gain;
+    logic        fast;
     logic        arm;
     logic        sleep;
     logic [3:0]  gear;
@@ -38,6 +39,7 @@ module ilmlock_logic_tb;
         .fine_unary    (fine_unary),
         .fine_binary   (fine_binary),
         .fine_gain     (fine_gain),
+        .fast          (fast),
         .arm           (arm),
         .sleep         (sleep),
         .gear          (gear),
@@ -83,11 +85,13 @@ module ilmlock_logic_tb;
     // Edges at 10 and 20 ns pass the presets through while reset is held, the
     // edge at 30 ns loads them, 40 ns is the restart edge and 50 ns the first
     // edge in step.
-    realtime arm_rise = 0.0;
-    realtime arm_fall = 0.0;
+    realtime arm_rise  = 0.0;
+    realtime arm_fall  = 0.0;
+    realtime fast_fall = 0.0;
 
     always @(posedge arm) arm_rise = $realtime;
     always @(negedge arm) arm_fall = $realtime;
+    always @(negedge fast) fast_fall = $realtime;
 
     initial begin
         #22 reset_n = 1'b1;
@@ -99,6 +103,7 @@ module ilmlock_logic_tb;
         check(units() == 64, "fine preset");
         check(sleep == 1'b0, "sleep low");
         check(failure == 1'b0 && locked == 1'b0 && gear == 0, "status clear");
+        check(fast == 1'b1, "filter bypass closed from reset");
 
         // Decision at the restart edge is ignored
         decide_at(41.0, 1'b0);
@@ -119,6 +124,11 @@ module ilmlock_logic_tb;
         #10 check(units() == 48, "decision at edge 60 reaches the code at edge 70");
         #10 check(units() == 81, "decision at edge 70 reaches the code at edge 80");
         check(coarse == 5'd19 && fine_gain == 4'd9, "coarse and fine gain held");
+
+        // The bypass opens 256 edges after the load edge at 30 ns
+        #2507 check(fast == 1'b1, "filter bypass closed 255 edges after the load edge");
+        #4    check(fast == 1'b0, "filter bypass open 256 edges after the load edge");
+        check(fast_fall == 2590.0, $sformatf("filter bypass opens at the edge at 2590 ns (%0t)", fast_fall));
 
         $display("ilmlock_logic passed = %0d", passed);
         $display("ilmlock_logic failed = %0d", failed);

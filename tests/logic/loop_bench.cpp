@@ -33,6 +33,9 @@ constexpr double LOCK_ERROR     = 10e-12;   // edge error from its mean, last 64
 constexpr double LOCK_FREQUENCY = 20e-6;    // relative, last 64 cycles
 constexpr double HOLD_SWING     = 200e-12;  // edge error peak to peak in gear 0
 constexpr int    LOSS_WITHIN    = 200;      // cycles from a frequency step to loss of lock
+constexpr int    FAST_CYCLES    = 256;      // fhi's filter bypass opens this many edges after the load edge
+constexpr double TAU_FAST       = 0.3e-6;   // fhi's settling with the bypass closed, slow corner
+constexpr double TAU_SLOW       = 21e-6;    // fhi's filter with the bypass open
 
 // -----------------------------------------------------------------------------
 // Behavioural DCO
@@ -41,6 +44,8 @@ constexpr int    LOSS_WITHIN    = 200;      // cycles from a frequency step to l
 // the cube of the frequency. The fine span is linear in fg and scales the
 // same way, and every fine unit moves the frequency alike. One band's step to the
 // next may be scaled, as a binary bank's step shrinks across a major carry.
+// The span follows fg through fhi's filter, whose time constant the fast
+// line sets (see run).
 struct Dco {
     double top        = 3.48e9;   // band 0 at fine code 0
     double step       = 17.5e6;   // coarse step at 3.2 GHz
@@ -63,12 +68,12 @@ struct Dco {
         }
     }
 
-    double span(int coarse, int fg) const
+    double span(int coarse, double fg) const
     {
         return span_base * (0.55 + 0.075 * fg) * std::pow(band_top[coarse] / TARGET, 3);
     }
 
-    double frequency(int coarse, double units, int fg, double time) const
+    double frequency(int coarse, double units, double fg, double time) const
     {
         return band_top[coarse] - span(coarse, fg) * units / 127.0 + drift * time
              + (time >= jump_time ? jump : 0.0);
@@ -174,6 +179,9 @@ struct Record {
     int    final_band      = 0;
     int    final_fg        = 0;
     double final_code      = 0.0;
+    int    load_edge       = -1;      // rising edge that loads the start codes (arm rises after it)
+    int    fast_fall       = -1;      // first rising edge after which fast is low
+    int    fast_rises      = 0;       // fast rising again after its fall
     double lock_error      = 0.0;     // largest edge error from its mean, last 64
     double freq_error      = 0.0;     // relative frequency error, last 64
     double swing           = 0.0;     // edge error peak to peak, last 256
@@ -251,8 +259,13 @@ static Record run(const Case &test, VerilatedContext &context)
     std::vector<double> errors;
     std::vector<double> rates;
 
+    // fhi settles to the commanded fg through its filter, bypassed while
+    // fast is high, from the level that reset leaves
+    double fhi_fg = test.use_preset ? test.preset_gain : 8.0;
+    bool   fast_was = true;
+
     auto ti_rate = [&](const Bank &b, double time) {
-        double f = test.dco.frequency(b.coarse, b.units(), b.fg, time);
+        double f = test.dco.frequency(b.coarse, b.units(), fhi_fg, time);
         return (f > test.dco.divider_hz ? f / 3.0 : f / 2.0);
     };
 
@@ -296,6 +309,11 @@ static Record run(const Case &test, VerilatedContext &context)
         psi += rate * CODE_DELAY;
         bank = next;
         rate = ti_rate(bank, time);
+        if (!top.fast && record.fast_fall < 0)
+            record.fast_fall = edge;
+        if (top.fast && !fast_was)
+            record.fast_rises++;
+        fast_was = top.fast;
         if (bank.coarse < test.floor && edge > RELEASE_EDGE)
             record.below_floor++;
 
@@ -312,7 +330,10 @@ static Record run(const Case &test, VerilatedContext &context)
             top.eval();
             record.extra_changes += differing(bank_of(top), bank);
         }
+        if (top.arm && record.load_edge < 0)
+            record.load_edge = edge;
         psi += rate * (REF_PERIOD - CODE_DELAY);
+        fhi_fg += (bank.fg - fhi_fg) * (1.0 - std::exp(-REF_PERIOD / (top.fast ? TAU_FAST : TAU_SLOW)));
 
         // Status after release
         int since = edge - RELEASE_EDGE;
@@ -395,11 +416,11 @@ static void report(const Case &test, const Record &r, Verdict &verdict)
     char line[512];
     std::snprintf(line, sizeof line,
                   "case %-24s %s lock_edge %d losses %d loss_edge %d failure_edge %d band %d fg %d code %.0f "
-                  "gear %d lock_error_ps %.2f freq_error_ppm %.2f line_faults %d",
+                  "gear %d lock_error_ps %.2f freq_error_ppm %.2f line_faults %d load_edge %d fast_fall %d",
                   test.name.c_str(), verdict.failed.empty() ? "pass" : (verdict.listed ? "miss" : "FAIL"),
                   r.lock_edge, r.losses, r.loss_edge,
                   r.failure_edge, r.final_band, r.final_fg, r.final_code, r.final_gear, r.lock_error * 1e12,
-                  r.freq_error * 1e6, r.extra_changes);
+                  r.freq_error * 1e6, r.extra_changes, r.load_edge, r.fast_fall);
     std::printf("%s\n", line);
     for (const auto &what : verdict.failed)
         std::printf("check %-24s %s: %s\n", test.name.c_str(), verdict.listed ? "missed" : "failed", what.c_str());
@@ -413,6 +434,14 @@ static void judge(const Case &test, const Record &r)
     v.listed = test.listed != nullptr;
     v.check(r.extra_changes == 0, "a bank line moved twice in a cycle");
     v.check(r.below_floor == 0, "a coarse code under the floor was commanded");
+    if (test.expect == Case::FAIL) {
+        v.check(r.fast_fall < 0, "fhi's filter bypass opened without a load");
+    } else {
+        v.check(r.load_edge >= 0 && r.fast_fall > r.load_edge, "fhi's filter bypass opened before the load edge");
+        v.check(r.load_edge >= 0 && r.fast_fall - r.load_edge == FAST_CYCLES,
+                "fhi's filter bypass not opened 256 edges after the load edge");
+        v.check(r.fast_rises == 0, "fhi's filter bypass closed again");
+    }
 
     if (test.expect == Case::LOCK) {
         int limit = test.use_preset ? PRESET_LOCK : COLD_LOCK;

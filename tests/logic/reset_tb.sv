@@ -20,6 +20,7 @@ module reset_tb;
     logic [30:0] fine_unary;
     logic [1:0]  fine_binary;
     logic [3:0]  fine_gain;
+    logic        fast;
     logic        arm;
     logic        sleep;
     logic [3:0]  gear;
@@ -43,6 +44,7 @@ module reset_tb;
         .fine_unary    (fine_unary),
         .fine_binary   (fine_binary),
         .fine_gain     (fine_gain),
+        .fast          (fast),
         .arm           (arm),
         .sleep         (sleep),
         .gear          (gear),
@@ -80,10 +82,10 @@ module reset_tb;
     int samples = 0;
 
     task automatic sample();
-        logic [49:0] outputs;
-        outputs = {coarse, fine_unary, fine_binary, fine_gain, arm, sleep, gear, locked, failure};
+        logic [50:0] outputs;
+        outputs = {coarse, fine_unary, fine_binary, fine_gain, fast, arm, sleep, gear, locked, failure};
         samples++;
-        for (int i = 0; i < 50; i++)
+        for (int i = 0; i < 51; i++)
             if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1)
                 unknown++;
     endtask
