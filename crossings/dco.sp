@@ -15,7 +15,7 @@ xtie   0 0 vdd vdd hi lo sky130_fd_sc_hd__conb_1
 * ------------------------------------------------------------------------------
 * Blocks
 * ------------------------------------------------------------------------------
-xbias  vdd 0 vbp vbpc vbn flo fhi hi lo lo lo bias
+xbias  vdd 0 vbp vbpc vbn flo fhi hi lo lo lo lo bias
 xdco   vdd 0 outp outn vbp vbpc flo fhi lo hi lo lo lo lo
 +      lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo
 +      hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi lo lo dco

@@ -281,7 +281,7 @@ def deck(coarse, fine, fg, vdd, stop, hold_gear, signals, target, step=0.0, bypa
 
     # Logic outputs through kit buffers
     driven = {"coarse": COARSE, "fine_unary": UNARY, "fine_binary": BINARY, "fine_gain": GAIN,
-              "arm": ["arm"], "sleep": ["sleep"]}
+              "fast": ["fast"], "arm": ["arm"], "sleep": ["sleep"]}
     outputs = {field: [f"logic_{line}" for line in names] for field, names in driven.items()}
     outputs.update(gear=GEAR, locked="locked", failure="failure")
     lines.append("* logic outputs through kit buffers")
@@ -319,7 +319,7 @@ def deck(coarse, fine, fg, vdd, stop, hold_gear, signals, target, step=0.0, bypa
             trims += [f"tie_{'hi' if b else 'lo'}" for b in TRIM_MID]
 
     # Whole transistor loop
-    ports = ["vdd", "0", "ref", "p0", "p90", "p180", "p270", *COARSE, *UNARY, *BINARY, *GAIN,
+    ports = ["vdd", "0", "ref", "p0", "p90", "p180", "p270", *COARSE, *UNARY, *BINARY, *GAIN, "fast",
              "sleep", "arm", *trims, "tie_lo", "tie_lo", "tie_lo", "tie_lo", "tie_lo",
              "early", "refo", *STATE, "ti", "tq", "dec"]
     lines.append("xtop " + " ".join(ports) + " ilmlock")

@@ -954,7 +954,7 @@ def loop_deck(fitted, edges, codes, detector="transistor", use_preset=1, hold_ge
 
     # Logic and its boundary
     driven = {"coarse": COARSE_LINES, "fine_unary": FINE_LINES[:31], "fine_binary": FINE_LINES[31:],
-              "fine_gain": GAIN_LINES, "arm": ["arm"], "sleep": ["sleep"]}
+              "fine_gain": GAIN_LINES, "fast": ["fast"], "arm": ["arm"], "sleep": ["sleep"]}
     if boundary:
         lines.append("* Logic boundary")
         for names in driven.values():
@@ -962,6 +962,9 @@ def loop_deck(fitted, edges, codes, detector="transistor", use_preset=1, hold_ge
                 lines.append(f"xbuf_{name} logic_{name} 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2")
         for name in ["refo", "early", "ti", "tq", *STATE_LINES]:
             lines.append(f"xinv_{name} {name} 0 0 vdd vdd {name}_n sky130_fd_sc_hd__inv_1")
+
+    # The behavioural DCO has no fhi, so fast drives only its wire.
+    lines.append(f"cw_fast fast 0 {osc.LINE_WIRE}")
 
     tie = {0: "tie_lo", 1: "tie_hi"}
     inputs = {"ref_n": "refo_n", "early_n": "early_n", "reset_n": "reset_n",

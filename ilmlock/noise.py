@@ -102,8 +102,8 @@ class NoiseError(RuntimeError):
 # Decks
 # ------------------------------------------------------------------------------
 def blocks(levels, driven=()):
-    """The oscillator bench's blocks and loads, code lines from kit tie cells."""
-    lines = [*osc.blocks(corner_vdd()), "* code lines from tie cells"]
+    """The oscillator bench's blocks and loads, code lines from kit tie cells, fhi's filter in."""
+    lines = [*osc.blocks(corner_vdd(), fast=False), "* code lines from tie cells"]
     for line, value in levels.items():
         if line in driven:
             continue

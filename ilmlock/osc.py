@@ -331,23 +331,27 @@ def group_levels(coarse, group, fg):
     return levels
 
 
-def blocks(vdd, asleep=False, tank=True):
+def blocks(vdd, asleep=False, tank=True, fast=True):
     """Bias, DCO, coil and clock buffer with their loads, supply through vsupply.
 
     asleep turns the tail off. Without tank the coil, the clock buffer and
-    its loads are left out, for runs whose tank nodes a source holds.
+    its loads are left out, for runs whose tank nodes a source holds. fast
+    closes the bypass of fhi's filter, as the logic does whenever fg steps;
+    an operating point is the same either way, and noise decks open it.
     """
     tie = "sleep sleep_low" if asleep else "sleep_high sleep"
+    bypass = "fast fast_low" if fast else "fast_high fast"
     load = ["xcoil outp outn 0 coil",
             "xckbuf vdd 0 outp outn ck ckb ckbuf",
             f"cdivp ck 0 {CLOCK_LOAD}",
             f"cdivn ckb 0 {CLOCK_LOAD}"] if tank else []
     return [f'.include "{SC_HD}"', "vsupply vdd 0 {vdd}", "vlines vlogic 0 {vdd}", "",
             "* blocks",
-            "xbias vdd 0 vbp vbpc vbn flo fhi fg3 fg2 fg1 fg0 bias",
+            "xbias vdd 0 vbp vbpc vbn flo fhi fg3 fg2 fg1 fg0 fast bias",
             "xdco vdd 0 outp outn vbp vbpc flo fhi sleep " + " ".join(COARSE_LINES + FINE_LINES) + " dco",
             *load,
-            f"xsleep 0 0 vlogic vlogic {tie} sky130_fd_sc_hd__conb_1", ""]
+            f"xsleep 0 0 vlogic vlogic {tie} sky130_fd_sc_hd__conb_1",
+            f"xfast 0 0 vlogic vlogic {bypass} sky130_fd_sc_hd__conb_1", ""]
 
 
 def deck(segments, vdd, card=".ic", inner=".nodeset"):
@@ -641,7 +645,7 @@ def high_deck():
     lines = [".options klu", "vlogic vlogic 0 {vdd}"]
     for fg in range(16):
         ties = " ".join("vlogic" if gain_lines(fg)[line] else "0" for line in GAIN_LINES)
-        lines += [f"xbias{fg} vlogic 0 vbp{fg} vbpc{fg} vbn{fg} flo{fg} fhi{fg} {ties} bias",
+        lines += [f"xbias{fg} vlogic 0 vbp{fg} vbpc{fg} vbn{fg} flo{fg} fhi{fg} {ties} vlogic bias",
                   f"cw_fhi{fg} fhi{fg} 0 30f"]
     lines += [".control", "set num_threads=1", "op"]
     for fg in range(16):

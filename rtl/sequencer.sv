@@ -112,7 +112,7 @@ module sequencer #(
     // fast closes the bypass of fhi's filter from reset, through band search
     // and calibration, and opens FAST_CYCLES edges after the load edge. The
     // last fg step, at most about 0.12 V of fhi, settles through the closed
-    // bypass with a time constant of about 0.17 us at the slow corner, so
+    // bypass with a time constant of about 0.2 us at the slow corner, so
     // 2.56 us leave under a microvolt of it. Open, the filter's own time
     // constant is 21 us.
     logic [7:0] fast_timer;

@@ -170,10 +170,13 @@ def test_deck_ties_every_top_port_and_logic_port(monkeypatch):
     assert seen["inputs"]["preset_coarse"] == ["vdl", "0", "0", "0", "vdl"]
     assert seen["inputs"]["hold_gear"] == "vdl" and seen["inputs"]["use_preset"] == "vdl"
     widths = {name: 1 if isinstance(nodes, str) else len(nodes) for name, nodes in seen["outputs"].items()}
-    assert widths == {"coarse": 5, "fine_unary": 31, "fine_binary": 2, "fine_gain": 4, "arm": 1, "sleep": 1,
-                      "gear": 4, "locked": 1, "failure": 1}
+    assert widths == {"coarse": 5, "fine_unary": 31, "fine_binary": 2, "fine_gain": 4, "fast": 1, "arm": 1,
+                      "sleep": 1, "gear": 4, "locked": 1, "failure": 1}
     assert seen["outputs"]["fine_unary"][0] == "logic_fu30"
     assert "xbuf_fu0 logic_fu0 0 0 vdl vdl fu0 sky130_fd_sc_hd__buf_2" in text
+    assert "xbuf_fast logic_fast 0 0 vdl vdl fast sky130_fd_sc_hd__buf_2" in text
+    ports = top_ports()
+    assert ports[ports.index("fg0") + 1] == "fast" and instance.split()[ports.index("fast") + 1] == "fast"
     assert "wrdata loop.dat v(ref) v(refo) v(xtop.fb) v(ti) v(early) i(vdd)" in text
     assert "v(logic_sleep)=0 v(sleep)=0" in text and "v(logic_fu0)=0 v(fu0)=0" in text
 

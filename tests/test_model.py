@@ -599,7 +599,8 @@ def test_model_detector_sign_window_and_polarity(osdi, tmp_path):
 PORTS = {"inputs": [["ref_n", 1], ["reset_n", 1], ["early_n", 1], ["state_n", 8], ["ti_n", 1], ["tq_n", 1],
                     ["preset_coarse", 5], ["preset_fine", 7], ["preset_gain", 4], ["use_preset", 1],
                     ["hold_gear", 1], ["coarse_floor", 5]],
-         "outputs": [["coarse", 5], ["fine_binary", 2], ["fine_gain", 4], ["arm", 1], ["sleep", 1], ["gear", 4],
+         "outputs": [["coarse", 5], ["fine_binary", 2], ["fine_gain", 4], ["fast", 1], ["arm", 1], ["sleep", 1],
+                     ["gear", 4],
                      ["locked", 1], ["failure", 1], ["fine_unary", 31]]}
 
 
@@ -622,12 +623,16 @@ def test_model_deck_joins_the_logic_without_boundary_cells(deck_setting):
     assert "sky130_fd_sc_hd" not in body
     assert "invert=1" in body and "polarity=1" in body
     assert "stop when" not in body
+    dac = next(line for line in body.splitlines() if line.startswith("alogic_dac "))
+    assert "fast" in dac.split("] [")[1].rstrip("] logic_dac").split() and "cw_fast fast 0 20f" in body
 
 
 def test_settling_deck_has_kit_cells_and_stops_after_the_tracking_gear(deck_setting):
     body = model.loop_deck(fitted(output_delay=30e-12), model.reference_edges(20), (12, 64, 8),
                            library=deck_setting, after_tracking=65)
-    assert body.count("sky130_fd_sc_hd__buf_2") == 5 + 33 + 4 + 2 + 1
+    assert body.count("sky130_fd_sc_hd__buf_2") == 5 + 33 + 4 + 3 + 1
+    assert "xbuf_fast logic_fast 0 0 vdd vdd fast sky130_fd_sc_hd__buf_2" in body
+    assert "cw_fast fast 0 20f" in body
     assert body.count("sky130_fd_sc_hd__inv_1") == 12
     assert "stop when v(gear3) > 0.9" in body
     assert "delay=1.9600e-10" in body

@@ -392,6 +392,20 @@ def test_noise_run_reads_the_low_and_carrier_files(tmp_path, monkeypatch):
 
 
 # ------------------------------------------------------------------------------
+# fhi level
+# ------------------------------------------------------------------------------
+def test_blocks_tie_fast_high_in_the_oscillator_decks_and_low_in_the_noise_decks(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    from ilmlock import osc
+    oscillator = "\n".join(osc.blocks(1.8))
+    assert "xbias vdd 0 vbp vbpc vbn flo fhi fg3 fg2 fg1 fg0 fast bias" in oscillator
+    assert "xfast 0 0 vlogic vlogic fast fast_low sky130_fd_sc_hd__conb_1" in oscillator
+    noisy = "\n".join(noise.blocks(osc.code_levels(16, 64, 6)))
+    assert "xfast 0 0 vlogic vlogic fast_high fast sky130_fd_sc_hd__conb_1" in noisy
+    assert " fast fast_low " not in noisy
+
+
+# ------------------------------------------------------------------------------
 # Transfer signs
 # ------------------------------------------------------------------------------
 NETLIST = """.subckt dco vdd vss outp outn vbp

@@ -10,7 +10,7 @@
 + c4 c3 c2 c1 c0
 + fu30 fu29 fu28 fu27 fu26 fu25 fu24 fu23 fu22 fu21 fu20 fu19 fu18 fu17 fu16 fu15
 + fu14 fu13 fu12 fu11 fu10 fu9 fu8 fu7 fu6 fu5 fu4 fu3 fu2 fu1 fu0 fl1 fl0
-+ fg3 fg2 fg1 fg0
++ fg3 fg2 fg1 fg0 fast
 + sleep arm
 + tr0_4 tr0_3 tr0_2 tr0_1 tr0_0 tf0_4 tf0_3 tf0_2 tf0_1 tf0_0
 + tr90_4 tr90_3 tr90_2 tr90_1 tr90_0 tf90_4 tf90_3 tf90_2 tf90_1 tf90_0
@@ -22,7 +22,7 @@
 * ------------------------------------------------------------------------------
 * Bias, oscillator and coil
 * ------------------------------------------------------------------------------
-xbias   vdd vss vbp vbpc vbn flo fhi fg3 fg2 fg1 fg0 bias
+xbias   vdd vss vbp vbpc vbn flo fhi fg3 fg2 fg1 fg0 fast bias
 xdco    vdd vss outp outn vbp vbpc flo fhi sleep c4 c3 c2 c1 c0
 +       fu30 fu29 fu28 fu27 fu26 fu25 fu24 fu23 fu22 fu21 fu20 fu19 fu18 fu17 fu16 fu15
 +       fu14 fu13 fu12 fu11 fu10 fu9 fu8 fu7 fu6 fu5 fu4 fu3 fu2 fu1 fu0 fl1 fl0 dco

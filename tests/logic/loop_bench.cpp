@@ -34,7 +34,7 @@ constexpr double LOCK_FREQUENCY = 20e-6;    // relative, last 64 cycles
 constexpr double HOLD_SWING     = 200e-12;  // edge error peak to peak in gear 0
 constexpr int    LOSS_WITHIN    = 200;      // cycles from a frequency step to loss of lock
 constexpr int    FAST_CYCLES    = 256;      // fhi's filter bypass opens this many edges after the load edge
-constexpr double TAU_FAST       = 0.3e-6;   // fhi's settling with the bypass closed, slow corner
+constexpr double TAU_FAST       = 0.3e-6;   // fhi's settling with the bypass closed, 0.2 us at ss with margin
 constexpr double TAU_SLOW       = 21e-6;    // fhi's filter with the bypass open
 
 // -----------------------------------------------------------------------------
