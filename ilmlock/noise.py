@@ -891,6 +891,78 @@ def random_jitter_ps(bandwidth_hz, low=10e3, high=50e6, folder=None):
 
 
 # ------------------------------------------------------------------------------
+# fhi level
+# ------------------------------------------------------------------------------
+# fhi sets the capacitance of every fine unit at high capacitance, so its
+# noise frequency-modulates the tank, which the held bias points above see
+# only as a small current into a held tank. Its own spectrum comes from
+# .noise at the operating point of the oscillator bench's blocks, the dco's
+# fine bank loading fhi and the filter's bypass open.
+FHI_SHOWN = 4                             # largest devices named at each offset
+
+
+def fhi_deck(vdd, coarse, fg):
+    """.noise of fhi at LOW_HZ, the bias block loaded by the dco at fine 64."""
+    lines = blocks(osc.code_levels(coarse, FINE_CODE, fg))
+    lines += ["", "* noise input, which no node sees",
+              "vfhiin fhiin 0 dc 0 ac 1", "rfhiin fhiin 0 1k",
+              ".options noopiter gminsteps=0"]
+    body = "\n".join(lines).replace("{vdd}", f"{vdd:g}")
+    control = [".control", "set num_threads=1", "set sqrnoise", "set filetype=ascii", "option sparse",
+               f"noise v(fhi) vfhiin dec 1 {LOW_HZ[0]:g} {LOW_HZ[-1]:g} 1",
+               "setplot noise1", "write fhi.raw", "rusage all", ".endc"]
+    return "\n".join([body, *control])
+
+
+def fhi_spectrum(vectors):
+    """fhi's density (V/rtHz) at LOW_HZ and each device's share and flicker share of its power."""
+    if not numpy.allclose(vectors.get("frequency", []), LOW_HZ, rtol=1e-6):
+        raise NoiseError(f"the fhi noise file is not at {LOW_HZ} Hz")
+    parts, dropped = noise_parts(vectors)
+    total = vectors["onoise_spectrum"]
+    if not numpy.all(total > 0):
+        raise NoiseError("fhi's noise is not positive at every offset")
+    # a kit resistor's head and body count under its instance
+    shares, flicker = {}, {}
+    for device, entry in parts.items():
+        instance = ".".join(device_path(device)[:2])
+        shares[instance] = shares.get(instance, 0.0) + (entry["white"] + entry["flicker"]) / total
+        flicker[instance] = flicker.get(instance, 0.0) + entry["flicker"] / total
+    return {"density": numpy.sqrt(total), "shares": shares, "flicker": flicker, "dropped": dropped}
+
+
+def fhi_noise(folder, coarse, fg):
+    """fhi's spectrum at the environment's corner (schematic), with the run's CPU seconds."""
+    text, place, seconds = run_deck("noise_fhi", fhi_deck(corner_vdd(), coarse, fg), folder)
+    result = fhi_spectrum(read_raw(place / "fhi.raw"))
+    result["cpu"] = seconds
+    return result
+
+
+def fhi_lines(result):
+    """Printed figures of fhi's spectrum in nV/rtHz and its largest devices."""
+    lines = []
+    for offset, density in zip(LOW_HZ, result["density"]):
+        lines.append(f"fhi_noise_{offset_name(offset)}_nv = {density * 1e9:.3f}")
+    for column, offset in enumerate(LOW_HZ):
+        ranked = sorted(result["shares"], key=lambda device: -result["shares"][device][column])[:FHI_SHOWN]
+        lines.append(f"* fhi at {offset_name(offset)}: " + ", ".join(
+            f"{device} {result['shares'][device][column]:.0%} (flicker {result['flicker'][device][column]:.0%})"
+            for device in ranked))
+    if result["dropped"]:
+        lines.append("* fhi: negative device noise under 1% of the total counted as zero: " + ", ".join(result["dropped"]))
+    return lines
+
+
+def offset_name(offset):
+    """10khz, 100khz, 1mhz, 10mhz."""
+    for scale, unit in ((1e6, "mhz"), (1e3, "khz")):
+        if offset >= scale:
+            return f"{offset / scale:g}{unit}"
+    return f"{offset:g}hz"
+
+
+# ------------------------------------------------------------------------------
 # Bench
 # ------------------------------------------------------------------------------
 PLOT_OFFSETS = numpy.geomspace(1e4, 1e8, 81)
@@ -923,6 +995,7 @@ def main():
         period_fs = result.period_jitter_ps() * 1e3
         random_ps = result.random_jitter_ps(BANDWIDTH_HZ)
         spectra = write_spectra(result, folder / "noise_by_source.csv")
+        fhi = fhi_noise(folder, result.band, result.fg)
         plots.phase_noise_by_source(spectra, folder / f"phase_noise_{corner}.png",
                                     title=f"DCO phase noise by source, estimate, schematic, {corner}")
     except (ngspice.SimulationError, measure.MeasureError, osc.OscError, NoiseError, KeyError) as error:
@@ -937,6 +1010,10 @@ def main():
             print(f"pn_{group}_1mhz_dbc = {sources[group]:.2f}")
     print(f"period_jitter_fs = {period_fs:.3f}")
     print(f"random_jitter_2mhz_ps = {random_ps:.4f}")
+    print(f"* fhi's noise from .noise at the operating point (schematic), band {result.band}, fine {FINE_CODE}, "
+          f"fg {result.fg}, filter in, {fhi['cpu']:.0f} s of CPU")
+    for line in fhi_lines(fhi):
+        print(line)
 
     # information, not judged
     print(f"* estimate: band {result.band}, fine {FINE_CODE}, fg {result.fg}, carrier {result.f0 / 1e9:.5f} GHz")

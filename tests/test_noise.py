@@ -394,6 +394,11 @@ def test_noise_run_reads_the_low_and_carrier_files(tmp_path, monkeypatch):
 # ------------------------------------------------------------------------------
 # fhi level
 # ------------------------------------------------------------------------------
+FHI_DEVICES = {"onoise.m.xbias.xm1.msky130_fd_pr__pfet_01v8": {".id": 6e-18, ".1overf": 2e-18},
+               "onoise_r.xbias.xrf.rbody":                   {"_thermal": 1e-18, "_1overf": 0.0},
+               "onoise.m.xbias.xn1.msky130_fd_pr__nfet_01v8": {".id": 0.0, ".1overf": 1e-18}}
+
+
 def test_blocks_tie_fast_high_in_the_oscillator_decks_and_low_in_the_noise_decks(monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     from ilmlock import osc
@@ -403,6 +408,54 @@ def test_blocks_tie_fast_high_in_the_oscillator_decks_and_low_in_the_noise_decks
     noisy = "\n".join(noise.blocks(osc.code_levels(16, 64, 6)))
     assert "xfast 0 0 vlogic vlogic fast_high fast sky130_fd_sc_hd__conb_1" in noisy
     assert " fast fast_low " not in noisy
+
+
+def test_fhi_deck(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.71")
+    deck = noise.fhi_deck(1.71, 7, 9)
+    assert "noise v(fhi) vfhiin dec 1 10000 1e+07 1" in deck and "option sparse" in deck
+    assert "xfast 0 0 vlogic vlogic fast_high fast sky130_fd_sc_hd__conb_1" in deck
+    assert "vsupply vdd 0 1.71" in deck and "{vdd}" not in deck and "klu" not in deck
+    assert "xtfg3 0 0 vlogic vlogic fg3 open_fg3" in deck and "xtfg1 0 0 vlogic vlogic open_fg1 fg1" in deck
+
+
+def test_fhi_spectrum_known_answer(tmp_path):
+    # 6 + 2 + 1 + 1 = 10e-18 V^2/Hz at 1 MHz, 3.162 nV/rtHz, ten times the power a decade down
+    path = tmp_path / "fhi.raw"
+    path.write_text(raw_text({**FHI_DEVICES, "onoise_r.xbias.xrx1.rhead": {"_thermal": 0.0}},
+                             frequencies=noise.LOW_HZ, scales=[100.0, 10.0, 1.0, 0.1]))
+    result = noise.fhi_spectrum(noise.read_raw(path))
+    assert result["density"] * 1e9 == pytest.approx([31.623, 10.0, 3.1623, 1.0], rel=1e-4)
+    assert result["shares"]["xbias.xm1"] == pytest.approx([0.8] * 4)
+    assert result["flicker"]["xbias.xm1"] == pytest.approx([0.2] * 4)
+    assert result["shares"]["xbias.xrf"] == pytest.approx([0.1] * 4)
+    lines = noise.fhi_lines(result)
+    assert lines[2] == "fhi_noise_1mhz_nv = 3.162"
+    assert lines[0] == "fhi_noise_10khz_nv = 31.623"
+    assert lines[6].startswith("* fhi at 1mhz: xbias.xm1 80% (flicker 20%), xbias.")
+
+
+@pytest.mark.parametrize("first, second", [(3e-18, 1e-18), (1e-18, 3e-18)])
+def test_fhi_lines_rank_the_largest_first(tmp_path, first, second):
+    path = tmp_path / "fhi.raw"
+    path.write_text(raw_text({"onoise_r.xbias.xrf.rbody": {"_thermal": first},
+                              "onoise_r.xbias.xrf.rhead": {"_thermal": 0.0},
+                              "onoise_r.xbias.xrx1.rbody": {"_thermal": second}}, frequencies=noise.LOW_HZ))
+    line = noise.fhi_lines(noise.fhi_spectrum(noise.read_raw(path)))[6]
+    assert line == ("* fhi at 1mhz: xbias.xrf 75% (flicker 0%), xbias.xrx1 25% (flicker 0%)" if first > second else
+                    "* fhi at 1mhz: xbias.xrx1 75% (flicker 0%), xbias.xrf 25% (flicker 0%)")
+
+
+def test_fhi_spectra_that_must_fail(tmp_path):
+    path = tmp_path / "fhi.raw"
+    cases = [raw_text(FHI_DEVICES, frequencies=(1e6,)),
+             raw_text(FHI_DEVICES, frequencies=[offset * 1.01 for offset in noise.LOW_HZ]),
+             raw_text(FHI_DEVICES, frequencies=noise.LOW_HZ, total=1e-16),
+             raw_text({"onoise_r.xbias.xrf.rbody": {"_thermal": 0.0}}, frequencies=noise.LOW_HZ)]
+    for text in cases:
+        path.write_text(text)
+        with pytest.raises(NoiseError):
+            noise.fhi_spectrum(noise.read_raw(path))
 
 
 # ------------------------------------------------------------------------------
