@@ -905,7 +905,7 @@ def fhi_deck(vdd, coarse, fg):
     """.noise of fhi at LOW_HZ, the bias block loaded by the dco at fine 64."""
     lines = blocks(osc.code_levels(coarse, FINE_CODE, fg))
     lines += ["", "* noise input, which no node sees",
-              "vfhiin fhiin 0 dc 0 ac 1", "rfhiin fhiin 0 1k",
+              "vfhiin fhiin 0 dc 0 ac 1",
               ".options noopiter gminsteps=0"]
     body = "\n".join(lines).replace("{vdd}", f"{vdd:g}")
     control = [".control", "set num_threads=1", "set sqrnoise", "set filetype=ascii", "option sparse",

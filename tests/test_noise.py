@@ -417,6 +417,8 @@ def test_fhi_deck(monkeypatch):
     assert "xfast 0 0 vlogic vlogic fast_high fast sky130_fd_sc_hd__conb_1" in deck
     assert "vsupply vdd 0 1.71" in deck and "{vdd}" not in deck and "klu" not in deck
     assert "xtfg3 0 0 vlogic vlogic fg3 open_fg3" in deck and "xtfg1 0 0 vlogic vlogic open_fg1 fg1" in deck
+    # a resistor outside a subcircuit gives a noise vector that names no instance path
+    assert not [line for line in deck.split(".control")[0].splitlines() if line[:1].lower() == "r"]
 
 
 def test_fhi_spectrum_known_answer(tmp_path):
