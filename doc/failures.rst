@@ -120,13 +120,18 @@ a note says otherwise.
   through its resistor's noise below the pole, and was not kept.
 
 1.20 Poly resistors without noise in the noise bench
-  ngspice gives the kit's high and extra-high poly resistors no thermal
-  noise, because their bodies are resistors whose value is an expression
-  of their voltage. A .noise run of each alone, against a plain 1 Mohm
-  resistor, reads zero output noise for both kit resistors. The noise
-  bench therefore leaves out the noise of every poly resistor in bias and
-  in the fine bank. This is open. The tail gate's filter takes NMOS
-  resistors for this reason (1.19).
+  ngspice gives the kit's extra-high poly resistor no thermal noise in its
+  body, because the body is a resistor whose value is an expression of its
+  voltage, and only its two end resistors carry noise (0.04% of 4kTR at
+  w=0.35 l=70). The high poly resistor is a plain resistor and carries
+  4kTR, as xrf and xrx1 show in the fhi noise run (1.34). An earlier note
+  read both as noiseless. Every poly resistor in bias is now a high poly
+  resistor. The fine bank's well resistors in dco stay extra-high poly
+  resistors, 3.47 kohm at tt for a unary group, whose noise the noise bench
+  leaves out. By hand, with each well moving the tank by its share of
+  155 MHz/V, they give about -137 dBc/Hz at 1 MHz at tt and -135 at
+  ss_125C_1v71 from the wells at fhi (estimate), and the wells at flo, if
+  as sensitive, add as much again. This stays open.
 
 1.21 Tail slow after power-up behind its filter
   The tail gate's filter starts at vdd after power-up, and its long NMOS
@@ -151,13 +156,14 @@ a note says otherwise.
 1.23 Cascode gate carried the reference's noise
   After the resize the cascode gate carried the beta multiplier's noise 13
   dB above the tail gate's filtered path at 1 MHz, and the noise bench
-  estimate at ff went to -102.0 dBc/Hz. A low-pass of a 400 kohm
-  extra-high poly resistor and 10 pF now sits on the cascode mirror's gate,
-  and the estimate at ff is -109.3 dBc/Hz. ngspice gives that resistor no
-  noise (1.20), so its own noise below the pole is not in the estimate. An
-  earlier filter of this kind with an NMOS resistor raised the random
-  jitter estimate at ff through that resistor's noise (1.19). This stays
-  open with the poly resistor noise case.
+  estimate at ff went to -102.0 dBc/Hz. A low-pass of an extra-high poly
+  resistor and 9.8 pF was put on the cascode mirror's gate, and the
+  estimate at ff went to -109.3 dBc/Hz. That resistor measured 516 kohm at
+  tt, not the 400 kohm its comment gave, and .noise carried none of its
+  noise (1.20). It is now a high poly resistor of 514 kohm at tt, whose
+  noise the estimate carries. An earlier filter of this kind with an NMOS
+  resistor raised the random jitter estimate at ff through that resistor's
+  noise (1.19).
 
 1.24 NMOS filter resistor stopped the noise operating point
   A cascode filter resistor of long NMOS in triode made the noise bench's
@@ -246,6 +252,43 @@ a note says otherwise.
   the gap is the direct run's. A finer driven step moves the table by only
   0.9%, and the swing at codes 0 and 127 is the same. The cause is open, so
   the ff fine_lsb and fine_span figures may read high (case.fine_span_direct).
+
+1.34 fhi carried the reference's noise
+  fhi came from a flipped follower whose input followed the trim node, so
+  the noise of the beta multiplier and the trim reference reached it
+  unfiltered, 99 nV/rtHz at 1 MHz at ff_n40C_1v89 in .noise with the dco
+  loading it (xn1 47%, xnt 16%). At fine 64 the tank moves about 155 MHz
+  per volt of fhi, so fhi alone gave about -101 dBc/Hz at 1 MHz. A filter in
+  fhi's own path would move it with the wells' switching charge, so the
+  low-pass sits at the follower's gate, a 1 Mohm high poly resistor and
+  21 pF of MIM to vdd with its pole near 8 kHz at tt. A switch across the
+  resistor, on the logic's fast line, stays closed from reset until 256
+  reference cycles after the load edge, since band search, calibration and
+  the last fg step would otherwise settle with the filter's 21 us. The noise
+  bench now reads fhi at 2.76, 3.31 and 2.18 nV/rtHz at 1 MHz at tt, ss and
+  ff, against 5.4, 4.2 and 10.2 that keep it 10 dB under the tank's own
+  noise.
+
+1.35 Follower noise over the slow corner's figure
+  With the filter in, the follower's own noise was left, 4.98 nV/rtHz at
+  1 MHz at ss_125C_1v71 (xm1 84%, a third of it flicker), over the 4.2
+  nV/rtHz allowed there. A wider xm1 with a wider replica moved fhi's levels
+  by up to 78 mV at ss, since the two devices' overdrives no longer
+  matched. The follower is now twice the first cut at the same current
+  density (xm1, xm2 and xrx doubled), which keeps the levels and halves its
+  noise power, for 0.34 mW more (osc bench power 7.33 to 7.67 mW at tt).
+  The stiffer follower also holds fhi 1 mV nearer its operating point
+  under the tank's swing, and the table's fine step at tt rose from 0.159
+  to 0.166 MHz, which fg still trims (fg 6 as before).
+
+1.36 Bypass settling and charge injection
+  With the bypass closed, fgate settled through the replica diode with a
+  time constant of about 0.3 us at ss_125C_1v71. The replica current was
+  doubled and taken from the fixed trim sink, so fref stays, which cuts it
+  to about 0.2 us and moves fhi by at most 1 mV at tt and 3 mV at ss. When
+  the bypass opened, its channel charge moved fhi by up to 42 uV at ff,
+  0.12 LSB at fine 127. A half-size dummy switch on fgate, driven by fast's
+  complement, takes most of it back, and fhi now moves by under 8 uV.
 
 2. Clock buffer, divider and phase buffers
 ==========================================
