@@ -88,8 +88,8 @@ xsfip fastb fast  vdd   vdd   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24
 
 * follower
 * xm1 is twice the first cut's follower at the same current density, so
-* fhi's levels stay and its own noise falls by half in power (3.6 nV/rtHz
-* at 1 MHz at ss in .noise against 5.0).
+* fhi's levels stay and its own noise falls by half in power, to 3.6 from
+* 5.0 nV/rtHz at 1 MHz at ss in .noise (fine 64, fg 8, filter in).
 xm1   fx    fgate fhi   vdd   sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=42 ps=63         ; follower, 5 x replica
 xrx1  fx    vss   vss   sky130_fd_pr__res_high_po w=2 l=24                                           ; 4.1 kOhm at tt
 xrx2  fx    vss   vss   sky130_fd_pr__res_high_po w=2 l=24                                           ; about 400 uA in all, the most fhi can sink
