@@ -91,9 +91,6 @@ SAVED                  = (*TANK_NODES, *HELD_NODES)
 LEVEL_NODE             = "fhi"
 KICK_SAVED             = (*SAVED, LEVEL_NODE)
 
-# bias instance of every noise deck
-BIAS_INSTANCE          = "xbias vdd 0 vbp vbpc vbn flo fhi fg3 fg2 fg1 fg0 bias"
-
 # Source groups, in print order. A dco device that matches no pattern is
 # counted under "dco" so that none drops out of the sum.
 GROUPS                 = ("tail", "pair", "coarse", "fine", "bias", "coil", "ckbuf", "lines", "dco")
@@ -123,13 +120,8 @@ class NoiseError(RuntimeError):
 # Decks
 # ------------------------------------------------------------------------------
 def blocks(levels, driven=()):
-    """The oscillator bench's blocks and loads with the noise decks' bias, code lines from kit tie cells."""
-    lines = osc.blocks(corner_vdd())
-    places = [index for index, line in enumerate(lines) if line.split()[:1] == ["xbias"]]
-    if len(places) != 1:
-        raise NoiseError(f"the oscillator's blocks hold {len(places)} bias instances, not one")
-    lines[places[0]] = BIAS_INSTANCE
-    lines.append("* code lines from tie cells")
+    """The oscillator bench's blocks and loads, code lines from kit tie cells, fhi's filter in."""
+    lines = [*osc.blocks(corner_vdd(), fast=False), "* code lines from tie cells"]
     for line, value in levels.items():
         if line in driven:
             continue
@@ -912,24 +904,31 @@ def level_spectrum(path, dropped):
     vectors = read_raw(path)
     if not numpy.allclose(vectors.get("frequency", []), LOW_HZ, rtol=1e-6):
         raise NoiseError(f"{path.name}: the fhi noise file is not at {LOW_HZ} Hz")
-    devices, negative = noise_parts(vectors)
+    parts, negative = noise_parts(vectors)
     dropped.update(negative)
-    devices = {device: entry["white"] + entry["flicker"] for device, entry in devices.items()}
-    return {"total": sum(devices.values()), "devices": devices}
+    devices = {device: entry["white"] + entry["flicker"] for device, entry in parts.items()}
+    flicker = {device: entry["flicker"] for device, entry in parts.items()}
+    return {"total": sum(devices.values()), "devices": devices, "flicker": flicker}
 
 
 def level_devices(parts, offset=OFFSET_HZ):
-    """Devices by their share of fhi's noise at an offset of LOW_HZ, over the bias points, largest first."""
+    """Devices by their share of fhi's noise at an offset of LOW_HZ, over the bias points, largest first.
+
+    Each entry is the device, its share and the share of its flicker part.
+    """
     column = list(LOW_HZ).index(offset)
-    powers = {}
+    powers, flickers = {}, {}
     for entry in parts:
-        for device, values in entry[LEVEL_GROUP]["devices"].items():
+        level = entry[LEVEL_GROUP]
+        for device, values in level["devices"].items():
             name = ".".join(part for part in device_path(device) if not part.startswith("msky130"))
             powers[name] = powers.get(name, 0.0) + values[column]
+            flickers[name] = flickers.get(name, 0.0) + level["flicker"][device][column]
     total = sum(powers.values())
     if not total > 0:
         raise NoiseError("fhi's noise is not positive")
-    return sorted(((device, power / total) for device, power in powers.items()), key=lambda item: -item[1])
+    return sorted(((device, power / total, flickers[device] / total) for device, power in powers.items()),
+                  key=lambda item: -item[1])
 
 
 # ------------------------------------------------------------------------------
@@ -1123,7 +1122,8 @@ def main():
           f"bias points: " + ", ".join(f"{numpy.sqrt(value) * 1e9:.1f}" for value in result.level_noise)
           + f" nV/rtHz at {', '.join(f'{offset:g}' for offset in LOW_HZ)} Hz")
     print("* fhi's noise at 1 MHz by device: "
-          + ", ".join(f"{device} {share:.0%}" for device, share in result.level_devices[:4]))
+          + ", ".join(f"{device} {share:.0%} (flicker {flicker:.0%})"
+                      for device, share, flicker in result.level_devices[:4]))
     if result.dropped:
         print(f"* the kit's models give negative noise parts, under {NEGATIVE_SHARE:.0%} of the total and "
               "counted as zero: " + ", ".join(result.dropped))

@@ -335,7 +335,8 @@ def test_noise_deck_sense_factors():
     assert lines["bsensed"] == "bsensed sensed 0 v = 0.5 * (i(vholdp) - i(vholdn))"
     assert lines["bsensec"] == "bsensec sensec 0 v = 0.5 * (i(vholdp) + i(vholdn))"
     assert body.count("noise v(fhi) iprobe dec 1 10000 1e+07 1") == 2
-    assert lines["xbias"] == noise.BIAS_INSTANCE
+    assert lines["xbias"] == "xbias vdd 0 vbp vbpc vbn flo fhi fg3 fg2 fg1 fg0 fast bias"
+    assert lines["xfast"] == "xfast 0 0 vlogic vlogic fast_high fast sky130_fd_sc_hd__conb_1"
 
 
 def operating_point(folder, name, lines):
@@ -515,8 +516,11 @@ def test_noise_run_reads_the_low_and_carrier_files(tmp_path, monkeypatch):
     assert parts[0]["fhi"]["total"] == pytest.approx(total * 1e6 / low, rel=1e-6, abs=0)
     assert parts[1]["fhi"]["total"] == pytest.approx(2 * total * 1e6 / low, rel=1e-6, abs=0)
     shares = noise.level_devices(parts)
-    assert [device for device, _ in shares] == ["xdco.xnp", "xcoil.rmetal", "xbias.xn1"]
+    assert [device for device, _, _ in shares] == ["xdco.xnp", "xcoil.rmetal", "xbias.xn1"]
     assert shares[0][1] == pytest.approx(3.11e-24 / total, rel=1e-6)
+    assert shares[0][2] == pytest.approx(1e-25 / total, rel=1e-6)
+    assert shares[1][2] == 0.0
+    assert shares[2][2] == pytest.approx(5e-26 / total, rel=1e-6)
 
     # low offsets elsewhere, or a point's files missing, fail
     monkeypatch.setattr(noise, "run_deck", lambda *args: fake_run(*args, frequencies=low * 1.01))
@@ -528,6 +532,20 @@ def test_noise_run_reads_the_low_and_carrier_files(tmp_path, monkeypatch):
     monkeypatch.setattr(noise, "run_deck", lambda *args: fake_run(*args, level_files=False))
     with pytest.raises(NoiseError):
         noise.noise_run(tmp_path, 13, 6, points, carrier)
+
+
+# ------------------------------------------------------------------------------
+# Bypass of fhi's filter
+# ------------------------------------------------------------------------------
+def test_blocks_tie_fast_high_in_the_oscillator_decks_and_low_in_the_noise_decks(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    from ilmlock import osc
+    oscillator = "\n".join(osc.blocks(1.8))
+    assert "xbias vdd 0 vbp vbpc vbn flo fhi fg3 fg2 fg1 fg0 fast bias" in oscillator
+    assert "xfast 0 0 vlogic vlogic fast fast_low sky130_fd_sc_hd__conb_1" in oscillator
+    noisy = "\n".join(noise.blocks(osc.code_levels(16, 64, 6)))
+    assert "xfast 0 0 vlogic vlogic fast_high fast sky130_fd_sc_hd__conb_1" in noisy
+    assert " fast fast_low " not in noisy
 
 
 # ------------------------------------------------------------------------------
