@@ -55,12 +55,46 @@ SC_HD = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_
 TAIL = {"tail": ("xdco.xtail", "vdd", "xdco.tmid"), "cascode": ("xdco.xcasc", "xdco.tmid", "xdco.ptop")}
 PFET = "msky130_fd_pr__pfet_01v8"
 
-# bank nodes whose voltages bound the stress on bank devices
-STRESS_NODES = [f"xdco.s{side}{bit}" for bit in range(5) for side in "pn"] + \
-               [f"xdco.c{bit}b" for bit in range(5)] + \
-               [f"xdco.m{group}{side}" for group in FINE_LINES for side in "pn"]
-SAVED_NODES = ["outp", "outn", *STRESS_NODES, *COARSE_LINES, "xdco.tmid", "xdco.ptop"]
+# Bank device classes: the coarse series switches, their shunts to vss and
+# ties to the tank, the fine varactors, the fine groups' PMOS passes and the
+# line inverters of both banks.
+STRESS_CLASSES = ["switch", "shunt", "tie", "varactor", "fine_switch", "inverter"]
+
+SAVED_NODES = ["outp", "outn", *COARSE_LINES, "xdco.tmid", "xdco.ptop"]
 SAVED = [*SAVED_NODES, "supply", "vdsat_tail", "vdsat_cascode"]
+
+
+def mosfet_pairs(drain, gate, source, body):
+    """Terminal pairs of a transistor that carry its rating: the gate's three and the channel."""
+    return [(gate, drain), (gate, source), (gate, body), (drain, source)]
+
+
+def bank_devices():
+    """Terminal pairs of every bank device by class, as node names of the osc decks.
+
+    A varactor's rating is across its gate oxide, from the gate on vdd to
+    the well. Wells and bodies sit on reverse-biased junctions, which are
+    left out.
+    """
+    devices = {kind: [] for kind in STRESS_CLASSES}
+    for bit in range(5):
+        line, bar = f"c{bit}", f"xdco.c{bit}b"
+        plus, minus = f"xdco.sp{bit}", f"xdco.sn{bit}"
+        devices["switch"] += mosfet_pairs(plus, line, minus, "0")
+        devices["shunt"] += mosfet_pairs(plus, line, "0", "0") + mosfet_pairs(minus, line, "0", "0")
+        devices["tie"] += mosfet_pairs("outp", bar, plus, "0") + mosfet_pairs("outn", bar, minus, "0")
+        devices["inverter"] += mosfet_pairs(bar, line, "0", "0") + mosfet_pairs(bar, line, "vdd", "vdd")
+    for group in FINE_LINES:
+        bar, control = f"xdco.{group}b", f"xdco.k{group}"
+        devices["varactor"] += [("vdd", f"xdco.m{group}{side}") for side in "pn"]
+        devices["fine_switch"] += mosfet_pairs(control, bar, "fhi", "vdd") + mosfet_pairs(control, group, "flo", "vdd")
+        devices["inverter"] += mosfet_pairs(bar, group, "0", "0") + mosfet_pairs(bar, group, "vdd", "vdd")
+    return devices
+
+
+STRESS_NODES = list(dict.fromkeys(node for pairs in bank_devices().values() for pair in pairs for node in pair
+                                  if node not in ("0", "vdd", *SAVED_NODES)))
+DIRECT_SAVED = [*SAVED_NODES, *STRESS_NODES, "supply", "vdsat_tail", "vdsat_cascode"]
 
 
 class OscError(RuntimeError):
@@ -276,20 +310,36 @@ def tail_margin(vdd, tmid, ptop, vdsat_tail, vdsat_cascode):
     return float(min(values))
 
 
-def startup_margin(admittance_re, gm_sum, gds_sum):
-    """Small-signal start-up margin: the pair's conductance over the tank's loss.
+def startup_margin(tank_loss, gm_sum, gds_sum):
+    """Small-signal start-up margin: the pair's negative conductance over the loss.
 
-    admittance_re is the real part of the differential admittance of the whole
-    oscillator at its resonance, gm_sum and gds_sum the sums over the four pair
-    devices. Each device adds gds/2 - gm/2 to the differential admittance.
+    tank_loss is the real part of the tank's differential admittance at its
+    resonance with the tail off, gm_sum and gds_sum the sums over the four
+    pair devices with the tail on. A device loads its own side by gds - gm,
+    and the two sides sit in series, so each adds (gds - gm)/4 to the
+    differential admittance. The loss counts the pair's gds.
     """
     for name, value in (("gm", gm_sum), ("gds", gds_sum)):
         if not numpy.isfinite(value) or value <= 0:
             raise OscError(f"the pair's {name} sum must be positive, not {value}")
-    loss = admittance_re + gm_sum / 2
+    if not numpy.isfinite(tank_loss) or tank_loss <= 0:
+        raise OscError(f"the tank loss comes out at {tank_loss} S")
+    return float((gm_sum / 4) / (tank_loss + gds_sum / 4))
+
+
+def sweep_margin(admittance_re, gm_sum):
+    """Start-up margin read from the oscillator's own admittance sweep with the tail on.
+
+    admittance_re is the real part of the whole oscillator's differential
+    admittance at the tank's resonance. Adding back the pair's gm/4 gives
+    the loss that the pair's gm must overcome.
+    """
+    if not numpy.isfinite(gm_sum) or gm_sum <= 0:
+        raise OscError(f"the pair's gm sum must be positive, not {gm_sum}")
+    loss = admittance_re + gm_sum / 4
     if not numpy.isfinite(loss) or loss <= 0:
-        raise OscError(f"the tank loss comes out at {loss} S")
-    return float((gm_sum / 2) / loss)
+        raise OscError(f"the loss under the pair's gm comes out at {loss} S")
+    return float((gm_sum / 4) / loss)
 
 
 def resonance(frequency_hz, admittance):
@@ -384,7 +434,7 @@ def deck(segments, vdd, card=".ic", inner=".nodeset"):
 
 
 def simulate(segments, folder, tag, windows=None):
-    """Frequency, swing, supply current, tail and bank stress at the end of each segment, and CPU seconds.
+    """Frequency, swing, supply current and tail at the end of each segment, and CPU seconds.
 
     windows maps a segment's name to the length of its window, WINDOW where
     not given.
@@ -413,7 +463,6 @@ def simulate(segments, folder, tag, windows=None):
 def measure_window(waves, window, start, stop, vdd):
     outp, outn = waves["outp"][window], waves["outn"][window]
     return {"hz": tank_frequency(waves["time"], waves["outp"], waves["outn"], start, stop),
-            "stress": bank_stress(waves, window, vdd),
             "common_v": float(numpy.mean(outp + outn) / 2),
             "swing_v": float(numpy.max(outp - outn)),
             "supply_a": float(-numpy.mean(waves["supply"][window])),
@@ -422,22 +471,27 @@ def measure_window(waves, window, start, stop, vdd):
 
 
 def bank_stress(waves, window, vdd):
-    """Largest voltage across any terminal pair of a bank transistor or varactor."""
-    worst = 0.0
-    for bit in range(5):
-        gate, gate_bar = waves[f"c{bit}"][window], waves[f"xdco.c{bit}b"][window]
-        for side, tank in (("p", "outp"), ("n", "outn")):
-            node = waves[f"xdco.s{side}{bit}"][window]
-            other = waves[f"xdco.s{'n' if side == 'p' else 'p'}{bit}"][window]
-            tank_v = waves[tank][window]
-            pairs = [node - other, node - gate, node,                   # series switch and shunt
-                     tank_v - node, gate_bar - node, gate_bar - tank_v]  # tie to the tank
-            worst = max(worst, *(float(numpy.max(numpy.abs(pair))) for pair in pairs))
+    """Largest voltage in V across a rated terminal pair of each class of bank device over a window.
 
-    # varactor gate on vdd to its well
-    for group in FINE_LINES:
-        for side in "pn":
-            worst = max(worst, float(numpy.max(numpy.abs(vdd - waves[f"xdco.m{group}{side}"][window]))))
+    waves maps node names to their samples, with vss ("0") and vdd fixed.
+    """
+    fixed = {"0": 0.0, "vdd": vdd}
+    if not numpy.any(window):
+        raise OscError("the stress window holds no samples")
+
+    def level(node):
+        if node in fixed:
+            return fixed[node]
+        if node not in waves:
+            raise OscError(f"no wave of {node} for the bank stress")
+        return numpy.asarray(waves[node], dtype=float)[window]
+
+    worst = {}
+    for kind, pairs in bank_devices().items():
+        figures = [float(numpy.max(numpy.abs(level(first) - level(second)))) for first, second in pairs]
+        if not numpy.all(numpy.isfinite(figures)):
+            raise OscError(f"a {kind} voltage is not finite")
+        worst[kind] = max(figures)
     return worst
 
 
@@ -700,7 +754,7 @@ def direct_deck(levels, vdd, high_v, stop, extras=False, card=".ic", inner=".nod
     if start:
         lines.append(".ic " + " ".join(f"v({node})={start[node]:.6g}" for node in START_NODES))
     lines.append("")
-    saved = " ".join(f"v({node})" for node in (SAVED_NODES if extras else ["outp", "outn"]))
+    saved = " ".join(f"v({node})" for node in ([*SAVED_NODES, *STRESS_NODES] if extras else ["outp", "outn"]))
     if extras:
         saved += " i(vsupply) " + " ".join(f"@m.{device}.{PFET}[vdsat]" for device, _, _ in TAIL.values())
     lines += [".control", "set num_threads=1", f"save {saved}",
@@ -718,7 +772,7 @@ def settled(folder, tag, levels, high_v, extras=False, run=SETTLED_RUN, window=S
     such a start from an earlier run.
     """
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-    names = SAVED if extras else ["outp", "outn"]
+    names = DIRECT_SAVED if extras else ["outp", "outn"]
     text = run_started(tag, lambda card, inner: direct_deck(levels, vdd, high_v, run, extras, card, inner, start),
                        Path(folder) / tag)
     seconds = ngspice.cpu_seconds(text)[0]
@@ -733,6 +787,7 @@ def settled(folder, tag, levels, high_v, extras=False, run=SETTLED_RUN, window=S
     if extras:
         inside = (waves["time"] >= first) & (waves["time"] <= run)
         result.update(measure_window(waves, inside, first, run, vdd))
+        result["stress"] = bank_stress(waves, inside, vdd)
         result["hz"] = last
         result["start"] = tank_start({node: harmonic(waves["time"], waves[node], last, first, cycles, 0).real
                                       for node in ("outp", "outn", *START_NODES[2:])})
@@ -1056,9 +1111,13 @@ def bench(folder, table_only=False):
     lowest = keep(small_signals([code_levels(COARSE_CODES - 1, 127, fg)], folder, "osc_startup"), "osc_startup")[0]
     tank_low, middle = keep(small_signals([code_levels(COARSE_CODES - 1, 127, fg), code_levels(band, 0, fg)], folder,
                                           "osc_tank", True), "osc_tank")
-    _, loss_low, _ = resonance(tank_low["hz"], tank_low["admittance"])
-    startup = startup_margin(loss_low - lowest["gm_sum"] / 2 + lowest["gds_sum"] / 2, lowest["gm_sum"],
-                             lowest["gds_sum"])
+    f_low, loss_low, _ = resonance(tank_low["hz"], tank_low["admittance"])
+    startup = startup_margin(loss_low, lowest["gm_sum"], lowest["gds_sum"])
+
+    # the tail-on sweep's own reading, information only
+    real_on = float(numpy.interp(f_low, lowest["hz"], lowest["admittance"].real))
+    startup_sweep = {"tank_loss": loss_low, "gm_sum": lowest["gm_sum"], "gds_sum": lowest["gds_sum"],
+                     "real_on": real_on, "margin": sweep_margin(real_on, lowest["gm_sum"])}
     f_tank, loss, differential_f = resonance(middle["hz"], middle["admittance"])
     fixed_f = float(numpy.interp(f_tank, middle["hz"], middle["fixed_f"]))
 
@@ -1078,10 +1137,12 @@ def bench(folder, table_only=False):
                   "step": max(abs(value) for value in drifts.values())},
         swing_shift_hz=shifts,
         tail_v=min(top["tail_v"], bottom["tail_v"]),
-        startup=startup, tank_q=float(2 * numpy.pi * f_tank * differential_f / loss), tank_hz=f_tank,
+        startup=startup, startup_sweep=startup_sweep,
+        tank_q=float(2 * numpy.pi * f_tank * differential_f / loss), tank_hz=f_tank,
         fixed_f=fixed_f, fixed_share=fixed_f / side_f,
         power_w=direct[64]["supply_a"] * float(os.environ.get("SIGNOFF_VDD", "1.8")),
-        stress=max(run["stress"] for run in (anchor, top, bottom, direct[64])),
+        stress={kind: max(run["stress"][kind] for run in (anchor, top, bottom, direct[64]))
+                for kind in STRESS_CLASSES},
         common_v=direct[64]["common_v"], swing_v=direct[64]["swing_v"])
     return report
 
@@ -1120,7 +1181,9 @@ def main():
     figures["fine_fixed_ff"] = report["fixed_f"] * 1e15
     figures["fine_fixed_pct"] = report["fixed_share"] * 100
     figures["power_mw"] = report["power_w"] * 1e3
-    figures["bank_vmax_v"] = report["stress"]
+    figures["bank_vmax_v"] = max(report["stress"].values())
+    for kind in STRESS_CLASSES:
+        figures[f"bank_vmax_{kind}_v"] = report["stress"][kind]
     figures["swing_shift_0_mhz"] = report["swing_shift_hz"][0] / 1e6
     figures["swing_shift_127_mhz"] = report["swing_shift_hz"][FINE_CODES - 1] / 1e6
     figures["cpu_s"] = sum(report["cpu"].values())
@@ -1146,6 +1209,12 @@ def main():
           ", ".join(f"{low} to {high} {value / 1e6:.4f}" for (low, high), value in report["direct_steps"].items()))
     print(f"* tank common mode {report['common_v']:.3f} V, differential peak {report['swing_v']:.3f} V, "
           f"resonance {report['tank_hz'] / 1e9:.4f} GHz at fine 0")
+    sweep = report["startup_sweep"]
+    print(f"* start-up on the lowest band: tank loss {sweep['tank_loss'] * 1e3:.3f} mS with the tail off, pair gm "
+          f"{sweep['gm_sum'] * 1e3:.2f} mS and gds {sweep['gds_sum'] * 1e3:.3f} mS in all; tail-on Re(Y) "
+          f"{sweep['real_on'] * 1e3:.3f} mS at that resonance against "
+          f"{(sweep['tank_loss'] + (sweep['gds_sum'] - sweep['gm_sum']) / 4) * 1e3:.3f} mS from (gds - gm)/4, "
+          f"margin {sweep['margin']:.3f} from the sweep")
     print("* preset for 3.2 GHz: coarse {}, fine {}, fg {}".format(*report["preset"]) +
           f", {report['preset_hz'] / 1e9:.5f} GHz from the band's own weights")
     write_tail(report, folder)

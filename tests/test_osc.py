@@ -507,6 +507,92 @@ def test_table_error_rejects_missing_runs():
 # ------------------------------------------------------------------------------
 # Tail, start-up and tank
 # ------------------------------------------------------------------------------
+VDD_FF = 1.89
+
+
+def stress_waves(amplitude_p=0.587, amplitude_n=0.5):
+    """Bank waves with every coarse bit off and fine code 0 at ff's supply.
+
+    The tank nodes swing about 0.55 V by their own amplitudes, each off
+    island follows its tank node and the wells swing 0.1 V about 0.1 V
+    under vdd.
+    """
+    phase = numpy.linspace(0, 4 * numpy.pi, 401)
+    waves = {"outp": 0.55 + amplitude_p * numpy.sin(phase), "outn": 0.55 - amplitude_n * numpy.sin(phase)}
+    for bit in range(5):
+        waves[f"c{bit}"] = numpy.zeros_like(phase)
+        waves[f"xdco.c{bit}b"] = numpy.full_like(phase, VDD_FF)
+        waves[f"xdco.sp{bit}"] = waves["outp"]
+        waves[f"xdco.sn{bit}"] = waves["outn"]
+    for group in osc.FINE_LINES:
+        waves[group] = numpy.zeros_like(phase)
+        waves[f"xdco.{group}b"] = numpy.full_like(phase, VDD_FF)
+        waves[f"xdco.k{group}"] = numpy.full_like(phase, VDD_FF)
+        for side, sign in (("p", 1), ("n", -1)):
+            waves[f"xdco.m{group}{side}"] = VDD_FF - 0.1 + sign * 0.1 * numpy.sin(phase)
+    waves["fhi"] = numpy.full_like(phase, VDD_FF - 0.1)
+    waves["flo"] = numpy.full_like(phase, VDD_FF)
+    return waves
+
+
+def test_bank_stress_known_answer():
+    # outp dips to -0.037 V under a tie gate on 1.89 V
+    stress = osc.bank_stress(stress_waves(), numpy.ones(401, dtype=bool), VDD_FF)
+    assert set(stress) == set(osc.STRESS_CLASSES)
+    assert stress["tie"] == pytest.approx(1.927, abs=1e-4)
+    assert stress["switch"] == pytest.approx(1.137, abs=1e-4)
+    assert stress["shunt"] == pytest.approx(1.137, abs=1e-4)
+    assert stress["varactor"] == pytest.approx(0.2, abs=1e-4)
+    assert stress["fine_switch"] == pytest.approx(VDD_FF, abs=1e-9)
+    assert stress["inverter"] == pytest.approx(VDD_FF, abs=1e-9)
+
+
+def test_bank_stress_switch_sees_both_islands():
+    # 0.5 V either side of 0.7 V: 1.0 V across the switch, 1.2 V from its gate
+    stress = osc.bank_stress({**stress_waves(), "xdco.sp2": numpy.full(401, 1.2), "xdco.sn2": numpy.full(401, 0.2)},
+                             numpy.ones(401, dtype=bool), VDD_FF)
+    assert stress["switch"] == pytest.approx(1.2, abs=1e-4)
+    stress = osc.bank_stress({**stress_waves(0.3, 0.3), "xdco.sp2": numpy.full(401, 1.0),
+                              "xdco.sn2": numpy.full(401, -0.3)}, numpy.ones(401, dtype=bool), VDD_FF)
+    assert stress["switch"] == pytest.approx(1.3, abs=1e-4)
+
+
+@pytest.mark.parametrize("amplitudes", [(0.687, 0.5), (0.5, 0.687)])
+def test_bank_stress_takes_the_worse_side_in_both_orders(amplitudes):
+    stress = osc.bank_stress(stress_waves(*amplitudes), numpy.ones(401, dtype=bool), VDD_FF)
+    assert stress["tie"] == pytest.approx(VDD_FF - 0.55 + 0.687, abs=1e-4)
+
+
+def test_bank_stress_reads_only_the_window():
+    # over the outp half cycles below 0.55 V the shunts see outn's crest
+    window = numpy.zeros(401, dtype=bool)
+    window[100:201] = True
+    assert osc.bank_stress(stress_waves(), window, VDD_FF)["shunt"] == pytest.approx(1.05, abs=1e-4)
+
+
+@pytest.mark.parametrize("damage", ["missing", "nan", "empty"])
+def test_bank_stress_rejects_garbled_input(damage):
+    waves = stress_waves()
+    window = numpy.ones(401, dtype=bool)
+    if damage == "missing":
+        del waves["xdco.kfl0"]
+    elif damage == "nan":
+        waves["xdco.sn3"] = waves["xdco.sn3"].copy()
+        waves["xdco.sn3"][200] = numpy.nan
+    else:
+        window[:] = False
+    with pytest.raises(osc.OscError):
+        osc.bank_stress(waves, window, VDD_FF)
+
+
+def test_stress_nodes_cover_every_bank_device():
+    nodes = set(osc.STRESS_NODES) | set(osc.SAVED_NODES) | {"0", "vdd"}
+    devices = osc.bank_devices()
+    assert all(node in nodes for pairs in devices.values() for pair in pairs for node in pair)
+    # four rated pairs a transistor, two varactors a group
+    assert len(devices["tie"]) == 4 * 10 and len(devices["varactor"]) == 2 * len(osc.FINE_LINES)
+
+
 def test_tail_margin_takes_the_least_device():
     assert osc.tail_margin(1.8, 1.6, 1.35, -0.12, 0.1) == pytest.approx(0.08)
     assert osc.tail_margin(1.8, 1.7, 1.35, -0.05, 0.1) == pytest.approx(0.05)
@@ -517,19 +603,63 @@ def test_tail_margin_rejects_nan():
         osc.tail_margin(1.8, numpy.nan, 1.35, 0.1, 0.1)
 
 
+def pair_sweep(gm_n, gds_n, gm_p, gds_p, tank_loss):
+    """Real differential admittance of a cross-coupled pair on a tank, from nodal stamps.
+
+    Each side carries one NMOS and one PMOS whose gate is the other side,
+    and the tank's loss sits between the sides. A unit current into outp
+    and out of outn gives the admittance.
+    """
+    stamps = numpy.zeros((2, 2))
+    for gm, gds in ((gm_n, gds_n), (gm_p, gds_p)):
+        for drain, gate in ((0, 1), (1, 0)):
+            stamps[drain, drain] += gds
+            stamps[drain, gate] += gm
+    stamps += tank_loss * numpy.array([[1, -1], [-1, 1]])
+    voltages = numpy.linalg.solve(stamps, [1.0, -1.0])
+    return 1 / (voltages[0] - voltages[1])
+
+
 def test_startup_margin_known_answer():
-    # gm 40 mS in all, so 20 mS of negative conductance; 5 mS of tank loss
-    assert osc.startup_margin(-15e-3, 40e-3, 1e-3) == pytest.approx(4.0)
+    # gm 40 mS and gds 4 mS in all on 5 mS of tank loss: 10 mS over 6 mS;
+    # the /2 form reads 20 over 7 mS
+    assert osc.startup_margin(5e-3, 40e-3, 4e-3) == pytest.approx(10 / 6, rel=1e-9)
+
+
+@pytest.mark.parametrize("gm_n, gds_n, gm_p, gds_p, loss", [(14e-3, 1.5e-3, 9e-3, 0.6e-3, 6.4e-3),
+                                                           (9e-3, 0.6e-3, 14e-3, 1.5e-3, 6.4e-3),
+                                                           (25e-3, 2e-3, 5e-3, 0.2e-3, 3e-3)])
+def test_startup_margin_matches_the_pair_stamps(gm_n, gds_n, gm_p, gds_p, loss):
+    # the margin is the admittance that gm takes away over what is left without it
+    with_gm = pair_sweep(gm_n, gds_n, gm_p, gds_p, loss)
+    without_gm = pair_sweep(0, gds_n, 0, gds_p, loss)
+    margin = (without_gm - with_gm) / without_gm
+    gm_sum, gds_sum = 2 * (gm_n + gm_p), 2 * (gds_n + gds_p)
+    assert osc.startup_margin(loss, gm_sum, gds_sum) == pytest.approx(margin, rel=1e-9)
+    assert osc.sweep_margin(with_gm, gm_sum) == pytest.approx(margin, rel=1e-9)
+    assert with_gm == pytest.approx(loss + (gds_sum - gm_sum) / 4, rel=1e-9)
 
 
 def test_startup_margin_catches_a_halved_gm():
-    assert osc.startup_margin(-5e-3, 20e-3, 1e-3) == pytest.approx(2.0)
+    assert osc.startup_margin(5e-3, 20e-3, 4e-3) == pytest.approx(5 / 6, rel=1e-9)
 
 
-@pytest.mark.parametrize("real, gm, gds", [(-25e-3, 40e-3, 1e-3), (0.0, 0.0, 1e-3), (0.0, 40e-3, numpy.nan)])
-def test_startup_margin_rejects_garbled_input(real, gm, gds):
+@pytest.mark.parametrize("loss, gm, gds", [(-1e-3, 40e-3, 1e-3), (0.0, 40e-3, 1e-3), (5e-3, 0.0, 1e-3),
+                                           (5e-3, 40e-3, numpy.nan), (numpy.nan, 40e-3, 1e-3)])
+def test_startup_margin_rejects_garbled_input(loss, gm, gds):
     with pytest.raises(osc.OscError):
-        osc.startup_margin(real, gm, gds)
+        osc.startup_margin(loss, gm, gds)
+
+
+def test_sweep_margin_known_answer():
+    # -4 mS with 40 mS of gm in all: 10 mS over 6 mS
+    assert osc.sweep_margin(-4e-3, 40e-3) == pytest.approx(10 / 6, rel=1e-9)
+
+
+@pytest.mark.parametrize("real, gm", [(-10e-3, 40e-3), (-12e-3, 40e-3), (1e-3, 0.0), (numpy.nan, 40e-3)])
+def test_sweep_margin_rejects_garbled_input(real, gm):
+    with pytest.raises(osc.OscError):
+        osc.sweep_margin(real, gm)
 
 
 def rlc(frequency, resistance=500.0, capacitance=1.6e-12, inductance=1.5e-9):
