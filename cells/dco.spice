@@ -28,21 +28,40 @@ xcasc4  ptop  cgate tmid  vdd   sky130_fd_pr__pfet_01v8 w=600 l=0.5 nf=30 ad=87 
 xctail  ptop  vdd   sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                         ; 1.8 pF shunts the 2f0 tail noise
 
 * tail gate filter
-* Low-pass the tail gate at about 11 kHz at typical, since the 60 to 1
-* mirror carries the reference's noise to the tank 36 dB up. The resistor is
-* two long NMOS in triode, because a PMOS with its gate on vss sits below
-* threshold at vbp (about 0.65 V) and the poly resistors carry no noise in
-* .noise. The filter takes no dc current, so the operating point keeps the
+* Low-pass the tail gate, since the 60 to 1 mirror carries the reference's
+* noise to the tank 36 dB up. The resistor is two long NMOS in triode,
+* because a PMOS with its gate on vss sits below threshold at vbp (about
+* 0.65 V). Above the pole the resistor's thermal noise at the gate falls as
+* 1/C^2, so the filter holds 80 pF of MIM beside about 10 pF of tail gate
+* (an estimated pole near 5 kHz at typical). On the first cut's pair that
+* took the tail group of the noise bench at ff_n40C_1v89 from -111.95 to
+* -117.46 dBc/Hz at 1 MHz, and the tail's own channel noise then sets the
+* group. The filter takes no dc current, so the operating point keeps the
 * bias running. After power-up the gate starts at vdd and the long NMOS
-* slews it down. The tail's own gate adds to the filter's 20 pF, so the
-* power-up takes longer than the 70 us (tt) and 160 us (ss) measured with
-* the 1200 um tail.
+* slews it down, so the power-up takes longer than the 70 us (tt) and
+* 160 us (ss) measured with the 1200 um tail and 20 pF. It has not been
+* measured with 80 pF.
 xtailr1 vbp   vdd   tfilt vss   sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42   ; 190 kOhm at typical
 xtailr2 tfilt vdd   tgate vss   sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xtailc1 tgate vdd   sky130_fd_pr__cap_mim_m3_1 w=50 l=50                                          ; 5 pF, to vdd for supply rejection
-xtailc2 tgate vdd   sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xtailc3 tgate vdd   sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xtailc4 tgate vdd   sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xtailc1 tgate vdd   sky130_fd_pr__cap_mim_m3_1 w=70 l=70                                          ; 10 pF, to vdd for supply rejection
+xtailc2 tgate vdd   sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+xtailc3 tgate vdd   sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+xtailc4 tgate vdd   sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+xtailc5 tgate vdd   sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+xtailc6 tgate vdd   sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+xtailc7 tgate vdd   sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+xtailc8 tgate vdd   sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+
+* cascode gate decoupling
+* The cascode gate takes vbpc through the sleep gate's few kOhm, so a
+* capacitor to vdd filters xn4 and xpcb of the bias block only above a few
+* MHz, and 3 pF or 10 pF left xn4's share of the noise bench at ff alike at
+* 1 MHz. It sets how fast the cascode gate recovers after a fine switch. The
+* drift 10 ns after the switch read 0.013 and 0.065 LSB at ss and ff without
+* it, 0.060 and -0.030 LSB with 3 pF and 0.112 and -0.018 LSB with 10 pF.
+* Wake charges it from vdd through the sleep gate, which has not been
+* measured.
+xcascc  cgate vdd   sky130_fd_pr__cap_mim_m3_1 w=38 l=38                                          ; 3 pF
 
 * sleep pulls the cascode gate to vdd
 xsli_n  sleepb sleep vss  vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
