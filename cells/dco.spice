@@ -10,25 +10,28 @@
 + fu14 fu13 fu12 fu11 fu10 fu9 fu8 fu7 fu6 fu5 fu4 fu3 fu2 fu1 fu0 fl1 fl0
 
 * ------------------------------------------------------------------------------
-* Tail, 60 units of the bias mirror
+* Tail, 66 units of the bias mirror
 * ------------------------------------------------------------------------------
-* The tail runs 2.75 mA, because 2.0 mA at the slow corner did not start the
-* lowest band. Tail and cascode are 3600 um wide each, so both sit near weak
-* inversion (vdsat 0.11 V at tt and 0.14 V at ss) and stay saturated in the
-* 0.47 V that the pair leaves at ss. The kit's pfet_01v8 stops at w=1000, so
-* each is four devices of 20 um fingers, the bias unit's finger.
+* The tail runs about 3.0 mA at typical, the top of the plan's range, since
+* the pair's gm and so the start-up margin follow its current. Tail and
+* cascode are 3960 um wide each, so both sit near weak inversion (vdsat 0.11 V
+* at tt and 0.14 V at ss) and stay saturated in the 0.47 V that the pair
+* leaves at ss. The kit's pfet_01v8 stops at w=1000, so each is five devices
+* of 20 um fingers, the bias unit's finger.
 xtail   tmid  tgate vdd   vdd   sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=50 ad=145 as=151 pd=1015 ps=1055 ; 50 x unit
 xtail2  tmid  tgate vdd   vdd   sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=50 ad=145 as=151 pd=1015 ps=1055 ; 50 x unit
 xtail3  tmid  tgate vdd   vdd   sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=50 ad=145 as=151 pd=1015 ps=1055 ; 50 x unit
 xtail4  tmid  tgate vdd   vdd   sky130_fd_pr__pfet_01v8 w=600 l=0.5 nf=30 ad=87 as=93 pd=609 ps=649      ; 30 x unit
+xtail5  tmid  tgate vdd   vdd   sky130_fd_pr__pfet_01v8 w=360 l=0.5 nf=18 ad=52.2 as=58 pd=365 ps=406    ; 18 x unit, 10% more pair gm
 xcasc   ptop  cgate tmid  vdd   sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=50 ad=145 as=151 pd=1015 ps=1055 ; 50 x cascode unit
 xcasc2  ptop  cgate tmid  vdd   sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=50 ad=145 as=151 pd=1015 ps=1055 ; 50 x cascode unit
 xcasc3  ptop  cgate tmid  vdd   sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=50 ad=145 as=151 pd=1015 ps=1055 ; 50 x cascode unit
 xcasc4  ptop  cgate tmid  vdd   sky130_fd_pr__pfet_01v8 w=600 l=0.5 nf=30 ad=87 as=93 pd=609 ps=649      ; 30 x cascode unit
+xcasc5  ptop  cgate tmid  vdd   sky130_fd_pr__pfet_01v8 w=360 l=0.5 nf=18 ad=52.2 as=58 pd=365 ps=406    ; 18 x cascode unit
 xctail  ptop  vdd   sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                         ; 1.8 pF shunts the 2f0 tail noise
 
 * tail gate filter
-* Low-pass the tail gate, since the 60 to 1 mirror carries the reference's
+* Low-pass the tail gate, since the 66 to 1 mirror carries the reference's
 * noise to the tank 36 dB up. The resistor is two long NMOS in triode,
 * because a PMOS with its gate on vss sits below threshold at vbp (about
 * 0.65 V). Above the pole the resistor's thermal noise at the gate falls as
@@ -75,19 +78,29 @@ xslu    cgate sleepb vdd  vdd   sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 
 * ------------------------------------------------------------------------------
 xpp     outp  outn  ptop  ptop  sky130_fd_pr__pfet_01v8_lvt w=240 l=0.35 nf=60 ad=34.8 as=36 pd=257 ps=266   ; leaves 0.47 V for the tail at ss
 xpn     outn  outp  ptop  ptop  sky130_fd_pr__pfet_01v8_lvt w=240 l=0.35 nf=60 ad=34.8 as=36 pd=257 ps=266
-xnp     outp  outn  vss   vss   sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=30 ad=17.4 as=18.6 pd=129 ps=137 ; starts the lowest band at ss with margin 2.5
-xnn     outn  outp  vss   vss   sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=30 ad=17.4 as=18.6 pd=129 ps=137
+xnp     outp  outn  vss   vss   sky130_fd_pr__nfet_01v8_lvt w=180 l=0.15 nf=45 ad=26.7 as=26.7 pd=197 ps=197 ; 1.5 x width for gm, 0.14 pF a side
+xnn     outn  outp  vss   vss   sky130_fd_pr__nfet_01v8_lvt w=180 l=0.15 nf=45 ad=26.7 as=26.7 pd=197 ps=197
 
 * ------------------------------------------------------------------------------
 * Coarse bank
 * ------------------------------------------------------------------------------
 * Each bit is a MIM pair around a series NMOS switch with shunts to vss.
 * An NMOS ties each off node to its tank node's common mode (about 0.5 V),
-* so the swing on the off switch stays within the 1.8 V rating, and opens when
-* the bit is on. The ties of the three largest bits settle their islands
-* within about a nanosecond, because a slow island moved the frequency by
-* 0.07 MHz for tens of nanoseconds after every fine switch at ss. In
-* parallel with the coupling MIM, a tie of a few kOhm costs no tank Q.
+* so the off switch sees the swing about that level rather than about vss,
+* and opens when the bit is on. The ties of the three largest bits settle
+* their islands within about a nanosecond, because a slow island moved the
+* frequency by 0.07 MHz for tens of nanoseconds after every fine switch at
+* ss. In parallel with the coupling MIM, a tie of a few kOhm costs no tank Q.
+*
+* Ratings. The tank dips about 50 mV below vss at the trough of its swing at
+* ff_n40C_1v89, where an off bit's tie, its gate on vdd, sees 1.94 V from
+* gate to channel (1.72 V at ss_125C_1v71, 1.81 V at tt_27C_1v80, osc bench).
+* That is the 1.89 V supply plus the trough, under the 1.95 V maximum of the
+* kit's model, and the tie carries no drain current then. The on switches
+* and their shunts see 1.91 V the same way, and the fine passes and the line
+* inverters the supply. A tie level of its own below vdd would keep the ties
+* within 1.8 V, but it needs a stiff source, since the off islands'
+* junctions turn any droop of that level into frequency.
 xcb4    c4b   c4    vss   vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcb4p   c4b   c4    vdd   vdd   sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmp4    outp  sp4   sky130_fd_pr__cap_mim_m3_1 w=67.3 l=4.2                                        ; widths trimmed so the carries match
@@ -590,9 +603,10 @@ xrfl0n  mfl0n  kfl0  vss   sky130_fd_pr__res_xhigh_po w=0.35 l=2.0
 * Tank padding
 * ------------------------------------------------------------------------------
 * Fixed MIM on each side puts the band centre near 3.2 GHz at typical. It
-* gave 0.4 pF a side to the wider pair.
-xpadp    outp   vss   sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
-xpadn    outn   vss   sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
+* gave 0.4 pF a side to the wider pair and about 0.13 pF more to the wider
+* NMOS.
+xpadp    outp   vss   sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
+xpadn    outn   vss   sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
 
 * ------------------------------------------------------------------------------
 * Wire loads

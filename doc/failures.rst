@@ -247,6 +247,83 @@ a note says otherwise.
   0.9%, and the swing at codes 0 and 127 is the same. The cause is open, so
   the ff fine_lsb and fine_span figures may read high (case.fine_span_direct).
 
+1.34 Start-up margin read twice too high
+  The osc bench took each pair device as adding (gds - gm)/2 to the
+  differential admittance. A device loads its own side by gds - gm, and the
+  two sides sit in series, so it adds (gds - gm)/4. At ss_125C_1v71 the
+  bench's own tail-on sweep reads -4.974 mS at the tail-off resonance of the
+  lowest band, against -5.052 mS from the /4 form and about -16.6 mS from
+  the /2 form. The margin is now (gm/4) / (G + gds/4), with G the tank's
+  loss with the tail off and gm and gds summed over the four devices. On the
+  first cut's pair it read 1.684 at ss_125C_1v71 and 4.431 at ff_n40C_1v89,
+  where the bench had printed 3.02 at ss. The bench prints the margin read
+  from the tail-on sweep beside it (1.666 at ss).
+
+1.35 Start-up margin short of 2.5 at the slow corner
+  On the lowest band at ss_125C_1v71 the tank loses 6.54 mS with the tail
+  off. Split by branch at the resonance in one small-signal run, the coil
+  takes 5.56 mS (4.1 ohm of series metal at 125 C, Q 6.7 at 2.91 GHz), the
+  fine bank 0.46 mS, the coarse bank 0.40 mS and the clock buffer 0.02 mS,
+  so a lossless bank would lift the margin to about 1.9. The pair's gm
+  follows the tail current, since the PMOS runs in strong inversion (gm/Id
+  5.5) and the NMOS near moderate inversion (12.3). Each attempt below was
+  run with the osc bench's start-up deck at ss (small-signal) or with the
+  whole osc bench where the table says so.
+
+  ==========================================  ======  ================================================
+  Attempt                                     Margin  Cost
+  ==========================================  ======  ================================================
+  NMOS 1.5 times wider, padding trimmed       1.79    0.14 pF a side
+  NMOS 2 and 3 times wider                    1.75    0.29 and 0.57 pF a side, more than the padding
+  NMOS 2 times, tail 20% up, no padding       2.07    3.300 GHz top at ss and ff in the osc bench
+  NMOS 2 times, tail 40% up                   2.29    cascode 0.05 V from saturation at ss
+  NMOS 2 times, tail 75% up                   2.52    cascode in triode at ss
+  ==========================================  ======  ================================================
+
+  A wider PMOS would give back the headroom, but 1.5 times its width adds
+  0.23 pF a side, which the highest band at ss cannot take. The cell keeps
+  the NMOS at 1.5 times and the tail at 66 units, about 3.0 mA at typical,
+  the top of the plan's range. The osc bench then reads 1.906, 3.371 and
+  4.855 at ss, tt and ff. The margin of 2.5 at ss needs a coil of higher Q
+  or a larger tail with more headroom, and stays open.
+
+1.36 Tail noise over the pair's at the fast corner
+  At ff_n40C_1v89 the noise bench gave the tail group -111.95 dBc/Hz at
+  1 MHz, the bias group -112.58 and the pair -122.54 (total -109.01). Split
+  by device, the tail filter's two NMOS gave -112.8 together and the tail
+  devices' own channel noise about -119.8, through the common-mode
+  sensitivity. The filter's resistor noise falls as 1/C^2 above its pole,
+  so the tail gate now carries 80 pF of MIM in place of 20 pF, which also
+  filters the reference's noise on vbp. With the first cut's pair the tail
+  group then read -117.46, the bias -118.51 and the total -114.13. With the
+  pair and tail of 1.35 the bench reads the tail group at -115.54, the
+  pair at -120.80, the bias at -116.15 and the total at -112.10, on band 14
+  in place of band 17. The tail devices' own noise, which no filter reaches,
+  keeps the tail group over the pair's, so that part stays open. The filter's
+  power-up time has not been measured with 80 pF.
+
+1.37 Cascode gate capacitor moved the drift after a fine switch
+  10 pF from the cascode gate to vdd left 0.112 LSB of drift 10 ns after a
+  fine switch at ss_125C_1v71, against 0.1, and did not move xn4's share of
+  the noise at 1 MHz, since it sits behind the sleep gate's few kOhm.
+  Without a capacitor the drift read 0.013 LSB at ss and 0.065 LSB at
+  ff_n40C_1v89, and that netlist stopped the osc bench's 63 to 64 check at
+  ss on an overflow and the settling run at tt on the varactor's cosh
+  (1.26). The cell keeps 3 pF, with drifts of 0.060, -0.041 and -0.030 LSB
+  at ss, tt and ff.
+
+1.38 Coarse ties over the supply at the fast corner
+  At ff_n40C_1v89 the tank dips about 50 mV below vss at the trough of its
+  swing, so an off bit's tie, whose gate sits on vdd, sees 1.94 V from gate
+  to channel (1.93 V on the first cut's pair). The osc bench now prints the
+  largest voltage across each class of bank device at each corner. At ff
+  the ties read 1.939 V, the on switches and shunts 1.908 V, the line
+  inverters 1.905 V, the fine passes 1.894 V and the varactors 0.131 V. All
+  are the 1.89 V supply plus at most the trough, under the kit model's
+  1.95 V maximum, and the cell's comment says so. A tie level of its own
+  below vdd would keep the ties within 1.8 V but needs a stiff source, since
+  the off islands' junctions turn its droop into frequency. It is not built.
+
 2. Clock buffer, divider and phase buffers
 ==========================================
 
