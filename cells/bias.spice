@@ -2,8 +2,8 @@
 * bias.spice: beta-multiplier reference and oscillator bias levels
 * ==============================================================================
 * The reference runs 50 uA. vbp and vbpc bias the oscillator's PMOS cascode
-* tail: the tail in dco is 180 fingers of the unit pair's 20 um (xpu, xpuc,
-* each pfet_01v8 w=60 l=0.5), so it carries 60 times the unit, about 2.75 mA.
+* tail: the tail in dco is 198 fingers of the unit pair's 20 um (xpu, xpuc,
+* each pfet_01v8 w=60 l=0.5), so it carries 66 times the unit, about 3.0 mA.
 * fhi is the fine-bank control level of high capacitance and flo the level of
 * low capacitance. fast high closes the bypass of fhi's noise filter.
 * Diffusions are 0.29 um long and shared between fingers.

@@ -339,7 +339,7 @@ a note says otherwise.
   0.12 LSB at fine 127. A half-size dummy switch on fgate, driven by fast's
   complement, takes most of it back, and fhi now moves by under 8 uV.
 
-1.34 Start-up margin read twice too high
+1.39 Start-up margin read twice too high
   The osc bench took each pair device as adding (gds - gm)/2 to the
   differential admittance. A device loads its own side by gds - gm, and the
   two sides sit in series, so it adds (gds - gm)/4. At ss_125C_1v71 the
@@ -351,7 +351,7 @@ a note says otherwise.
   where the bench had printed 3.02 at ss. The bench prints the margin read
   from the tail-on sweep beside it (1.666 at ss).
 
-1.35 Start-up margin short of 2.5 at the slow corner
+1.40 Start-up margin short of 2.5 at the slow corner
   On the lowest band at ss_125C_1v71 the tank loses 6.54 mS with the tail
   off. Split by branch at the resonance in one small-signal run, the coil
   takes 5.56 mS (4.1 ohm of series metal at 125 C, Q 6.7 at 2.91 GHz), the
@@ -379,7 +379,7 @@ a note says otherwise.
   4.855 at ss, tt and ff. The margin of 2.5 at ss needs a coil of higher Q
   or a larger tail with more headroom, and stays open.
 
-1.36 Tail noise over the pair's at the fast corner
+1.41 Tail noise over the pair's at the fast corner
   At ff_n40C_1v89 the noise bench gave the tail group -111.95 dBc/Hz at
   1 MHz, the bias group -112.58 and the pair -122.54 (total -109.01). Split
   by device, the tail filter's two NMOS gave -112.8 together and the tail
@@ -388,13 +388,13 @@ a note says otherwise.
   so the tail gate now carries 80 pF of MIM in place of 20 pF, which also
   filters the reference's noise on vbp. With the first cut's pair the tail
   group then read -117.46, the bias -118.51 and the total -114.13. With the
-  pair and tail of 1.35 the bench reads the tail group at -115.54, the
+  pair and tail of 1.40 the bench reads the tail group at -115.54, the
   pair at -120.80, the bias at -116.15 and the total at -112.10, on band 14
   in place of band 17. The tail devices' own noise, which no filter reaches,
   keeps the tail group over the pair's, so that part stays open. The filter's
   power-up time has not been measured with 80 pF.
 
-1.37 Cascode gate capacitor moved the drift after a fine switch
+1.42 Cascode gate capacitor moved the drift after a fine switch
   10 pF from the cascode gate to vdd left 0.112 LSB of drift 10 ns after a
   fine switch at ss_125C_1v71, against 0.1, and did not move xn4's share of
   the noise at 1 MHz, since it sits behind the sleep gate's few kOhm.
@@ -404,7 +404,7 @@ a note says otherwise.
   (1.26). The cell keeps 3 pF, with drifts of 0.060, -0.041 and -0.030 LSB
   at ss, tt and ff.
 
-1.38 Coarse ties over the supply at the fast corner
+1.43 Coarse ties over the supply at the fast corner
   At ff_n40C_1v89 the tank dips about 50 mV below vss at the trough of its
   swing, so an off bit's tie, whose gate sits on vdd, sees 1.94 V from gate
   to channel (1.93 V on the first cut's pair). The osc bench now prints the
