@@ -468,10 +468,11 @@ def simulate(segments, folder, tag, windows=None):
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     folder = Path(folder) / tag
 
-    # Start every run from coarse and fine code 0 at FG_HIGH, whose operating
-    # point the varactor model reaches; from some other codes its cosh
-    # overflows.
-    start_levels = code_levels(0, 0, FG_HIGH)
+    # Start every run from coarse and fine code 0, whose operating point the
+    # varactor model reaches; from some other codes its cosh overflows. Keep
+    # fg at the first segment's code, since fhi follows an fg step through
+    # its filter's bypass with a time constant of 0.1 to 0.2 us.
+    start_levels = {**code_levels(0, 0, FG_HIGH), **{line: segments[0][1][line] for line in GAIN_LINES}}
     text = run_started(tag, lambda card, inner: deck([("start", start_levels, START), *segments], vdd, card, inner), folder)
     seconds, _ = ngspice.cpu_seconds(text)
     waves = ngspice.read_wrdata(folder / "waves.txt", SAVED)

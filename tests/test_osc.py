@@ -1080,3 +1080,25 @@ def test_dco_fit_weights_rebuild_the_table(monkeypatch, tmp_path):
             sum(fit["fine"][6][line] for line, on in osc.fine_lines(fine).items() if on)
         assert inverse ** -0.5 == pytest.approx(tables[6][0][coarse, fine], rel=1e-9)
     assert fit["unit"][4] == pytest.approx(sum(fit["fine"][4].values()) / 127, abs=0)
+
+
+def test_simulate_holds_fg_from_the_start(monkeypatch, tmp_path):
+    # fhi follows an fg step only through its filter's bypass, so a run must
+    # not step fg at the end of its start segment
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    decks = []
+
+    def capture(tag, build, folder):
+        decks.append(build(".ic", ".nodeset"))
+        raise osc.OscError("stop after the deck")
+
+    monkeypatch.setattr(osc, "run_started", capture)
+    with pytest.raises(osc.OscError):
+        osc.simulate([("run", osc.code_levels(12, 56, 6), 20e-9)], tmp_path, "held")
+    lines = {line.split()[0]: line for line in decks[0].splitlines() if line.startswith("v")}
+    levels = osc.gain_lines(6)
+    for line in osc.GAIN_LINES:
+        value = f"{(1 - levels[line]) * 1.8:g}"
+        assert lines[f"v{line}"] == f"v{line} in_{line} 0 pwl(0.0000n {value} 0.5000n {value} 0.6000n {value})"
+    # fine lines still start at code 0 and step at the segment's edge
+    assert lines["vfu0"].endswith("0.5000n 1.8 0.6000n 0)")
