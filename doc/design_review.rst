@@ -621,3 +621,218 @@ power-up, restart, divider and wake work, which is not built yet.
      - div16 is released as the tail turns on, two clock-present samples
        follow, then the restart is armed.
      - Not yet covered. Waits for the standby logic.
+
+6. Findings of the CI-time review
+=================================
+
+The landings that measured the bank by group capacitance, widened the tail,
+and brought the settling run, the one-run loop bench and the fair
+comparison were reviewed by block (oscillator, loop and model, noise and
+budget), from their cells, benches, tests and the logs of a clean-clone CI
+run, and from a few transistor decks of their own. A second reading of the
+fixes added rows D17 to D22. The findings are kept below in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The start-up margin counts the pair's gm twice, since a
+       cross-coupled device adds (gds - gm)/4 to the differential
+       admittance, not (gds - gm)/2. The true margin at ss was 1.68.
+     - High
+     - The margin is (gm/4) / (G + gds/4), with the tail-on sweep's own
+       margin printed beside it. The NMOS pair is 1.5 times wider and the
+       tail runs 66 units. The margin of 2.5 at ss stays out of reach after
+       five recorded attempts, since the coil takes 5.56 of the tank's
+       6.54 mS there (doc/failures.rst 1.40).
+     - Known-answer tests of a cross-coupled pair's admittance and the
+       planted /2 form in tests/mutants. osc_startup at every corner,
+       unmet at ss and listed in signoff/pending.
+   * - D2
+     - fhi passes the reference's noise to the fine bank unfiltered
+       (77 nV/rtHz at 1 MHz at ff), and at fine 64 the tank moves about
+       155 MHz per volt of fhi, about -101.7 dBc/Hz at 1 MHz from fhi
+       alone. .noise at held bias points does not see this path.
+     - High
+     - The follower's gate takes fin through a 1 Mohm high poly resistor
+       and 21 pF of MIM (D17). The kick run draws 200 µA from fhi for its
+       gain K, a third .noise at each bias point reads fhi's noise, and
+       the budget adds K^2 S_v/(2 f^2) as the fhi group.
+     - phase_noise at every corner with the fhi group counted, and the
+       noise bench's fhi figures. Known answers and planted faults of the
+       group in tests/mutants.
+   * - D3
+     - model_agreement compares a model trimmed to the transistor run,
+       so a model bench whose LSB is off by 2 still agrees.
+     - High
+     - The model bench's model is compared as fitted, and the fitted
+       table is judged against the settled local runs by two rows of its
+       own. A model with twice its LSB must read over 20%.
+     - Not yet covered. The loop bench still compares a trimmed model.
+   * - D4
+     - The transistor run starts 161, -51 and +536 ppm off frequency, and
+       its start row compares it with the same trimmed model.
+     - High
+     - The local fit sets the transistor run's starting code, and the
+       start is judged against the reference at 20 ppm.
+     - Not yet covered. model_start_frequency still compares the
+       transistor run with the trimmed model.
+   * - D5
+     - With the present tracking gear the jitter row has no
+       self-consistent figure at ff through the loop's own type-II
+       transfer.
+     - High
+     - The budget solves for the detector-input jitter and prints plainly
+       where no solution exists, and the tracking gear is set for about
+       2 MHz after D2 is mended.
+     - Not yet covered. The jitter row still uses a first-order 2 MHz
+       high-pass.
+   * - D6
+     - Known-answer asserts on values in seconds and A^2/Hz cannot fail,
+       since pytest.approx keeps a 1e-12 absolute floor. A sqrt 2 error,
+       a doubled jitter and a reversed source all pass.
+     - High
+     - Every approx on a value under 1e-9 carries abs=0 or compares in
+       ps, fF or dB, and tests/conftest.py refuses one that does not. A
+       deck test reads the kick and step sources' directions and the 0.5
+       factors.
+     - The approx guard and its own tests, and the review's mutants as
+       patches applied to copies by tests/test_mutants.py, each caught.
+   * - D7
+     - Device bypass set inside the paused loop run never takes effect,
+       so the bypass rate and its record are not measurements with bypass.
+     - Medium
+     - The operating point is solved in a run of its own, and the
+       transient starts from its voltages under .options bypass=1, with
+       one pair of runs compared.
+     - Not yet covered. The loop deck still sets bypass inside the run.
+   * - D8
+     - The loop bench's CPU share was set on a rate that was never
+       measured.
+     - Medium
+     - The shares of the plan's CPU table are set on measured rates, and
+       the loop bench's dependent runs are chained.
+     - CI prints the CPU time of every ngspice run. The loop bench stays
+       over its share, listed as bench.cpu in signoff/pending.
+   * - D9
+     - The swapped-detector fault is caught by a guard before any loop
+       runs, and a real fb and fbb swap at the top level passes every
+       model row.
+     - Medium
+     - Cold lock runs with the fitted polarity and lock_time decides, and
+       the settling run and the detector fit take their connection from
+       the top netlist.
+     - Not yet covered. The top-level swap is not yet a planted fault.
+   * - D10
+     - The table's fine gain reads 15 to 18% high at ff against settled
+       runs, unseen by the absolute osc_table_error row.
+     - Medium
+     - Settled runs at fine 0 and 127 on the searched band at fg 4 and 12
+       scale the fine weights, and fine_cal chooses fg on the scaled spans.
+       The gap was the on units' loss, which the driven runs do not see
+       (doc/failures.rst 1.33).
+     - osc_table_error_pct (at most 5%) at every corner. case.fine_span_direct
+       is closed.
+   * - D11
+     - The 1 dB phase-noise margin at ff is set by the tail's bias path
+       (the tail filter's triode devices and the unfiltered cascode gate).
+     - Medium
+     - 80 pF of MIM on the tail gate and 3 pF from the cascode gate to
+       vdd. The tail devices' own channel noise keeps the tail group over
+       the pair's at ff (doc/failures.rst 1.41).
+     - The noise bench's groups at every corner. The tail group over the
+       pair's at ff stands as case.tail_noise_ff in signoff/pending.
+   * - D12
+     - The power-up figures are stale, and a switch across the tail
+       filter alone cannot meet the sequencer's bias wait.
+     - Medium
+     - A bias wait of about 1 µs in the cold-lock budget, or a strong
+       temporary sink, and a bench from a supply ramp.
+     - Not yet covered. case.tail_filter_powerup stands in
+       signoff/pending.
+   * - D13
+     - The model's jitter transfer reads about -40 dB at 0.5 MHz at every
+       corner, though both gains exceed the tone's slope.
+     - Medium
+     - The cause is found with the bandwidth run of the 2 MHz tracking
+       gear.
+     - Not yet covered.
+   * - D14
+     - The datasheet's bank table kept figures from before the fine_cal
+       fix, and at ff the off coarse bits' ties see 1.93 V from gate to
+       tank.
+     - Low
+     - The datasheet's bank table is regenerated from one clean-clone run.
+       The osc bench prints the largest voltage on each class of bank
+       device, and the cell gives the ff figures, the 1.89 V supply plus
+       the tank's trough, under the model's 1.95 V.
+     - The osc bench's bank_vmax figures at every corner.
+   * - D15
+     - The poly-resistor noise row is half wrong. res_high_po carries
+       4kTR in .noise, res_xhigh_po only its end resistors, and the
+       cascode gate's filter resistor measures 516 kOhm, not 400.
+     - Low
+     - The cascode gate's filter resistor is a high poly resistor
+       (514 kOhm at tt), whose noise .noise carries. Only the fine bank's
+       well resistors stay extra-high poly, with a by-hand estimate.
+     - case.poly_resistor_noise names them in signoff/pending.
+   * - D16
+     - The datasheet said the noise bench takes 16 bias points. It takes
+       8.
+     - Low
+     - The datasheet gives 8.
+     - Datasheet section 5.2.
+   * - D17
+     - fhi cannot itself be the filtered node, since it supplies the
+       wells' switching charge, and fg steps outside calibration too.
+     - High
+     - The filter sits at the follower's gate, fhi keeps its follower, and
+       a switch on the logic's fast line bypasses the resistor from reset
+       until 256 reference cycles after the load edge, with a dummy that
+       takes back its charge.
+     - The noise bench's fhi noise at every corner, the logic bench's and
+       Icarus checks of fast, and cold_lock in the model bench.
+   * - D18
+     - The untrimmed comparison mostly measures frequency, and a figure
+       taken across a sign change hangs on its cycle.
+     - High
+     - Each run starts at its own in-lock code with the first edge error
+       about 15 ps off zero, and the figure stays the largest difference
+       over ten cycles of a 100 ps step.
+     - Not yet covered.
+   * - D19
+     - The loop bench's chain does not fit 17 minutes of wall time.
+     - High
+     - The local fit is centred on the fitted table's code so it runs
+       beside the settling run, the loop's share is 28 CPU minutes a
+       corner and its chain 20 minutes of wall time.
+     - Not yet covered. The local fit runs beside the transistor run.
+       CI prints the CPU time of every run and bench.cpu lists the
+       benches over their shares.
+   * - D20
+     - The fault through cold lock costs the failing run's full length.
+     - Medium
+     - Accepted as the cost of a catch through the model, until the
+       acquisition timeout ends a failing run at the failure flag.
+     - Not yet covered. The swapped-detector fault still runs cold lock
+       to its stop.
+   * - D21
+     - One period sees one integer code, so a 20 ppm start row can fail
+       on quantisation.
+     - Medium
+     - The start row judges the mean feedback frequency over the
+       pre-step cycles with the modulator running.
+     - Not yet covered.
+   * - D22
+     - The cold-lock budget counted three counts of 256 cycles, but
+       fine_cal makes six.
+     - Low
+     - The cold-lock table carries fine_cal's real counts, about 10 µs.
+     - Not yet covered. The cold-lock row does not yet include the real
+       bias wait.

@@ -416,6 +416,19 @@ a note says otherwise.
   below vdd would keep the ties within 1.8 V but needs a stiff source, since
   the off islands' junctions turn its droop into frequency. It is not built.
 
+1.44 Local fit drifting after the fhi filter
+  With the fhi filter in, the loop bench's local fit at tt_27C_1v80 refused
+  its reading, since the step between its held and switched runs still
+  moved by 0.158 MHz a window 30 to 40 ns after the switch. Each run of
+  the segment form started from its operating point at fg 12 and stepped
+  to its own fg at 0.5 ns, and fhi now follows an fg step through the
+  bypass with a time constant of 0.1 to 0.2 us, so the held run rose
+  2.8 MHz over 40 ns. Runs of the old bias cell, or with fg held from the
+  start, do not drift. The segment runs now keep fg at their first
+  segment's code from the operating point on. fine_cal takes the fine-0
+  count first after each fg change, which fhi does not reach, so the
+  fine-127 count starts about seven time constants after the change.
+
 2. Clock buffer, divider and phase buffers
 ==========================================
 
