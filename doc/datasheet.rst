@@ -23,7 +23,12 @@ units and binary groups of 2 and 1, so a unary boundary switches 7 units at
 most. Each unit is a MIM-coupled cap_var_lvt with its gate on vdd, and its
 well switches between flo (vdd) and fhi, which sits below vdd by a drop that
 the 4-bit trim fg sets. The sequencer sets fg once after band search, so
-that the fine span is one measured coarse step plus 5 MHz.
+that the fine span is one measured coarse step plus 5 MHz. fhi comes from a
+flipped voltage follower whose gate takes the trim level through a 1 Mohm
+high poly resistor and 21 pF of MIM, since fhi frequency-modulates the tank
+like a VCO's tuning line. The logic's fast line closes a switch across that
+resistor from reset until 256 reference cycles after the last fg load, so
+band search, calibration and the final fg step settle in 0.1 to 0.2 us.
 
 The logic runs on the reference clock. It samples the detector's decision
 on the falling reference edge, and the registered bank lines take the new
@@ -71,6 +76,9 @@ logic reads leaves through a kit inverter.
    * - fg3..fg0
      - Input
      - Fine-gain trim of fhi
+   * - fast
+     - Input
+     - 1 bypasses the noise filter at the input of fhi's follower
    * - sleep
      - Input
      - Turns the DCO tail off
@@ -112,7 +120,8 @@ blocks and the restart bench for div16 and bbpd).
      - Power
    * - bias
      - Beta multiplier with start-up leg, tail mirror, fhi follower with the
-       binary fg sinks
+       binary fg sinks, an 8 kHz low-pass at the follower's gate and its
+       bypass switch
      - 7.16 mW with dco and ckbuf
    * - coil
      - Pi model of the 1.5 nH coil, series met5 resistance, Q 11 at 27 C
@@ -194,10 +203,10 @@ given in the next table.
      - 5, 31, 2, 4
      - Output
      - Registered bank lines and fine-gain trim
-   * - arm, sleep
+   * - arm, sleep, fast
      - 1 each
      - Output
-     - div16 restart and DCO tail off
+     - div16 restart, DCO tail off and fhi filter bypass
    * - gear, locked, failure
      - 4, 1, 1
      - Output
@@ -234,7 +243,8 @@ holds the status. The modules are listed in the next table.
        counts, armed 64 cycles after the last gear step
    * - sequencer
      - Power-up, search, calibration, restart, acquisition, and a failure
-       state that holds coarse max(16, floor), fine 64 and fg 8
+       state that holds coarse max(16, floor), fine 64 and fg 8. fast is
+       high from reset until 256 cycles after the load edge
    * - regs
      - Control and status registers
 
@@ -257,13 +267,19 @@ the tank nodes on that waveform with every group off, then with every
 group on at fg 4, fg 12 and the chosen fg, and each group's capacitance is
 the first harmonic of its own current. The table is built in 1/f² from
 these capacitances and anchored by settled direct runs at coarse code 0
-and on the searched band. fine_cal's six frequencies come from the tables
-at fg 4 and 12, and fg follows the logic's rule, which sizes the span on
-the larger coarse step to either neighbouring band. The bench then checks
-the 63 to 64 step in settled direct runs, and gives the tail devices'
-margin, the start-up margin and tank Q from small-signal runs, the power,
-and the bank's shift for a swing 10% larger. Its figures at the three
-corners are given in the next table.
+and on the searched band. The driven runs do not see the loss that the
+fine units add when they switch on, which the oscillator turns into
+frequency, so settled runs at fine 0 and 127 on the searched band at fg 4
+and 12 scale the fine weights at each fg. fine_cal's six frequencies come
+from the scaled tables at fg 4 and 12, and fg follows the logic's rule,
+which sizes the span on the larger coarse step to either neighbouring band.
+The bench then checks the 63 to 64 step in settled direct runs, and gives
+the tail devices' margin, the start-up margin and tank Q from small-signal
+runs, the power, the largest voltage on each class of bank device, and the
+bank's shift for a swing 10% larger. The start-up margin is the pair's
+negative conductance over the tank's loss with the tail off, each pair
+device adding (gds - gm)/4 to the differential admittance. Its figures at
+the three corners are given in the next table.
 
 .. list-table::
    :header-rows: 1
@@ -364,7 +380,9 @@ Eight fixed-seed mismatch samples run at every corner, the typical ones for
 the specification's mismatch rows and the slow and fast ones for the
 project's rows on the same figures. A sample runs the bench as far as its
 code table and leaves out the direct checks, the bottom of the banks and
-the swing runs, which no mismatch row reads. The next table gives the range
+the swing runs, which no mismatch row reads. It keeps the driven weights
+unscaled, and its own fine_cal trims a uniform error of the table out of
+the span to within the rounding of fg. The next table gives the range
 over the eight samples at each corner in the clean-clone run.
 
 .. list-table::

@@ -335,8 +335,12 @@ def deck(coarse, fine, fg, vdd, stop, hold_gear, signals, target, step=0.0, bypa
     vectors = " ".join(PROBES.get(name, f"v({name})") for name in signals)
     # The bridges leave the logic outputs undriven in the operating point, where
     # they would settle near half the supply with sleep half on. Start them low,
-    # as the logic drives them within the first nanosecond.
-    low = " ".join(f"v({node})=0" for names in driven.values() for line in names for node in (f"logic_{line}", line))
+    # as the logic drives them within the first nanosecond, but start fg at its
+    # preset and fast high, as the logic holds them from reset: fhi follows an
+    # fg step only through its filter's bypass, in 0.1 to 0.2 us.
+    held = {**dict(zip(GAIN, bits(fg, 4))), "fast": 1}
+    low = " ".join(f"v({node})={held.get(line, 0) * vdd:g}"
+                   for names in driven.values() for line in names for node in (f"logic_{line}", line))
     moves, first_move = reference_moves(vdd, target, step)
     options = "method=trap" + (" klu" if solver == "klu" else "") + " noopiter trtol=30 chgtol=1e-13 bypass=0"
     switch = ["option bypass=1", "delete all", f"stop when time > {first_move:.6e}", "resume"] if bypass else []

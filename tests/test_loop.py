@@ -191,6 +191,18 @@ def test_deck_starts_the_wells_by_nodesets_and_resets_at_20_ns(monkeypatch):
     assert "vref refsource 0 pulse(0 1.8 4.950000e-09 1e-10 1e-10 4.9e-09 1e-08)" in text
 
 
+
+def test_deck_starts_fg_at_its_preset_and_fast_high(monkeypatch):
+    # fg 9 is 1001; fhi follows an fg step only through its filter's bypass
+    cosim_stub(monkeypatch, {})
+    text = loop.deck(17, 5, 9, VDD, 100e-9, True, loop.STEP_SIGNALS, -64e-12)
+    start = next(line for line in text.splitlines() if line.startswith(".ic "))
+    values = dict(item.split("=") for item in start.split()[1:])
+    assert [values[f"v({line})"] for line in ("fg3", "fg2", "fg1", "fg0")] == ["1.8", "0", "0", "1.8"]
+    assert values["v(logic_fg3)"] == "1.8" and values["v(logic_fg2)"] == "0"
+    assert values["v(fast)"] == "1.8" and values["v(logic_fast)"] == "1.8"
+    assert values["v(c4)"] == "0" and values["v(sleep)"] == "0" and values["v(fu30)"] == "0"
+
 @pytest.mark.parametrize("solver, options", [
     ("klu", "method=trap klu noopiter trtol=30 chgtol=1e-13 bypass=0"),
     ("sparse", "method=trap noopiter trtol=30 chgtol=1e-13 bypass=0")])
