@@ -795,6 +795,17 @@ a note says otherwise.
   and 6.17 ppm at tt, ss and ff, and model_error_pct fell from 19.93% to
   1.61% at tt.
 
+5.24 Transistor run drifting after the fhi filter
+  With the fhi filter in, the transistor step run at tt_27C_1v80 drifted
+  12 to 15 ps a cycle before its step, the detector changed sign inside the
+  ten cycles, and loop_fine_direction and loop_correction failed (-1 LSB
+  and -4.31). The deck started every logic output low in its operating
+  point, so fg stepped from 0 to its preset in the first nanosecond, and fhi
+  follows an fg step only through the bypass, in 0.1 to 0.2 us. The deck
+  now starts fg at its preset and fast high, as the logic holds them from
+  reset, and the run at tt meets every loop row (model_agreement 2.83%,
+  correction ratio 0.957, 19.26 mW).
+
 6. Tools
 ========
 
