@@ -55,17 +55,6 @@ xtailc6 tgate vdd   sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 xtailc7 tgate vdd   sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 xtailc8 tgate vdd   sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
-* cascode gate decoupling
-* The cascode gate takes vbpc through the sleep gate's few kOhm, so a
-* capacitor to vdd filters xn4 and xpcb of the bias block only above a few
-* MHz, and 3 pF or 10 pF left xn4's share of the noise bench at ff alike at
-* 1 MHz. It sets how fast the cascode gate recovers after a fine switch. The
-* drift 10 ns after the switch read 0.013 and 0.065 LSB at ss and ff without
-* it, 0.060 and -0.030 LSB with 3 pF and 0.112 and -0.018 LSB with 10 pF.
-* Wake charges it from vdd through the sleep gate, which has not been
-* measured.
-xcascc  cgate vdd   sky130_fd_pr__cap_mim_m3_1 w=38 l=38                                          ; 3 pF
-
 * sleep pulls the cascode gate to vdd
 xsli_n  sleepb sleep vss  vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsli_p  sleepb sleep vdd  vdd   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26

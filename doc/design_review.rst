@@ -743,9 +743,11 @@ fixes added rows D17 to D22. The findings are kept below in the same form.
      - The 1 dB phase-noise margin at ff is set by the tail's bias path
        (the tail filter's triode devices and the unfiltered cascode gate).
      - Medium
-     - 80 pF of MIM on the tail gate and 3 pF from the cascode gate to
-       vdd. The tail devices' own channel noise keeps the tail group over
-       the pair's at ff (doc/failures.rst 1.41).
+     - 80 pF of MIM on the tail gate. A capacitor from the cascode gate
+       to vdd sits behind the sleep gate's few kOhm, filtered nothing at
+       1 MHz and left a slow drift, so it is not kept (doc/failures.rst
+       1.42 and 1.45). The tail devices' own channel noise keeps the tail
+       group over the pair's at ff (doc/failures.rst 1.41).
      - The noise bench's groups at every corner. The tail group over the
        pair's at ff stands as case.tail_noise_ff in signoff/pending.
    * - D12

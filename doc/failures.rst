@@ -401,8 +401,8 @@ a note says otherwise.
   Without a capacitor the drift read 0.013 LSB at ss and 0.065 LSB at
   ff_n40C_1v89, and that netlist stopped the osc bench's 63 to 64 check at
   ss on an overflow and the settling run at tt on the varactor's cosh
-  (1.26). The cell keeps 3 pF, with drifts of 0.060, -0.041 and -0.030 LSB
-  at ss, tt and ff.
+  (1.26). A capacitor of 3 pF gave drifts of 0.060, -0.041 and -0.030 LSB
+  at ss, tt and ff, and was later taken out (1.45).
 
 1.43 Coarse ties over the supply at the fast corner
   At ff_n40C_1v89 the tank dips about 50 mV below vss at the trough of its
@@ -428,6 +428,18 @@ a note says otherwise.
   segment's code from the operating point on. fine_cal takes the fine-0
   count first after each fg change, which fhi does not reach, so the
   fine-127 count starts about seven time constants after the change.
+
+1.45 Cascode gate capacitor left a slow drift
+  The 3 pF from the cascode gate to vdd sat behind the sleep gate's few
+  kOhm, so the gate recovered from each disturbance of the tail in tens of
+  nanoseconds. In the clean-clone run the loop bench's local fit at
+  ff_n40C_1v89 refused its step, which moved by 0.0225 MHz between its last
+  two 10 ns windows against 0.01 MHz, while the held run's period drifted
+  by 27 ppm over 40 ns. The fine-order check at tt read the 2-unit line at
+  2.77 times the 1-unit line against at most 2.7. The same runs without the
+  capacitor moved 0.0039 MHz and read 2.26. The capacitor filtered nothing
+  at 1 MHz (1.42), so it is out of the cell, and the cascode gate again sees
+  only its own devices and the sleep gate.
 
 2. Clock buffer, divider and phase buffers
 ==========================================
