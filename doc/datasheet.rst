@@ -122,7 +122,7 @@ blocks and the restart bench for div16 and bbpd).
      - Beta multiplier with start-up leg, tail mirror, fhi follower with the
        binary fg sinks, an 8 kHz low-pass at the follower's gate and its
        bypass switch
-     - 7.16 mW with dco and ckbuf
+     - 8.17 mW with dco and ckbuf
    * - coil
      - Pi model of the 1.5 nH coil, series met5 resistance, Q 11 at 27 C
      - 0
@@ -278,8 +278,13 @@ the tail devices' margin, the start-up margin and tank Q from small-signal
 runs, the power, the largest voltage on each class of bank device, and the
 bank's shift for a swing 10% larger. The start-up margin is the pair's
 negative conductance over the tank's loss with the tail off, each pair
-device adding (gds - gm)/4 to the differential admittance. Its figures at
-the three corners are given in the next table.
+device adding (gds - gm)/4 to the differential admittance. At ss_125C_1v71
+it stays under 2.5 after five recorded attempts, since the coil takes 5.56
+of the tank's 6.54 mS there (doc/failures.rst 1.40). The largest voltages
+sit at ff_n40C_1v89, 1.94 V on an off bit's tie and 1.91 V on the coarse
+switches, inverters and shunts, which cells/dco.spice gives against the
+kit's 1.95 V maximum. The figures at the three corners are given in the
+next table.
 
 .. list-table::
    :header-rows: 1
@@ -291,89 +296,94 @@ the three corners are given in the next table.
      - ff_n40C_1v89
    * - Lowest frequency (GHz)
      - at most 3.12
-     - 2.971
-     - 2.85
-     - 3.041
+     - 2.961
+     - 2.852
+     - 3.004
    * - Highest frequency (GHz)
      - at least 3.28
-     - 3.411
-     - 3.338
-     - 3.436
+     - 3.386
+     - 3.333
+     - 3.381
    * - Least band overlap (MHz)
      - at least 0.5
-     - 2.845
-     - 0.08213
-     - 2.829
+     - 2.545
+     - 3.492
+     - 3.996
    * - Largest fine step (MHz)
      - at most 0.25
-     - 0.1644
-     - 0.1476
-     - 0.1526
+     - 0.1576
+     - 0.1875
+     - 0.1642
    * - Least fine step (MHz)
      - at least 0
-     - 0.1208
-     - 0.126
-     - 0.1016
+     - 0.1163
+     - 0.1572
+     - 0.1097
    * - Fine span over coarse step
      - at least 1.0
-     - 1.239
-     - 0.9982
-     - 1.252
+     - 1.221
+     - 1.273
+     - 1.379
    * - Coarse step near 3.2 GHz (MHz)
      - 15 to 25, printed
-     - 13.91
-     - 16.05
-     - 11.78
+     - 13.57
+     - 15.73
+     - 11.48
    * - fg chosen by the rule
      - 
      - 6
+     - 9
      - 8
-     - 6
    * - Table against direct run (MHz)
      - at most 0.03
-     - 0.00343
-     - 0.00521
-     - 0.0176
+     - 0.00186
+     - 0.00087
+     - 0.00284
+   * - Table against direct run (% of the step)
+     - at most 5
+     - 1.269
+     - 0.515
+     - 1.827
    * - Tail vds minus vdsat, least (V)
      - at least 0.05
      - 0.0974
-     - 0.118
+     - 0.113
      - 0.0812
    * - Start-up margin, lowest band
      - at least 2.5
-     - 4.93
-     - 3.022
-     - 6.434
+     - 3.370
+     - 1.905 (unmet)
+     - 4.834
    * - Tank Q, tail off
      - printed
-     - 8.915
-     - 5.886
-     - 13.42
+     - 8.896
+     - 5.855
+     - 13.23
    * - Fine bank fixed share of the tank (%)
      - printed
-     - 47.7
-     - 47.51
-     - 46.83
+     - 48.51
+     - 47.69
+     - 48.72
    * - bias, dco and ckbuf power (mW)
      - printed
-     - 7.351
-     - 6.984
-     - 7.814
+     - 8.170
+     - 7.796
+     - 8.767
    * - Largest voltage on a bank device (V)
      - 
-     - 1.816
-     - 1.727
-     - 1.93
+     - 1.818
+     - 1.729
+     - 1.939
    * - Bank shift for a 10% larger swing, fine 0 (MHz)
      - printed, not converged
-     - -0.867
-     - -0.324
-     - 0.217
+     - -0.653
+     - -0.265
+     - -0.344
    * - Bank shift for a 10% larger swing, fine 127 (MHz)
      - printed, not converged
-     - -0.257
-     - -0.689
-     - -0.2
+     - -0.690
+     - -0.790
+     - -0.134
 
 
 Eight fixed-seed mismatch samples run at every corner, the typical ones for
@@ -395,14 +405,14 @@ over the eight samples at each corner in the clean-clone run.
      - ff_n40C_1v89
    * - Largest fine step (MHz)
      - at most 0.25
-     - 0.1654 to 0.2034
-     - 0.1394 to 0.2485
-     - 0.1686 to 0.2135
+     - 0.1694 to 0.2100
+     - 0.1879 to 0.2204
+     - 0.1480 to 0.2073
    * - Least fine step (MHz)
      - at least 0
-     - 0.09162 to 0.1256
-     - 0.07816 to 0.1363
-     - 0.09343 to 0.1199
+     - 0.1015 to 0.1303
+     - 0.1018 to 0.1391
+     - 0.09728 to 0.1282
 
 At ss_125C_1v71 the searched band is 7, whose step to band 8 crosses the
 major carry and is 13.2 MHz. fine_cal sized on that step alone left adjacent
@@ -419,10 +429,13 @@ oscillator and 20 differential charge kicks of both signs, 5.37 cycles
 apart in one transient, for the impulse sensitivity. The kicks' crossings
 are fitted at once, each kick as a settled shift with two decaying parts,
 and the common-mode sensitivity comes from a held-current step. The budget
-sums each source group through the sensitivity into phase noise. Every figure here is an estimate, given in
-the next table in dBc/Hz at 1 MHz. ngspice gives the kit's poly resistors
-no thermal noise, so the estimate leaves their noise out (doc/failures.rst
-1.20).
+sums each source group through the sensitivity into phase noise. The same
+transient then draws 200 µA from fhi, which gives the tank's gain K on
+fhi, and a third .noise at each bias point gives fhi's own noise S_v. The
+fhi group is K² S_v/(2f²), counted apart from the tank's own groups, since
+.noise at held bias points sees fhi only as a small current into a held
+tank. Every figure here is an estimate, given in the next table in dBc/Hz
+at 1 MHz unless its row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -434,67 +447,104 @@ no thermal noise, so the estimate leaves their noise out (doc/failures.rst
      - ff_n40C_1v89
    * - Total
      - at most -108
-     - -114.75
-     - -116.8
-     - -109.3
+     - -116.17
+     - -116.84
+     - -112.06
+   * - Tank's own noise, every group but fhi
+     - 
+     - -116.31
+     - -116.98
+     - -112.08
+   * - fhi level
+     - 
+     - -131.17
+     - -131.83
+     - -134.20
+   * - fhi under the tank's own noise (dB)
+     - at least 10
+     - 14.86
+     - 14.85
+     - 22.12
    * - Bias block
      - 
-     - -120.57
-     - -129.9
-     - -112.91
+     - -123.02
+     - -130.53
+     - -116.09
    * - Cross-coupled pair
      - 
-     - -122.22
-     - -119.52
-     - -122.24
+     - -122.12
+     - -119.54
+     - -120.79
    * - Tail and its gate filter
      - 
-     - -117.7
-     - -124.87
-     - -112.26
+     - -119.77
+     - -124.75
+     - -115.55
    * - Coil loss
      - 
-     - -127.84
-     - -122.8
-     - -130.64
+     - -127.78
+     - -123.43
+     - -129.66
    * - Coarse bank
      - 
-     - -141.27
-     - -137.84
-     - -145.82
+     - -141.93
+     - -138.43
+     - -144.53
    * - Fine bank
      - 
-     - -152.68
-     - -148.85
-     - -155.94
+     - -152.94
+     - -149.53
+     - -155.33
    * - Clock buffer
      - 
-     - -162.12
-     - -157.49
-     - -163.18
+     - -161.89
+     - -158.56
+     - -161.48
+   * - Tank's gain on fhi, fine 64 (MHz/V)
+     - 
+     - 141.4
+     - 109.4
+     - 126.7
+   * - fhi noise at 1 MHz (nV/rtHz)
+     - 
+     - 2.76
+     - 3.31
+     - 2.18
    * - Period jitter (fs)
      - 
-     - 4.947
-     - 7.177
-     - 4.849
+     - 4.959
+     - 6.961
+     - 5.464
    * - Random jitter, 2 MHz loop, 10 kHz to 50 MHz (ps)
      - 
-     - 0.7667
-     - 0.2256
-     - 1.586
+     - 0.458
+     - 0.150
+     - 1.215
 
 The tail gate takes vbp through a low-pass of two long NMOS in triode and
-20 pF of MIM to vdd, and the cascode gate takes its bias through a low-pass
-of a 400 kohm extra-high poly resistor and 10 pF. The bias block's noise at
-1 MHz therefore sits well under its level without the filters. ngspice gives
-the poly resistor no noise, so that resistor's own noise is not in the
-estimate (doc/failures.rst 1.23). The noise runs compute the low-frequency
-spectra at 10 kHz, 100 kHz, 1 MHz and 10 MHz, so no offset of the jitter
-band is extrapolated (doc/failures.rst 6.6). The random jitter row still
-high-passes the DCO noise with a first-order 2 MHz shape, not the loop's own
-transfer. The figures above come from the clean-clone run of .ci/run.
+80 pF of MIM to vdd. The cascode gate's bias comes from xn4, whose gate is
+low-passed near 30 kHz by a 514 kohm high poly resistor and 9.8 pF. The fhi
+follower takes fin through a 1 Mohm high poly resistor and 21 pF of MIM, a
+pole near 8 kHz at tt, and a switch bypasses that resistor from reset
+until 256 reference cycles after fg's final load edge. .noise carries the
+high poly resistors' thermal noise. The fine bank's well resistors are
+extra-high poly, whose body ngspice gives no noise, so the estimate leaves
+them out. By hand they give about -137 dBc/Hz at tt and -135 at
+ss_125C_1v71 (case.poly_resistor_noise in signoff/pending). At
+ff_n40C_1v89 the tail group sits over the pair's own noise, since the tail
+devices' channel noise reaches the tank through the common-mode
+sensitivity, where no gate filter reaches it (doc/failures.rst 1.41). A
+capacitor from the cascode gate to vdd was tried and taken out, since
+behind the sleep gate it filtered nothing at 1 MHz and left a slow drift
+(doc/failures.rst 1.45).
+
+The noise runs compute the low-frequency spectra at 10 kHz, 100 kHz,
+1 MHz and 10 MHz, so no offset of the jitter band is extrapolated
+(doc/failures.rst 6.6). The random jitter row still high-passes the DCO
+noise with a first-order 2 MHz shape, not the loop's own transfer. The
+figures above come from the clean-clone run of .ci/run.
 doc/phase_noise_tt_27C_1v80.png shows the spectrum by source from the
-typical run of section 6, drawn by ilmlock/docplots.py.
+typical run of section 6, with the fhi group, drawn by ilmlock/docplots.py.
 
 5.3 Divider and detectors
 -------------------------
@@ -603,8 +653,8 @@ after the lock flag, and a tracking record of 1024 cycles with the logic
 through d_cosim. The jitter row sums the model's limit cycle in the
 tracking gear and the noise budget's random estimate in power. The bench
 runs the budget's decks itself at the fitted band and fg with 8 bias
-points, where the noise bench takes 16 (0.8% apart at tt). The next table
-gives its figures, all model runs.
+points, as the noise bench does, and its random estimate at tt lies 1.2%
+from the noise bench's. The next table gives its figures, all model runs.
 
 .. list-table::
    :header-rows: 1
@@ -616,32 +666,32 @@ gives its figures, all model runs.
      - ff_n40C_1v89
    * - Band of the fit
      - 
-     - 13
+     - 12
      - 7
-     - 17
+     - 13
    * - fg by the rule
      - 
      - 6
+     - 9
      - 8
-     - 7
    * - Coarse step (MHz)
      - 
-     - 13.93
-     - 14.35
-     - 12.03
+     - 13.83
+     - 17.22
+     - 12.05
    * - Fine settling time constant (ns)
      - 
-     - 4.627
-     - 5.579
-     - 4.295
+     - 2.965
+     - 3.715
+     - 2.991
    * - Detector window (ps)
      - 
-     - 0
-     - 0.1465
-     - 0
+     - 0.0305
+     - 0.157
+     - 0.0315
    * - Detector latency (ps)
      - 
-     - 394.1
+     - 394.2
      - 501.4
      - 320.7
    * - Restart count (clk cycles)
@@ -656,24 +706,24 @@ gives its figures, all model runs.
      - 5.812
    * - Cold lock (us)
      - at most 20
-     - 12.38
-     - 12.37
-     - 12.18
+     - 13.50
+     - 13.76
+     - 13.96
    * - Limit cycle, 98 kHz to 50 MHz (ps)
      - 
-     - 0.1022
-     - 0.1172
-     - 0.09233
+     - 0.0981
+     - 0.1292
+     - 0.0922
    * - Random estimate (ps)
      - 
-     - 0.7733
-     - 0.2323
-     - 1.61
+     - 0.4633
+     - 0.1654
+     - 1.223
    * - Jitter (ps)
      - at most 2.0
-     - 0.78
-     - 0.2602
-     - 1.613
+     - 0.4736
+     - 0.2098
+     - 1.227
 
 
 Every figure in the table comes from the clean-clone run.
@@ -721,19 +771,19 @@ corner.
      - ff_n40C_1v89
    * - Preset frequency error (ppm)
      - 
-     - -1.408
-     - -15.95
-     - -17.30
+     - -13.96
+     - -20.22
+     - -2.28
    * - Lock error, last 64 cycles, settling run (ps)
      - at most 10
-     - 0.335
-     - 0.456
-     - 0.224
+     - 0.394
+     - 0.622
+     - 0.184
    * - Frequency error, settling run (ppm)
      - at most 20
-     - 0.424
-     - 0.074
-     - 0.086
+     - 0.172
+     - 0.367
+     - 0.073
    * - Cycles in the tracking gear, settling run
      - at least 64
      - 65
@@ -741,9 +791,9 @@ corner.
      - 65
    * - Settled codes (coarse, fine, fg)
      - 
-     - 13, 98, 6
-     - 7, 79, 9
-     - 17, 81, 6
+     - 12, 76, 6
+     - 7, 58, 9
+     - 13, 106, 8
    * - Restart count, transistor run (clk cycles)
      - 
      - 16
@@ -763,7 +813,7 @@ corner.
      - at least 3
      - 10
      - 10
-     - 9
+     - 10
    * - Fine code moved toward the step (LSB)
      - at least 1
      - 41
@@ -771,39 +821,39 @@ corner.
      - 41
    * - Correction, transistors (ps)
      - 
-     - 59.59
-     - 65.96
-     - 47.14
+     - 62.58
+     - 74.21
+     - 58.54
    * - Correction, model (ps)
      - 
-     - 59.75
-     - 71.74
-     - 48.29
+     - 64.52
+     - 81.09
+     - 60.14
    * - Transistors over model
      - at least 0.5
-     - 0.997
-     - 0.919
-     - 0.976
+     - 0.970
+     - 0.915
+     - 0.973
    * - Model against transistors (% of the step)
      - at most 20
-     - 1.611
-     - 5.635
-     - 1.251
+     - 1.948
+     - 6.870
+     - 1.580
    * - Starting frequencies apart (ppm)
      - at most 20
-     - 4.574
-     - 2.431
-     - 6.173
+     - 1.269
+     - 2.612
+     - 4.992
    * - Local fine LSB (MHz)
      - 
-     - 0.1349
-     - 0.1623
-     - 0.1043
+     - 0.1340
+     - 0.1693
+     - 0.1300
    * - Analog power, transistor run (mW)
      - at most 25 at tt
-     - 18.42
-     - 16.99
-     - 19.90
+     - 19.26
+     - 17.77
+     - 20.88
 
 doc/lock_tt_27C_1v80.png shows the typical settling run and the step of
 the clean-clone run of section 6, drawn by ilmlock/docplots.py.
@@ -890,17 +940,16 @@ ff_125C_1v71 and the phdet decisions stand in signoff/pending.
 ============
 
 The CPU times below are from single-thread ngspice runs in the clean-clone
-run of .ci/run after the swapped-detector fault was aimed at cold_lock,
-on a machine with every core busy and one more ngspice run of make
-loop-full beside it. That run took 3481 s of wall time, 2855 s of it in
-the spec check and 570 s in the faults, against the 30 minutes (1800 s)
-that the plan aims at. The clean-clone run
-one commit before it, with the same figures and make loop-full also beside
-it, took 2303 s in all, with loop benches of 1496
-to 1696 CPU s, transistor runs of 672 to 785 s and model benches of 600 to
-705 s. The same transistor decks took 426 to 560 s on a lighter machine
-(doc/failures.rst 5.20). The loop and model benches are over their shares
-at every corner, and the osc bench at ff (bench.cpu in signoff/pending).
+run of .ci/run on this configuration, with nothing else on the machine.
+That run took 3439 s of wall time, 2795 s of it in the spec check and 558 s
+in the faults, against the 30 minutes that the plan aims at and the 2356 s
+of the run made for the review of the CI-time landings. The clean-clone run
+one commit before, with the cascode gate capacitor still in the dco, took
+2831 s, each bench taking 8 to 36% less CPU time, so the machine's rate
+moves by about that much between runs. Every bench but noise at tt and ss is over
+its share (bench.cpu in signoff/pending). signoff runs the restart and
+phdet decks itself and their logs carry no CPU line, so their elapsed
+times stand in the block benches' row.
 
 .. list-table::
    :header-rows: 1
@@ -912,52 +961,84 @@ at every corner, and the osc bench at ff (bench.cpu in signoff/pending).
      - ff_n40C_1v89
    * - osc, one corner (s)
      - 240
-     - 220
-     - 174
-     - 260
+     - 302
+     - 295
+     - 327
+   * - osc, one mismatch sample, mean of 8 (s)
+     - 60
+     - 69
+     - 60
+     - 77
    * - noise, one corner (s)
-     - 360
-     - 244
-     - 225
-     - 313
+     - 300
+     - 284
+     - 268
+     - 333
    * - model fit (s)
      - 
-     - 289
-     - 283
-     - 362
+     - 367
+     - 338
+     - 361
    * - model cold lock (s)
      - 
+     - 80
      - 79
-     - 91
-     - 59
+     - 75
    * - model tracking record and tones (s)
      - 
-     - 116
-     - 116
-     - 130
+     - 145
+     - 146
+     - 147
    * - model noise kicks and points (s)
      - 
-     - 198
-     - 180
-     - 260
+     - 304
+     - 233
+     - 367
    * - model bench (s)
-     - 480
-     - 687
-     - 676
-     - 817
+     - 600
+     - 896
+     - 797
+     - 949
+   * - loop fit (s)
+     - 
+     - 362
+     - 343
+     - 374
+   * - loop settling run (s)
+     - 
+     - 516
+     - 426
+     - 598
+   * - loop local fit, two runs (s)
+     - 
+     - 380
+     - 361
+     - 427
    * - loop transistor run (s)
      - 
-     - 1174
-     - 1170
-     - 1372
+     - 1078
+     - 1048
+     - 1249
+   * - loop model step (s)
+     - 
+     - 61
+     - 64
+     - 59
    * - loop bench (s)
-     - 900
-     - 2472
-     - 2326
-     - 2680
+     - 1680
+     - 2395
+     - 2242
+     - 2707
+   * - block benches, chain to settling (s)
+     - 600
+     - 817
+     - 791
+     - 897
 
 The loop bench runs its local fit in a worker process beside the
-transistor run, so its wall time is shorter than its CPU time. The whole
+transistor run, so its wall time is shorter than its CPU time. Its runs
+still chain, fit, settling run, transistor run and model step, since the
+transistor run starts from the settled codes and error. The whole
 transistor loop of make loop-full took 11418 CPU s for its 2.6 us run at
 tt_27C_1v80 without device bypass (section 5.7).
 

@@ -23,26 +23,26 @@ inverters.
 
 ## 2. Results
 
-The table gives the main results, from the clean-clone run of .ci/run with
-device bypass after the loop deck's operating point (3481 s of wall time on
-8 cores, against the 1800 s aimed at). No block is drawn yet, so no figure is from an extracted
+The table gives the main results, from the clean-clone run of .ci/run
+(3439 s of wall time on 8 cores, against the 1800 s aimed at). No block is drawn yet, so no figure is from an extracted
 layout. Phase noise and random jitter are estimates. The rows not met and
 the parts not built yet are listed in signoff/pending, and the datasheet,
 doc/datasheet.rst, gives every figure at every corner.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
-| Band low, fmin | at most 3.12 GHz | 2.972, 2.849, 3.042 GHz at tt, ss, ff | osc bench, schematic |
-| Band high, fmax | at least 3.28 GHz | 3.411, 3.338, 3.436 GHz | osc bench, schematic |
-| Band overlap | at least 0.5 MHz | 2.504, 2.216, 2.838 MHz | osc bench, schematic |
-| Fine LSB | at most 0.25 MHz | 0.1586, 0.1753, 0.1515 MHz | osc bench, schematic |
-| Fine span over coarse step | at least 1.0 | 1.210, 1.168, 1.253 | osc bench, schematic |
-| Phase noise at 1 MHz | at most -108 dBc/Hz | -114.60, -116.82, -109.01 dBc/Hz | noise bench, schematic estimate |
-| Jitter, 10 kHz to 50 MHz | at most 2.0 ps | 0.794, 0.252, 1.626 ps | model bench, model with the noise estimate |
-| Cold lock | at most 20 us | 14.43, 13.95, 13.65 us | model bench, model |
-| Lock error, last 64 cycles | at most 10 ps | 0.335, 0.456, 0.224 ps | loop bench settling run, model with the transistor bbpd |
-| Model against transistors on a 100 ps step | at most 20% | 1.611%, 5.635%, 1.251% (starting frequencies 4.57, 2.43, 6.17 ppm apart, at most 20) | loop bench, model and schematic |
-| Analog power | at most 25 mW at tt | 18.42 mW | loop bench transistor run, schematic |
+| Band low, fmin | at most 3.12 GHz | 2.961, 2.852, 3.004 GHz at tt, ss, ff | osc bench, schematic |
+| Band high, fmax | at least 3.28 GHz | 3.386, 3.333, 3.381 GHz | osc bench, schematic |
+| Band overlap | at least 0.5 MHz | 2.545, 3.492, 3.996 MHz | osc bench, schematic |
+| Fine LSB | at most 0.25 MHz | 0.1576, 0.1875, 0.1642 MHz | osc bench, schematic |
+| Fine span over coarse step | at least 1.0 | 1.221, 1.273, 1.379 | osc bench, schematic |
+| Start-up margin, lowest band | at least 2.5 | 3.370, 1.905 (unmet), 4.834 | osc bench, schematic |
+| Phase noise at 1 MHz | at most -108 dBc/Hz | -116.17, -116.84, -112.06 dBc/Hz, the fhi level counted | noise bench, schematic estimate |
+| Jitter, 10 kHz to 50 MHz | at most 2.0 ps | 0.474, 0.210, 1.227 ps | model bench, model with the noise estimate |
+| Cold lock | at most 20 us | 13.50, 13.76, 13.96 us | model bench, model |
+| Lock error, last 64 cycles | at most 10 ps | 0.394, 0.622, 0.184 ps | loop bench settling run, model with the transistor bbpd |
+| Model against transistors on a 100 ps step | at most 20% | 1.948%, 6.870%, 1.580% (starting frequencies 1.27, 2.61, 4.99 ppm apart, at most 20) | loop bench, model and schematic |
+| Analog power | at most 25 mW at tt | 19.26 mW | loop bench transistor run, schematic |
 | bbpd decisions at 0.1 ps from the threshold | no wrong decision | none wrong, dead zone 0.03 to 0.15 ps | bbpd bench, schematic |
 | Restart residual over the whole clk period | -400 to 400 ps | -14 to 572, 137 to 723, -115 to 471 ps (unmet) | restart bench, schematic |
 | Logic bench | no failed check | 0 failed checks over 148 cases | logic bench, model |
