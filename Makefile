@@ -71,18 +71,15 @@ FULL_DIR ?= build/loop/full
 
 loop: $(LOGIC) models
 	$(PYTHON) -m ilmlock.loop --typical $(LOOP_DIR)
-	cp $(LOOP_DIR)/lock.png doc/lock_tt_27C_1v80.png
 
 # The whole transistor loop at typical until 64 cycles in the tracking gear,
-# two to three CPU hours.
+# three to five CPU hours.
 loop-full: $(LOGIC) models
 	$(PYTHON) -m ilmlock.loop --full $(FULL_DIR)
-	cp $(FULL_DIR)/lock_full.png doc/lock_full_tt_27C_1v80.png
 
 # Redraws the loop bench's plot from its last run.
 lock-plot:
 	$(PYTHON) -m ilmlock.loop --plot $(LOOP_DIR)
-	cp $(LOOP_DIR)/lock.png doc/lock_tt_27C_1v80.png
 
 osc: build/setup.done
 	signoff sim $(CONFIG) osc --corner $(CORNER) --samples 0
@@ -115,9 +112,12 @@ signoff: $(LOGIC)
 pending:
 	@cat signoff/pending
 
-# Datasheet plots from the last signoff run.
+# Datasheet plots from the last signoff run, and the whole loop's plot
+# from the last make loop-full where there is one.
 doc-plots:
 	$(PYTHON) -m ilmlock.docplots build/signoff/ilmlock doc
+	@if [ -f $(FULL_DIR)/lock_full.png ]; then cp $(FULL_DIR)/lock_full.png doc/lock_full_tt_27C_1v80.png; \
+	else echo "doc-plots: no $(FULL_DIR)/lock_full.png, so doc/lock_full_tt_27C_1v80.png stays as it is"; fi
 
 clean:
 	rm -rf build

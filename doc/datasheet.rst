@@ -1036,9 +1036,10 @@ times stand in the block benches' row.
      - 897
 
 The loop bench runs its local fit in a worker process beside the
-transistor run, so its wall time is shorter than its CPU time. Its runs
-still chain, fit, settling run, transistor run and model step, since the
-transistor run starts from the settled codes and error. The whole
+transistor run, so its wall time is shorter than its CPU time, 2185, 2008
+and 2409 s at tt, ss and ff. Its runs still chain, fit, settling run,
+transistor run and model step, since the transistor run starts from the
+settled codes and error. The whole
 transistor loop of make loop-full took 11418 CPU s for its 2.6 us run at
 tt_27C_1v80 without device bypass (section 5.7).
 

@@ -53,8 +53,12 @@ doc/datasheet.rst, gives every figure at every corner.
 Two commands do all the set-up on a fresh machine with the kit, ngspice,
 OpenVAF, Verilator, Icarus and signoff installed. The first runs the loop
 bench at typical in its two-run form (the settling run on the fitted model,
-then one transistor run, 25 to 30 CPU minutes) and writes its lock
-transient to doc/lock_tt_27C_1v80.png. The second runs the tests.
+then one transistor run) and writes its figures and lock transient under
+build/loop/tt_27C_1v80, leaving the tree clean. The same bench took 2395 CPU
+s and 2185 s of wall time at tt_27C_1v80 in the clean-clone CI run of
+section 2, beside the other benches. make loop itself was not timed on this
+configuration. The second runs the tests, and make doc-plots updates the
+plots in doc/ from the last signoff run.
 
 ```
 make loop
