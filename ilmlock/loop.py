@@ -4,6 +4,7 @@
 
 import multiprocessing
 import os
+import re
 import resource
 import sys
 import time
@@ -29,11 +30,24 @@ LINE_WIRE   = "20f"      # logic buffers to the banks, as in the oscillator benc
 TARGET_HZ   = 3.2e9
 KICK        = 2e-3       # amperes into the tank for 50 ps, which starts it without moving the bias
 
-# Turn device bypass on only once the transient has left its operating
-# point. In the operating point it lands in a low-current state of the bias
-# (0.8 mA of supply against 10 mA at ss_125C_1v71).
-BYPASS      = True
-BYPASS_FROM = 1e-9
+# Device bypass in the transient run. The operating point is solved in a run
+# of its own without bypass, with which it lands in a low-current state of
+# the bias (0.8 mA of supply against 10 mA at ss_125C_1v71), and the
+# transient starts from its node voltages as .ic with bypass set in the deck.
+# An option given in the control block after a stop never reaches the paused
+# transient. ngspice holds .ic only in a transient's operating point, so the
+# operating point run is a transient cut at POINT_STOP.
+BYPASS     = True
+POINT_STOP = 1e-12
+POINT_FILE = "point.raw"
+
+# Nodes left out of the transient's .ic follow from the nodes held. .ic
+# cannot name the nodes that ngspice makes inside the kit's devices
+# (instance#body), and KLU cannot hold a node that no conductance touches: a
+# charge capacitor's own node (instance_int1), and reset_n, which only its
+# source and a bridge input see. The deck's other sources set theirs.
+INTERNAL = re.compile(r"#[a-z]+$|_int\d+$")
+SOURCED  = ("vdd", "vdl", "refsource", "reset_n")
 
 # With use_preset = 1 the logic takes the restart on the reference edge two
 # cycles after the reset release edge, and the first feedback edge in step
@@ -266,9 +280,11 @@ PROBES = {"fb": "v(xtop.fb)", "supply": "i(vdd)"}
 def deck(coarse, fine, fg, vdd, stop, hold_gear, signals, target, step=0.0, bypass=None, solver="klu"):
     """Whole transistor loop with the logic through d_cosim, started from preset codes.
 
-    The reference is moved inside the run so that the first edge in step
-    has the error target, and step more STEP_INDEX cycles later. solver is
-    klu or sparse."""
+    Returns the body of the operating point run, which writes POINT_FILE,
+    and a function that gives the transient run's body from that point's
+    node voltages. The reference is moved inside the transient so that the
+    first edge in step has the error target, and step more STEP_INDEX
+    cycles later. solver is klu or sparse."""
     bypass = BYPASS if bypass is None else bypass
     if solver not in ("klu", "sparse"):
         raise LoopError(f"no solver {solver!r}")
@@ -333,33 +349,53 @@ def deck(coarse, fine, fg, vdd, stop, hold_gear, signals, target, step=0.0, bypa
     # bias settles from an operating point solved with the wells forced.
     wells = " ".join(f"v(xtop.xdco.{node})={vdd:g}" for node in varactor_nodes())
     vectors = " ".join(PROBES.get(name, f"v({name})") for name in signals)
-    # The bridges leave the logic outputs undriven in the operating point, where
-    # they would settle near half the supply with sleep half on. Start them low,
-    # as the logic drives them within the first nanosecond, but start fg at its
-    # preset and fast high, as the logic holds them from reset: fhi follows an
-    # fg step only through its filter's bypass, in 0.1 to 0.2 us.
+    # In the operating point the bridges hold every logic output at 0 V over
+    # its .ic, and the .ic holds the buffered lines that the blocks see. Start
+    # those low, as the logic drives them within the first nanosecond, but
+    # start fg at its preset and fast high, as the logic holds them from
+    # reset: fhi follows an fg step only through its filter's bypass, in 0.1
+    # to 0.2 us.
     held = {**dict(zip(GAIN, bits(fg, 4))), "fast": 1}
     low = " ".join(f"v({node})={held.get(line, 0) * vdd:g}"
                    for names in driven.values() for line in names for node in (f"logic_{line}", line))
     moves, first_move = reference_moves(vdd, target, step)
-    options = "method=trap" + (" klu" if solver == "klu" else "") + " noopiter trtol=30 chgtol=1e-13 bypass=0"
-    switch = ["option bypass=1", "delete all", f"stop when time > {first_move:.6e}", "resume"] if bypass else []
-    lines += [f"ikick xtop.outn xtop.outp pwl(0 0 20p {KICK:g} 70p {KICK:g} 90p 0)",
-              f".ic {low}",
-              f".nodeset {wells}",
-              f".options {options}",
-              ".control",
-              "set num_threads=1",
-              f"save {vectors}",
-              f"stop when time > {BYPASS_FROM if bypass else first_move:.6e}",
-              f"tran 1p {stop:.6e} 0 {ngspice.MAX_STEP:.4e}",
-              *switch,
-              *moves,
-              "resume",
-              f"wrdata loop.dat {vectors}",
-              "rusage everything",
-              ".endc"]
-    return "\n".join(lines)
+    options = "method=trap" + (" klu" if solver == "klu" else "") + " noopiter trtol=30 chgtol=1e-13"
+    lines.append(f"ikick xtop.outn xtop.outp pwl(0 0 20p {KICK:g} 70p {KICK:g} 90p 0)")
+
+    # Operating point without bypass, written with every node voltage
+    point = "\n".join([*lines,
+                       f".ic {low}",
+                       f".nodeset {wells}",
+                       f".options {options} bypass=0",
+                       ".control",
+                       "set num_threads=1",
+                       f"tran 1p {POINT_STOP:g}",
+                       "set filetype=ascii",
+                       f"write {POINT_FILE}",
+                       "rusage everything",
+                       ".endc"])
+
+    # Transient from the operating point's node voltages
+    def transient(voltages):
+        held = {node: value for node, value in voltages.items()
+                if not INTERNAL.search(node) and node not in SOURCED}
+        if not held:
+            raise LoopError("the operating point holds no node voltage")
+        return "\n".join([*lines,
+                          *(f".ic v({node})={value:.15g}" for node, value in held.items()),
+                          f".options {options} bypass={int(bypass)}",
+                          ".control",
+                          "set num_threads=1",
+                          f"save {vectors}",
+                          f"stop when time > {first_move:.6e}",
+                          f"tran 1p {stop:.6e} 0 {ngspice.MAX_STEP:.4e}",
+                          *moves,
+                          "resume",
+                          f"wrdata loop.dat {vectors}",
+                          "rusage everything",
+                          ".endc"])
+
+    return point, transient
 
 
 def varactor_nodes(netlist=None):
@@ -382,17 +418,21 @@ def varactor_nodes(netlist=None):
 
 
 def simulate(name, folder, codes, vdd, stop, hold_gear, signals, target, step=0.0, minutes=40):
-    """Run the transistor deck, and once more with the sparse solver if KLU stops on the varactor's cosh.
+    """Run the operating point, then the transient from it, and both once more with
+    the sparse solver if KLU stops on the varactor's cosh.
 
     At ss_125C_1v71 KLU meets the overflow on the first step after a corner
     of the reference source, where the sparse solver passes. Returns the
-    waves, the CPU seconds of every try and the time points of the last."""
+    waves, the CPU seconds of every run and the transient's time points."""
+    folder = Path(folder)
     seconds = 0.0
     for solver in ("klu", "sparse"):
-        body = deck(*codes, vdd, stop, hold_gear, signals, target, step, solver=solver)
+        point, transient = deck(*codes, vdd, stop, hold_gear, signals, target, step, solver=solver)
         began = ngspice.child_seconds()
         try:
-            text = ngspice.run(name, body, Path(folder), minutes=minutes)
+            ngspice.run(f"{name}_point", point, folder, minutes=minutes)
+            point_seconds = ngspice.child_seconds() - began
+            text = ngspice.run(name, transient(ngspice.read_point(folder / POINT_FILE)), folder, minutes=minutes)
         except ngspice.SimulationError as error:
             seconds += ngspice.child_seconds() - began
             if "cosh" not in str(error) or solver == "sparse":
@@ -400,9 +440,11 @@ def simulate(name, folder, codes, vdd, stop, hold_gear, signals, target, step=0.
             print(f"* {name} run: KLU stopped on the varactor's cosh, run again with the sparse solver")
             continue
         run_seconds, points = ngspice.cpu_seconds(text)
-        seconds += run_seconds
+        seconds += point_seconds + run_seconds
+        print(f"* {name} run: operating point {point_seconds:.1f} CPU s, transient {run_seconds:.1f} CPU s "
+              f"and {points} time points")
         break
-    waves = ngspice.read_wrdata(Path(folder) / "loop.dat", signals)
+    waves = ngspice.read_wrdata(folder / "loop.dat", signals)
     return waves, seconds, points
 
 

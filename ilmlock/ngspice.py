@@ -206,6 +206,54 @@ def read_wrdata(path, names):
     return waves
 
 
+def read_point(path):
+    """Node voltages at time 0 of an ASCII raw file written after a transient, by node name.
+
+    Only the first point is read, which is the transient's operating point.
+    Branch currents are left out."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"{path} was not written")
+    lines = path.read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        names = lines.index("Variables:") + 1
+        values = lines.index("Values:") + 1
+    except (StopIteration, ValueError) as error:
+        raise SimulationError(f"{path} is not an ASCII raw file: {error}") from None
+
+    # Variables, one a line: index, name, type
+    variables = [line.split() for line in lines[names:names + count]]
+    if len(variables) != count or any(len(words) != 3 for words in variables):
+        raise SimulationError(f"{path} does not list its {count} variables")
+    if variables[0][1:] != ["time", "time"]:
+        raise SimulationError(f"{path} is not a transient's raw file")
+
+    # First point: its index and time, then one value a line, then a blank line
+    first = lines[values:values + count]
+    if lines[values + count:values + count + 1] not in ([], [""]):
+        raise SimulationError(f"{path} holds more than {count} values a point")
+    try:
+        index, time = first[0].split()
+        data = numpy.array([float(time), *(float(line) for line in first[1:])])
+    except (IndexError, ValueError) as error:
+        raise SimulationError(f"{path} holds an unreadable first point: {error}") from None
+    if index != "0" or len(data) != count or not numpy.all(numpy.isfinite(data)):
+        raise SimulationError(f"{path} holds no whole first point of {count} finite values")
+    if data[0] != 0.0:
+        raise SimulationError(f"{path} starts at {data[0]:g} s, not at the operating point")
+
+    voltages = {}
+    for (_, name, kind), value in zip(variables, data):
+        if kind == "voltage":
+            if not (name.startswith("v(") and name.endswith(")")):
+                raise SimulationError(f"{path} names a voltage {name}")
+            voltages[name[2:-1]] = float(value)
+    if not voltages:
+        raise SimulationError(f"{path} holds no node voltage")
+    return voltages
+
+
 # ------------------------------------------------------------------------------
 # Runs outside signoff
 # ------------------------------------------------------------------------------

@@ -16,6 +16,9 @@ from ilmlock.measure import MeasureError
 ROOT = Path(__file__).resolve().parent.parent
 VDD  = 1.8
 
+# Raw file of a transient's operating point, with nodes a to d
+POINT_RAW = (ROOT / "tests/cases/ngspice/point.raw").read_text()
+
 # ------------------------------------------------------------------------------
 # Linear DCO
 # ------------------------------------------------------------------------------
@@ -155,10 +158,24 @@ def cosim_stub(monkeypatch, seen):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(ROOT / "cells/dco.spice"))
 
 
+# Node voltages of an operating point as ngspice.read_point gives them
+POINT = {"ref": 0.0, "xtop.fb": 1.8, "fg3": 1.8, "xtop.xdco.wa": 1.7999999999871,
+         "xbuf_arm.a_27_47#": 0.3, "m.xtop.xdco.xm1.msky130_fd_pr__nfet_01v8#body": 0.1,
+         "m.xtop.xdco.xm1.msky130_fd_pr__nfet_01v8#dbody": 0.1, "xtop.xdco.xva.cg_int1": 1e-15,
+         "vdd": 1.8, "vdl": 1.8, "refsource": 0.0, "reset_n": 0.0}
+HELD = ["ref", "xtop.fb", "fg3", "xtop.xdco.wa", "xbuf_arm.a_27_47#"]
+
+
+def decks(*arguments, **options):
+    """The operating point run's body and the transient run's body on POINT."""
+    point, transient = loop.deck(17, 5, 9, VDD, 100e-9, True, loop.STEP_SIGNALS, -64e-12, *arguments, **options)
+    return point, transient(POINT)
+
+
 def test_deck_ties_every_top_port_and_logic_port(monkeypatch):
     seen = {}
     cosim_stub(monkeypatch, seen)
-    text = loop.deck(17, 5, 9, VDD, 100e-9, True, loop.STEP_SIGNALS, -64e-12, 100e-12)
+    _, text = decks(100e-12)
 
     instance = next(line for line in text.splitlines() if line.startswith("xtop "))
     assert len(instance.split()) == len(top_ports()) + 2
@@ -178,49 +195,95 @@ def test_deck_ties_every_top_port_and_logic_port(monkeypatch):
     ports = top_ports()
     assert ports[ports.index("fg0") + 1] == "fast" and instance.split()[ports.index("fast") + 1] == "fast"
     assert "wrdata loop.dat v(ref) v(refo) v(xtop.fb) v(ti) v(early) i(vdd)" in text
-    assert "v(logic_sleep)=0 v(sleep)=0" in text and "v(logic_fu0)=0 v(fu0)=0" in text
+
+
+def test_deck_circuit_is_the_same_in_both_runs(monkeypatch):
+    cosim_stub(monkeypatch, {})
+    point, transient = decks(100e-12)
+    circuit = point.split("\n.ic ")[0]
+    assert circuit.startswith(".include ") and "xtop " in circuit and "ikick " in circuit
+    assert transient.split("\n.ic ")[0] == circuit
 
 
 def test_deck_starts_the_wells_by_nodesets_and_resets_at_20_ns(monkeypatch):
     cosim_stub(monkeypatch, {})
-    text = loop.deck(17, 5, 9, VDD, 100e-9, True, loop.STEP_SIGNALS, -64e-12)
-    wells = next(line for line in text.splitlines() if "v(xtop.xdco." in line)
-    assert wells.startswith(".nodeset ") and "v(xtop.xdco." not in text.split(".nodeset")[0]
-    reset = re.search(r"vreset reset_n 0 pwl\(0 0 (\S+) 0", text)[1]
+    point, transient = decks()
+    wells = next(line for line in point.splitlines() if "v(xtop.xdco." in line)
+    assert wells.startswith(".nodeset ") and "v(xtop.xdco." not in point.split(".nodeset")[0]
+    assert ".nodeset" not in transient
+    reset = re.search(r"vreset reset_n 0 pwl\(0 0 (\S+) 0", transient)[1]
     assert float(reset) == pytest.approx(20e-9)
-    assert "vref refsource 0 pulse(0 1.8 4.950000e-09 1e-10 1e-10 4.9e-09 1e-08)" in text
-
+    assert "vref refsource 0 pulse(0 1.8 4.950000e-09 1e-10 1e-10 4.9e-09 1e-08)" in transient
 
 
 def test_deck_starts_fg_at_its_preset_and_fast_high(monkeypatch):
     # fg 9 is 1001; fhi follows an fg step only through its filter's bypass
     cosim_stub(monkeypatch, {})
-    text = loop.deck(17, 5, 9, VDD, 100e-9, True, loop.STEP_SIGNALS, -64e-12)
-    start = next(line for line in text.splitlines() if line.startswith(".ic "))
+    point, _ = decks()
+    start = next(line for line in point.splitlines() if line.startswith(".ic "))
     values = dict(item.split("=") for item in start.split()[1:])
     assert [values[f"v({line})"] for line in ("fg3", "fg2", "fg1", "fg0")] == ["1.8", "0", "0", "1.8"]
     assert values["v(logic_fg3)"] == "1.8" and values["v(logic_fg2)"] == "0"
     assert values["v(fast)"] == "1.8" and values["v(logic_fast)"] == "1.8"
     assert values["v(c4)"] == "0" and values["v(sleep)"] == "0" and values["v(fu30)"] == "0"
 
+
+def control(text):
+    return text.split(".control\n")[1].split("\n.endc")[0].splitlines()
+
+
+def test_operating_point_run_has_no_bypass_and_no_transient_beyond_its_start(monkeypatch):
+    cosim_stub(monkeypatch, {})
+    point, _ = decks(100e-12)
+    assert ".options method=trap klu noopiter trtol=30 chgtol=1e-13 bypass=0" in point.splitlines()
+    assert "bypass=1" not in point
+    lines = control(point)
+    runs = [line for line in lines if line.split()[0] in ("tran", "op", "resume")]
+    assert runs == [f"tran 1p {loop.POINT_STOP:g}"] and loop.POINT_STOP <= 1e-12
+    assert lines.index(runs[0]) < lines.index("set filetype=ascii") < lines.index(f"write {loop.POINT_FILE}")
+    assert not any(line.startswith(("stop", "alter", "wrdata", "option")) for line in lines)
+
+
+@pytest.mark.parametrize("bypass, value", [(None, int(loop.BYPASS)), (True, 1), (False, 0)])
+def test_transient_run_sets_bypass_in_the_deck_before_tran(monkeypatch, bypass, value):
+    cosim_stub(monkeypatch, {})
+    _, transient = decks(100e-12, bypass=bypass)
+    lines = transient.splitlines()
+    options = f".options method=trap klu noopiter trtol=30 chgtol=1e-13 bypass={value}"
+    assert lines.index(options) < lines.index(".control")
+    assert [line for line in lines if "bypass=" in line or "option " in line] == [options]
+    steps = control(transient)
+    tran = next(line for line in steps if line.startswith("tran "))
+    assert tran == f"tran 1p {100e-9:.6e} 0 {loop.ngspice.MAX_STEP:.4e}"
+    assert steps.index(tran) < steps.index("resume") < steps.index(next(line for line in steps if line.startswith("wrdata")))
+
+
+def test_transient_run_holds_every_node_of_the_operating_point(monkeypatch):
+    cosim_stub(monkeypatch, {})
+    _, transient = decks(100e-12)
+    lines = transient.splitlines()
+    starts = [line for line in lines if line.startswith(".ic ")]
+    assert starts == [f".ic v({node})={POINT[node]:.15g}" for node in HELD]
+    assert ".ic v(xtop.xdco.wa)=1.7999999999871" in starts
+    assert lines.index(starts[-1]) < lines.index(".control")
+
+
+def test_transient_run_refuses_an_operating_point_without_nodes(monkeypatch):
+    cosim_stub(monkeypatch, {})
+    _, transient = loop.deck(17, 5, 9, VDD, 100e-9, True, loop.STEP_SIGNALS, -64e-12)
+    for voltages in ({}, {"vdd": 1.8, "m.xm1#body": 0.0}):
+        with pytest.raises(LoopError):
+            transient(voltages)
+
+
 @pytest.mark.parametrize("solver, options", [
-    ("klu", "method=trap klu noopiter trtol=30 chgtol=1e-13 bypass=0"),
-    ("sparse", "method=trap noopiter trtol=30 chgtol=1e-13 bypass=0")])
+    ("klu", "method=trap klu noopiter trtol=30 chgtol=1e-13"),
+    ("sparse", "method=trap noopiter trtol=30 chgtol=1e-13")])
 def test_deck_solver(monkeypatch, solver, options):
     cosim_stub(monkeypatch, {})
-    text = loop.deck(17, 5, 9, VDD, 100e-9, True, loop.STEP_SIGNALS, -64e-12, solver=solver)
-    assert f".options {options}" in text.splitlines()
-
-
-def test_deck_turns_bypass_on_after_the_operating_point(monkeypatch):
-    cosim_stub(monkeypatch, {})
-    control = loop.deck(17, 5, 9, VDD, 100e-9, True, loop.STEP_SIGNALS, -64e-12).split(".control")[1].splitlines()
-    stops = [float(line.split(">")[1]) for line in control if line.startswith("stop when time >")]
-    assert stops[0] == pytest.approx(loop.BYPASS_FROM) and stops[0] < stops[1]
-    assert control.index("option bypass=1") < control.index("delete all") < control.index(f"stop when time > {stops[1]:.6e}")
-    assert control.index(next(line for line in control if line.startswith("tran "))) < control.index("option bypass=1")
-    held = loop.deck(17, 5, 9, VDD, 100e-9, True, loop.STEP_SIGNALS, -64e-12, bypass=False)
-    assert "option bypass=1" not in held
+    point, transient = decks(solver=solver)
+    assert f".options {options} bypass=0" in point.splitlines()
+    assert f".options {options} bypass=1" in transient.splitlines()
 
 
 def test_deck_refuses_an_unknown_solver(monkeypatch):
@@ -547,27 +610,45 @@ def test_step_run_is_one_run_with_the_reference_moved_inside(monkeypatch, tmp_pa
     assert found["restart_error_ps"] == pytest.approx(-165.0, abs=0.05)
 
 
-def simulate_with(monkeypatch, tmp_path, failures):
-    """loop.simulate on a fake ngspice.run that raises the given failures in turn, then passes."""
+def simulate_with(monkeypatch, tmp_path, failures, point=POINT_RAW):
+    """loop.simulate on a fake ngspice.run that raises the given failures in turn, then passes.
+
+    A failure of None passes. The operating point runs write point as their raw file."""
     bodies = []
 
     def run(name, body, folder=None, minutes=60):
         bodies.append(body)
-        if len(bodies) <= len(failures):
+        if len(bodies) <= len(failures) and failures[len(bodies) - 1]:
             raise loop.ngspice.SimulationError(failures[len(bodies) - 1])
+        if name.endswith("_point"):
+            if point is not None:
+                (Path(folder) / loop.POINT_FILE).write_text(point)
+            return "Accepted timepoints = 3\nCPU time of ngspice (seconds) = 2.5\n"
         (Path(folder) / "loop.dat").write_text("0 0 0 1\n1e-9 1 1e-9 0\n")
         return "Accepted timepoints = 77\nCPU time of ngspice (seconds) = 12.5\n"
+
+    def deck(*arguments, solver="klu"):
+        return f"point {solver}", lambda voltages: f"transient {solver} " + " ".join(sorted(voltages))
     monkeypatch.setattr(loop.ngspice, "run", run)
-    monkeypatch.setattr(loop, "deck", lambda *arguments, solver="klu": f"options {solver}")
+    monkeypatch.setattr(loop, "deck", deck)
     return bodies, loop.simulate("step", tmp_path, (1, 2, 3), VDD, 10e-9, True, ["ref", "fb"], -64e-12)
+
+
+def test_simulate_starts_the_transient_from_the_operating_point(monkeypatch, tmp_path):
+    bodies, (waves, seconds, points) = simulate_with(monkeypatch, tmp_path, [])
+    assert bodies == ["point klu", "transient klu a b c d"]
+    assert points == 77
+    assert waves["fb"] == pytest.approx([1.0, 0.0])
 
 
 def test_simulate_runs_the_sparse_solver_after_a_cosh_stop(monkeypatch, tmp_path):
     bodies, (waves, seconds, points) = simulate_with(monkeypatch, tmp_path,
                                                      ["step.sp: exit 1: ['Error: argument out of range for cosh']"])
-    assert bodies == ["options klu", "options sparse"]
+    assert bodies == ["point klu", "point sparse", "transient sparse a b c d"]
     assert points == 77 and seconds >= 12.5
     assert waves["fb"] == pytest.approx([1.0, 0.0])
+    bodies, _ = simulate_with(monkeypatch, tmp_path, [None, "step.sp: exit 1: ['Error: argument out of range for cosh']"])
+    assert bodies == ["point klu", "transient klu a b c d", "point sparse", "transient sparse a b c d"]
 
 
 def test_simulate_passes_on_other_failures(monkeypatch, tmp_path):
@@ -575,6 +656,12 @@ def test_simulate_passes_on_other_failures(monkeypatch, tmp_path):
         simulate_with(monkeypatch, tmp_path, ["step.sp: exit 1: ['timestep too small']"])
     with pytest.raises(loop.ngspice.SimulationError, match="cosh"):
         simulate_with(monkeypatch, tmp_path, ["out of range for cosh", "out of range for cosh"])
+
+
+@pytest.mark.parametrize("point", [None, "", POINT_RAW.replace("\t2.000000000000000e-01\n", "\tgarbled\n")])
+def test_simulate_fails_on_a_missing_or_garbled_operating_point(monkeypatch, tmp_path, point):
+    with pytest.raises(loop.ngspice.SimulationError):
+        simulate_with(monkeypatch, tmp_path, [], point=point)
 
 
 # ------------------------------------------------------------------------------

@@ -134,6 +134,44 @@ def test_read_wrdata_refuses_a_missing_file(tmp_path):
         ngspice.read_wrdata(tmp_path / "waves.txt", ["a", "b"])
 
 
+def test_read_point_of_a_transient():
+    # b is held by .ic at 0.2 V where the divider alone gives 0.5 V
+    assert ngspice.read_point(CASES / "point.raw") == {"a": 1.0, "b": 0.2, "c": 1.0, "d": 1.0}
+
+
+def garble(text, old, new):
+    assert old in text
+    return text.replace(old, new, 1)
+
+
+POINT = (CASES / "point.raw").read_text()
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    garble(POINT, "\t2.000000000000000e-01\n", "\toops\n"),
+    garble(POINT, "\t2.000000000000000e-01\n", "\tnan\n"),
+    garble(POINT, "\t2.000000000000000e-01\n", "\t2.0e-01 1.0\n"),
+    garble(POINT, "No. Variables: 7", "No. Variables: 8"),
+    garble(POINT, "No. Variables: 7", "No. Variables: 6"),
+    garble(POINT, " 0\t0.000000000000000e+00", " 0\t1.000000000000000e-16"),
+    garble(POINT, "\t0\ttime\ttime", "\t0\tv(x)\tvoltage"),
+    garble(POINT, "\t2\tv(b)\tvoltage", "\t2\tb\tvoltage"),
+    POINT.split("Values:")[0],
+    POINT.split("\t2.000000000000000e-01")[0],
+])
+def test_read_point_refuses_a_garbled_file(tmp_path, text):
+    path = tmp_path / "point.raw"
+    path.write_text(text)
+    with pytest.raises(SimulationError):
+        ngspice.read_point(path)
+
+
+def test_read_point_refuses_a_missing_file(tmp_path):
+    with pytest.raises(SimulationError):
+        ngspice.read_point(tmp_path / "point.raw")
+
+
 # ------------------------------------------------------------------------------
 # Header and runs
 # ------------------------------------------------------------------------------
