@@ -818,6 +818,35 @@ a note says otherwise.
   reset, and the run at tt meets every loop row (model_agreement 2.83%,
   correction ratio 0.957, 19.26 mW).
 
+5.25 Device bypass never reached the transient
+  The loop deck turned device bypass on by an option in its control block
+  after a stop 1 ns into the transient. Such an option changes the default
+  task and not the paused run, so two runs with and without it wrote the
+  same waveforms, and the figures of 5.20 come from runs without bypass.
+  The operating point is now solved without bypass in a run of its own, a
+  transient cut at 1 ps, since ngspice holds .ic only in a transient's
+  operating point. Its node voltages start the transient as .ic, with
+  bypass set in the deck before tran. The kit's body nodes and the
+  varactors' charge nodes are left out, since .ic cannot name the first and
+  KLU cannot hold the second, and both follow from the nodes held. The
+  second run's operating point repeats the first's node voltages and its
+  4.41 mA of supply current. In both, the bridges hold every logic output
+  at 0 V over its .ic, and the buffered lines start as before, fg at its
+  preset and fast high.
+
+  A pair of step runs at tt_27C_1v80 (schematic, coarse 12, fine 76, fg 6,
+  a step of -100 ps from a first edge at -84.66 ps) compared the two. With
+  bypass the transient took 903 CPU s and 27502 time points, with 678 s of
+  device load, against 1035 CPU s, 27509 points and 801 s without, the two
+  running side by side. Both made the same decisions, fine codes and
+  counts, the correction read 63.46 against 62.60 ps and the power 19.255
+  against 19.260 mW. But with bypass the DCO ran 46 ppm fast from the
+  first nanoseconds. The feedback period read 10002.919 against
+  10003.382 ps, and the edge errors parted by 6.5 ps over the ten cycles
+  after the step, more than twice the start row's 20 ppm. Bypass therefore
+  stays off. The run without bypass matched the former one-run deck within
+  0.05 ps at every edge and 0.05 ps of correction.
+
 6. Tools
 ========
 

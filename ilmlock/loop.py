@@ -30,14 +30,17 @@ LINE_WIRE   = "20f"      # logic buffers to the banks, as in the oscillator benc
 TARGET_HZ   = 3.2e9
 KICK        = 2e-3       # amperes into the tank for 50 ps, which starts it without moving the bias
 
-# Device bypass in the transient run. The operating point is solved in a run
-# of its own without bypass, with which it lands in a low-current state of
-# the bias (0.8 mA of supply against 10 mA at ss_125C_1v71), and the
-# transient starts from its node voltages as .ic with bypass set in the deck.
-# An option given in the control block after a stop never reaches the paused
-# transient. ngspice holds .ic only in a transient's operating point, so the
-# operating point run is a transient cut at POINT_STOP.
-BYPASS     = True
+# Device bypass of the transient run, left off. In a pair of step runs at
+# tt_27C_1v80 it saved 13% of the CPU and made the same decisions, but ran
+# the DCO 46 ppm fast from the first nanosecond, over twice the start row's
+# 20 ppm. The operating point is solved without bypass in a run of its own,
+# since with bypass it lands in a low-current state of the bias (0.8 mA of
+# supply against 10 mA at ss_125C_1v71), and the transient starts from its
+# node voltages as .ic with bypass set in the deck. An option given in the
+# control block after a stop never reaches the paused transient. ngspice
+# holds .ic only in a transient's operating point, so the operating point
+# run is a transient cut at POINT_STOP.
+BYPASS     = False
 POINT_STOP = 1e-12
 POINT_FILE = "point.raw"
 

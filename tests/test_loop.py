@@ -283,7 +283,7 @@ def test_deck_solver(monkeypatch, solver, options):
     cosim_stub(monkeypatch, {})
     point, transient = decks(solver=solver)
     assert f".options {options} bypass=0" in point.splitlines()
-    assert f".options {options} bypass=1" in transient.splitlines()
+    assert f".options {options} bypass={int(loop.BYPASS)}" in transient.splitlines()
 
 
 def test_deck_refuses_an_unknown_solver(monkeypatch):
