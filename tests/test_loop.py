@@ -155,7 +155,7 @@ def cosim_stub(monkeypatch, seen):
         seen.update(inputs=inputs, outputs=outputs)
         return ".model logic_dac dac_bridge out_low=0 out_high=1.8 out_undef=0.9 t_rise=1e-10"
     monkeypatch.setattr(logic, "cosim_lines", cosim_lines)
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(ROOT / "cells/dco.spice"))
+    monkeypatch.setattr(loop, "varactor_nodes", lambda: ["wa", "wb"])
 
 
 # Node voltages of an operating point as ngspice.read_point gives them
@@ -209,7 +209,8 @@ def test_deck_starts_the_wells_by_nodesets_and_resets_at_20_ns(monkeypatch):
     cosim_stub(monkeypatch, {})
     point, transient = decks()
     wells = next(line for line in point.splitlines() if "v(xtop.xdco." in line)
-    assert wells.startswith(".nodeset ") and "v(xtop.xdco." not in point.split(".nodeset")[0]
+    assert wells == ".nodeset v(xtop.xdco.wa)=1.8 v(xtop.xdco.wb)=1.8"
+    assert "v(xtop.xdco." not in point.split(".nodeset")[0]
     assert ".nodeset" not in transient
     reset = re.search(r"vreset reset_n 0 pwl\(0 0 (\S+) 0", transient)[1]
     assert float(reset) == pytest.approx(20e-9)
