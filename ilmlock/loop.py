@@ -431,6 +431,7 @@ def simulate(name, folder, codes, vdd, stop, hold_gear, signals, target, step=0.
     seconds = 0.0
     for solver in ("klu", "sparse"):
         point, transient = deck(*codes, vdd, stop, hold_gear, signals, target, step, solver=solver)
+        (folder / POINT_FILE).unlink(missing_ok=True)
         began = ngspice.child_seconds()
         try:
             ngspice.run(f"{name}_point", point, folder, minutes=minutes)

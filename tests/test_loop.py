@@ -661,6 +661,8 @@ def test_simulate_passes_on_other_failures(monkeypatch, tmp_path):
 
 @pytest.mark.parametrize("point", [None, "", POINT_RAW.replace("\t2.000000000000000e-01\n", "\tgarbled\n")])
 def test_simulate_fails_on_a_missing_or_garbled_operating_point(monkeypatch, tmp_path, point):
+    # a file left by an earlier run is not read
+    (tmp_path / loop.POINT_FILE).write_text(POINT_RAW)
     with pytest.raises(loop.ngspice.SimulationError):
         simulate_with(monkeypatch, tmp_path, [], point=point)
 
