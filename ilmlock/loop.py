@@ -44,12 +44,11 @@ RESTART_EDGE = RESET_EDGE + 2
 STEP_EDGE    = RESTART_EDGE + 1
 
 # Transistor step run, in edges counted from the first edge in step. The
-# first edge in step is placed START_OFFSET from the settled mean error, on
-# the side away from the step, so that the decisions before the step do not
-# hang on the detector's threshold. That threshold lies some ps apart in the
-# transistor loop and the model (over 4 ps at tt_27C_1v80), and an edge at
-# it moves by 4.7 ps with the latch's decision.
-START_OFFSET = 20e-12
+# first edge in step is placed START_OFFSET from the detector's balance
+# point, on the side away from the step, so that the decisions before the
+# step do not hang on the detector's threshold. An edge at the threshold
+# moves by 4.7 ps with the latch's decision.
+START_OFFSET = 15e-12
 STEP_INDEX   = 3
 STEP_SIZE    = 100e-12
 STEP_CYCLES  = 10
@@ -65,6 +64,12 @@ FREE_SPAN   = 9e-9       # last free-running fb rise sought from this long befor
 FALL_AFTER  = 3.5e-9     # fb fall of the restart sought from this long after the restart edge
 HALF_CLOCKS = 8
 MOVE_BEFORE = 3e-9       # each move made this long before the edge it moves, while the reference is low
+
+# The local fit's window is the fitted table's own error in LSB and this
+# margin either side of the table's code. In the clean-clone run the
+# transistors ran 338 ppm, about 8 LSB, off the table at tt_27C_1v80, an
+# error that the fit's table check against the oscillator method cannot see.
+LOCAL_MARGIN = 12
 
 # Settling run and whole loop
 PHASE_ERROR = 300e-12
@@ -484,33 +489,84 @@ def drift_removed(series_ps, before):
     return series - level - slope * numpy.arange(len(series))
 
 
-def frequency_apart_ppm(first_period, second_period, period=REF_PERIOD):
-    """How far apart two feedback periods' frequencies lie, in ppm of the reference."""
-    values = numpy.array([first_period, second_period, period], dtype=float)
+def start_frequency_ppm(series_ps, fine, before=STEP_INDEX, period=REF_PERIOD):
+    """Mean feedback frequency over the pre-step cycles on the start code, in ppm from the reference, and their count.
+
+    series_ps holds edge errors from the first edge in step, fine the bank's
+    fine code read after each edge, and a cycle runs on the code read after
+    its first edge. The count ends at the first cycle on another code, since
+    in the acquisition gear each decision moves the bank by Kp, 16 LSB, one
+    cycle after its edge, and the cycles after that carry the loop's own
+    correction. A positive figure is a feedback frequency above the
+    reference."""
+    series = numpy.asarray(series_ps, dtype=float)
+    codes = numpy.asarray(fine)
+    if series.ndim != 1 or codes.ndim != 1 or before < 2 or min(len(series), len(codes)) < before:
+        raise LoopError(f"an edge error series and its fine codes need {before} pre-step values")
+    if not numpy.all(numpy.isfinite(series[:before])):
+        raise LoopError("the pre-step edge errors must be finite")
+    count = 1
+    while count < before - 1 and codes[count] == codes[0]:
+        count += 1
+    mean = period + (series[count] - series[0]) * 1e-12 / count
+    if not numpy.isfinite(period) or period <= 0 or mean <= 0:
+        raise LoopError(f"a mean feedback period of {mean} s against {period} s is not a period")
+    return float((period / mean - 1) * 1e6), count
+
+
+# ------------------------------------------------------------------------------
+# Fitted table against the local runs
+# ------------------------------------------------------------------------------
+def band_frequencies(frequency, coarse, fg):
+    """Every fine code's frequency on a band, which must be finite and positive."""
+    values = numpy.array([frequency(coarse, code, fg) for code in range(osc.FINE_CODES)], dtype=float)
     if not numpy.all(numpy.isfinite(values)) or numpy.any(values <= 0):
-        raise LoopError(f"periods {first_period}, {second_period} and {period} must be positive times")
-    return float(abs(period / first_period - period / second_period) * 1e6)
+        raise LoopError(f"band {coarse} at fg {fg} holds a frequency that is not positive and finite")
+    return values
 
 
-def start_frequency_ppm(first_ps, second_ps, period=REF_PERIOD):
-    """How far apart two loops' feedback frequencies start, in ppm, from the first cycle of each edge error series.
-
-    Both series run against one reference period, so the change of the
-    edge error over the first cycle is that loop's feedback period less the
-    reference period. The first decision reaches the bank only after it."""
-    periods = []
-    for series in (first_ps, second_ps):
-        series = numpy.asarray(series, dtype=float)
-        if series.ndim != 1 or len(series) < 2 or not numpy.all(numpy.isfinite(series[:2])):
-            raise LoopError("an edge error series needs two finite values to give a period")
-        periods.append(period + (series[1] - series[0]) * 1e-12)
-    return frequency_apart_ppm(*periods, period)
+def nearest_code(frequency, coarse, fg, target=TARGET_HZ):
+    """Integer fine code whose frequency on a band lies nearest target, from frequency(coarse, fine, fg)."""
+    values = band_frequencies(frequency, coarse, fg)
+    if not values.min() <= target <= values.max():
+        raise LoopError(f"band {coarse} at fg {fg} spans {values.min() / 1e9:.6f} to {values.max() / 1e9:.6f} GHz, "
+                        f"without {target / 1e9:.6f} GHz")
+    return int(numpy.argmin(numpy.abs(values - target)))
 
 
-def slopes_apart_ppm(first_ps, second_ps, before, period=REF_PERIOD):
-    """How far apart the pre-step drift lines of two edge error series run, in ppm."""
-    return frequency_apart_ppm(*(period + drift_line(series, before)[1] * 1e-12 for series in (first_ps, second_ps)),
-                               period)
+def local_window(frequency, coarse, fg, error_hz, margin=LOCAL_MARGIN):
+    """Half-width of the local fit's window in fine codes: the table's error in mean LSB of the band, and margin."""
+    values = band_frequencies(frequency, coarse, fg)
+    lsb = (values[0] - values[-1]) / (osc.FINE_CODES - 1)
+    if lsb <= 0:
+        raise LoopError(f"the fine bank does not lower the frequency on band {coarse} at fg {fg}")
+    if not numpy.isfinite(error_hz) or error_hz < 0:
+        raise LoopError(f"a table error of {error_hz} Hz is not an error")
+    return int(numpy.ceil(error_hz / lsb)) + int(margin)
+
+
+def local_readings(local_hz):
+    """The two (code, Hz) readings of the local fit, lower code first."""
+    readings = sorted((int(code), float(hz)) for code, hz in dict(local_hz).items())
+    if len(readings) != 2 or readings[0][0] == readings[1][0]:
+        raise LoopError(f"the local fit gives {len(readings)} readings, not two at two codes")
+    if not all(numpy.isfinite(hz) and hz > 0 for _, hz in readings):
+        raise LoopError("a local reading is not a positive finite frequency")
+    return readings
+
+
+def lsb_ratio(local_hz, frequency, coarse, fg):
+    """The local runs' step over the table's between the same two fine codes on a band."""
+    (low, low_hz), (high, high_hz) = local_readings(local_hz)
+    table = frequency(coarse, low, fg) - frequency(coarse, high, fg)
+    if not numpy.isfinite(table) or table <= 0:
+        raise LoopError(f"the table's step from fine {low} to {high} is {table} Hz, not a fall")
+    return float((low_hz - high_hz) / table)
+
+
+def table_frequency_ppm(local_hz, frequency, coarse, fg):
+    """Largest difference of the table's frequency from a local reading at the same code, in ppm of the reading."""
+    return float(max(abs(frequency(coarse, code, fg) / hz - 1) * 1e6 for code, hz in local_readings(local_hz)))
 
 
 def step_figures(waves, vdd, step):
@@ -636,13 +692,6 @@ def fit_and_preset(folder):
     return model, fit, preset
 
 
-def local_fit(fit, folder, codes):
-    """The model's local fit at codes, run in a worker process."""
-    from ilmlock import model
-
-    return model.local_fit(fit, folder, codes)
-
-
 def run_stop(last_edge):
     """Stop time of a transistor run whose last edge read is last_edge, moved at most RESTART_SPAN."""
     return FIRST_EDGE + last_edge * REF_PERIOD + RESTART_SPAN + STEP_SIZE + (SAMPLE + 0.1) * REF_PERIOD
@@ -663,50 +712,129 @@ def transistor_step(folder, codes, vdd, step, target=0.0):
     return found
 
 
-def model_response(model, fit, folder, codes, found, step):
-    """Model edge errors in ps from the first edge in step, from the transistor run's first error and period."""
+def chain(fit, folder, codes, window, vdd, step, target):
+    """Local fit about the table's codes, then the transistor run from the local fit's start code.
+
+    Runs in a worker process beside the settling run, which reaps its own
+    ngspice runs, so their CPU seconds stay its own. Prints nothing, since
+    the bench prints every figure. A local fit that fails leaves the run
+    at the table's code and its failure in the result."""
+    from ilmlock import model
+
+    began, cpu = time.time(), time.process_time() + child_seconds()
+    coarse, fine, fg = codes
+    result = {"local": None, "start": fine}
+    try:
+        result["local"] = model.local_fit(fit, folder / "local", codes, window)
+        result["start"] = nearest_code(result["local"].frequency, coarse, fg)
+    except (model.ModelError, LoopError) as failure:
+        result["local_failure"] = str(failure)
+    result["local_wall_s"] = time.time() - began
+    result["local_cpu_s"] = time.process_time() + child_seconds() - cpu
+
+    result["found"] = transistor_step(folder / "transistor", (coarse, result["start"], fg), vdd, step, target)
+    result["wall_s"] = time.time() - began
+    result["cpu_s"] = time.process_time() + child_seconds() - cpu
+    return result
+
+
+def model_runs(model, fit, folder, codes, step, target):
+    """Model edge errors in ps from the first edge in step, as fitted and with twice the fitted LSB.
+
+    Each is None where its run failed, which the bench prints."""
     cycles = STEP_INDEX + STEP_CYCLES
-    predicted = numpy.asarray(model.step_response(fit, folder / "model_step", codes, found["error_ps"][0] * 1e-12,
-                                                  step, STEP_INDEX, STEP_CYCLES, fb_period_s=found["fb_period_s"]),
-                              dtype=float)
-    if predicted.shape != (cycles,):
-        raise LoopError(f"the model's step response holds {predicted.shape} values, not {cycles}")
-    return predicted * 1e12
+    runs = {}
+    for name, factor in (("fitted", 1.0), ("double", 2.0)):
+        try:
+            used = fit if factor == 1.0 else model.scaled_lsb(fit, codes, factor)
+            series = numpy.asarray(model.step_response(used, folder / f"model_{name}", codes, target, step,
+                                                       STEP_INDEX, STEP_CYCLES), dtype=float) * 1e12
+            if series.shape != (cycles,):
+                raise LoopError(f"the model's step response holds {series.shape} values, not {cycles}")
+            runs[name] = series
+        except (model.ModelError, LoopError) as failure:
+            print(f"* no {name} model comparison: {failure}")
+            print(f"loop: no {name} model comparison: {failure}", file=sys.stderr)
+            runs[name] = None
+    return runs
+
+
+def print_series(name, values, form="{:.1f}", joiner=" "):
+    print(f"* {name}: " + joiner.join(form.format(value) for value in values))
 
 
 def bench():
-    """Loop bench: model fit and settling run, then the transistor step run against the model."""
+    """Loop bench: the fit, then the local fit and transistor run beside the settling run and the model runs."""
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
     corner = os.environ.get("SIGNOFF_CORNER", "")
     if not logic.LIBRARY.exists():
         raise LoopError(f"{logic.LIBRARY} is missing, so build the logic first (make logic)")
-    began = time.process_time() + child_seconds()
+    began, began_cpu = time.time(), time.process_time() + child_seconds()
 
-    # Settling run on the fitted DCO and dividers
+    # Fit, and the code where its table gives the reference
     model, fit, preset = fit_and_preset(folder)
-    settled = model.settle(fit, folder / "settle", preset.coarse, preset.fine, preset.fg, PHASE_ERROR)
-    for name in ("lock_error_ps", "freq_error_ppm", "tracking_cycles"):
-        print(f"{name} = {settled[name]:.6g}")
-    codes = (int(settled["coarse"]), int(settled["fine"]), int(settled["fg"]))
-    print(f"settled_coarse = {codes[0]}")
-    print(f"settled_fine = {codes[1]}")
-    print(f"settled_fg = {codes[2]}")
+    codes = (preset.coarse, nearest_code(fit.frequency, preset.coarse, preset.fg), preset.fg)
+    window = local_window(fit.frequency, preset.coarse, preset.fg, fit.checks["table_error_hz"])
+    fit_wall = time.time() - began
+    print(f"table_fine = {codes[1]}")
+    print(f"local_window_codes = {window}")
 
-    # Transistor run from near the settled mean error, stepped so that the
-    # fine code moves toward mid-range. The mean is the detector's balance
-    # point, which its timing offset moves from zero.
-    locked = float(numpy.mean(numpy.asarray(settled["error_ps"], dtype=float)[-WINDOW:])) * 1e-12
-    print(f"settled_error_ps = {locked * 1e12:.4g}")
+    # Both runs start their first edge in step START_OFFSET from the
+    # balance point of the transistor detector, which both decks hold, on
+    # the side away from the step. The fitted threshold gives that point
+    # before the settling run ends, and the settled mean error met it
+    # within 1 ps at every corner of the clean-clone run.
     step = STEP_SIZE if codes[1] < MID_FINE else -STEP_SIZE
+    balance = -fit.threshold
+    target = balance + numpy.copysign(START_OFFSET, step)
+    print(f"balance_error_ps = {balance * 1e12:.4g}")
+    print(f"first_target_ps = {target * 1e12:.4g}")
 
-    # Run the local fit at the settled codes in a worker process beside the
-    # transistor run. Each process reaps only its own ngspice runs, so the
-    # CPU seconds of the transistor run stay its own.
+    # Local fit and transistor run in a worker, settling and model runs here
     with ProcessPoolExecutor(max_workers=1, mp_context=multiprocessing.get_context("fork")) as pool:
-        local_run = pool.submit(local_fit, fit, folder / "local", codes)
-        found = transistor_step(folder / "transistor", codes, vdd, step, locked + numpy.copysign(START_OFFSET, step))
+        chained = pool.submit(chain, fit, folder, codes, window, vdd, step, target)
+        beside = time.time()
+        settled = model.settle(fit, folder / "settle", preset.coarse, preset.fine, preset.fg, PHASE_ERROR)
+        for name in ("lock_error_ps", "freq_error_ppm", "tracking_cycles"):
+            print(f"{name} = {settled[name]:.6g}")
+        print(f"settled_coarse = {int(settled['coarse'])}")
+        print(f"settled_fine = {int(settled['fine'])}")
+        print(f"settled_fg = {int(settled['fg'])}")
+        locked = float(numpy.mean(numpy.asarray(settled["error_ps"], dtype=float)[-WINDOW:])) * 1e-12
+        print(f"settled_error_ps = {locked * 1e12:.4g}")
+        print(f"* settled mean error {(locked - balance) * 1e12:+.2f} ps from the fitted balance point")
+        numpy.savetxt(folder / "settling_error_ps.txt", numpy.asarray(settled["error_ps"], dtype=float), fmt="%.4f")
 
+        cpu = child_seconds()
+        predicted = model_runs(model, fit, folder, codes, step, target)
+        print(f"model_cpu_s = {child_seconds() - cpu:.1f}")
+        print(f"beside_wall_s = {time.time() - beside:.1f}")
+        done = chained.result()
+
+    # Local fit, start code and the fitted table against the local runs
+    found = done["found"]
+    start = (codes[0], done["start"], codes[2])
+    print(f"start_fine = {start[1]}")
+    print(f"local_cpu_s = {done['local_cpu_s']:.1f}")
+    local = done["local"]
+    if local is None:
+        print(f"* no local fit, the transistor run starts at the table's code: {done['local_failure']}")
+        print(f"loop: no local fit: {done['local_failure']}", file=sys.stderr)
+    else:
+        readings = local_readings(local.checks["local_hz"])
+        print(f"local_lsb_mhz = {local.checks['local_lsb_hz'] / 1e6:.5f}")
+        print(f"local_fine_tau_ns = {local.checks['local_fine_tau'] * 1e9:.4g}")
+        print("* local readings: " + ", ".join(f"fine {code} {hz / 1e9:.6f} GHz" for code, hz in readings))
+        print("* table at those codes: " + ", ".join(f"fine {code} {fit.frequency(codes[0], code, codes[2]) / 1e9:.6f} GHz"
+                                                   for code, _ in readings))
+        print(f"table_lsb_ratio = {lsb_ratio(local.checks['local_hz'], fit.frequency, codes[0], codes[2]):.4g}")
+        print(f"table_frequency_ppm = "
+              f"{table_frequency_ppm(local.checks['local_hz'], fit.frequency, codes[0], codes[2]):.4g}")
+        if not readings[0][0] <= start[1] <= readings[1][0]:
+            print(f"* the start code {start[1]} lies outside the local readings' codes")
+
+    # Transistor run
     for name, value in found["figures"].items():
         print(f"{name} = {value:.6g}")
     print(f"restart_count = {found['restart_count']}")
@@ -715,41 +843,32 @@ def bench():
     print(f"fb_period_ps = {found['fb_period_s'] * 1e12:.4f}")
     print(f"loop_cpu_s = {found['cpu_s']:.1f}")
     print(f"loop_timepoints = {found['points']}")
+    start_ppm, start_cycles = start_frequency_ppm(found["error_ps"], found["fine"])
+    print(f"start_frequency_ppm = {abs(start_ppm):.4g}")
+    print(f"* transistor start {start_ppm:+.2f} ppm from the reference over {start_cycles} cycles on fine {start[1]}")
+    print_series("transistor edge error from the first edge in step (ps)", found["error_ps"])
+    print_series("transistor fine code", found["fine"], "{}")
+    print_series("transistor decisions", found["decisions"], "{}", "")
 
-    print("* transistor edge error from the first edge in step (ps): " +
-          " ".join(f"{value:.1f}" for value in found["error_ps"]))
-    print("* transistor fine code: " + " ".join(str(value) for value in found["fine"]))
-    print("* transistor decisions: " + "".join(str(value) for value in found["decisions"]))
-    numpy.savetxt(folder / "settling_error_ps.txt", numpy.asarray(settled["error_ps"], dtype=float), fmt="%.4f")
-
-    # Model on the same step from the same codes, first edge error and
-    # feedback period, with the local LSB and fine settling at the settled
-    # codes. A model run that fails leaves the comparison rows without a
-    # figure, so they fail, while the transistor figures above stay judged.
-    try:
-        local = local_run.result()
-        print(f"local_lsb_mhz = {local.checks['local_lsb_hz'] / 1e6:.5f}")
-        print(f"local_fine_tau_ns = {local.checks['local_fine_tau'] * 1e9:.4g}")
-        predicted_ps = model_response(model, local, folder, codes, found, step)
-    except model.ModelError as failure:
-        print(f"* no model comparison: {failure}")
-        print(f"loop: no model comparison: {failure}", file=sys.stderr)
-        predicted_ps = None
-    if predicted_ps is not None:
-        print("* model edge error from the first edge in step (ps): " +
-              " ".join(f"{value:.1f}" for value in predicted_ps))
-        model_after = drift_removed(predicted_ps, STEP_INDEX)[STEP_INDEX:]
+    # Model as fitted, and with twice its LSB, against the transistors
+    if predicted["fitted"] is not None:
+        print_series("model edge error from the first edge in step (ps)", predicted["fitted"])
+        model_after = drift_removed(predicted["fitted"], STEP_INDEX)[STEP_INDEX:]
         expected = measure.step_correction(model_after, step * 1e12)
-        print(f"start_frequency_ppm = {start_frequency_ppm(found['error_ps'], predicted_ps):.4g}")
-        print(f"* pre-step drift lines {slopes_apart_ppm(found['error_ps'], predicted_ps, STEP_INDEX):.4g} ppm apart")
         print(f"model_correction_ps = {expected:.4g}")
         print(f"model_error_pct = {measure.model_error_pct(found['after_ps'], model_after, step * 1e12):.4g}")
         print(f"correction_ratio = {measure.correction_ratio(found['figures']['correction_ps'], expected):.4g}")
         numpy.savetxt(folder / "step_response_ps.txt", numpy.column_stack([found["after_ps"], model_after]),
-                      fmt="%.4f", header="transistors model, each less its pre-step drift")
+                      fmt="%.4f", header="transistors model, each less its pre-step line")
         lock_plot(settled["error_ps"], found["after_ps"], model_after, folder / "lock.png", corner)
+    if predicted["double"] is not None:
+        print_series("model with twice its LSB, edge error from the first edge in step (ps)", predicted["double"])
+        double_after = drift_removed(predicted["double"], STEP_INDEX)[STEP_INDEX:]
+        print(f"model_error_double_pct = {measure.model_error_pct(found['after_ps'], double_after, step * 1e12):.4g}")
 
-    print(f"bench_cpu_s = {time.process_time() + child_seconds() - began:.1f}")
+    print(f"chain_wall_s = {fit_wall + done['wall_s']:.1f}")
+    print(f"bench_wall_s = {time.time() - began:.1f}")
+    print(f"bench_cpu_s = {time.process_time() + child_seconds() - began_cpu:.1f}")
     return 0
 
 

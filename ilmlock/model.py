@@ -293,19 +293,21 @@ def local_lsb(low_hz, high_hz, low_units, high_units):
     return float((1e18 / high_hz ** 2 - 1e18 / low_hz ** 2) / (high_units - low_units))
 
 
-def local_fit(fitted, folder, codes):
-    """Copy of fitted with the fine LSB and settling time measured at the settled codes.
+def local_fit(fitted, folder, codes, window=LOCAL_CODES):
+    """Copy of fitted with the fine LSB and settling time measured about codes.
 
-    Two DCO runs at the coarse code and fg start alike at fine - 8 (kept
-    inside the bank), and one switches to fine + 8 after LOCAL_START. A
-    direct run drifts alike at every code for tens of nanoseconds, so the
-    step is read between the two runs at the same time, and only once it
-    holds within LOCAL_DRIFT from the window before. The switch gives the
-    settling time. The base moves so that the model passes through both
-    readings."""
+    Two DCO runs at the coarse code and fg start alike at fine - window
+    (kept inside the bank), and one switches to fine + window after
+    LOCAL_START. A direct run drifts alike at every code for tens of
+    nanoseconds, so the step is read between the two runs at the same time,
+    and only once it holds within LOCAL_DRIFT from the window before. The
+    switch gives the settling time. The base moves so that the model passes
+    through both readings, which the checks keep."""
     coarse, fine, fg = (int(value) for value in codes)
-    low_code = int(numpy.clip(fine - LOCAL_CODES, 0, osc.FINE_CODES - 1))
-    high_code = int(numpy.clip(fine + LOCAL_CODES, 0, osc.FINE_CODES - 1))
+    if int(window) < 1:
+        raise ModelError(f"a local window of {window} codes holds no step")
+    low_code = int(numpy.clip(fine - int(window), 0, osc.FINE_CODES - 1))
+    high_code = int(numpy.clip(fine + int(window), 0, osc.FINE_CODES - 1))
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
 
@@ -343,7 +345,9 @@ def local_fit(fitted, folder, codes):
 
 
 def local_adjust(fitted, codes, low_hz, high_hz, lsb, tau, local_codes):
-    """fitted with its fine unit at fg set to lsb, its base through both readings, and tau."""
+    """fitted with its fine unit at fg set to lsb, its base through both readings, and tau.
+
+    The checks keep both readings, local_hz by code."""
     coarse, _, fg = codes
     low_code, high_code = local_codes
     local = replace(fitted, unit=lsb - fitted.unit_slope * fg, fine_tau=tau, checks=dict(fitted.checks))
@@ -351,19 +355,24 @@ def local_adjust(fitted, codes, low_hz, high_hz, lsb, tau, local_codes):
     modelled = [local.inverse(coarse, low_code, fg), local.inverse(coarse, high_code, fg)]
     local.base += float(numpy.mean(numpy.subtract(measured, modelled)))
     local.checks.update(local_lsb_hz=(low_hz - high_hz) / (osc.fine_units(high_code) - osc.fine_units(low_code)),
-                        local_codes=local_codes, local_fine_tau=tau)
+                        local_codes=local_codes, local_fine_tau=tau,
+                        local_hz={int(low_code): float(low_hz), int(high_code): float(high_hz)})
     return local
 
 
-def trim_base(fitted, codes, frequency):
-    """Copy of fitted whose DCO runs at frequency (Hz) at codes, by its base alone."""
-    if not numpy.isfinite(frequency) or frequency <= 0:
-        raise ModelError(f"cannot trim the model to {frequency} Hz")
-    trimmed = replace(fitted, checks=dict(fitted.checks))
-    trimmed.base += 1e18 / frequency ** 2 - fitted.inverse(*codes)
-    if trimmed.base <= 0:
-        raise ModelError(f"a base trimmed to {frequency / 1e9:.4f} GHz is not positive")
-    return trimmed
+def scaled_lsb(fitted, codes, factor):
+    """Copy of fitted with its fine unit scaled by factor at every fg, running at its own frequency at codes.
+
+    The base moves so that the frequency at codes stays, so a run from
+    codes starts as the fitted model does and differs only in its LSB."""
+    if not numpy.isfinite(factor) or factor <= 0:
+        raise ModelError(f"cannot scale the fine unit by {factor}")
+    scaled = replace(fitted, unit=fitted.unit * factor, unit_slope=fitted.unit_slope * factor,
+                     unit_curve=fitted.unit_curve * factor, checks=dict(fitted.checks))
+    scaled.base += fitted.inverse(*codes) - scaled.inverse(*codes)
+    if scaled.base <= 0:
+        raise ModelError(f"the base of a fine unit scaled by {factor:g} is not positive")
+    return scaled
 
 
 # ------------------------------------------------------------------------------
@@ -1196,63 +1205,55 @@ def natural_first_error(fitted, frequency, start_phase=0.0, edge=RESTART_EDGE):
     return float(rise - taken - REF_PERIOD)
 
 
-def next_delay(delay, miss, previous=None):
-    """fb delay for the next placement run, by the secant through the last two runs.
+def next_shift(shift, miss):
+    """Reference shift for the next placement run from the last shift and its first edge's miss (s).
 
-    The first edge moves with the delay by a gain near 1 but not at 1 (the
-    restart's capture moves with it), so a plain correction by the miss
-    creeps. With no earlier run, or a secant gain outside 0.2 to 5, the
-    correction is the miss itself."""
-    if not (numpy.isfinite(delay) and numpy.isfinite(miss)):
-        raise ModelError(f"cannot place the first edge from a delay of {delay} s and a miss of {miss} s")
-    gain = 1.0
-    if previous is not None and previous[0] != delay:
-        slope = (miss - previous[1]) / (delay - previous[0])
-        if numpy.isfinite(slope) and 0.2 <= slope <= 5.0:
-            gain = slope
-    return delay - miss / gain
+    Moving the reference from the first edge in step on moves that edge's
+    error one for one the other way, since the feedback edge itself comes
+    before any decision that the shift could change."""
+    if not (numpy.isfinite(shift) and numpy.isfinite(miss)):
+        raise ModelError(f"cannot place the first edge from a shift of {shift} s and a miss of {miss} s")
+    return float(shift + miss)
 
 
-def step_response(fitted, folder, codes, first_error_s, step_s, step_cycle, cycles=10, fb_period_s=None,
-                  library=logic.LIBRARY):
+def step_edges(cycles, shift_s, step_s, step_cycle):
+    """Reference edges moved shift_s from the first edge in step on, and step_s more from step_cycle edges later."""
+    edges = reference_edges(cycles, shift_s)
+    edges[STEP_EDGE + step_cycle:] += step_s
+    return edges
+
+
+def step_response(fitted, folder, codes, first_error_s, step_s, step_cycle, cycles=10, library=logic.LIBRARY):
     """Model edge errors t_fb - t_ref (s) from the first edge in step, step_cycle + cycles of them.
 
-    The reference moves by step_s at step_cycle, counted in reference edges
-    from the first in-step edge, so the first step_cycle values come before
-    the step. hold_gear = 1 keeps the acquisition gear, as in the transistor
-    run, and the fb delay is set so that the first in-step edge error is
-    first_error_s. With fb_period_s, the transistor run's first feedback
-    period in step, which its codes set before the first decision reaches
-    the bank, the base is trimmed so that the DCO runs at 32 / fb_period_s
-    at codes."""
+    The model runs as fitted from codes, and hold_gear = 1 keeps the
+    acquisition gear, as in the transistor run. The reference moves from the
+    first in-step edge on so that this edge's error is first_error_s, and by
+    step_s more at step_cycle, counted in reference edges from the first
+    in-step edge, so the first step_cycle values come before the step."""
     vdd = _vdd()
     folder = Path(folder)
-    coarse, fine, fg = codes
-    if fb_period_s is not None:
-        if not numpy.isfinite(fb_period_s) or fb_period_s <= 0:
-            raise ModelError(f"the feedback period {fb_period_s} s is not a period")
-        fitted = trim_base(fitted, codes, DIVIDE / fb_period_s)
-    frequency = fitted.frequency(coarse, fine, fg)
+    frequency = fitted.frequency(*codes)
     total = STEP_EDGE + step_cycle + cycles + 1
-    edges = reference_edges(total, step_s, first=STEP_EDGE + step_cycle)
 
-    # The bank lines settle from their operating-point levels after time 0,
-    # so the phase at the restart runs ahead of the steady frequency's (by
-    # 400 ps of fb at ff_n40C_1v89). Correct the delay by the first edge
-    # error that a run finds, and run again.
-    delay = fitted.delay + first_error_s - natural_first_error(fitted, frequency)
-    previous = None
-    for _ in range(FIRST_RUNS):
-        body = loop_deck(fitted, edges, codes, detector="transistor", hold_gear=1, delay=delay, library=library,
+    # A short run to the first edge in step finds the shift. The bank lines
+    # settle from their operating-point levels after time 0, so the phase at
+    # the restart runs ahead of the steady frequency's (by 400 ps of fb at
+    # ff_n40C_1v89), and the prediction alone misses.
+    shift = natural_first_error(fitted, frequency) - first_error_s
+    for attempt in range(FIRST_RUNS):
+        short = attempt == 0
+        edges = step_edges(STEP_EDGE + 1 if short else total, shift, step_s, step_cycle)
+        body = loop_deck(fitted, edges, codes, detector="transistor", hold_gear=1, library=library,
                          step=STEP_RUN_STEP)
-        run = run_loop("step", body, folder, edges, vdd, "transistor", minutes=20)
+        run = run_loop("place" if short else "step", body, folder, edges, vdd, "transistor", minutes=20)
         paired_ref, paired_fb = measure.pair_edges(run.ref, run.fb)
         error = paired_fb - paired_ref
         first = int(numpy.argmin(numpy.abs(paired_ref - edges[STEP_EDGE])))
         miss = error[first] - first_error_s
-        if abs(miss) <= FIRST_TOLERANCE:
+        if not short and abs(miss) <= FIRST_TOLERANCE:
             break
-        delay, previous = next_delay(delay, miss, previous), (delay, miss)
+        shift = next_shift(shift, miss)
     else:
         raise ModelError(f"the model's first edge in step misses {first_error_s * 1e12:.1f} ps by "
                          f"{miss * 1e12:.1f} ps after {FIRST_RUNS} runs")
@@ -1263,8 +1264,9 @@ def step_response(fitted, folder, codes, first_error_s, step_s, step_cycle, cycl
 
     # information, not judged
     state = lines_at(run.slow, paired_ref[first:first + step_cycle + cycles] + SAMPLE_DELAY, vdd)
-    print(f"* model first edge error in step: {error[first] * 1e12:.1f} ps, asked {first_error_s * 1e12:.1f} ps")
-    print(f"* model DCO at the settled codes: {frequency / 1e9:.6f} GHz")
+    print(f"* model first edge error in step: {error[first] * 1e12:.1f} ps, asked {first_error_s * 1e12:.1f} ps, "
+          f"reference moved {shift * 1e12:.1f} ps")
+    print(f"* model DCO at codes {tuple(int(code) for code in codes)}: {frequency / 1e9:.6f} GHz")
     print("* model fine code from the first edge in step: " + " ".join(str(value) for value in state["fine"]))
     return series
 

@@ -492,36 +492,98 @@ def test_drift_line_refuses_a_garbled_series(series, before):
         loop.drift_line(series, before)
 
 
-def test_start_frequency_of_two_first_cycles_in_both_orders():
-    # 1 ps a cycle of 10 ns is 100 ppm; first cycles of -1 and +0.5 ps are 150 ppm apart
-    first = numpy.array([3.0, 2.0, -30.0, 80.0])
-    second = numpy.array([-2.0, -1.5, 40.0, 7.0])
-    expected = (1 / (1 - 1e-4) - 1 / (1 + 0.5e-4)) * 1e6
-    assert expected == pytest.approx(150.0, abs=0.1)
-    assert loop.start_frequency_ppm(first, second) == pytest.approx(expected, rel=1e-9)
-    assert loop.start_frequency_ppm(second, first) == pytest.approx(expected, rel=1e-9)
-    assert loop.start_frequency_ppm(first, first + 7.0) == pytest.approx(0.0, abs=1e-9)
+def test_start_frequency_over_the_cycles_on_the_start_code():
+    # 1 ps a cycle of 10 ns is 100 ppm slow; the code moves after the second cycle
+    series = [-80.0, -79.0, -78.0, -70.0, 30.0]
+    expected = (1 / (1 + 1e-4) - 1) * 1e6
+    assert loop.start_frequency_ppm(series, [64, 64, 81, 82, 50], before=4) == (
+        pytest.approx(expected, rel=1e-9), 2)
+    # a code that moves after the first cycle leaves one cycle
+    assert loop.start_frequency_ppm([-80.0, -78.0, -70.0, 30.0], [64, 81, 82, 50]) == (
+        pytest.approx((1 / (1 + 2e-4) - 1) * 1e6, rel=1e-9), 1)
 
 
-def test_slopes_apart_of_two_drifts_in_both_orders():
-    first = 3.0 - 1.0 * numpy.arange(13)
-    second = -2.0 + 0.5 * numpy.arange(13) + numpy.array([1.0, -1.0] * 6 + [1.0])
-    expected = (1 / (1 - 1e-4) - 1 / (1 + 0.5e-4)) * 1e6
-    assert loop.slopes_apart_ppm(first, second, 3) == pytest.approx(expected, rel=1e-9)
-    assert loop.slopes_apart_ppm(second, first, 3) == pytest.approx(expected, rel=1e-9)
+def test_start_frequency_sign_and_factor_of_two():
+    slow = loop.start_frequency_ppm([0.0, 0.1, 0.2], [64, 64, 64])[0]
+    fast = loop.start_frequency_ppm([0.0, -0.1, -0.2], [64, 64, 64])[0]
+    assert slow == pytest.approx(-10.0, abs=0.001) and fast == pytest.approx(10.0, abs=0.001)
+    assert loop.start_frequency_ppm([0.0, 0.2, 0.4], [64, 64, 64])[0] == pytest.approx(-20.0, abs=0.001)
 
 
 def test_start_frequency_refuses_garbled_input():
     with pytest.raises(LoopError):
-        loop.start_frequency_ppm([1.0, 2.0, 3.0], [1.0])
+        loop.start_frequency_ppm([1.0, 2.0], [64, 64, 64])
     with pytest.raises(LoopError):
-        loop.start_frequency_ppm([1.0, numpy.nan], [1.0, 2.0])
+        loop.start_frequency_ppm([1.0, numpy.nan, 3.0], [64, 64, 64])
     with pytest.raises(LoopError):
-        loop.start_frequency_ppm([1.0, 2.0, 3.0], [1.0, 2.0, 3.0], period=0.0)
+        loop.start_frequency_ppm([1.0, 2.0, 3.0], [64, 64])
     with pytest.raises(LoopError):
-        loop.start_frequency_ppm([0.0, -1e4, -2e4], [1.0, 2.0, 3.0])
+        loop.start_frequency_ppm([1.0, 2.0, 3.0], [64, 64, 64], period=0.0)
     with pytest.raises(LoopError):
-        loop.slopes_apart_ppm([1.0, 2.0, 3.0], [1.0, 2.0], 3)
+        loop.start_frequency_ppm([0.0, -2e4, -4e4], [64, 64, 64])
+
+
+# ------------------------------------------------------------------------------
+# Fitted table against the local runs
+# ------------------------------------------------------------------------------
+def band(lsb=0.13e6, top=3.208e9):
+    """Frequency function of a band that falls lsb a fine code from top at code 0."""
+    def frequency(coarse, fine, fg):
+        return top - lsb * fine
+    return frequency
+
+
+def test_nearest_code_of_a_linear_band():
+    # 3.2 GHz lies 8 MHz under the top, 61.54 codes of 0.13 MHz
+    assert loop.nearest_code(band(), 12, 6) == 62
+    assert loop.nearest_code(band(lsb=0.26e6), 12, 6) == 31
+    assert loop.nearest_code(band(), 12, 6, target=3.2e9 + 0.13e6 * 0.4) == 61
+
+
+def test_nearest_code_refuses_a_band_without_the_target_or_garbled():
+    with pytest.raises(LoopError, match="without"):
+        loop.nearest_code(band(top=3.1e9), 12, 6)
+    with pytest.raises(LoopError):
+        loop.nearest_code(lambda coarse, fine, fg: numpy.nan, 12, 6)
+
+
+def test_local_window_of_the_table_error():
+    assert loop.local_window(band(), 12, 6, 0.0) == loop.LOCAL_MARGIN
+    assert loop.local_window(band(), 12, 6, 0.13e6 * 2.5) == loop.LOCAL_MARGIN + 3
+    assert loop.local_window(band(lsb=0.26e6), 12, 6, 0.13e6 * 2.5, margin=4) == 6
+    with pytest.raises(LoopError):
+        loop.local_window(band(), 12, 6, numpy.nan)
+    with pytest.raises(LoopError):
+        loop.local_window(band(lsb=-0.13e6, top=3.1e9), 12, 6, 0.0)
+
+
+def test_lsb_ratio_known_answer_both_orders_and_a_swap():
+    table = band()
+    local = {50: 3.2015e9, 74: 3.2015e9 - 24 * 0.143e6}
+    assert loop.lsb_ratio(local, table, 12, 6) == pytest.approx(1.1, rel=1e-9)
+    assert loop.lsb_ratio(dict(reversed(list(local.items()))), table, 12, 6) == pytest.approx(1.1, rel=1e-9)
+    assert loop.lsb_ratio({50: 3.2e9, 74: 3.2e9 - 24 * 0.26e6}, table, 12, 6) == pytest.approx(2.0, rel=1e-9)
+    # readings that rise with the code give a negative ratio
+    assert loop.lsb_ratio({50: 3.2e9, 74: 3.2e9 + 24 * 0.13e6}, table, 12, 6) == pytest.approx(-1.0, rel=1e-9)
+
+
+def test_table_frequency_takes_the_worse_code_in_both_orders():
+    table = band()
+    low, high = table(12, 50, 6), table(12, 74, 6)
+    first = {50: low * (1 - 40e-6), 74: high * (1 + 120e-6)}
+    second = {50: low * (1 + 120e-6), 74: high * (1 - 40e-6)}
+    assert loop.table_frequency_ppm(first, table, 12, 6) == pytest.approx(119.986, abs=0.001)
+    assert loop.table_frequency_ppm(second, table, 12, 6) == pytest.approx(119.986, abs=0.001)
+    assert loop.table_frequency_ppm({50: low * (1 - 240e-6), 74: high}, table, 12, 6) == pytest.approx(240.06, abs=0.01)
+
+
+@pytest.mark.parametrize("readings", [{50: 3.2e9}, {50: 3.2e9, 74: numpy.nan}, {50: 3.2e9, 74: -1.0},
+                                      {50: 3.2e9, 74: 3.19e9, 80: 3.18e9}])
+def test_table_figures_refuse_garbled_readings(readings):
+    with pytest.raises(LoopError):
+        loop.lsb_ratio(readings, band(), 12, 6)
+    with pytest.raises(LoopError):
+        loop.table_frequency_ppm(readings, band(), 12, 6)
 
 
 # ------------------------------------------------------------------------------
@@ -581,49 +643,76 @@ def test_simulate_passes_on_other_failures(monkeypatch, tmp_path):
 # Bench on a stub model and a synthetic transistor run
 # ------------------------------------------------------------------------------
 class StubFit:
+    """Fitted model of the interface on a linear DCO, its table code at 3.2 GHz moved by offset Hz."""
     fg = 7
+    threshold = 64e-12
+
+    def __init__(self, offset=0.0, factor=1.0):
+        self.offset = offset
+        self.factor = factor
+        self.checks = {"table_error_hz": 0.0}
 
     def frequency(self, coarse, fine, fg):
-        return linear_dco(18e6)(coarse, fine, fg)
+        return linear_dco(18e6)(coarse, fine, fg) + self.offset
+
+
+class StubLocal:
+    """Local fit that reads the table 3 LSB high at every code."""
+
+    def __init__(self, fit, codes, window):
+        coarse, fine, fg = codes
+        self.table = fit
+        self.shift = 3 * (fit.frequency(coarse, 0, fg) - fit.frequency(coarse, 127, fg)) / 127
+        readings = {code: self.frequency(coarse, code, fg) for code in (fine - window, fine + window)}
+        self.checks = {"local_lsb_hz": 0.15e6, "local_fine_tau": 4.5e-9, "local_hz": readings}
+
+    def frequency(self, coarse, fine, fg):
+        return self.table.frequency(coarse, fine, fg) + self.shift
 
 
 class StubModel:
     """Model functions of the interface, with a settling run that ends on fine code 90.
 
-    The step run returns the transistor series less drift, so the model
-    starts 100 ppm apart from the transistors before the step."""
+    The step run returns the transistor series of a larger correction, in
+    proportion to the LSB, with 1 ps a cycle of drift."""
     ModelError = RuntimeError
     fine_gain = None
 
-    def __init__(self, taken):
+    def __init__(self, taken, offset=0.0):
         self.taken = taken
+        self.offset = offset
         self.calls = []
 
     def fit(self, folder, divider=True):
         self.calls.append(("fit", divider))
-        return StubFit()
+        return StubFit(self.offset)
 
     def settle(self, fit, folder, coarse, fine, fg, phase_error_s):
         self.calls.append(("settle", coarse, fine, fg, phase_error_s))
         return {"lock_error_ps": 4.5, "freq_error_ppm": 0.8, "tracking_cycles": 70,
-                "coarse": coarse, "fine": 90, "fg": fg, "error_ps": numpy.linspace(300, 0, 240)}
+                "coarse": coarse, "fine": 90, "fg": fg,
+                "error_ps": numpy.concatenate([numpy.linspace(300, -64.5, 176), numpy.full(64, -64.5)])}
 
-    def local_fit(self, fit, folder, codes):
-        local = StubFit()
-        local.checks = {"local_lsb_hz": 0.15e6, "local_fine_tau": 4.5e-9, "codes": codes}
-        return local
+    def local_fit(self, fit, folder, codes, window):
+        return StubLocal(fit, codes, window)
 
-    def step_response(self, fit, folder, codes, first_error_s, step_s, step_cycle, cycles, fb_period_s=None):
-        self.calls.append(("step", codes, first_error_s, step_s, step_cycle, cycles, fb_period_s, fit.checks))
-        series = response(step_s * 1e12, self.taken)[:step_cycle + cycles] + 1.0 * numpy.arange(step_cycle + cycles)
+    def scaled_lsb(self, fit, codes, factor):
+        return StubFit(fit.offset, fit.factor * factor)
+
+    def step_response(self, fit, folder, codes, first_error_s, step_s, step_cycle, cycles):
+        self.calls.append(("step", codes, first_error_s, step_s, step_cycle, cycles, fit.factor))
+        taken = self.taken * fit.factor
+        series = response(step_s * 1e12, taken)[:step_cycle + cycles] + 1.0 * numpy.arange(step_cycle + cycles)
         return series * 1e-12
 
 
-def synthetic_step(vdd, step):
-    """Figures of a synthetic transistor run that takes back 60% of a -100 ps step."""
-    error = response(-100.0, 0.6)
-    decisions = [0, 1, 0, 1][:BEFORE] + [0] * 7 + [1, 0, 1]
-    fine = [90, 91, 90, 91][:BEFORE] + [91 - 5 * index for index in range(10)]
+def synthetic_step(vdd, step, start=90):
+    """Figures of a synthetic transistor run from fine code start that takes back 60% of the step."""
+    error = response(step * 1e12, 0.6)
+    sign = int(step > 0)
+    decisions = [0, 1, 0, 1][:BEFORE] + [sign] * 7 + [1 - sign, sign, 1 - sign]
+    fine = [start, start + 1, start, start + 1][:BEFORE] + [start + 1 + (2 * sign - 1) * 5 * index
+                                                           for index in range(10)]
     found = loop.step_figures(synthetic(error, step, decisions, fine), vdd, step)
     found.update(restart_count=16, restart_error_ps=-96.0, cpu_s=600.0, points=12345)
     return found
@@ -642,58 +731,71 @@ def use_stub(monkeypatch, tmp_path, stub):
     monkeypatch.setenv("SIGNOFF_CORNER", "tt_27C_1v80")
 
 
+def printed_figures(output):
+    return dict(line.split(" = ") for line in output.splitlines() if " = " in line)
+
+
 def test_bench_against_a_stub_model(monkeypatch, tmp_path, capsys):
     stub = StubModel(taken=0.8)
     use_stub(monkeypatch, tmp_path, stub)
 
+    # The table gives 3.2 GHz at fine 29 of band 17, and the local fit 3 LSB higher.
     def transistor_step(folder, codes, vdd, step, target):
-        assert codes[1] == 90 and step == -100e-12
-        assert target == pytest.approx(numpy.mean(numpy.linspace(300, 0, 240)[-64:]) * 1e-12 - 20e-12, abs=0)
-        return synthetic_step(vdd, step)
+        assert codes == (17, 32, 7) and step == 100e-12
+        assert target == pytest.approx(-64e-12 + 15e-12, abs=0)
+        return synthetic_step(vdd, step, start=codes[1])
     monkeypatch.setattr(loop, "transistor_step", transistor_step)
 
     assert loop.main([]) == 0
     output = capsys.readouterr().out
-    printed = dict(line.split(" = ") for line in output.splitlines() if " = " in line)
+    printed = printed_figures(output)
+    assert int(printed["table_fine"]) == 29 and int(printed["start_fine"]) == 32
+    assert int(printed["local_window_codes"]) == loop.LOCAL_MARGIN
     assert float(printed["correction_ratio"]) == pytest.approx(0.75, abs=1e-3)
     assert float(printed["model_error_pct"]) == pytest.approx(20.0, abs=0.01)
+    assert float(printed["model_error_double_pct"]) == pytest.approx(100.0, abs=0.01)
     assert float(printed["model_correction_ps"]) == pytest.approx(80.0, abs=0.01)
-    assert float(printed["start_frequency_ppm"]) == pytest.approx(100.0, abs=0.5)
-    assert float(re.search(r"pre-step drift lines (\S+) ppm apart", output)[1]) == pytest.approx(100.0, abs=0.5)
-    assert float(printed["fb_period_ps"]) == pytest.approx(10000.0 - 10.0, abs=0.02)
+
+    # pre-step cycles of -10 ps on the start code, then a code 1 LSB up
+    assert float(printed["start_frequency_ppm"]) == pytest.approx((1 / (1 - 1e-3) - 1) * 1e6, abs=0.01)
+    assert "+1001.00 ppm from the reference over 1 cycles" in output
+    lsb = (SPAN_BASE + 7 * SPAN_STEP) / 127
+    assert float(printed["table_lsb_ratio"]) == pytest.approx(1.0, abs=1e-6)
+    assert float(printed["table_frequency_ppm"]) == pytest.approx(3 * lsb / 3.2e9 * 1e6, rel=0.01)
+    assert float(printed["balance_error_ps"]) == pytest.approx(-64.0)
     assert float(printed["local_lsb_mhz"]) == pytest.approx(0.15)
     assert int(printed["fine_move_lsb"]) == 45
     assert int(printed["step_decisions"]) == 7
     assert float(printed["lock_error_ps"]) == 4.5
+    assert float(printed["settled_error_ps"]) == pytest.approx(-64.5, abs=0.01)
+    for name in ("chain_wall_s", "bench_wall_s", "bench_cpu_s", "beside_wall_s", "local_cpu_s", "model_cpu_s"):
+        assert float(printed[name]) >= 0
+
     coarse = int(printed["preset_coarse"])
     assert stub.calls[0] == ("fit", False)
     assert stub.calls[1] == ("settle", coarse, int(printed["preset_fine"]), 7, loop.PHASE_ERROR)
-    step = stub.calls[2]
-    assert step[1] == (coarse, 90, 7)
-    assert step[2] == pytest.approx(4e-12, abs=0.02e-12)
-    assert step[3:6] == (-100e-12, loop.STEP_INDEX, loop.STEP_CYCLES)
-    assert step[6] == pytest.approx(loop.REF_PERIOD - 10e-12, abs=0.02e-12)
-    assert step[7]["local_lsb_hz"] == 0.15e6 and step[7]["codes"] == (coarse, 90, 7)
+    for call, factor in zip(stub.calls[2:], (1.0, 2.0)):
+        assert call[1] == (coarse, 29, 7)
+        assert call[2] == pytest.approx(-49e-12, abs=0)
+        assert call[3:] == (100e-12, loop.STEP_INDEX, loop.STEP_CYCLES, factor)
     assert (tmp_path / "lock.png").read_bytes()[:4] == b"\x89PNG"
     assert loop.replot(tmp_path) == 0
 
 
-@pytest.mark.parametrize("fine, step, offset", [(30, 100e-12, 20e-12), (90, -100e-12, -20e-12)])
-def test_bench_places_the_first_edge_away_from_the_step(monkeypatch, tmp_path, fine, step, offset):
-    stub = StubModel(taken=0.8)
-    settle = stub.settle
-    stub.settle = lambda *arguments: {**settle(*arguments), "fine": fine}
+@pytest.mark.parametrize("offset, table, step, target", [(0.0, 29, 100e-12, -49e-12), (6e6, 67, -100e-12, -79e-12)])
+def test_bench_places_both_first_edges_away_from_the_step(monkeypatch, tmp_path, offset, table, step, target):
+    stub = StubModel(taken=0.8, offset=offset)
     use_stub(monkeypatch, tmp_path, stub)
-    seen = []
 
-    def transistor_step(folder, codes, vdd, asked, target):
-        seen.append((asked, target))
-        return synthetic_step(vdd, -100e-12)
+    def transistor_step(folder, codes, vdd, asked, placed):
+        assert (codes[1], asked) == (table + 3, step)
+        assert placed == pytest.approx(target, abs=0)
+        return synthetic_step(vdd, asked, start=codes[1])
     monkeypatch.setattr(loop, "transistor_step", transistor_step)
-    loop.main([])
-    locked = numpy.mean(numpy.linspace(300, 0, 240)[-64:]) * 1e-12
-    assert seen[0][0] == step
-    assert seen[0][1] == pytest.approx(locked + offset, abs=0)
+    assert loop.main([]) == 0
+    steps = [call for call in stub.calls if call[0] == "step"]
+    assert [(call[1][1], call[3]) for call in steps] == [(table, step)] * 2
+    assert [call[2] for call in steps] == [pytest.approx(target, abs=0)] * 2
 
 
 def test_unknown_arguments_fail():
@@ -703,7 +805,7 @@ def test_unknown_arguments_fail():
         loop.main(["--full"])
 
 
-@pytest.mark.parametrize("failing", ["local_fit", "step_response"])
+@pytest.mark.parametrize("failing", ["step_response", "scaled_lsb"])
 def test_bench_keeps_transistor_figures_when_the_model_fails(monkeypatch, tmp_path, capsys, failing):
     stub = StubModel(taken=0.8)
 
@@ -711,15 +813,40 @@ def test_bench_keeps_transistor_figures_when_the_model_fails(monkeypatch, tmp_pa
         raise RuntimeError("the model's first edge in step misses -64.2 ps by 1.7 ps after 3 runs")
     setattr(stub, failing, fails)
     use_stub(monkeypatch, tmp_path, stub)
-
-    monkeypatch.setattr(loop, "transistor_step", lambda folder, codes, vdd, step, target: synthetic_step(vdd, step))
+    monkeypatch.setattr(loop, "transistor_step",
+                        lambda folder, codes, vdd, step, target: synthetic_step(vdd, step, codes[1]))
 
     assert loop.main([]) == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
-    for name in ("model_error_pct", "correction_ratio", "model_correction_ps", "start_frequency_ppm"):
-        assert name not in printed
+    printed = printed_figures(capsys.readouterr().out)
+    assert "model_error_double_pct" not in printed
+    if failing == "step_response":
+        for name in ("model_error_pct", "correction_ratio", "model_correction_ps"):
+            assert name not in printed
+        assert not (tmp_path / "step_response_ps.txt").exists()
+    else:
+        assert float(printed["model_error_pct"]) == pytest.approx(20.0, abs=0.01)
     assert float(printed["lock_error_ps"]) == 4.5 and int(printed["fb_per_ref_min"]) == 1
-    assert "power_mw" in printed and not (tmp_path / "step_response_ps.txt").exists()
+    assert "power_mw" in printed and "start_frequency_ppm" in printed
+
+
+def test_bench_starts_at_the_table_code_when_the_local_fit_fails(monkeypatch, tmp_path, capsys):
+    stub = StubModel(taken=0.8)
+
+    def fails(*arguments, **keywords):
+        raise RuntimeError("the local step still moves by +0.0200 MHz a window")
+    stub.local_fit = fails
+    use_stub(monkeypatch, tmp_path, stub)
+    monkeypatch.setattr(loop, "transistor_step",
+                        lambda folder, codes, vdd, step, target: synthetic_step(vdd, step, codes[1]))
+
+    assert loop.main([]) == 0
+    captured = capsys.readouterr()
+    printed = printed_figures(captured.out)
+    assert int(printed["start_fine"]) == 29
+    for name in ("table_lsb_ratio", "table_frequency_ppm", "local_lsb_mhz"):
+        assert name not in printed
+    assert "no local fit" in captured.err
+    assert float(printed["model_error_pct"]) == pytest.approx(20.0, abs=0.01)
 
 
 # ------------------------------------------------------------------------------
@@ -738,7 +865,7 @@ def tank_waves(path, frequency, stop, sample=5e-12):
     numpy.savetxt(path, table, fmt="%.9e")
 
 
-def local_fit_with(monkeypatch, tmp_path, low_hz, high_hz, tau, drift):
+def local_fit_with(monkeypatch, tmp_path, low_hz, high_hz, tau, drift, window=8):
     """model.local_fit on synthetic runs: both start at low_hz and drift alike, and one settles to high_hz."""
     from ilmlock import model, osc
     stop = osc.START + model.LOCAL_START + model.LOCAL_SEGMENT
@@ -759,7 +886,7 @@ def local_fit_with(monkeypatch, tmp_path, low_hz, high_hz, tau, drift):
                     unit=1.0e-5, unit_slope=1e-6, fine_tau=2e-9, band=12, fg=8, coarse_step=17.5e6,
                     capture=135e-12, count=16, delay=226e-12, polarity=1, threshold=-124e-12,
                     window=4e-12, latency=380e-12, divider_hz=None, coarse_floor=0)
-    return model.local_fit(fit, tmp_path, (12, 64, 8)), tags
+    return model.local_fit(fit, tmp_path, (12, 64, 8), window), tags
 
 
 def test_local_fit_reads_the_step_between_runs_that_drift_alike(monkeypatch, tmp_path):
@@ -773,6 +900,21 @@ def test_local_fit_reads_the_step_between_runs_that_drift_alike(monkeypatch, tmp
     assert local.checks["local_lsb_hz"] == pytest.approx(0.15e6 * 16 / units, rel=0.01)
     assert model.local_lsb(low, high, osc.fine_units(56), osc.fine_units(72)) == pytest.approx(
         local.unit + local.unit_slope * 8, rel=0.01)
+
+
+def test_local_fit_window_and_readings(monkeypatch, tmp_path):
+    from ilmlock import model, osc
+    low, high = 3.2e9, 3.2e9 - 24 * 0.15e6
+    local, _ = local_fit_with(monkeypatch, tmp_path, low, high, 3e-9, 0.0, window=12)
+    assert local.checks["local_codes"] == (52, 76)
+    assert sorted(local.checks["local_hz"]) == [52, 76]
+    assert local.checks["local_hz"][52] == pytest.approx(low, rel=2e-6)
+    assert local.checks["local_hz"][76] == pytest.approx(high, rel=2e-6)
+    assert local.frequency(12, 76, 8) == pytest.approx(local.checks["local_hz"][76], rel=1e-9)
+    assert local.checks["local_lsb_hz"] == pytest.approx(0.15e6 * 24 / (osc.fine_units(76) - osc.fine_units(52)),
+                                                         rel=0.01)
+    with pytest.raises(model.ModelError, match="window"):
+        local_fit_with(monkeypatch, tmp_path, low, high, 3e-9, 0.0, window=0)
 
 
 def test_local_fit_settling_time_of_a_steady_tank(monkeypatch, tmp_path):

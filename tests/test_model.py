@@ -448,18 +448,30 @@ def test_local_adjust_passes_through_both_readings():
     assert fit.fine_tau == 2e-9 and "local_lsb_hz" not in fit.checks
 
 
-def test_trim_base_sets_the_frequency_at_the_codes():
-    fit = fitted()
-    for target in (3.2e9 * (1 + 412e-6), 3.2e9 * (1 - 412e-6)):
-        trimmed = model.trim_base(fit, (12, 64, 8), target)
-        assert trimmed.frequency(12, 64, 8) == pytest.approx(target, rel=1e-12)
-        assert trimmed.unit == fit.unit and trimmed.weights == fit.weights
-    moved = model.trim_base(fit, (12, 64, 8), 3.21e9).frequency(12, 64, 8) / fit.frequency(12, 64, 8)
-    assert moved != pytest.approx(1.0, abs=1e-6)
+def test_local_adjust_keeps_both_readings():
+    local = model.local_adjust(fitted(), (12, 64, 8), 3.2e9, 3.19e9, model.local_lsb(3.2e9, 3.19e9, 52, 76),
+                               3e-9, (52, 76))
+    assert local.checks["local_hz"] == {52: 3.2e9, 76: 3.19e9}
+
+
+def test_scaled_lsb_doubles_the_step_and_keeps_the_frequency_at_the_codes():
+    fit = fitted(unit_curve=2e-8)
+    for codes in [(12, 64, 8), (12, 30, 5)]:
+        double = model.scaled_lsb(fit, codes, 2.0)
+        assert double.frequency(*codes) == pytest.approx(fit.frequency(*codes), rel=1e-12)
+        coarse, fine, fg = codes
+        for fg_code in (fg, 11):
+            assert double.unit_at(fg_code) == pytest.approx(2 * fit.unit_at(fg_code), rel=1e-12)
+        step = fit.inverse(coarse, fine + 1, fg) - fit.inverse(coarse, fine, fg)
+        assert double.inverse(coarse, fine + 1, fg) - double.inverse(*codes) == pytest.approx(2 * step, rel=1e-9)
+    assert model.scaled_lsb(fit, (12, 64, 8), 1.0).base == pytest.approx(fit.base, rel=1e-12)
+    assert fit.unit == 1.0e-5
+
+
+@pytest.mark.parametrize("factor", [0.0, -2.0, numpy.nan])
+def test_scaled_lsb_refuses_a_garbled_factor(factor):
     with pytest.raises(model.ModelError):
-        model.trim_base(fit, (12, 64, 8), numpy.nan)
-    with pytest.raises(model.ModelError):
-        model.trim_base(fit, (12, 64, 8), 0.0)
+        model.scaled_lsb(fitted(), (12, 64, 8), factor)
 
 
 def test_coarse_floor_is_zero_without_a_divider_speed():
@@ -662,27 +674,45 @@ def test_stale_model_fails(tmp_path, monkeypatch):
 # ------------------------------------------------------------------------------
 # First-edge placement of the step run
 # ------------------------------------------------------------------------------
-def test_next_delay_takes_the_miss_on_the_first_run():
-    assert model.next_delay(500e-12, 3e-12) == pytest.approx(497e-12, abs=0)
-    assert model.next_delay(500e-12, -3e-12) == pytest.approx(503e-12, abs=0)
-
-
-@pytest.mark.parametrize("gain", [0.5, 2.0])
-def test_next_delay_lands_a_linear_response_by_the_secant(gain):
-    def miss(delay):
-        return gain * (delay - 480e-12)
-
-    first = 500e-12
-    second = model.next_delay(first, miss(first))
-    third = model.next_delay(second, miss(second), (first, miss(first)))
-    assert third == pytest.approx(480e-12, abs=1e-16)
-
-
-def test_next_delay_ignores_a_secant_of_the_wrong_sign():
-    assert model.next_delay(510e-12, 2e-12, (500e-12, 4e-12)) == pytest.approx(508e-12, abs=0)
-    assert model.next_delay(510e-12, 2e-12, (500e-12, -4e-12)) == pytest.approx(510e-12 - 2e-12 / 0.6, abs=0)
-
-
-def test_next_delay_refuses_a_garbled_miss():
+def test_next_shift_moves_the_reference_by_the_miss():
+    # an edge 3 ps later than asked takes a reference 3 ps later
+    assert model.next_shift(500e-12, 3e-12) == pytest.approx(503e-12, abs=0)
+    assert model.next_shift(500e-12, -3e-12) == pytest.approx(497e-12, abs=0)
     with pytest.raises(model.ModelError):
-        model.next_delay(500e-12, float("nan"))
+        model.next_shift(500e-12, float("nan"))
+
+
+def test_step_edges_carry_the_shift_and_the_step():
+    edges = model.step_edges(12, 0.4e-9, -100e-12, 3)
+    nominal = model.FIRST_EDGE + model.REF_PERIOD * numpy.arange(13)
+    moved = numpy.zeros(13)
+    moved[model.STEP_EDGE:] += 0.4e-9
+    moved[model.STEP_EDGE + 3:] -= 100e-12
+    assert edges == pytest.approx(nominal + moved, abs=1e-18)
+
+
+def test_step_response_places_the_first_edge_by_a_short_run(monkeypatch, tmp_path):
+    # The model's fb runs 400 ps later than its prediction, and each run's
+    # feedback edges follow the nominal edges, whatever the reference does.
+    fit = fitted()
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    late = model.natural_first_error(fit, fit.frequency(12, 64, 8)) + 400e-12
+    runs = []
+
+    def run_loop(name, body, folder, edges, vdd, detector, minutes=30):
+        runs.append((name, len(edges), edges[model.STEP_EDGE]))
+        nominal = model.FIRST_EDGE + model.REF_PERIOD * numpy.arange(len(edges))
+        fb = nominal + late + 2e-12 * numpy.clip(numpy.arange(len(edges)) - model.STEP_EDGE, 0, None)
+        slow = {"time": numpy.array([0.0, edges[-1]]), **{line: numpy.zeros(2) for line in model.SLOW_VECTORS}}
+        return model.Run(edges, edges.copy(), fb, None, slow, 1.0, 10)
+    monkeypatch.setattr(model, "loop_deck", lambda *arguments, **keywords: "deck")
+    monkeypatch.setattr(model, "run_loop", run_loop)
+
+    series = model.step_response(fit, tmp_path, (12, 64, 8), -49e-12, 100e-12, 3, 10)
+    assert [name for name, _, _ in runs] == ["place", "step"]
+    assert runs[0][1] == model.STEP_EDGE + 2 and runs[1][1] == model.STEP_EDGE + 3 + 10 + 2
+    shift = runs[1][2] - (model.FIRST_EDGE + model.STEP_EDGE * model.REF_PERIOD)
+    assert shift == pytest.approx(late + 49e-12, abs=1e-15)
+    expected = -49e-12 + 2e-12 * numpy.arange(13)
+    expected[3:] -= 100e-12
+    assert series == pytest.approx(expected, abs=1e-15)
