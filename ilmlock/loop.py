@@ -779,6 +779,7 @@ def bench():
     fit_wall = time.time() - began
     print(f"table_fine = {codes[1]}")
     print(f"local_window_codes = {window}")
+    print(f"fit_wall_s = {fit_wall:.1f}")
 
     # Both runs start their first edge in step START_OFFSET from the
     # balance point of the transistor detector, which both decks hold, on
@@ -817,6 +818,7 @@ def bench():
     start = (codes[0], done["start"], codes[2])
     print(f"start_fine = {start[1]}")
     print(f"local_cpu_s = {done['local_cpu_s']:.1f}")
+    print(f"local_wall_s = {done['local_wall_s']:.1f}")
     local = done["local"]
     if local is None:
         print(f"* no local fit, the transistor run starts at the table's code: {done['local_failure']}")
@@ -846,6 +848,9 @@ def bench():
     start_ppm, start_cycles = start_frequency_ppm(found["error_ps"], found["fine"])
     print(f"start_frequency_ppm = {abs(start_ppm):.4g}")
     print(f"* transistor start {start_ppm:+.2f} ppm from the reference over {start_cycles} cycles on fine {start[1]}")
+    every_ppm, every_cycles = start_frequency_ppm(found["error_ps"], numpy.zeros(STEP_INDEX, dtype=int))
+    print(f"* transistor mean {every_ppm:+.2f} ppm from the reference over all {every_cycles} pre-step cycles, "
+          f"with the pre-step decisions' moves of the bank")
     print_series("transistor edge error from the first edge in step (ps)", found["error_ps"])
     print_series("transistor fine code", found["fine"], "{}")
     print_series("transistor decisions", found["decisions"], "{}", "")

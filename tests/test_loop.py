@@ -759,6 +759,7 @@ def test_bench_against_a_stub_model(monkeypatch, tmp_path, capsys):
     # pre-step cycles of -10 ps on the start code, then a code 1 LSB up
     assert float(printed["start_frequency_ppm"]) == pytest.approx((1 / (1 - 1e-3) - 1) * 1e6, abs=0.01)
     assert "+1001.00 ppm from the reference over 1 cycles" in output
+    assert "0.00 ppm from the reference over all 2 pre-step cycles" in output
     lsb = (SPAN_BASE + 7 * SPAN_STEP) / 127
     assert float(printed["table_lsb_ratio"]) == pytest.approx(1.0, abs=1e-6)
     assert float(printed["table_frequency_ppm"]) == pytest.approx(3 * lsb / 3.2e9 * 1e6, rel=0.01)
@@ -768,7 +769,8 @@ def test_bench_against_a_stub_model(monkeypatch, tmp_path, capsys):
     assert int(printed["step_decisions"]) == 7
     assert float(printed["lock_error_ps"]) == 4.5
     assert float(printed["settled_error_ps"]) == pytest.approx(-64.5, abs=0.01)
-    for name in ("chain_wall_s", "bench_wall_s", "bench_cpu_s", "beside_wall_s", "local_cpu_s", "model_cpu_s"):
+    for name in ("chain_wall_s", "bench_wall_s", "bench_cpu_s", "beside_wall_s", "local_cpu_s", "model_cpu_s",
+                 "fit_wall_s", "local_wall_s"):
         assert float(printed[name]) >= 0
 
     coarse = int(printed["preset_coarse"])
