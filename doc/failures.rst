@@ -818,6 +818,51 @@ a note says otherwise.
   reset, and the run at tt meets every loop row (model_agreement 2.83%,
   correction ratio 0.957, 19.26 mW).
 
+5.25 Transistor run started about 40 ppm from the reference
+  The loop bench now centres the local fit on the fitted table's code for
+  3.2 GHz, with a window of the table's error and 12 codes either side,
+  beside the settling run, and starts the transistor run at the code
+  nearest the reference on the local readings. Run by signoff sim at
+  tt_27C_1v80, the local runs read 3.200790 GHz at fine 63 and
+  3.197308 GHz at fine 89 (band 12, fg 6), which put the reference at
+  fine 68.9, and the run started at fine 69. Its first feedback period in
+  step, the only pre-step cycle before a decision moves the bank, was
+  10000.40 ps, 40.44 ppm slow against the row's 20 ppm. Its divider clock
+  gave 3.19983 GHz over 25 to 55 ns, about 50 ppm under the local runs'
+  3.19999 GHz at fine 69, without drift over that time. At ff_n40C_1v89
+  the local runs put the reference at fine 107.2, and the run at fine 107
+  read 40.80 ppm fast, its divider clock about 45 ppm over the local runs
+  at that code. The clean-clone run's transistors at fine 76 (tt) and 106
+  (ff) sat 45 ppm under and 41 ppm over that run's own local readings,
+  read the same way from its waveforms. So the local fit's oscillator
+  deck and the whole transistor loop differ by about 1 LSB at the same
+  code, with a sign that changes between the corners, and a start at the
+  code nearest on the local readings meets 20 ppm only where that offset
+  and the code's quantisation happen to cancel. The two decks differ in
+  the clock buffer's load (15 fF each side against divq), the drivers of
+  the bank lines and the solver options. Which of these sets the offset
+  has not been measured. The row stays unmet at both corners.
+
+5.26 Fitted table 286 ppm from the local runs at tt
+  At tt_27C_1v80 the fitted table gives 3.201691 and 3.198223 GHz at fine
+  63 and 89 of band 12, fg 6, against the local runs' 3.200790 and
+  3.197308 GHz, so table_frequency reads 286.1 ppm against 100, while
+  table_lsb_ratio reads 1.004. The fit's own check against the oscillator
+  method's table reads 0.0056 MHz there, so the offset comes from the
+  oscillator method's anchor on the searched band, which the scaled table
+  did not bring within 100 ppm at tt. At ff_n40C_1v89 the same rows read
+  55.41 ppm and 0.9914.
+
+5.27 Loop chain over its wall time
+  With the local fit beside the settling run, the chain of fit, local fit
+  and transistor run took 1533 s of wall time at tt_27C_1v80 and 1508 s at
+  ff_n40C_1v89 against the plan's 20 minutes, with the settling run and
+  both model runs beside it taking 633 and 593 s. The bench took 2234 and
+  2150 CPU s against its 1680 s share (the clean-clone run 2462 and
+  2770 s), of which the transistor run took 909 and 1035 s, the local
+  fit 317 and 249 s and the two model runs 170 and 134 s. The transistor
+  run without bypass is the chain's largest part.
+
 6. Tools
 ========
 
