@@ -67,7 +67,7 @@ MOVE_BEFORE = 3e-9       # each move made this long before the edge it moves, wh
 
 # The local fit's window is the fitted table's own error in LSB and this
 # margin either side of the table's code. In the clean-clone run the
-# transistors ran 338 ppm, about 8 LSB, off the table at tt_27C_1v80, an
+# transistors ran about 320 ppm, 8 LSB, under the table at tt_27C_1v80, an
 # error that the fit's table check against the oscillator method cannot see.
 LOCAL_MARGIN = 12
 
@@ -715,10 +715,10 @@ def transistor_step(folder, codes, vdd, step, target=0.0):
 def chain(fit, folder, codes, window, vdd, step, target):
     """Local fit about the table's codes, then the transistor run from the local fit's start code.
 
-    Runs in a worker process beside the settling run, which reaps its own
-    ngspice runs, so their CPU seconds stay its own. Prints nothing, since
-    the bench prints every figure. A local fit that fails leaves the run
-    at the table's code and its failure in the result."""
+    Runs in a worker process beside the settling run. The worker reaps its
+    own ngspice runs, so their CPU seconds stay its own, and prints nothing,
+    since the bench prints every figure. A local fit that fails leaves the
+    run at the table's code and its failure in the result."""
     from ilmlock import model
 
     began, cpu = time.time(), time.process_time() + child_seconds()
