@@ -99,10 +99,9 @@ FIRST_TOLERANCE = 1e-12
 MODEL_STEP     = 40e-12
 SETTLE_STEP    = 20e-12
 
-# The step run's first period is compared with the transistors' to 0.2 ps
-# (20 ppm). At 20 ps its fb edges moved by up to 0.7 ps against a 10 ps run
-# at tt_27C_1v80, and at 10 ps its first period met the transistors' within
-# 0.02 ps, for 1.3 times the CPU time.
+# The step run's edges are compared with the transistors' over ten cycles.
+# At 20 ps its fb edges moved by up to 0.7 ps against a 10 ps run at
+# tt_27C_1v80, for 1.3 times the CPU time at 10 ps.
 STEP_RUN_STEP  = 10e-12
 
 
