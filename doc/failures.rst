@@ -860,8 +860,11 @@ a note says otherwise.
   both model runs beside it taking 633 and 593 s. The bench took 2234 and
   2150 CPU s against its 1680 s share (the clean-clone run 2462 and
   2770 s), of which the transistor run took 909 and 1035 s, the local
-  fit 317 and 249 s and the two model runs 170 and 134 s. The transistor
-  run without bypass is the chain's largest part.
+  fit 317 and 249 s and the two model runs 170 and 134 s. A second run at
+  tt with fewer other runs on the machine gave the same figures in 1248 s
+  of wall time (fit 276 s, local fit 216 s) and 1797 CPU s, the transistor
+  run taking 756 s. The transistor run without bypass is the chain's
+  largest part.
 
 6. Tools
 ========
