@@ -740,23 +740,32 @@ It fits the model at the corner, finds preset codes from the fitted table,
 and runs the settling run: the Verilog-A DCO and dividers with the
 transistor bbpd driven through div16's transistor output stage, kit
 boundary cells and the logic through d_cosim, until 64 cycles have passed
-in the tracking gear. The transistor run is one run of about 170 ns. It
-starts every block as transistors with the settled codes, releases reset
-at 20 ns and holds the acquisition gear through the register override.
+in the tracking gear. A worker process runs beside it the local fit and
+then the transistor run. The local fit is centred on the fitted table's
+code for 3.2 GHz, with a window of the table's error and 12 codes either
+side, and its settled runs give the code nearest the reference, at which
+the transistor run starts. The transistor run is one run of about 170 ns.
+It starts every block as transistors at that code, releases reset at
+20 ns and holds the acquisition gear through the register override.
 Inside the run the first edge in step is predicted from the restart, and
-the reference is moved by alter before it, so that this edge lies 20 ps
-from the settled mean error on the side away from the step. The run then
-steps the reference 100 ps three cycles in, toward mid-range, and runs ten
-reference cycles. Its operating point is solved without device bypass,
-which is turned on 1 ns into the run. After a varactor overflow under KLU
-the run is repeated with the sparse solver. The local fit at the settled
-code ±8 runs in a worker process beside the transistor run. The model
-takes the same step from the same codes and first edge error, with its
-base trimmed to the transistor run's first feedback period and its LSB and
-fine settling from the local fit, in 10 ps steps, and each response has
-its own pre-step drift removed before the two are compared. The next table
-gives the figures, the settling rows from the model and the step rows from
-the schematic.
+the reference is moved by alter before it, so that this edge lies 15 ps
+from the fitted detector's balance point on the side away from the step.
+The run then steps the reference 100 ps three cycles in, toward mid-range,
+and runs ten reference cycles. Its operating point is solved in a run of
+its own, and the transient starts from those node voltages as .ic. Device
+bypass stays off, since a pair of runs at tt ran the DCO 46 ppm fast with
+it (doc/failures.rst 5.25). After a varactor overflow under KLU the runs
+are repeated with the sparse solver. The model compared is the fitted
+model, untrimmed, started at the fitted table's own code for 3.2 GHz with
+the same first edge target and the same step, and each response has its
+own pre-step line removed before the two are compared. The same comparison
+with the model's fine unit doubled must read over 20%, and two rows judge
+the fitted table against the local runs, its LSB ratio and its frequency
+at the local codes. The start row reads the transistor run's feedback
+period against the reference over the pre-step cycles on the start code,
+since in the acquisition gear each decision moves the bank by 16 LSB one
+cycle later. The next table gives the figures, the settling rows from the
+model and the step rows from the schematic.
 
 The clean-clone run of section 6 met every row of the next table at every
 corner.

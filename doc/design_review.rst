@@ -674,15 +674,19 @@ fixes added rows D17 to D22. The findings are kept below in the same form.
      - The model bench's model is compared as fitted, and the fitted
        table is judged against the settled local runs by two rows of its
        own. A model with twice its LSB must read over 20%.
-     - Not yet covered. The loop bench still compares a trimmed model.
+     - model_agreement on the fitted model untrimmed, model_agreement_double_lsb,
+       table_lsb_ratio and table_frequency at every corner, with known
+       answers and planted faults of the new figures in tests/mutants.
+       table_frequency misses at tt (doc/failures.rst 5.27).
    * - D4
      - The transistor run starts 161, -51 and +536 ppm off frequency, and
        its start row compares it with the same trimmed model.
      - High
      - The local fit sets the transistor run's starting code, and the
        start is judged against the reference at 20 ppm.
-     - Not yet covered. model_start_frequency still compares the
-       transistor run with the trimmed model.
+     - model_start_frequency against the reference at every corner. It
+       misses by about 1 LSB, the gap between the local fit's deck and
+       the whole loop at the same code (doc/failures.rst 5.26).
    * - D5
      - With the present tracking gear the jitter row has no
        self-consistent figure at ff through the loop's own type-II
@@ -711,7 +715,9 @@ fixes added rows D17 to D22. The findings are kept below in the same form.
      - The operating point is solved in a run of its own, and the
        transient starts from its voltages under .options bypass=1, with
        one pair of runs compared.
-     - Not yet covered. The loop deck still sets bypass inside the run.
+     - The two-run transistor deck and its tests. The pair of runs at tt
+       ran the DCO 46 ppm fast with bypass and saved 13% of CPU, so
+       bypass stays off (doc/failures.rst 5.25).
    * - D8
      - The loop bench's CPU share was set on a rate that was never
        measured.
@@ -807,16 +813,18 @@ fixes added rows D17 to D22. The findings are kept below in the same form.
      - Each run starts at its own in-lock code with the first edge error
        about 15 ps off zero, and the figure stays the largest difference
        over ten cycles of a 100 ps step.
-     - Not yet covered.
+     - model_agreement at every corner, each run started 15 ps off its
+       fitted balance point at its own code.
    * - D19
      - The loop bench's chain does not fit 17 minutes of wall time.
      - High
      - The local fit is centred on the fitted table's code so it runs
        beside the settling run, the loop's share is 28 CPU minutes a
        corner and its chain 20 minutes of wall time.
-     - Not yet covered. The local fit runs beside the transistor run.
-       CI prints the CPU time of every run and bench.cpu lists the
-       benches over their shares.
+     - The local fit and transistor run chain in a worker beside the
+       settling run, and the bench prints the chain's wall time. CI
+       prints the CPU time of every run, and bench.cpu lists the chain
+       and the benches over their shares (doc/failures.rst 5.28).
    * - D20
      - The fault through cold lock costs the failing run's full length.
      - Medium
@@ -830,7 +838,10 @@ fixes added rows D17 to D22. The findings are kept below in the same form.
      - Medium
      - The start row judges the mean feedback frequency over the
        pre-step cycles with the modulator running.
-     - Not yet covered.
+     - model_start_frequency. In the acquisition gear each decision moves
+       the bank 16 LSB one cycle later, so the figure takes the pre-step
+       cycles on the start code alone, and half an LSB of quantisation
+       stays in it (doc/failures.rst 5.26).
    * - D22
      - The cold-lock budget counted three counts of 256 cycles, but
        fine_cal makes six.
