@@ -159,6 +159,7 @@ class Fit:
     coarse_floor: int
     output_delay: float = 0.0                   # s, div16 output stage less the reference pin's own delay
     unit_curve:   float = 0.0                   # 1/GHz^2 a unit per fg code squared, about the fitted fg
+    wiring:       tuple = None                  # output-stage lines at the bbpd's fb and fbb inputs
     checks:       dict = field(default_factory=dict)
 
     def unit_at(self, fg):
@@ -584,8 +585,7 @@ vin    in_src  0       pwl(0 {{vdd*preset}} 1.8n {{vdd*preset}} 1.84n 0 {{3n+shi
 rin    in_src  in_drv  100
 xin    in_drv  vss vss vdd vdd in_n sky130_fd_sc_hd__inv_1
 xinb   in_n    vss vss vdd vdd in sky130_fd_sc_hd__inv_1
-{output}
-xpd    vdd vss ref fb fbb early refo bbpd
+{detector}
 xle    early   vss vss vdd vdd early_n sky130_fd_sc_hd__inv_1
 xlr    refo    vss vss vdd vdd logic_ck sky130_fd_sc_hd__inv_1
 .options method=trap
@@ -668,50 +668,145 @@ let fit_stage_ps = (t_fb - t_in - (t_ref - 3.05n)) / 1p
 print fit_delay_ps fit_fb_ps fit_stage_ps
 """
 
-# Output stage after the plan's div16 output, for decks run before div16
-# holds its own div16_output subcircuit. The pass gate matches the middle
-# inverter's delay, so fb and fbb switch together.
-OUTPUT_STAGE = """\
-.subckt div16_output_interim vdd vss in fb fbb
-xbn  in_n in   vss  vss sky130_fd_pr__nfet_01v8 w=1    l=0.15
-xbp  in_n in   vdd  vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15
-xgn  in_n vdd  in_t vss sky130_fd_pr__nfet_01v8 w=1    l=0.15
-xgp  in_n vss  in_t vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15
-xmn  in_i in_n vss  vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15
-xmp  in_i in_n vdd  vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15
-xfn  fb   in_t vss  vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-xfp  fb   in_t vdd  vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
-xfbn fbb  in_i vss  vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-xfbp fbb  in_i vdd  vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
-cw_fb  fb  vss 15f
-cw_fbb fbb vss 15f
-.ends
-"""
+# ------------------------------------------------------------------------------
+# Detector wiring from the top netlist
+# ------------------------------------------------------------------------------
+TOP_NETLIST = ROOT / "top/ilmlock.spice"
+TOP_CELL    = "ilmlock"
+STAGE       = "div16_output"
+STAGE_PORTS = ["vdd", "vss", "in", "fb", "fbb"]
+BBPD_PORTS  = ["vdd", "vss", "ref", "fb", "fbb", "early", "refo"]
 
 
-def output_stage():
-    """Subcircuit name and any deck lines of the div16 output stage."""
-    netlist = os.environ.get("SIGNOFF_NETLIST", "")
-    if netlist and ".subckt div16_output " in Path(netlist).read_text().lower():
-        return "div16_output", ""
-    return "div16_output_interim", OUTPUT_STAGE
+@dataclass
+class Subcircuit:
+    ports:     list
+    instances: list                              # (name, nodes, subcircuit) of each x line
+
+
+def subcircuits(text):
+    """Ports and subcircuit instances of every subcircuit in a netlist, by name, in lower case."""
+    statements = []
+    for raw in text.lower().splitlines():
+        line = raw.split(";")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not statements:
+                raise ModelError("the netlist opens with a continuation line")
+            statements[-1] += " " + line[1:]
+        else:
+            statements.append(line)
+
+    found, inside = {}, None
+    for statement in statements:
+        words = statement.split()
+        if words[0] == ".subckt":
+            if inside is not None or len(words) < 2:
+                raise ModelError(f"cannot read the subcircuit line {statement[:60]!r}")
+            inside = words[1]
+            found[inside] = Subcircuit([word for word in words[2:] if "=" not in word], [])
+        elif words[0] == ".ends":
+            inside = None
+        elif inside is not None and words[0].startswith("x"):
+            positional = [word for word in words[1:] if "=" not in word]
+            if not positional:
+                raise ModelError(f"instance {words[0]} in {inside} names no subcircuit")
+            found[inside].instances.append((words[0], positional[:-1], positional[-1]))
+    if inside is not None:
+        raise ModelError(f"subcircuit {inside} has no .ends")
+    return found
+
+
+def detector_wiring(netlist=None, top=None):
+    """Outputs of div16's output stage that reach the bbpd's fb and fbb inputs.
+
+    The instances come from the top netlist and the subcircuits from the
+    cell netlist that signoff passes. ("fb", "fbb") is the straight wiring,
+    ("fbb", "fb") a swapped one."""
+    netlist = Path(netlist or os.environ.get("SIGNOFF_NETLIST", ""))
+    top = Path(top or TOP_NETLIST)
+    for path in (netlist, top):
+        if not path.is_file():
+            raise ModelError(f"the netlist {path} does not exist")
+    cells = subcircuits(netlist.read_text())
+    tops = subcircuits(top.read_text())
+    if TOP_CELL not in tops:
+        raise ModelError(f"{top} holds no subcircuit {TOP_CELL}")
+    for name, ports in (("bbpd", BBPD_PORTS), (STAGE, STAGE_PORTS)):
+        if name not in cells:
+            raise ModelError(f"{netlist} holds no subcircuit {name}")
+        if cells[name].ports != ports:
+            raise ModelError(f"{name} has ports {' '.join(cells[name].ports)}, not {' '.join(ports)}")
+
+    def joined(name, nodes, ports, cell):
+        if len(nodes) != len(ports):
+            raise ModelError(f"{name} gives {cell} {len(nodes)} nodes for its {len(ports)} ports")
+        return dict(zip(ports, nodes))
+
+    # Top nets that each output of the stage drives, directly or through one cell
+    driven, stages = {}, 0
+    for name, nodes, cell in tops[TOP_CELL].instances:
+        if cell == STAGE:
+            pins = joined(name, nodes, STAGE_PORTS, cell)
+            outer = {node: node for node in nodes}
+        elif cell in cells:
+            inner = [instance for instance in cells[cell].instances if instance[2] == STAGE]
+            if not inner:
+                continue
+            if len(inner) > 1:
+                raise ModelError(f"{cell} holds {len(inner)} instances of {STAGE}")
+            pins = joined(f"{cell}.{inner[0][0]}", inner[0][1], STAGE_PORTS, STAGE)
+            outer = joined(name, nodes, cells[cell].ports, cell)
+        else:
+            continue
+        stages += 1
+        for pin in ("fb", "fbb"):
+            if pins[pin] not in outer:
+                raise ModelError(f"{STAGE}'s {pin} in {cell} leaves on no port of {cell}")
+            driven.setdefault(outer[pins[pin]], []).append(pin)
+    if stages != 1:
+        raise ModelError(f"{top} reaches {stages} instances of {STAGE}, not one")
+
+    detectors = [instance for instance in tops[TOP_CELL].instances if instance[2] == "bbpd"]
+    if len(detectors) != 1:
+        raise ModelError(f"{top} holds {len(detectors)} instances of bbpd, not one")
+    inputs = joined(detectors[0][0], detectors[0][1], BBPD_PORTS, "bbpd")
+    wiring = []
+    for port in ("fb", "fbb"):
+        pins = driven.get(inputs[port], [])
+        if len(pins) != 1:
+            raise ModelError(f"the bbpd's {port} input, net {inputs[port]}, takes {len(pins)} outputs of {STAGE}")
+        wiring.append(pins[0])
+    if sorted(wiring) != ["fb", "fbb"]:
+        raise ModelError(f"both bbpd inputs take {STAGE}'s {wiring[0]}")
+    return tuple(wiring)
+
+
+def detector_lines(wiring, source, ground):
+    """Output stage driven from source and the bbpd, wired as the top netlist wires them."""
+    if wiring is None or sorted(wiring) != ["fb", "fbb"]:
+        raise ModelError(f"no detector wiring from the top netlist: {wiring}")
+    return [f"xout vdd {ground} {source} fb fbb {STAGE}",
+            f"xpd vdd {ground} ref {wiring[0]} {wiring[1]} early refo bbpd"]
 
 
 def bbpd_run(folder, steps=14, near_steps=7, bracket=4e-12):
-    """Decision sign, threshold, window and delay of the transistor bbpd.
+    """Decision sign, threshold, window, delay and wiring of the transistor bbpd.
 
-    fb and fbb come from the div16 output stage, driven from in. The window
-    is the span between the thresholds found from each preset of early. The
-    threshold from preset 0 is searched within bracket of the one from
-    preset 1, at a finer step than the first search over 1.2 ns, and an
+    fb and fbb come from div16's output stage, driven from in, and reach the
+    bbpd's inputs as the top netlist wires them. fb is the stage's own fb.
+    The window is the span between the thresholds found from each preset of
+    early. The threshold from preset 0 is searched within bracket of the one
+    from preset 1, at a finer step than the first search over 1.2 ns, and an
     edge found at the bracket's end is refused."""
     vdd = _vdd()
-    stage, lines = output_stage()
-    output = lines + f"xout   vdd vss in fb fbb {stage}"
+    wiring = detector_wiring()
+    detector = "\n".join(detector_lines(wiring, "in", "vss"))
 
     # A first pass finds the threshold, a second the delay 5 ps before it.
     def deck(body):
-        return f'.include "{SC_HD}"\n' + BBPD_DECK.format(vdd=vdd, output=output, body=body)
+        return f'.include "{SC_HD}"\n' + BBPD_DECK.format(vdd=vdd, detector=detector, body=body)
 
     search = BBPD_SEARCH.format(bisection=BBPD_BISECTION.format(steps=steps),
                                 near=BBPD_BISECTION.format(steps=near_steps), bracket=f"{bracket:.4e}")
@@ -743,7 +838,7 @@ def bbpd_run(folder, steps=14, near_steps=7, bracket=4e-12):
     latency = found["fit_delay_ps"][-1] * 1e-12
     fb_at_threshold = found["fit_fb_ps"][-1] * 1e-12 + 5e-12
     return dict(polarity=polarity, threshold=-fb_at_threshold, window=window, latency=latency,
-                output_delay=found["fit_stage_ps"][-1] * 1e-12)
+                output_delay=found["fit_stage_ps"][-1] * 1e-12, wiring=wiring)
 
 
 def _printed(text):
@@ -813,16 +908,6 @@ def fit(folder, divider=True):
                          restart_first_error_ps=restart["first_error"] * 1e12,
                          fit_cpu_by_run=cpu, fit_cpu_s=_child_cpu() - began)
     return result
-
-
-def reversed_detector(fitted):
-    """Why no loop run can lock on the fitted detector, or None.
-
-    A detector that says early while fb lags makes the loop's feedback
-    positive."""
-    if fitted.polarity != 1:
-        return "the bbpd decides early when fb lags the reference, against the sign that the logic's filter takes"
-    return None
 
 
 def coarse_floor(fitted):
@@ -896,8 +981,8 @@ def loop_deck(fitted, edges, codes, detector="transistor", use_preset=1, hold_ge
               after_tracking=None, after_locked=None):
     """Deck body of the behavioural loop with the logic through d_cosim.
 
-    detector "transistor" drives the transistor bbpd through the div16 output
-    stage, and logic outputs reach the model through kit buffers and model
+    detector "transistor" drives the transistor bbpd through div16's output
+    stage, wired as the fit read it from the top netlist, and logic outputs reach the model through kit buffers and model
     outputs the logic through kit inverters. detector "model" takes the
     fitted behavioural detector and joins the logic without boundary cells,
     the model giving the complemented levels itself, because the cells cost
@@ -944,10 +1029,8 @@ def loop_deck(fitted, edges, codes, detector="transistor", use_preset=1, hold_ge
 
     # Detector
     if boundary:
-        stage, stage_lines = output_stage()
-        lines += ["* Transistor detector through the div16 output stage", stage_lines,
-                  f"xout vdd 0 fbin fb fbb {stage}",
-                  "xpd vdd 0 ref fb fbb early refo bbpd", ""]
+        lines += ["* Transistor detector through div16's output stage, wired as in the top netlist",
+                  *detector_lines(fitted.wiring, "fbin", "0"), ""]
     else:
         lines += ["* Fitted detector", "nbb vdd 0 refphase fbphase early_n refo_n bbpd_fit",
                   fitted.bbpd_card(polarity=polarity) + " invert=1", "rfb fbin fb 1k", "cfb fb 0 1f", ""]
@@ -1273,7 +1356,7 @@ def step_response(fitted, folder, codes, first_error_s, step_s, step_cycle, cycl
 # Model bench
 # ==============================================================================
 def cold_lock(fitted, folder, stop=COLD_STOP, polarity=None, library=logic.LIBRARY):
-    """Band search, calibration and lock from power-up with the fitted detector.
+    """Band search, calibration and lock from power-up with the fitted detector and its polarity.
 
     The run ends COLD_AFTER_LOCK cycles after the lock flag rises, or at stop."""
     vdd = _vdd()
@@ -1363,13 +1446,10 @@ def main(argv):
     print(f"* preset for 3.2 GHz: coarse {preset[0]}, fine {preset[1]}, fg {fitted.fg}, "
           f"{fitted.frequency(*preset, fitted.fg) / 1e9:.6f} GHz in the fitted table")
 
-    # Leave the loop rows without a figure on a reversed detector
-    reason = reversed_detector(fitted)
-    if reason:
-        print(f"* no loop run: {reason}")
-        return 0
+    print(f"* bbpd wiring from the top netlist: its fb input takes {fitted.wiring[0]}, its fbb input "
+          f"{fitted.wiring[1]}; polarity {fitted.polarity:+d} (+1 when early means fb leads)")
 
-    # Cold lock
+    # Cold lock with the fitted detector, whatever its polarity
     cold = cold_lock(fitted, folder / "cold")
     print(f"cold_cpu_s = {cold['cpu_s']:.1f}")
     print(f"cold_time_points = {cold['time_points']}")
@@ -1383,6 +1463,14 @@ def main(argv):
     print("* cold lock ends at coarse {coarse}, fine {fine}, fg {fg}, gear {gear}, "
           "locked {locked}, failure {failure}".format(**last))
     if "--cold" in argv:
+        return 0
+
+    # The tracking record and the bandwidth are read from a loop that locks
+    # from cold, so a loop that never locked leaves them without a figure.
+    if cold["lock_s"] is None:
+        print("* tracking record, bandwidth and random jitter not run: the loop did not lock from cold, so "
+              "limit_cycle_ps, bandwidth_mhz, random_jitter_ps and jitter_ps are not given")
+        print(f"bench_cpu_s = {bench_cpu(began):.1f}")
         return 0
 
     # Tracking gear: limit cycle and jitter transfer
@@ -1415,9 +1503,13 @@ def main(argv):
     jitter = float(numpy.hypot(found["limit_cycle_ps"], random))
     print(f"jitter_ps = {jitter:.4g}")
 
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"bench_cpu_s = {time.process_time() - began + children.ru_utime + children.ru_stime:.1f}")
+    print(f"bench_cpu_s = {bench_cpu(began):.1f}")
     return 0
+
+
+def bench_cpu(began):
+    """CPU seconds of the bench and its runs since began (process time)."""
+    return time.process_time() - began + _child_cpu()
 
 
 if __name__ == "__main__":

@@ -332,14 +332,6 @@ def test_fit_joins_the_table_the_fine_run_and_the_side_runs(tmp_path, monkeypatc
         model.fit(tmp_path)
 
 
-def test_a_reversed_detector_leaves_the_loop_unrun():
-    class Fitted:
-        polarity = 1
-    assert model.reversed_detector(Fitted()) is None
-    Fitted.polarity = -1
-    assert "early when fb lags" in model.reversed_detector(Fitted())
-
-
 # ------------------------------------------------------------------------------
 # Fine settling
 # ------------------------------------------------------------------------------
@@ -628,8 +620,8 @@ def test_model_deck_joins_the_logic_without_boundary_cells(deck_setting):
 
 
 def test_settling_deck_has_kit_cells_and_stops_after_the_tracking_gear(deck_setting):
-    body = model.loop_deck(fitted(output_delay=30e-12), model.reference_edges(20), (12, 64, 8),
-                           library=deck_setting, after_tracking=65)
+    body = model.loop_deck(fitted(output_delay=30e-12, wiring=("fb", "fbb")), model.reference_edges(20),
+                           (12, 64, 8), library=deck_setting, after_tracking=65)
     assert body.count("sky130_fd_sc_hd__buf_2") == 5 + 33 + 4 + 3 + 1
     assert "xbuf_fast logic_fast 0 0 vdd vdd fast sky130_fd_sc_hd__buf_2" in body
     assert "cw_fast fast 0 20f" in body
