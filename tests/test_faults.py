@@ -22,8 +22,8 @@ def planted(tmp_path, name):
     return done
 
 
-def wiring(folder):
-    netlist = folder / "cells.spice"
+def wiring(folder, scratch):
+    netlist = scratch / "cells.spice"
     netlist.write_text("\n".join((folder / f"cells/{cell}.spice").read_text() for cell in ("div16", "bbpd")))
     return model.detector_wiring(netlist, folder / "top/ilmlock.spice")
 
@@ -37,14 +37,14 @@ def test_detector_fault_says_it_is_a_test_bug_and_applies_cleanly(tmp_path, name
 
 
 def test_top_swap_reverses_the_wiring_that_the_fit_reads(tmp_path):
-    assert wiring(ROOT) == ("fb", "fbb")
+    assert wiring(ROOT, tmp_path) == ("fb", "fbb")
     assert planted(tmp_path, "top_swap.patch").returncode == 0
-    assert wiring(tmp_path) == ("fbb", "fb")
+    assert wiring(tmp_path, tmp_path) == ("fbb", "fb")
 
 
 def test_bbpd_swap_leaves_the_top_wiring_and_swaps_the_cells_buffers(tmp_path):
     assert planted(tmp_path, "bbpd_swapped.patch").returncode == 0
-    assert wiring(tmp_path) == ("fb", "fbb")
+    assert wiring(tmp_path, tmp_path) == ("fb", "fbb")
     cell = model.subcircuits((tmp_path / "cells/bbpd.spice").read_text())["bbpd"]
     gates = {name: nodes[1] for name, nodes, _ in cell.instances if name in ("xian", "xicn")}
     assert gates == {"xian": "fbb", "xicn": "fb"}
