@@ -818,6 +818,24 @@ a note says otherwise.
   reset, and the run at tt meets every loop row (model_agreement 2.83%,
   correction ratio 0.957, 19.26 mW).
 
+5.25 Detector faults caught by a guard, or not at all
+  The model bench returned after its fit when the fitted bbpd decided early
+  with fb lagging, so the swapped-detector fault failed cold_lock with no
+  loop run. A swap of fb and fbb in the top netlist reached neither the
+  detector fit nor the settling run, since both wired div16's output stage
+  to the bbpd themselves. The fit now reads that wiring from the top
+  netlist's instances and the cells' subcircuits, the detector fit and the
+  transistor loop decks take it, and cold lock runs with the fitted
+  polarity. Model bench runs at tt_27C_1v80 (signoff sim, fitted model) on
+  copies with each fault gave polarity -1. In each, the lock flag rose, the
+  run stopped 80 cycles later at 19.57 us with no lock time, and cold_lock
+  failed. The bench took 493 and 405 CPU s. The cell fault's cold run,
+  rerun to keep its record, settled half a reference period off, its edge
+  error alternating between +5000 and -5000 ps. On the clean tree cold
+  lock came at 13.50 us, as before. A
+  loop that does not lock from cold now leaves the tracking record, the
+  bandwidth and the random jitter unrun.
+
 6. Tools
 ========
 
