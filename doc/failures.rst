@@ -832,9 +832,9 @@ a note says otherwise.
   failed. The bench took 493 and 405 CPU s. The cell fault's cold run,
   rerun to keep its record, settled half a reference period off, its edge
   error alternating between +5000 and -5000 ps. On the clean tree cold
-  lock came at 13.50 us, as before. A
-  loop that does not lock from cold now leaves the tracking record, the
-  bandwidth and the random jitter unrun.
+  lock came at 13.50 us, as before. A loop that does not lock from cold
+  now leaves the tracking record, the bandwidth and the random jitter
+  unrun.
 
 6. Tools
 ========

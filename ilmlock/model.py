@@ -982,11 +982,12 @@ def loop_deck(fitted, edges, codes, detector="transistor", use_preset=1, hold_ge
     """Deck body of the behavioural loop with the logic through d_cosim.
 
     detector "transistor" drives the transistor bbpd through div16's output
-    stage, wired as the fit read it from the top netlist, and logic outputs reach the model through kit buffers and model
-    outputs the logic through kit inverters. detector "model" takes the
-    fitted behavioural detector and joins the logic without boundary cells,
-    the model giving the complemented levels itself, because the cells cost
-    most of the run's time and add only delays well inside a cycle.
+    stage, wired as the fit read it from the top netlist, and logic outputs
+    reach the model through kit buffers and model outputs the logic through
+    kit inverters. detector "model" takes the fitted behavioural detector
+    and joins the logic without boundary cells, the model giving the
+    complemented levels itself, because the cells cost most of the run's
+    time and add only delays well inside a cycle.
 
     With after_tracking set, the run stops that many reference cycles after
     the filter reaches the tracking gear, or at the last edge, and with
@@ -1447,7 +1448,7 @@ def main(argv):
           f"{fitted.frequency(*preset, fitted.fg) / 1e9:.6f} GHz in the fitted table")
 
     print(f"* bbpd wiring from the top netlist: its fb input takes {fitted.wiring[0]}, its fbb input "
-          f"{fitted.wiring[1]}; polarity {fitted.polarity:+d} (+1 when early means fb leads)")
+          f"{fitted.wiring[1]}, and the fitted polarity is {fitted.polarity:+d} (+1 when early means fb leads)")
 
     # Cold lock with the fitted detector, whatever its polarity
     cold = cold_lock(fitted, folder / "cold")
@@ -1465,8 +1466,9 @@ def main(argv):
     if "--cold" in argv:
         return 0
 
-    # The tracking record and the bandwidth are read from a loop that locks
-    # from cold, so a loop that never locked leaves them without a figure.
+    # Leave out the tracking and noise runs after a cold lock that never
+    # locked, since the jitter rows then fail beside cold_lock and the faults
+    # rerun this bench at every corner.
     if cold["lock_s"] is None:
         print("* tracking record, bandwidth and random jitter not run: the loop did not lock from cold, so "
               "limit_cycle_ps, bandwidth_mhz, random_jitter_ps and jitter_ps are not given")
