@@ -1052,6 +1052,37 @@ settled codes and error. The whole
 transistor loop of make loop-full took 11418 CPU s for its 2.6 us run at
 tt_27C_1v80 without device bypass (section 5.7).
 
+Device bypass was tried on the transistor run in one pair of step runs at
+tt_27C_1v80, run side by side from coarse 12, fine 76, fg 6 with a step of
+-100 ps, both schematic. The operating point of each was solved without
+bypass in a run of its own. The next table compares them, and bypass stays
+off because it moved the DCO's frequency (doc/failures.rst 5.25).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Bypass on
+     - Bypass off
+   * - Decisions of the step's sign, fine move (LSB)
+     - 10, 41
+     - 10, 41
+   * - Correction (ps)
+     - 63.46
+     - 62.60
+   * - Feedback period (ps)
+     - 10002.919
+     - 10003.382
+   * - Power (mW)
+     - 19.255
+     - 19.260
+   * - Time points
+     - 27502
+     - 27509
+   * - CPU, operating point and transient (s)
+     - 16.3 and 902.9
+     - 13.8 and 1035.3
+
 7. Design notes
 ===============
 

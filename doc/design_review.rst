@@ -734,7 +734,10 @@ fixes added rows D17 to D22. The findings are kept below in the same form.
      - Cold lock runs with the fitted polarity and lock_time decides, and
        the settling run and the detector fit take their connection from
        the top netlist.
-     - Not yet covered. The top-level swap is not yet a planted fault.
+     - The planted faults bbpd_swapped and top_swap, each failing
+       cold_lock through the model bench's own cold lock at every corner,
+       and known answers of the wiring reader in tests/test_wiring.py
+       (doc/failures.rst 5.29).
    * - D10
      - The table's fine gain reads 15 to 18% high at ff against settled
        runs, unseen by the absolute osc_table_error row.
@@ -830,8 +833,8 @@ fixes added rows D17 to D22. The findings are kept below in the same form.
      - Medium
      - Accepted as the cost of a catch through the model, until the
        acquisition timeout ends a failing run at the failure flag.
-     - Not yet covered. The swapped-detector fault still runs cold lock
-       to its stop.
+     - Not yet covered. Each detector fault runs cold lock to its stop,
+       19 to 21 µs, about 400 CPU s a corner with its fit.
    * - D21
      - One period sees one integer code, so a 20 ppm start row can fail
        on quantisation.
