@@ -768,7 +768,10 @@ cycle later. The next table gives the figures, the settling rows from the
 model and the step rows from the schematic.
 
 The clean-clone run of section 6 met every row of the next table at every
-corner.
+corner but two. The transistor run starts about 1 LSB from the reference,
+since the local fit's oscillator deck and the whole loop differ by about
+45 ppm at the same code (doc/failures.rst 5.26), and at tt the fitted
+table sits 286 ppm above the local runs (doc/failures.rst 5.27).
 
 .. list-table::
    :header-rows: 1
@@ -803,6 +806,11 @@ corner.
      - 12, 76, 6
      - 7, 58, 9
      - 13, 106, 8
+   * - Start code of the transistor run (coarse, fine, fg)
+     - 
+     - 12, 69, 6
+     - 7, 61, 9
+     - 13, 107, 8
    * - Restart count, transistor run (clk cycles)
      - 
      - 16
@@ -830,34 +838,49 @@ corner.
      - 41
    * - Correction, transistors (ps)
      - 
-     - 62.58
-     - 74.21
-     - 58.54
+     - 62.41
+     - 74.04
+     - 58.21
    * - Correction, model (ps)
      - 
-     - 64.52
-     - 81.09
-     - 60.14
+     - 60.43
+     - 72.51
+     - 59.78
    * - Transistors over model
      - at least 0.5
-     - 0.970
-     - 0.915
-     - 0.973
+     - 1.033
+     - 1.021
+     - 0.974
    * - Model against transistors (% of the step)
      - at most 20
-     - 1.948
-     - 6.870
-     - 1.580
-   * - Starting frequencies apart (ppm)
+     - 1.987
+     - 1.255
+     - 1.977
+   * - Transistor start from the reference (ppm)
      - at most 20
-     - 1.269
-     - 2.612
-     - 4.992
+     - 40.51 (unmet)
+     - 47.96 (unmet)
+     - 40.72 (unmet)
+   * - Model with twice its LSB against transistors (% of the step)
+     - at least 20
+     - 53.03
+     - 62.82
+     - 55.96
+   * - Fitted LSB against the local runs, local over fitted
+     - 0.9 to 1.1
+     - 1.004
+     - 0.9913
+     - 0.9914
+   * - Fitted table from the local runs (ppm)
+     - at most 100
+     - 286.1 (unmet)
+     - 81.21
+     - 55.41
    * - Local fine LSB (MHz)
      - 
-     - 0.1340
-     - 0.1693
-     - 0.1300
+     - 0.1339
+     - 0.1695
+     - 0.1296
    * - Analog power, transistor run (mW)
      - at most 25 at tt
      - 19.26
@@ -876,9 +899,9 @@ run, of 260 reference cycles without device bypass, took 11418 CPU s. Over
 its last 64 cycles it held a lock error of 0.69 ps and a frequency error of
 0.89 ppm and drew 18.41 mW, but only its last 40 cycles were in the
 tracking gear, against 64. doc/lock_full_tt_27C_1v80.png shows its lock
-transient, a schematic run. The target now runs 300 cycles with device
-bypass after the operating point, and that run has not completed
-(loop.full_run in signoff/pending).
+transient, a schematic run. The target now runs 300 cycles from an
+operating point solved in a run of its own, without device bypass, and no
+run of it has completed (loop.full_run in signoff/pending).
 
 5.8 Crossings
 -------------
@@ -950,15 +973,15 @@ ff_125C_1v71 and the phdet decisions stand in signoff/pending.
 
 The CPU times below are from single-thread ngspice runs in the clean-clone
 run of .ci/run on this configuration, with nothing else on the machine.
-That run took 3439 s of wall time, 2795 s of it in the spec check and 558 s
-in the faults, against the 30 minutes that the plan aims at and the 2356 s
-of the run made for the review of the CI-time landings. The clean-clone run
-one commit before, with the cascode gate capacitor still in the dco, took
-2831 s, each bench taking 8 to 36% less CPU time, so the machine's rate
-moves by about that much between runs. Every bench but noise at tt and ss is over
-its share (bench.cpu in signoff/pending). signoff runs the restart and
-phdet decks itself and their logs carry no CPU line, so their elapsed
-times stand in the block benches' row.
+That run took 2928 s of wall time, 2084 s of it in the spec check and 783 s
+in the faults, against the 30 minutes that the plan aims at. An earlier
+clean-clone run of the same oscillator, noise and model benches took 3439 s,
+with each of those benches taking 30 to 47% more CPU time, so the
+machine's rate moves by that much between runs. The loop bench is over its
+share at every corner and the model bench at tt and ff (bench.cpu in
+signoff/pending). signoff runs the restart and phdet decks itself and their
+logs carry no CPU line, so their elapsed times stand in the block benches'
+row.
 
 .. list-table::
    :header-rows: 1
@@ -970,85 +993,86 @@ times stand in the block benches' row.
      - ff_n40C_1v89
    * - osc, one corner (s)
      - 240
-     - 302
-     - 295
-     - 327
+     - 232
+     - 209
+     - 223
    * - osc, one mismatch sample, mean of 8 (s)
      - 60
-     - 69
-     - 60
-     - 77
+     - 45
+     - 37
+     - 55
    * - noise, one corner (s)
      - 300
-     - 284
-     - 268
-     - 333
+     - 204
+     - 194
+     - 248
    * - model fit (s)
      - 
-     - 367
-     - 338
-     - 361
+     - 271
+     - 262
+     - 247
    * - model cold lock (s)
      - 
-     - 80
-     - 79
-     - 75
+     - 63
+     - 60
+     - 57
    * - model tracking record and tones (s)
      - 
-     - 145
-     - 146
-     - 147
+     - 107
+     - 100
+     - 101
    * - model noise kicks and points (s)
      - 
-     - 304
-     - 233
-     - 367
+     - 192
+     - 160
+     - 219
    * - model bench (s)
      - 600
-     - 896
-     - 797
-     - 949
+     - 633
+     - 583
+     - 625
    * - loop fit (s)
      - 
-     - 362
-     - 343
-     - 374
+     - 261
+     - 248
+     - 263
    * - loop settling run (s)
      - 
-     - 516
-     - 426
-     - 598
+     - 351
+     - 306
+     - 432
    * - loop local fit, two runs (s)
      - 
-     - 380
-     - 361
-     - 427
-   * - loop transistor run (s)
+     - 209
+     - 184
+     - 239
+   * - loop transistor run, operating point and transient (s)
      - 
-     - 1078
-     - 1048
-     - 1249
-   * - loop model step (s)
+     - 955
+     - 912
+     - 1156
+   * - loop model runs, as fitted and with twice the LSB (s)
      - 
-     - 61
-     - 64
-     - 59
+     - 158
+     - 144
+     - 143
    * - loop bench (s)
      - 1680
-     - 2395
-     - 2242
-     - 2707
+     - 1934
+     - 1794
+     - 2234
    * - block benches, chain to settling (s)
      - 600
-     - 817
-     - 791
-     - 897
+     - 560
+     - 556
+     - 592
 
-The loop bench runs its local fit in a worker process beside the
-transistor run, so its wall time is shorter than its CPU time, 2185, 2008
-and 2409 s at tt, ss and ff. Its runs still chain, fit, settling run,
-transistor run and model step, since the transistor run starts from the
-settled codes and error. The whole
+The loop bench runs the local fit and the transistor run in a worker
+process beside the settling run and the model runs, so its wall time is
+shorter than its CPU time. Its chain of fit, local fit and transistor run
+took 1605, 1516 and 1817 s of wall time at tt, ss and ff, against the
+plan's 20 minutes. Each of the two detector faults runs the model bench to
+a failing cold lock at every corner, 1352 CPU s in all for each. The whole
 transistor loop of make loop-full took 11418 CPU s for its 2.6 us run at
 tt_27C_1v80 without device bypass (section 5.7).
 

@@ -24,7 +24,7 @@ inverters.
 ## 2. Results
 
 The table gives the main results, from the clean-clone run of .ci/run
-(3439 s of wall time on 8 cores, against the 1800 s aimed at). No block is drawn yet, so no figure is from an extracted
+(2928 s of wall time on 8 cores, against the 1800 s aimed at). No block is drawn yet, so no figure is from an extracted
 layout. Phase noise and random jitter are estimates. The rows not met and
 the parts not built yet are listed in signoff/pending, and the datasheet,
 doc/datasheet.rst, gives every figure at every corner.
@@ -41,7 +41,8 @@ doc/datasheet.rst, gives every figure at every corner.
 | Jitter, 10 kHz to 50 MHz | at most 2.0 ps | 0.474, 0.210, 1.227 ps | model bench, model with the noise estimate |
 | Cold lock | at most 20 us | 13.50, 13.76, 13.96 us | model bench, model |
 | Lock error, last 64 cycles | at most 10 ps | 0.394, 0.622, 0.184 ps | loop bench settling run, model with the transistor bbpd |
-| Model against transistors on a 100 ps step | at most 20% | 1.948%, 6.870%, 1.580% (starting frequencies 1.27, 2.61, 4.99 ppm apart, at most 20) | loop bench, model and schematic |
+| Model against transistors on a 100 ps step | at most 20% | 1.987%, 1.255%, 1.977% on the fitted model, untrimmed (53.0, 62.8, 56.0% with twice its LSB) | loop bench, model and schematic |
+| Transistor run's start from the reference | at most 20 ppm | 40.51, 47.96, 40.72 ppm (unmet) | loop bench transistor run, schematic |
 | Analog power | at most 25 mW at tt | 19.26 mW | loop bench transistor run, schematic |
 | bbpd decisions at 0.1 ps from the threshold | no wrong decision | none wrong, dead zone 0.03 to 0.15 ps | bbpd bench, schematic |
 | Restart residual over the whole clk period | -400 to 400 ps | -14 to 572, 137 to 723, -115 to 471 ps (unmet) | restart bench, schematic |
@@ -54,8 +55,8 @@ Two commands do all the set-up on a fresh machine with the kit, ngspice,
 OpenVAF, Verilator, Icarus and signoff installed. The first runs the loop
 bench at typical in its two-run form (the settling run on the fitted model,
 then one transistor run) and writes its figures and lock transient under
-build/loop/tt_27C_1v80, leaving the tree clean. The same bench took 2395 CPU
-s and 2185 s of wall time at tt_27C_1v80 in the clean-clone CI run of
+build/loop/tt_27C_1v80, leaving the tree clean. The same bench took 1934 CPU
+s and 1607 s of wall time at tt_27C_1v80 in the clean-clone CI run of
 section 2, beside the other benches. make loop itself was not timed on this
 configuration. The second runs the tests, and make doc-plots updates the
 plots in doc/ from the last signoff run.
