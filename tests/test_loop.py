@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy
 import pytest
 
+import operating_point
 from ilmlock import logic, loop, measure
 from ilmlock.loop import LoopError
 from ilmlock.measure import MeasureError
@@ -17,7 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 VDD  = 1.8
 
 # Raw file of a transient's operating point, with nodes a to d
-POINT_RAW = (ROOT / "tests/cases/ngspice/point.raw").read_text()
+POINT_RAW = operating_point.raw()
 
 # ------------------------------------------------------------------------------
 # Linear DCO

@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy
 import pytest
 
+import operating_point
 from ilmlock import ngspice
 from ilmlock.ngspice import SimulationError
 
@@ -134,9 +135,11 @@ def test_read_wrdata_refuses_a_missing_file(tmp_path):
         ngspice.read_wrdata(tmp_path / "waves.txt", ["a", "b"])
 
 
-def test_read_point_of_a_transient():
+def test_read_point_of_a_transient(tmp_path):
     # b is held by .ic at 0.2 V where the divider alone gives 0.5 V
-    assert ngspice.read_point(CASES / "point.raw") == {"a": 1.0, "b": 0.2, "c": 1.0, "d": 1.0}
+    path = tmp_path / "point.raw"
+    path.write_text(POINT)
+    assert ngspice.read_point(path) == {"a": 1.0, "b": 0.2, "c": 1.0, "d": 1.0}
 
 
 def garble(text, old, new):
@@ -144,7 +147,7 @@ def garble(text, old, new):
     return text.replace(old, new, 1)
 
 
-POINT = (CASES / "point.raw").read_text()
+POINT = operating_point.raw()
 
 
 @pytest.mark.parametrize("text", [

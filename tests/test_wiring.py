@@ -7,6 +7,7 @@ import re
 import numpy
 import pytest
 
+import test_model
 from ilmlock import model
 
 ROOT = model.ROOT
@@ -157,35 +158,28 @@ def test_transistor_loop_deck_wires_the_detector_from_the_fit(tmp_path, monkeypa
     monkeypatch.setattr(model, "OSDI", built)
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     monkeypatch.setattr(model.logic, "cosim_lines", lambda *arguments, **settings: "* logic")
-    fitted = test_fit(wiring=("fbb", "fb"))
+    fitted = wired_fit(wiring=("fbb", "fb"))
     body = model.loop_deck(fitted, model.reference_edges(20), (12, 64, 8))
     assert "xpd vdd 0 ref fbb fb early refo bbpd" in body
     assert "xout vdd 0 fbin fb fbb div16_output" in body
     with pytest.raises(model.ModelError, match="no detector wiring"):
-        model.loop_deck(test_fit(), model.reference_edges(20), (12, 64, 8))
+        model.loop_deck(wired_fit(), model.reference_edges(20), (12, 64, 8))
 
 
 # ------------------------------------------------------------------------------
 # Model bench with either polarity
 # ------------------------------------------------------------------------------
-def test_fit(**changes):
-    values = dict(base=1 / 3.45 ** 2, base_slope=-2e-5, weights=[1.07e-3 * 2 ** bit for bit in range(4, -1, -1)],
-                  unit=1.0e-5, unit_slope=1e-6, fine_tau=2e-9, band=12, fg=8, coarse_step=17.5e6,
-                  capture=135e-12, count=16, delay=226e-12, polarity=1, threshold=-124e-12,
-                  window=4e-12, latency=380e-12, divider_hz=4.5e9, coarse_floor=0)
-    values.update(changes)
-    fitted = model.Fit(**values)
+def wired_fit(**changes):
+    """The model tests' fit, with the checks that the model bench prints."""
+    fitted = test_model.fitted(**changes)
     fitted.checks.update(span_low_hz=40e6, span_high_hz=30e6, span_fit_hz=35e6, span_direct_hz=35e6,
                          table_error_hz=0.01e6, fine_drift_hz=0.01e6, fit_cpu_s=300.0, fit_cpu_by_run={})
     return fitted
 
 
-test_fit.__test__ = False
-
-
 @pytest.mark.parametrize("polarity, wiring, lock_s", [(-1, ("fbb", "fb"), None), (1, ("fb", "fbb"), 13.5e-6)])
 def test_model_bench_runs_cold_lock_on_either_polarity(tmp_path, monkeypatch, capsys, polarity, wiring, lock_s):
-    fitted = test_fit(polarity=polarity, wiring=wiring)
+    fitted = wired_fit(polarity=polarity, wiring=wiring)
     ran = []
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setattr(model, "fit", lambda folder: fitted)

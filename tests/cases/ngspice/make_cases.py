@@ -4,8 +4,7 @@
 """Usage: python3 tests/cases/ngspice/make_cases.py
 
 Runs each deck below once in a scratch folder and writes here its log, less
-the memory lines of rusage, a wrdata file of two ramps and the raw file of
-a transient's operating point. Run times differ
+the memory lines of rusage, and a wrdata file of two ramps. Run times differ
 at every run, so the tests hold the figures of the committed logs, and a
 rerun means updating those.
 """
@@ -136,30 +135,6 @@ wrdata waves.txt v(a) v(b)
 .end
 """
 
-# Operating point of a transient, b held by .ic at 0.2 V where the divider
-# alone gives 0.5 V, the inductor's current among the variables.
-POINT = """* point
-v1 a 0 1
-r1 a b 1k
-r2 b 0 1k
-c1 b 0 1p
-l1 a c 1u
-r4 c 0 3k
-x1 a d sub
-.subckt sub p q
-rr p q 1k
-cq q 0 1p
-.ends
-.ic v(b)=0.2
-.control
-set num_threads=1
-tran 1p 1p
-set filetype=ascii
-write point.raw
-.endc
-.end
-"""
-
 # Body of the runner case, which ngspice.run completes with empty header files.
 RUNNER = f"""{CIRCUIT}
 .control
@@ -176,12 +151,6 @@ def keep(name, text):
     (HERE / f"{name}.log").write_text(f"{STAMP}\n{MEMORY.sub('', text)}")
 
 
-def point(scratch):
-    (scratch / "point.sp").write_text(POINT)
-    subprocess.run(["ngspice", "-b", "point.sp"], cwd=scratch, capture_output=True, timeout=60, check=True)
-    (HERE / "point.raw").write_text(f"{STAMP}\n{(scratch / 'point.raw').read_text()}")
-
-
 def main():
     with tempfile.TemporaryDirectory() as scratch:
         scratch = Path(scratch)
@@ -194,7 +163,6 @@ def main():
         (scratch / "waves.sp").write_text(WAVES)
         subprocess.run(["ngspice", "-b", "waves.sp"], cwd=scratch, capture_output=True, timeout=60, check=True)
         (HERE / "waves.txt").write_text(f"#{STAMP[1:]}\n{(scratch / 'waves.txt').read_text()}")
-        point(scratch)
 
         for part in ("header.spice", "cells.spice"):
             (scratch / part).write_text("")
