@@ -92,16 +92,29 @@ restart divq: build/setup.done
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
 
 # Block benches at the crossings of the ranges, one run at a time, about an
-# hour. A failing run is kept in the summary and the next one goes on.
-CROSSINGS := ss_n40C_1v71 ff_125C_1v71 ss_125C_1v71_rclow ff_n40C_1v89_rchigh
-.PHONY: crossings
+# hour and a half. A failing run is kept in the summary and the next one
+# goes on. The oscillator's range ends also run hot at high supply, where
+# the top of the banks sits lowest, and fast and cold at low supply, where
+# the bottom sits highest.
+CROSSINGS      := ss_n40C_1v71 ff_125C_1v71 ss_125C_1v71_rclow ff_n40C_1v89_rchigh
+BAND_CROSSINGS := $(CROSSINGS) ff_125C_1v89 tt_125C_1v89 ss_125C_1v89 ff_n40C_1v71
+CROSSING_RUNS  := $(foreach corner,$(CROSSINGS),$(foreach bench,dco chain div16 restart bbpd phdet,$(bench):$(corner))) \
+                  $(foreach corner,$(BAND_CROSSINGS),band:$(corner))
+.PHONY: crossings band-crossings
 crossings: build/setup.done
+	@$(MAKE) -s crossing-runs RUNS="$(CROSSING_RUNS)"
+
+band-crossings: build/setup.done
+	@$(MAKE) -s crossing-runs RUNS="$(foreach corner,$(BAND_CROSSINGS),band:$(corner))"
+
+.PHONY: crossing-runs
+crossing-runs:
 	mkdir -p build/crossings
-	status=0; for corner in $(CROSSINGS); do for bench in dco chain div16 restart bbpd phdet; do \
+	status=0; for run in $(RUNS); do bench=$${run%%:*}; corner=$${run#*:}; \
 	  signoff sim crossings/crossings.toml $$bench --corner $$corner --samples 0 \
 	    --out build/crossings/$$bench-$$corner > build/crossings/$$bench-$$corner.log 2>&1 || status=1; \
 	  grep -h "^row\|^$$bench " build/crossings/$$bench-$$corner.log || echo "$$bench $$corner: no result"; \
-	done; done; exit $$status
+	done; exit $$status
 
 # ------------------------------------------------------------------------------
 # Sign-off

@@ -743,6 +743,10 @@ def scaled_steps(fine_f, scale):
 # which scales every capacitance alike (the ratios of the group steps move
 # by under 0.1% against a step of 12.5 ps), and the anchors take that out
 # with the tank constant.
+#
+# The range ends alone, as the crossings run them, take ENDS_RUN from the
+# plain start, since at ss_n40C_1v71 the top still moved 0.64 MHz between
+# the last two windows of a 16 ns run.
 START_NODES = ["outp", "outn", "xdco.ptop"]
 SETTLED_RUN = 16e-9
 ANCHOR_RUN = 14e-9
@@ -751,6 +755,7 @@ CHECK_WINDOW = 4e-9
 SHORT_RUN = 8e-9
 BOTTOM_RUN = 8e-9
 SETTLED_WINDOW = 4e-9
+ENDS_RUN = 32e-9
 ANCHOR_DRIFT = 0.2e6
 STEP_DRIFT = 0.01e6
 PAIR_DRIFT = 1e6
@@ -1291,8 +1296,49 @@ def bench(folder, table_only=False):
     return report
 
 
-def main():
+def band_ends(folder):
+    """Top and bottom of the banks from settled direct runs, without the code table.
+
+    The top runs from the plain start as in the bench, and the bottom from
+    the top's start, at CAL_FG since no calibration chooses fg. Both run
+    ENDS_RUN and must hold within ANCHOR_DRIFT from one window to the next.
+    """
+    cpu = {}
+    high_v, cpu["osc_fhi"] = high_levels(folder)
+    top, cpu["osc_top"] = settled(folder, "osc_top", code_levels(0, 0, FG_HIGH), None, True, ENDS_RUN)
+    bottom, cpu["osc_bottom"] = settled(folder, "osc_bottom", code_levels(COARSE_CODES - 1, FINE_CODES - 1, CAL_FG),
+                                        high_v[CAL_FG], True, ENDS_RUN, start=top["start"])
+    held([top, bottom], ANCHOR_DRIFT, "a range end")
+    if not top["hz"] > bottom["hz"] > 0:
+        raise OscError(f"the top ({top['hz']:g} Hz) must run above the bottom ({bottom['hz']:g} Hz)")
+    return {"top_hz": top["hz"], "bottom_hz": bottom["hz"], "drift_hz": max(abs(top["drift_hz"]),
+                                                                            abs(bottom["drift_hz"])),
+            "tail_v": min(top["tail_v"], bottom["tail_v"]), "cpu": cpu}
+
+
+def ends_main(folder):
+    try:
+        ends = band_ends(folder)
+    except (ngspice.SimulationError, measure.MeasureError, OscError) as error:
+        print(f"osc bench failed: {error}", file=sys.stderr)
+        return 1
+    print(f"fmax_ghz = {ends['top_hz'] / 1e9:.6g}")
+    print(f"fmin_ghz = {ends['bottom_hz'] / 1e9:.6g}")
+    print(f"tail_margin_v = {ends['tail_v']:.6g}")
+    print(f"cpu_s = {sum(ends['cpu'].values()):.6g}")
+    print(f"* range ends: coarse 0 fine 0, and coarse {COARSE_CODES - 1} fine {FINE_CODES - 1} at fg {CAL_FG}, "
+          f"drift {ends['drift_hz'] / 1e3:.1f} kHz over {SETTLED_WINDOW * 1e9:.0f} ns")
+    print("* CPU by run (s): " + ", ".join(f"{tag} {seconds:.0f}" for tag, seconds in ends["cpu"].items()))
+    return 0
+
+
+def main(argv=()):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    if list(argv) == ["--ends"]:
+        return ends_main(folder)
+    if argv:
+        print(f"osc bench: unknown arguments {' '.join(argv)}", file=sys.stderr)
+        return 2
     sample = mismatch_sample()
     try:
         report = bench(folder, table_only=sample)
@@ -1386,4 +1432,4 @@ def write_tail(report, folder):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

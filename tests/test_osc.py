@@ -1061,6 +1061,69 @@ def test_sample_prints_the_table_figures_only(monkeypatch, tmp_path, capsys):
 
 
 # ------------------------------------------------------------------------------
+# Range ends alone
+# ------------------------------------------------------------------------------
+def fake_ends(monkeypatch, top_hz, bottom_hz, drift_hz=0.0):
+    ran = []
+
+    def settled(folder, tag, levels, high_v, extras=False, run=osc.SETTLED_RUN, window=osc.SETTLED_WINDOW,
+                start=None):
+        ran.append((tag, levels_code(levels), high_v, start))
+        hz = top_hz if tag == "osc_top" else bottom_hz
+        return {"hz": hz, "drift_hz": drift_hz, "tail_v": 0.1 if tag == "osc_top" else 0.08,
+                "start": {"outp": 0.5}}, 2.0
+
+    monkeypatch.setattr(osc, "high_levels", lambda folder: ([1.0 + fg / 100 for fg in range(16)], 1.0))
+    monkeypatch.setattr(osc, "settled", settled)
+    return ran
+
+
+def test_band_ends_known_answer(monkeypatch, tmp_path):
+    ran = fake_ends(monkeypatch, 3.31e9, 3.05e9)
+    ends = osc.band_ends(tmp_path)
+    assert ends["top_hz"] == 3.31e9 and ends["bottom_hz"] == 3.05e9
+    assert ends["tail_v"] == pytest.approx(0.08, abs=1e-12)
+    assert sum(ends["cpu"].values()) == pytest.approx(5.0, abs=1e-9)
+    top, bottom = ran
+    assert top[0] == "osc_top" and top[1] == (0, osc.FG_HIGH) and top[3] is None
+    assert bottom[0] == "osc_bottom" and bottom[1] == (31, osc.CAL_FG)
+    assert bottom[2] == pytest.approx(1.0 + osc.CAL_FG / 100, abs=1e-12) and bottom[3] == {"outp": 0.5}
+
+
+def test_band_ends_fail_swapped_ends(monkeypatch, tmp_path):
+    fake_ends(monkeypatch, 3.05e9, 3.31e9)
+    with pytest.raises(osc.OscError):
+        osc.band_ends(tmp_path)
+
+
+@pytest.mark.parametrize("drift", [0.3e6, -0.3e6, numpy.nan])
+def test_band_ends_fail_a_drifting_run(monkeypatch, tmp_path, drift):
+    fake_ends(monkeypatch, 3.31e9, 3.05e9, drift)
+    with pytest.raises(osc.OscError):
+        osc.band_ends(tmp_path)
+
+
+def test_ends_prints_both_ends(monkeypatch, tmp_path, capsys):
+    fake_ends(monkeypatch, 3.31e9, 3.05e9)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert osc.main(["--ends"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["fmax_ghz"]) == pytest.approx(3.31, abs=1e-6)
+    assert float(printed["fmin_ghz"]) == pytest.approx(3.05, abs=1e-6)
+
+
+def test_ends_fail_a_failed_run(monkeypatch, tmp_path):
+    def failed(*args, **kwargs):
+        raise osc.ngspice.SimulationError("osc_top: no output")
+
+    monkeypatch.setattr(osc, "high_levels", lambda folder: ([1.0] * 16, 1.0))
+    monkeypatch.setattr(osc, "settled", failed)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert osc.main(["--ends"]) == 1
+    assert osc.main(["--top"]) == 2
+
+
+# ------------------------------------------------------------------------------
 # Fit inputs
 # ------------------------------------------------------------------------------
 def test_dco_fit_weights_rebuild_the_table(monkeypatch, tmp_path):

@@ -77,7 +77,8 @@ Other targets are listed in the table below.
 | `make noise CORNER=ss_125C_1v71` | Phase-noise estimate at one corner |
 | `make restart`, `make divq` | Restart and quadrature divider benches at one corner |
 | `make loop-full` | The whole transistor loop at typical for 300 reference cycles, three to five CPU hours |
-| `make crossings` | Each block's shortest bench at the crossings of the ranges, about an hour |
+| `make crossings` | Each block's shortest bench at the crossings of the ranges, about an hour and a half |
+| `make band-crossings` | The oscillator's range ends alone at the crossings, about 20 minutes |
 | `make signoff` | Every check of signoff/ilmlock.toml |
 | `make tables` | Regenerates the gm/ID and delay tables from kit sweeps |
 | `make doc-plots` | Redraws the datasheet plots from the last signoff run |
