@@ -124,7 +124,7 @@ blocks and the restart bench for div16 and bbpd).
        bypass switch
      - 8.17 mW with dco and ckbuf
    * - coil
-     - Pi model of the 1.5 nH coil, series met5 resistance, Q 11 at 27 C
+     - Pi model of the 1.485 nH coil, series met5 resistance, Q 11 at 27 C
      - 0
    * - dco
      - Core, cascode tail (3.0 mA), coarse bank, fine bank of 33 groups,
@@ -910,11 +910,10 @@ make crossings runs each block's shortest bench once at four crossings of
 the specification's ranges: slow process and cold (ss_n40C_1v71), fast
 process hot at low supply (ff_125C_1v71), and passives against transistors
 (ss_125C_1v71_rclow and ff_n40C_1v89_rchigh). The next table gives the one
-run of it made for this configuration, with div16 and restart rerun at
-three crossings after the keeper change of doc/failures.rst 3.9. The dco
-runs at ss_n40C_1v71 and ss_125C_1v71_rclow were made on the dco and bias
-before their last edit, the others on the cells of this configuration. All
-are schematic figures.
+run of it made for the blocks of this configuration, with div16 and restart
+rerun at three crossings after the keeper change of doc/failures.rst 3.9.
+The dco runs were made on the dco and coil of this configuration. The
+other benches hold neither block. All are schematic figures.
 
 .. list-table::
    :header-rows: 1
@@ -925,10 +924,10 @@ are schematic figures.
      - ss_125C_1v71_rclow
      - ff_n40C_1v89_rchigh
    * - dco start and frequency
-     - 1.32 ns, 3.139 GHz
-     - 0.96 ns, 3.199 GHz
-     - 0.93 ns, 3.302 GHz
-     - 1.69 ns, 3.029 GHz
+     - 0.64 ns, 3.270 GHz
+     - 0.63 ns, 3.137 GHz
+     - 0.35 ns, 3.247 GHz
+     - 0.68 ns, 3.129 GHz
    * - ckbuf input capacitance (chain)
      - 6.31 fF
      - 6.97 fF
@@ -967,6 +966,61 @@ are schematic figures.
 
 The first div16 stopped at ss_n40C_1v71 and is mended. The fb skew at
 ff_125C_1v71 and the phdet decisions stand in signoff/pending.
+
+The band bench of make crossings runs the osc bench's top run (coarse 0,
+fine 0) and bottom run (coarse 31, fine 127 at fg 6) alone, each for 32 ns
+from its own operating point, and judges them by the specification's band
+rows. It runs at the four crossings above and at four more. These are fast,
+typical and slow process hot at 1.89 V, where the top of the banks sits
+lowest, and fast process cold at 1.71 V, where the bottom sits high. The
+next table gives its one run on this configuration (make band-crossings),
+schematic figures with the osc bench's loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Highest frequency (GHz)
+     - Lowest frequency (GHz)
+     - Tail vds minus vdsat, least (V)
+   * - ff_125C_1v89
+     - 3.3220
+     - 2.9556
+     - 0.139
+   * - tt_125C_1v89
+     - 3.3711
+     - 2.9418
+     - 0.126
+   * - ss_125C_1v89
+     - 3.3975
+     - 2.9067
+     - 0.118
+   * - ff_125C_1v71
+     - 3.3449
+     - 2.9753
+     - 0.126
+   * - ff_n40C_1v71
+     - 3.4589
+     - 3.0642
+     - 0.0758
+   * - ss_n40C_1v71
+     - 3.5804
+     - 3.0343
+     - 0.0668
+   * - ss_125C_1v71_rclow
+     - 3.4602
+     - 3.0810
+     - -0.063 (unmet)
+   * - ff_n40C_1v89_rchigh
+     - 3.4169
+     - 2.9135
+     - 0.0635
+
+Every crossing meets both band rows with about 40 MHz to spare at the
+worst, the top at ff_125C_1v89 and the bottom at ss_125C_1v71_rclow. At
+ss_125C_1v71_rclow the tail and its cascode leave less than their vdsat,
+against the 0.05 V of the osc bench's own row, which stands in
+signoff/pending.
 
 6. Run times
 ============

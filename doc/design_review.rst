@@ -852,3 +852,26 @@ fixes added rows D17 to D22. The findings are kept below in the same form.
      - The cold-lock table carries fine_cal's real counts, about 10 µs.
      - Not yet covered. The cold-lock row does not yet include the real
        bias wait.
+
+7. Cases found by later runs
+============================
+
+A case found after the reviews by a run of the project's own benches is
+kept below in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The banks top out at 3.2669 GHz at ff_125C_1v89, a corner that no
+       bench ran.
+     - Low
+     - The tank padding is out and the coil is 1.485 nH, which centres
+       the range.
+     - The band rows of make crossings at eight crossings.

@@ -441,6 +441,47 @@ a note says otherwise.
   at 1 MHz (1.42), so it is out of the cell, and the cascode gate again sees
   only its own devices and the sleep gate.
 
+1.46 Banks short of 3.28 GHz fast and hot at 1.89 V
+  The sign-off corners pair fast transistors with -40 C alone, and the
+  crossings took fast and hot at 1.71 V from one band only, so the top of
+  the banks was never read fast and hot at 1.89 V. The band bench of
+  make crossings, the oscillator bench's top and bottom runs for 32 ns
+  each, read the top at 3.2669 GHz at ff_125C_1v89 against 3.28 GHz. At
+  fast transistors the top fell 109 MHz from -40 to 125 C at 1.71 V, while
+  the bottom, with all capacitance on, read at most 3.0348 GHz, at
+  ss_125C_1v71_rclow. The range as a whole sat too low. Each change below
+  was run by the band bench at the crossings that bound the two ends.
+
+  =====================================  ===============  ====================
+  Tank                                   Least top (GHz)  Highest bottom (GHz)
+  =====================================  ===============  ====================
+  6.4 um padding MIM a side, 1.5 nH      3.2669           3.0348
+  No padding, 1.5 nH                     3.3045           3.0651
+  No padding, 1.48 nH                    3.3279           3.0864
+  No padding, 1.485 nH                   3.3220           3.0810
+  =====================================  ===============  ====================
+
+  The cell now has no padding, and the coil is 1.485 nH with its series
+  metal shortened in proportion, so its Q is unchanged. That leaves about
+  40 MHz at both ends over the eight crossings. The least top and the
+  highest bottom are both at 125 C, at ff_125C_1v89 and at
+  ss_125C_1v71_rclow. Less fixed capacitance raises the tank's parallel
+  resistance, and the osc bench's start-up margin at ss_125C_1v71 reads
+  1.934 against 1.905 before.
+
+1.47 Group-edge check on the time grid
+  With the range moved up, the searched band at ff_n40C_1v89 became band 18,
+  whose codes 63 and 64 run within 1.2 MHz of 3.2 GHz, and the osc bench
+  read the table's 63 to 64 step 6.6% from the direct one against 5%. At
+  the 6.25 ps step a period of 3.2 GHz is 50 steps, so such a tank slips its
+  phase on the time grid by a small part of a step a cycle, and the
+  trapezoidal rule's error wanders with a period of about 16 ns. Over a
+  40 ns run on band 18 the step read 0.139 to 0.178 MHz from one 4 ns window
+  to the next, while on band 13 it held within 0.002 MHz. With a step of
+  6.188 ps, 50.5 steps a period, the same run read 0.153 to 0.157 MHz. The
+  group-edge checks now run at that step. The anchors and the scale's runs
+  span gaps of several MHz and keep 6.25 ps, like the fit and the loop.
+
 2. Clock buffer, divider and phase buffers
 ==========================================
 
