@@ -40,10 +40,17 @@ second-order (MASH 1-1) sigma-delta modulator turns the six fractional bits
 of the fine code into a dither of the integer code, from one below to two
 above it.
 
-From power-up the sequencer waits for the bias, searches the coarse band,
-calibrates the fine gain, restarts div16 and acquires lock. The model of
-section 5.5 times that sequence. Standby, wake-up and the phase-spacing trim
-are not built yet.
+From reset the sequencer waits 16 reference cycles, then searches the
+coarse band, calibrates the fine gain, restarts div16 and acquires lock.
+After power-up the tail's gate filter settles much more slowly than that
+wait (case.tail_filter_powerup in signoff/pending), so reset_n must be held
+until the tail current has settled. A cold start begun earlier ends in the
+failure state. The model of section 5.5 times the sequence from reset.
+
+Standby, wake-up and the phase-spacing trim are not built yet. Recentring
+and band steps are not built either, so lock holds only while the drift
+after calibration stays within the fine range left at the settled code.
+Beyond it the loop stays unlocked until the next reset.
 
 2. Ports
 ========
@@ -178,7 +185,8 @@ given in the next table.
    * - reset_n
      - 1
      - Input
-     - Asynchronous reset, held for at least two reference edges
+     - Asynchronous reset, held for at least two reference edges and,
+       after power-up, until the tail current has settled
    * - state_n, ti_n, tq_n
      - 8, 1, 1
      - Input
@@ -647,7 +655,7 @@ are model runs of the logic.
 The model bench fits the Verilog-A DCO and dividers from three DCO runs and
 the detector from a transistor bbpd run at the corner. Each DCO reading is
 taken at the end of its segment and refused unless it agrees with the
-window before it. The bench then runs cold lock from power-up (band
+window before it. The bench then runs cold lock from reset with the bias settled (band
 search, fine-gain calibration, restart and the gears), stopped 80 cycles
 after the lock flag, and a tracking record of 1024 cycles with the logic
 through d_cosim. The jitter row sums the model's limit cycle in the

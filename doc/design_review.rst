@@ -856,8 +856,8 @@ fixes added rows D17 to D22. The findings are kept below in the same form.
 7. Cases found by later runs
 ============================
 
-A case found after the reviews by a run of the project's own benches is
-kept below in the same form.
+Cases found after the reviews by later runs are kept below in the same
+form.
 
 .. list-table::
    :header-rows: 1
@@ -875,3 +875,9 @@ kept below in the same form.
      - The tank padding is out and the coil is 1.485 nH, which centres
        the range.
      - The band rows of make crossings at eight crossings.
+   * - E2
+     - Reset released soon after power-up, or drift past the fine range,
+       leaves the loop unlocked until the next reset.
+     - Medium
+     - Not built. The datasheet states both limits.
+     - case.tail_filter_powerup and logic.standby in signoff/pending.

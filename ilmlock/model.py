@@ -1358,7 +1358,7 @@ def step_response(fitted, folder, codes, first_error_s, step_s, step_cycle, cycl
 # Model bench
 # ==============================================================================
 def cold_lock(fitted, folder, stop=COLD_STOP, polarity=None, library=logic.LIBRARY):
-    """Band search, calibration and lock from power-up with the fitted detector and its polarity.
+    """Band search, calibration and lock from reset with the fitted detector and its polarity.
 
     The run ends COLD_AFTER_LOCK cycles after the lock flag rises, or at stop."""
     vdd = _vdd()

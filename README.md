@@ -4,7 +4,10 @@ ilmlock is the transmit clock PLL of a die-to-die link on SKY130. A bang-bang
 digital PLL locks a 3.2 GHz low-flicker LC DCO to a 100 MHz reference, and a
 TSPC quadrature divider gives four trimmed 1.6 GHz phases. A standby state
 that keeps every code, so that the clock returns within 1 µs of wake-up, is
-planned and not built yet.
+planned and not built yet. Recentring and band steps are not built either,
+so lock holds only while the drift after calibration stays within the fine
+range left at the settled code. Beyond it the loop stays unlocked until the
+next reset.
 
 ## 1. Block diagram
 
