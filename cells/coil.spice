@@ -1,5 +1,5 @@
 * ==============================================================================
-* coil.spice: pi model of the 1.485 nH differential tank coil
+* coil.spice: pi model of the 1.5 nH differential tank coil
 * ==============================================================================
 * The kit has no inductor, so the coil is an L element with its loss and
 * parasitics around it. The series loss is the kit's met5 resistor, so it
@@ -10,8 +10,8 @@
 .subckt coil a b vss
 
 * series branch
-lcoil     a      mid    1.485n                                       ; leaves equal room at both band ends
-rmetal    mid    b      sky130_fd_pr__res_generic_m5 w=10 l=945     ; 94.5 squares, 2.6 ohm at 27 C
+lcoil     a      mid    1.5n
+rmetal    mid    b      sky130_fd_pr__res_generic_m5 w=10 l=955     ; 95 squares, 2.6 ohm at 27 C
 
 * oxide and substrate, end a
 coxa      a      suba   50f                                          ; met5 to substrate, half the turns

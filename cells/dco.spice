@@ -589,6 +589,15 @@ xvfl0n  vdd  mfl0n  vss   sky130_fd_pr__cap_var_lvt w=2 l=0.5 vm=18
 xrfl0n  mfl0n  kfl0  vss   sky130_fd_pr__res_xhigh_po w=0.35 l=2.0
 
 * ------------------------------------------------------------------------------
+* Tank padding
+* ------------------------------------------------------------------------------
+* Fixed MIM on each side puts the band centre near 3.2 GHz at typical. It
+* gave 0.4 pF a side to the wider pair and about 0.13 pF more to the wider
+* NMOS.
+xpadp    outp   vss   sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
+xpadn    outn   vss   sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
+
+* ------------------------------------------------------------------------------
 * Wire loads
 * ------------------------------------------------------------------------------
 cw_outp   outp   vss  40f     ; tank rail, 400 um along the banks

@@ -131,7 +131,7 @@ blocks and the restart bench for div16 and bbpd).
        bypass switch
      - 8.17 mW with dco and ckbuf
    * - coil
-     - Pi model of the 1.485 nH coil, series met5 resistance, Q 11 at 27 C
+     - Pi model of the 1.5 nH coil, series met5 resistance, Q 11 at 27 C
      - 0
    * - dco
      - Core, cascode tail (3.0 mA), coarse bank, fine bank of 33 groups,
@@ -920,8 +920,8 @@ process hot at low supply (ff_125C_1v71), and passives against transistors
 (ss_125C_1v71_rclow and ff_n40C_1v89_rchigh). The next table gives the one
 run of it made for the blocks of this configuration, with div16 and restart
 rerun at three crossings after the keeper change of doc/failures.rst 3.9.
-The dco runs were made on the dco and coil of this configuration. The
-other benches hold neither block. All are schematic figures.
+The dco runs were made on the cells of this configuration, and the other
+benches hold neither dco nor coil. All are schematic figures.
 
 .. list-table::
    :header-rows: 1
@@ -932,10 +932,10 @@ other benches hold neither block. All are schematic figures.
      - ss_125C_1v71_rclow
      - ff_n40C_1v89_rchigh
    * - dco start and frequency
-     - 0.64 ns, 3.270 GHz
-     - 0.63 ns, 3.137 GHz
-     - 0.35 ns, 3.247 GHz
-     - 0.68 ns, 3.129 GHz
+     - 0.66 ns, 3.206 GHz
+     - 0.64 ns, 3.089 GHz
+     - 0.35 ns, 3.195 GHz
+     - 0.69 ns, 3.071 GHz
    * - ckbuf input capacitance (chain)
      - 6.31 fF
      - 6.97 fF
@@ -981,8 +981,8 @@ from its own operating point, and judges them by the specification's band
 rows. It runs at the four crossings above and at four more. These are fast,
 typical and slow process hot at 1.89 V, where the top of the banks sits
 lowest, and fast process cold at 1.71 V, where the bottom sits high. The
-next table gives its one run on this configuration (make band-crossings),
-schematic figures with the osc bench's loads.
+next table gives its one run on the cells of this configuration, schematic
+figures with the osc bench's loads.
 
 .. list-table::
    :header-rows: 1
@@ -992,43 +992,45 @@ schematic figures with the osc bench's loads.
      - Lowest frequency (GHz)
      - Tail vds minus vdsat, least (V)
    * - ff_125C_1v89
-     - 3.3220
-     - 2.9556
+     - 3.2669 (unmet)
+     - 2.9133
      - 0.139
    * - tt_125C_1v89
-     - 3.3711
-     - 2.9418
+     - 3.3086
+     - 2.8958
      - 0.126
    * - ss_125C_1v89
-     - 3.3975
-     - 2.9067
+     - 3.3264
+     - 2.8562
      - 0.118
    * - ff_125C_1v71
-     - 3.3449
-     - 2.9753
+     - 3.2890
+     - 2.9324
      - 0.126
    * - ff_n40C_1v71
-     - 3.4589
-     - 3.0642
+     - 3.3977
+     - 3.0185
      - 0.0758
    * - ss_n40C_1v71
-     - 3.5804
-     - 3.0343
+     - 3.5008
+     - 2.9797
      - 0.0668
    * - ss_125C_1v71_rclow
-     - 3.4602
-     - 3.0810
-     - -0.063 (unmet)
+     - 3.3997
+     - 3.0348
+     - -0.060 (unmet)
    * - ff_n40C_1v89_rchigh
-     - 3.4169
-     - 2.9135
+     - 3.3453
+     - 2.8642
      - 0.0635
 
-Every crossing meets both band rows with about 40 MHz to spare at the
-worst, the top at ff_125C_1v89 and the bottom at ss_125C_1v71_rclow. At
-ss_125C_1v71_rclow the tail and its cascode leave less than their vdsat,
-against the 0.05 V of the osc bench's own row, which stands in
-signoff/pending.
+The top of the banks misses 3.28 GHz at ff_125C_1v89, while the bottom
+reaches 3.12 GHz with at least 85 MHz to spare. Three attempts that moved
+the range up met both ends but worsened listed rows of the loop bench, so
+none is kept (doc/failures.rst 1.46), and the crossing stands in
+signoff/pending. At ss_125C_1v71_rclow the tail and its cascode leave less
+than their saturation voltage, against the 0.05 V of the osc bench's own
+row, which also stands in signoff/pending.
 
 6. Run times
 ============

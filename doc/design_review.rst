@@ -872,9 +872,10 @@ form.
      - The banks top out at 3.2669 GHz at ff_125C_1v89, a corner that no
        bench ran.
      - Low
-     - The tank padding is out and the coil is 1.485 nH, which centres
-       the range.
-     - The band rows of make crossings at eight crossings.
+     - None kept. Three attempts met both band ends but worsened listed
+       loop rows (doc/failures.rst 1.46).
+     - The band rows of make crossings, and crossings.band_high in
+       signoff/pending.
    * - E2
      - Reset released soon after power-up, or drift past the fine range,
        leaves the loop unlocked until the next reset.

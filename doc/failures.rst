@@ -446,41 +446,64 @@ a note says otherwise.
   crossings took fast and hot at 1.71 V from one band only, so the top of
   the banks was never read fast and hot at 1.89 V. The band bench of
   make crossings, the oscillator bench's top and bottom runs for 32 ns
-  each, read the top at 3.2669 GHz at ff_125C_1v89 against 3.28 GHz. At
-  fast transistors the top fell 109 MHz from -40 to 125 C at 1.71 V, while
-  the bottom, with all capacitance on, read at most 3.0348 GHz, at
-  ss_125C_1v71_rclow. The range as a whole sat too low. Each change below
-  was run by the band bench at the crossings that bound the two ends.
+  each, reads the top at 3.2669 GHz at ff_125C_1v89 against 3.28 GHz. At
+  fast transistors the top falls 109 MHz from -40 to 125 C at 1.71 V,
+  while the bottom, with all capacitance on, reads at most 3.0348 GHz, at
+  ss_125C_1v71_rclow. The range as a whole sits too low.
 
-  =====================================  ===============  ====================
-  Tank                                   Least top (GHz)  Highest bottom (GHz)
-  =====================================  ===============  ====================
-  6.4 um padding MIM a side, 1.5 nH      3.2669           3.0348
-  No padding, 1.5 nH                     3.3045           3.0651
-  No padding, 1.48 nH                    3.3279           3.0864
-  No padding, 1.485 nH                   3.3220           3.0810
-  =====================================  ===============  ====================
+  Three attempts moved it up by less fixed capacitance and a smaller coil.
+  Each took out the 6.4 um padding MIM on each side, and the coil's series
+  metal followed its inductance so that Q stayed. The band ends below come
+  from the band bench at the crossings that bound them, all eight for the
+  first attempt and five for the others.
 
-  The cell now has no padding, and the coil is 1.485 nH with its series
-  metal shortened in proportion, so its Q is unchanged. That leaves about
-  40 MHz at both ends over the eight crossings. The least top and the
-  highest bottom are both at 125 C, at ff_125C_1v89 and at
-  ss_125C_1v71_rclow. Less fixed capacitance raises the tank's parallel
-  resistance, and the osc bench's start-up margin at ss_125C_1v71 reads
-  1.934 against 1.905 before.
+  ===============================  ===============  ====================
+  Tank                             Least top (GHz)  Highest bottom (GHz)
+  ===============================  ===============  ====================
+  Padding, 1.5 nH (the cell)       3.2669           3.0348
+  No padding, 1.485 nH             3.3220           3.0810
+  No padding, 1.5 nH               3.3045           3.0651
+  No padding, 1.48 nH              3.3279           3.0864
+  ===============================  ===============  ====================
 
-1.47 Group-edge check on the time grid
-  With the range moved up, the searched band at ff_n40C_1v89 became band 18,
-  whose codes 63 and 64 run within 1.2 MHz of 3.2 GHz, and the osc bench
-  read the table's 63 to 64 step 6.6% from the direct one against 5%. At
-  the 6.25 ps step a period of 3.2 GHz is 50 steps, so such a tank slips its
-  phase on the time grid by a small part of a step a cycle, and the
-  trapezoidal rule's error wanders with a period of about 16 ns. Over a
-  40 ns run on band 18 the step read 0.139 to 0.178 MHz from one 4 ns window
-  to the next, while on band 13 it held within 0.002 MHz. With a step of
-  6.188 ps, 50.5 steps a period, the same run read 0.153 to 0.157 MHz. The
-  group-edge checks now run at that step. The anchors and the scale's runs
-  span gaps of several MHz and keep 6.25 ps, like the fit and the loop.
+  Every attempt met both ends with at least 24 MHz to spare and kept the
+  osc bench's start-up margin at ss_125C_1v71 (1.933 to 1.938 against
+  1.905), but each moved the searched band at every corner and with it two
+  listed rows of the loop bench. The first was judged by a clean-clone CI
+  run, the others by the loop and osc benches at the three corners through
+  signoff sim. The next table gives those rows in ppm at tt, ss and ff.
+
+  ===============================  ===================  ===================
+  Tank                             table_frequency      model_start
+  ===============================  ===================  ===================
+  Padding, 1.5 nH (the cell)       286.1, 81.21, 55.41  40.51, 47.96, 40.72
+  No padding, 1.485 nH             462.1, 72.82, 28.07  30.61, 35.70, 40.51
+  No padding, 1.5 nH               25.95, 64.83, none   26.27, 9.24, 339.6
+  No padding, 1.48 nH              392.5, 89.42, 156.4  1.77, 51.68, 16.27
+  ===============================  ===================  ===================
+
+  With 1.485 and 1.48 nH the typical band search ends on band 16 while the
+  oscillator method anchors its table on band 15, so the table crosses the
+  major carry on driven coarse weights (1.35, 5.27). With 1.5 nH the local
+  fit at ff_n40C_1v89 refused its step, which moved 0.0105 MHz a window
+  against 0.01 MHz (1.47), so the transistor run started on the table's
+  code. Each attempt worsened one of the rows by over a tenth, so none is
+  kept, and the cell keeps its padding and the 1.5 nH coil. The crossing
+  stands in signoff/pending with its figure of 3.2669 GHz.
+
+1.47 Settled runs near 3.2 GHz slip on the time grid
+  At the 6.25 ps step a period of 3.2 GHz is 50 steps, so a tank within a
+  few MHz of 3.2 GHz slips its phase on the time grid by a small part of a
+  step a cycle, and the trapezoidal rule's error wanders with a period of
+  tens of nanoseconds. In the first attempt of 1.46 the osc bench's checks
+  on band 18 at ff_n40C_1v89 ran within 1.2 MHz of 3.2 GHz, and the table's
+  63 to 64 step read 6.6% from the direct one against 5%. Over a 40 ns run
+  the direct step read 0.139 to 0.178 MHz from one 4 ns window to the next,
+  while on band 13 it held within 0.002 MHz. With a step of 6.188 ps, 50.5
+  steps a period, the same run read 0.153 to 0.157 MHz and the osc bench
+  read the step within 1.62%. The loop bench's local fit runs at the codes
+  nearest 3.2 GHz by design and refused its step in the second attempt.
+  No bench takes the slip out yet (case.time_grid_slip in signoff/pending).
 
 2. Clock buffer, divider and phase buffers
 ==========================================

@@ -744,15 +744,6 @@ def scaled_steps(fine_f, scale):
 # by under 0.1% against a step of 12.5 ps), and the anchors take that out
 # with the tank constant.
 #
-# The group-edge checks run at CHECK_STEP, 50.5 steps a period at the band
-# target, so the samples fall on alternate phases of the wave from one cycle
-# to the next. At ngspice.MAX_STEP a tank within a few MHz of 3.2 GHz slips
-# by a small part of a step a cycle, and the trapezoidal rule's error then
-# wanders with a period of about 16 ns. On band 18 at ff_n40C_1v89 that moved
-# the 63 to 64 step between 0.139 and 0.178 MHz from one 4 ns window to the
-# next of a 40 ns run, and between 0.153 and 0.157 MHz at CHECK_STEP. The
-# table's anchors and scale runs span far larger gaps and keep MAX_STEP.
-#
 # The range ends alone, as the crossings run them, take ENDS_RUN from the
 # plain start, since at ss_n40C_1v71 the top still moved 0.64 MHz between
 # the last two windows of a 16 ns run.
@@ -761,7 +752,6 @@ SETTLED_RUN = 16e-9
 ANCHOR_RUN = 14e-9
 CHECK_RUN = 12e-9
 CHECK_WINDOW = 4e-9
-CHECK_STEP = 1 / (BAND_TARGET * 50.5)
 SHORT_RUN = 8e-9
 BOTTOM_RUN = 8e-9
 SETTLED_WINDOW = 4e-9
@@ -837,12 +827,11 @@ def run_started(tag, build, folder):
                 raise
 
 
-def direct_deck(levels, vdd, high_v, stop, extras=False, card=".ic", inner=".nodeset", start=None, step=None):
+def direct_deck(levels, vdd, high_v, stop, extras=False, card=".ic", inner=".nodeset", start=None):
     """Self-oscillating run at fixed code levels, started from its operating point.
 
     start maps tank and tail nodes to the levels at which the operating
-    point holds them, from an earlier run's last window. step is the
-    largest time step, ngspice.MAX_STEP where not given.
+    point holds them, from an earlier run's last window.
     """
     lines = [".options method=trap noopiter klu", *blocks(vdd), *fixed_lines(levels, vdd), "",
              f"ikick outn outp pwl(0 0 20p {KICK} 70p {KICK} 90p 0)", well_start("xdco.", vdd, levels, high_v,
@@ -854,13 +843,12 @@ def direct_deck(levels, vdd, high_v, stop, extras=False, card=".ic", inner=".nod
     if extras:
         saved += " i(vsupply) " + " ".join(f"@m.{device}.{PFET}[vdsat]" for device, _, _ in TAIL.values())
     lines += [".control", "set num_threads=1", f"save {saved}",
-              f"tran 1p {stop * 1e9:.4f}n 0 {(step or ngspice.MAX_STEP) * 1e12:g}p",
+              f"tran 1p {stop * 1e9:.4f}n 0 {ngspice.MAX_STEP * 1e12:g}p",
               f"wrdata waves.txt {saved}", "rusage all", ".endc"]
     return "\n".join(lines)
 
 
-def settled(folder, tag, levels, high_v, extras=False, run=SETTLED_RUN, window=SETTLED_WINDOW, start=None,
-            step=None):
+def settled(folder, tag, levels, high_v, extras=False, run=SETTLED_RUN, window=SETTLED_WINDOW, start=None):
     """Frequency of a code over the last window of a run from its own operating point.
 
     Returns the frequency, its drift from the window before, the harmonics
@@ -870,7 +858,7 @@ def settled(folder, tag, levels, high_v, extras=False, run=SETTLED_RUN, window=S
     """
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     names = DIRECT_SAVED if extras else ["outp", "outn"]
-    text = run_started(tag, lambda card, inner: direct_deck(levels, vdd, high_v, run, extras, card, inner, start, step),
+    text = run_started(tag, lambda card, inner: direct_deck(levels, vdd, high_v, run, extras, card, inner, start),
                        Path(folder) / tag)
     seconds = ngspice.cpu_seconds(text)[0]
     waves = ngspice.read_wrdata(Path(folder) / tag / "waves.txt", names)
@@ -1249,7 +1237,7 @@ def bench(folder, table_only=False):
     for code in sorted({code for pair in CHECKS for code in pair}):
         tag = f"osc_check_{code}"
         direct[code] = keep(settled(folder, tag, code_levels(band, code, fg), high_v, extras=code == 64,
-                                    run=CHECK_RUN, window=CHECK_WINDOW, start=anchor["start"], step=CHECK_STEP), tag)
+                                    run=CHECK_RUN, window=CHECK_WINDOW, start=anchor["start"]), tag)
     drifts = {pair: step_drift(direct[pair[0]], direct[pair[1]]) for pair in CHECKS}
     held([{"drift_hz": value} for value in drifts.values()], STEP_DRIFT, "a group-edge step")
 

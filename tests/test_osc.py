@@ -637,7 +637,7 @@ def fake_bank(monkeypatch, anchor_band, scales=TRUE_SCALE):
         return ideal_hz(added)
 
     def settled(folder, tag, levels, high_v, extras=False, run=osc.SETTLED_RUN, window=osc.SETTLED_WINDOW,
-                start=None, step=None):
+                start=None):
         ran.append(tag)
         return {"hz": hz(levels), "drift_hz": 0.0}, 1.0
 
@@ -979,56 +979,6 @@ def test_direct_deck_holds_the_start_in_its_operating_point():
     assert "v(outp)=" not in plain and "xcoil" in held and "xckbuf" in held
 
 
-def tran_step_ps(deck):
-    line = [text for text in deck.splitlines() if text.startswith("tran ")]
-    assert len(line) == 1
-    return float(line[0].split()[-1].rstrip("p"))
-
-
-def test_direct_deck_takes_its_time_step():
-    levels = osc.code_levels(7, 63, 8)
-    assert tran_step_ps(osc.direct_deck(levels, 1.71, 1.59, 12e-9)) == pytest.approx(6.25, abs=1e-9)
-    assert tran_step_ps(osc.direct_deck(levels, 1.71, 1.59, 12e-9, step=osc.CHECK_STEP)) == \
-        pytest.approx(6.18812, abs=1e-4)
-
-
-def test_check_step_alternates_phase_each_cycle_at_the_target():
-    steps = 1 / (osc.BAND_TARGET * osc.CHECK_STEP)
-    assert steps == pytest.approx(50.5, abs=1e-9)
-    # a tank whose period is a whole number of check steps lies over 20 MHz from the target
-    for whole in (50, 51):
-        assert abs(1 / (whole * osc.CHECK_STEP) - osc.BAND_TARGET) > 20e6
-
-
-def test_bench_runs_the_group_edge_checks_at_the_check_step(monkeypatch, tmp_path):
-    steps = {}
-
-    def settled(folder, tag, levels, high_v, extras=False, run=osc.SETTLED_RUN, window=osc.SETTLED_WINDOW,
-                start=None, step=None):
-        steps[tag] = step
-        raise osc.OscError("stop after the first direct run")
-
-    coarse_f, _ = fake_bank(monkeypatch, anchor_band=10)
-    found = osc.bank_table(tmp_path, {})
-    monkeypatch.setattr(osc, "bank_table", lambda folder, cpu, ends=True: found)
-    monkeypatch.setattr(osc, "settled", settled)
-    with pytest.raises(osc.OscError):
-        osc.bench(tmp_path)
-    assert steps == {"osc_bottom": None}
-
-    def settled_checks(folder, tag, levels, high_v, extras=False, run=osc.SETTLED_RUN, window=osc.SETTLED_WINDOW,
-                       start=None, step=None):
-        steps[tag] = step
-        if tag.startswith("osc_check"):
-            raise osc.OscError("stop after the checks' first run")
-        return {"hz": 3.0e9, "drift_hz": 0.0}, 1.0
-
-    monkeypatch.setattr(osc, "settled", settled_checks)
-    with pytest.raises(osc.OscError):
-        osc.bench(tmp_path)
-    assert [step for tag, step in steps.items() if tag.startswith("osc_check")] == [osc.CHECK_STEP]
-
-
 def test_driven_deck_leaves_out_the_tank_load():
     hz = 3.2e9
     shape = {node: [0.54, 0.3j, 0.01, 0.002] for node in ("outp", "outn")}
@@ -1117,7 +1067,7 @@ def fake_ends(monkeypatch, top_hz, bottom_hz, drift_hz=0.0):
     ran = []
 
     def settled(folder, tag, levels, high_v, extras=False, run=osc.SETTLED_RUN, window=osc.SETTLED_WINDOW,
-                start=None, step=None):
+                start=None):
         ran.append((tag, levels_code(levels), high_v, start))
         hz = top_hz if tag == "osc_top" else bottom_hz
         return {"hz": hz, "drift_hz": drift_hz, "tail_v": 0.1 if tag == "osc_top" else 0.08,

@@ -36,6 +36,7 @@ doc/datasheet.rst, gives every figure at every corner.
 |---|---|---|---|
 | Band low, fmin | at most 3.12 GHz | 2.961, 2.852, 3.004 GHz at tt, ss, ff | osc bench, schematic |
 | Band high, fmax | at least 3.28 GHz | 3.386, 3.333, 3.381 GHz | osc bench, schematic |
+| Band high at 125 °C and 1.89 V | at least 3.28 GHz | 3.2669 (unmet), 3.3086, 3.3264 GHz at ff, tt, ss | band bench of make crossings, schematic |
 | Band overlap | at least 0.5 MHz | 2.545, 3.492, 3.996 MHz | osc bench, schematic |
 | Fine LSB | at most 0.25 MHz | 0.1576, 0.1875, 0.1642 MHz | osc bench, schematic |
 | Fine span over coarse step | at least 1.0 | 1.221, 1.273, 1.379 | osc bench, schematic |
