@@ -1037,15 +1037,16 @@ row, which also stands in signoff/pending.
 
 The CPU times below are from single-thread ngspice runs in the clean-clone
 run of .ci/run on this configuration, with nothing else on the machine.
-That run took 2928 s of wall time, 2084 s of it in the spec check and 783 s
-in the faults, against the 30 minutes that the plan aims at. An earlier
-clean-clone run of the same oscillator, noise and model benches took 3439 s,
-with each of those benches taking 30 to 47% more CPU time, so the
-machine's rate moves by that much between runs. The loop bench is over its
-share at every corner and the model bench at tt and ff (bench.cpu in
-signoff/pending). signoff runs the restart and phdet decks itself and their
-logs carry no CPU line, so their elapsed times stand in the block benches'
-row.
+That run took 2888 s of wall time, 2226 s of it in the spec check and 592 s
+in the faults, against the 30 minutes that the plan aims at. The
+clean-clone run before it, of the same circuits and benches, took 2928 s,
+with each bench taking 7 to 38% less CPU time, so the machine's rate moves
+by that much between runs. In this run the loop, model and block benches
+are over their shares at every corner, the osc bench at tt and ff, and the
+noise bench and the mismatch samples at ff (bench.cpu in signoff/pending).
+signoff runs the deck benches (chain, restart, div16, bbpd and phdet)
+itself and their logs carry no CPU line, so their elapsed times stand in
+the block benches' row beside the CPU time of divq and settling.
 
 .. list-table::
    :header-rows: 1
@@ -1057,86 +1058,86 @@ row.
      - ff_n40C_1v89
    * - osc, one corner (s)
      - 240
-     - 232
-     - 209
-     - 223
+     - 268
+     - 240
+     - 271
    * - osc, one mismatch sample, mean of 8 (s)
      - 60
-     - 45
-     - 37
-     - 55
+     - 51
+     - 52
+     - 80
    * - noise, one corner (s)
      - 300
-     - 204
-     - 194
-     - 248
+     - 280
+     - 227
+     - 322
    * - model fit (s)
      - 
-     - 271
-     - 262
-     - 247
+     - 355
+     - 354
+     - 365
    * - model cold lock (s)
      - 
-     - 63
-     - 60
-     - 57
+     - 65
+     - 68
+     - 87
    * - model tracking record and tones (s)
      - 
-     - 107
-     - 100
-     - 101
+     - 155
+     - 147
+     - 121
    * - model noise kicks and points (s)
      - 
-     - 192
-     - 160
-     - 219
+     - 261
+     - 230
+     - 292
    * - model bench (s)
      - 600
-     - 633
-     - 583
-     - 625
+     - 835
+     - 798
+     - 865
    * - loop fit (s)
      - 
-     - 261
-     - 248
-     - 263
+     - 395
+     - 354
+     - 390
    * - loop settling run (s)
      - 
-     - 351
-     - 306
-     - 432
+     - 439
+     - 396
+     - 525
    * - loop local fit, two runs (s)
      - 
-     - 209
-     - 184
-     - 239
+     - 302
+     - 291
+     - 351
    * - loop transistor run, operating point and transient (s)
      - 
-     - 955
-     - 912
-     - 1156
+     - 908
+     - 894
+     - 980
    * - loop model runs, as fitted and with twice the LSB (s)
      - 
-     - 158
-     - 144
-     - 143
+     - 171
+     - 160
+     - 147
    * - loop bench (s)
      - 1680
-     - 1934
-     - 1794
-     - 2234
+     - 2215
+     - 2096
+     - 2392
    * - block benches, chain to settling (s)
      - 600
-     - 560
-     - 556
-     - 592
+     - 610
+     - 618
+     - 634
 
 The loop bench runs the local fit and the transistor run in a worker
 process beside the settling run and the model runs, so its wall time is
 shorter than its CPU time. Its chain of fit, local fit and transistor run
-took 1605, 1516 and 1817 s of wall time at tt, ss and ff, against the
+took 1798, 1720 and 1914 s of wall time at tt, ss and ff, against the
 plan's 20 minutes. Each of the two detector faults runs the model bench to
-a failing cold lock at every corner, 1352 CPU s in all for each. The whole
+a failing cold lock at every corner, 1055 and 1071 CPU s in all. The whole
 transistor loop of make loop-full took 11418 CPU s for its 2.6 us run at
 tt_27C_1v80 without device bypass (section 5.7).
 
