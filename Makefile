@@ -109,6 +109,7 @@ band-crossings: build/setup.done
 
 .PHONY: crossing-runs
 crossing-runs:
+	@test -n "$(strip $(RUNS))" || { echo "crossing-runs: no RUNS given"; exit 1; }
 	mkdir -p build/crossings
 	status=0; for run in $(RUNS); do bench=$${run%%:*}; corner=$${run#*:}; \
 	  signoff sim crossings/crossings.toml $$bench --corner $$corner --samples 0 \

@@ -655,10 +655,10 @@ are model runs of the logic.
 The model bench fits the Verilog-A DCO and dividers from three DCO runs and
 the detector from a transistor bbpd run at the corner. Each DCO reading is
 taken at the end of its segment and refused unless it agrees with the
-window before it. The bench then runs cold lock from reset with the bias settled (band
-search, fine-gain calibration, restart and the gears), stopped 80 cycles
-after the lock flag, and a tracking record of 1024 cycles with the logic
-through d_cosim. The jitter row sums the model's limit cycle in the
+window before it. The bench then runs cold lock from reset with the bias
+settled (band search, fine-gain calibration, restart and the gears),
+stopped 80 cycles after the lock flag, and a tracking record of 1024 cycles
+with the logic through d_cosim. The jitter row sums the model's limit cycle in the
 tracking gear and the noise budget's random estimate in power. The bench
 runs the budget's decks itself at the fitted band and fg with 8 bias
 points, as the noise bench does, and its random estimate at tt lies 1.2%

@@ -1308,11 +1308,10 @@ def band_ends(folder):
     top, cpu["osc_top"] = settled(folder, "osc_top", code_levels(0, 0, FG_HIGH), None, True, ENDS_RUN)
     bottom, cpu["osc_bottom"] = settled(folder, "osc_bottom", code_levels(COARSE_CODES - 1, FINE_CODES - 1, CAL_FG),
                                         high_v[CAL_FG], True, ENDS_RUN, start=top["start"])
-    held([top, bottom], ANCHOR_DRIFT, "a range end")
+    drift = held([top, bottom], ANCHOR_DRIFT, "a range end")
     if not top["hz"] > bottom["hz"] > 0:
         raise OscError(f"the top ({top['hz']:g} Hz) must run above the bottom ({bottom['hz']:g} Hz)")
-    return {"top_hz": top["hz"], "bottom_hz": bottom["hz"], "drift_hz": max(abs(top["drift_hz"]),
-                                                                            abs(bottom["drift_hz"])),
+    return {"top_hz": top["hz"], "bottom_hz": bottom["hz"], "drift_hz": drift,
             "tail_v": min(top["tail_v"], bottom["tail_v"]), "cpu": cpu}
 
 

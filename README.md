@@ -27,8 +27,8 @@ inverters.
 ## 2. Results
 
 The table gives the main results, from the clean-clone run of .ci/run
-(2888 s of wall time on 8 cores, against the 1800 s aimed at). No block is drawn yet, so no figure is from an extracted
-layout. Phase noise and random jitter are estimates. The rows not met and
+(2888 s of wall time on 8 cores, against the 1800 s aimed at). No block is
+drawn yet, so no figure is from an extracted layout. Phase noise and random jitter are estimates. The rows not met and
 the parts not built yet are listed in signoff/pending, and the datasheet,
 doc/datasheet.rst, gives every figure at every corner.
 
