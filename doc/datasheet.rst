@@ -1037,13 +1037,13 @@ row, which also stands in signoff/pending.
 
 The CPU times below are from single-thread ngspice runs in the clean-clone
 run of .ci/run on this configuration, with nothing else on the machine.
-That run took 2888 s of wall time, 2226 s of it in the spec check and 592 s
-in the faults, against the 30 minutes that the plan aims at. The
-clean-clone run before it, of the same circuits and benches, took 2928 s,
-with each bench taking 7 to 38% less CPU time, so the machine's rate moves
-by that much between runs. In this run the loop, model and block benches
-are over their shares at every corner, the osc bench at tt and ff, and the
-noise bench and the mismatch samples at ff (bench.cpu in signoff/pending).
+That run took 2683 s of wall time, 1961 s of it in the spec check and 638 s
+in the faults, against the 30 minutes on 8 cores that the plan aims at.
+Two earlier clean-clone runs of the same circuits and benches took 2928 and
+2888 s, with benches taking up to 38% more CPU time in the second, so the
+machine's rate moves by that much between runs. In this run the osc, model,
+loop and block benches are over their shares at every corner, and the
+noise bench at ff (bench.cpu in signoff/pending).
 signoff runs the deck benches (chain, restart, div16, bbpd and phdet)
 itself and their logs carry no CPU line, so their elapsed times stand in
 the block benches' row beside the CPU time of divq and settling.
@@ -1058,86 +1058,86 @@ the block benches' row beside the CPU time of divq and settling.
      - ff_n40C_1v89
    * - osc, one corner (s)
      - 240
-     - 268
-     - 240
-     - 271
+     - 252
+     - 242
+     - 255
    * - osc, one mismatch sample, mean of 8 (s)
      - 60
-     - 51
-     - 52
-     - 80
+     - 45
+     - 48
+     - 53
    * - noise, one corner (s)
      - 300
-     - 280
-     - 227
-     - 322
+     - 249
+     - 224
+     - 304
    * - model fit (s)
      - 
-     - 355
-     - 354
-     - 365
+     - 320
+     - 305
+     - 292
    * - model cold lock (s)
      - 
+     - 71
      - 65
-     - 68
-     - 87
+     - 63
    * - model tracking record and tones (s)
      - 
-     - 155
-     - 147
-     - 121
+     - 115
+     - 120
+     - 106
    * - model noise kicks and points (s)
      - 
-     - 261
-     - 230
-     - 292
+     - 182
+     - 161
+     - 232
    * - model bench (s)
      - 600
-     - 835
-     - 798
-     - 865
+     - 688
+     - 651
+     - 693
    * - loop fit (s)
      - 
-     - 395
-     - 354
-     - 390
+     - 294
+     - 315
+     - 321
    * - loop settling run (s)
      - 
-     - 439
-     - 396
-     - 525
+     - 406
+     - 327
+     - 512
    * - loop local fit, two runs (s)
      - 
-     - 302
-     - 291
-     - 351
+     - 207
+     - 175
+     - 232
    * - loop transistor run, operating point and transient (s)
      - 
-     - 908
-     - 894
-     - 980
+     - 849
+     - 822
+     - 935
    * - loop model runs, as fitted and with twice the LSB (s)
      - 
-     - 171
-     - 160
-     - 147
+     - 173
+     - 191
+     - 153
    * - loop bench (s)
      - 1680
-     - 2215
-     - 2096
-     - 2392
+     - 1929
+     - 1830
+     - 2153
    * - block benches, chain to settling (s)
      - 600
+     - 626
      - 610
-     - 618
-     - 634
+     - 760
 
 The loop bench runs the local fit and the transistor run in a worker
 process beside the settling run and the model runs, so its wall time is
 shorter than its CPU time. Its chain of fit, local fit and transistor run
-took 1798, 1720 and 1914 s of wall time at tt, ss and ff, against the
+took 1562, 1482 and 1656 s of wall time at tt, ss and ff, against the
 plan's 20 minutes. Each of the two detector faults runs the model bench to
-a failing cold lock at every corner, 1055 and 1071 CPU s in all. The whole
+a failing cold lock at every corner, 1084 and 1064 CPU s in all. The whole
 transistor loop of make loop-full took 11418 CPU s for its 2.6 us run at
 tt_27C_1v80 without device bypass (section 5.7).
 

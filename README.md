@@ -27,7 +27,7 @@ inverters.
 ## 2. Results
 
 The table gives the main results, from the clean-clone run of .ci/run
-(2888 s of wall time on 8 cores, against the 1800 s aimed at). No block is
+(2683 s of wall time on 8 cores, against the 1800 s aimed at). No block is
 drawn yet, so no figure is from an extracted layout. Phase noise and random jitter are estimates. The rows not met and
 the parts not built yet are listed in signoff/pending, and the datasheet,
 doc/datasheet.rst, gives every figure at every corner.
@@ -59,8 +59,8 @@ Two commands do all the set-up on a fresh machine with the kit, ngspice,
 OpenVAF, Verilator, Icarus and signoff installed. The first runs the loop
 bench at typical in its two-run form (the settling run on the fitted model,
 then one transistor run) and writes its figures and lock transient under
-build/loop/tt_27C_1v80, leaving the tree clean. The same bench took 2215 CPU
-s and 1799 s of wall time at tt_27C_1v80 in the clean-clone CI run of
+build/loop/tt_27C_1v80, leaving the tree clean. The same bench took 1929 CPU
+s and 1563 s of wall time at tt_27C_1v80 in the clean-clone CI run of
 section 2, beside the other benches. make loop itself was not timed on this
 configuration. The second runs the tests, and make doc-plots updates the
 plots in doc/ from the last signoff run.
